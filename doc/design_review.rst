@@ -1,0 +1,231 @@
+=====================================
+yarrow-tank Design Review Table
+=====================================
+
+1 Scope
+=======
+
+This table holds every finding of the plan's review, *Design review of the
+varactor bank plan*, and every case of a second review of the plan, *Linearized
+MOS Varactor Bank for IHP SG13G2*. Each row gives the failing case, its
+severity, the fix, and the test or run that covers it, or "not covered yet"
+with the step of work that will cover it. Steps are named after the order of
+work in section 9 of the plan, and only the first layout issue is done.
+
+2 Findings of the plan review
+=============================
+
+The table below gives findings 1 to 8 of *Design review of the varactor bank
+plan*, sections 1 to 8, with the severity that review assigned.
+
+.. list-table:: Findings 1 to 8
+   :header-rows: 1
+   :widths: 6 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In arrangement A the gates sat on VDD through the centre tap, so a 10 %
+       supply step moved the C-V curve by about 0.11 V. C(0.6 V) moved −18 to
+       −23 % at ss_hot, +12 to +14 % at ff_cold and −35 to −42 % at the
+       slow-cold crossing, against the 12 % limit of cmid_corner.
+     - High
+     - The tank DC comes from the regulated supply vreg (1.20 V ±2.5 %), a
+       parameter of every corner, while the ladder stays on the 1.2 V rail at
+       ±10 %. The sizing judges cmid_corner at every corner and crossing
+       before it chooses an arrangement.
+     - Not covered yet. Sizing study step (arrangement choice).
+   * - 2
+     - Signoff extracts and simulates one device per finger with
+       pre_layout=0, while the plan sized one multi-finger device and set
+       rfmode=1 only in the q bench. At L = 0.18 µm the ratio read 2.31 in
+       the sizing form and 1.96 in the extracted form, which fails ratio_1g
+       before wiring, and Q read 12 on one 18-finger device against 45 per
+       finger.
+     - High
+     - Every stage simulates the extracted form (ng = 1, repeated instances,
+       pre_layout=0) with rfmode=1 in every bench, and units are drawn with
+       the kit's rfnmos PCell. The initial L is 0.22 µm, and the datasheet
+       reports the ratio in both model forms.
+     - Partly covered. The units are drawn with the kit's rfnmos PCell, and
+       cells/varbank_lin.spice, cells/varbank_conv.spice and
+       cells/varpair.spice write one sg13_lv_nmos instance per finger
+       (ng=1, rfmode=1, no m). The LVS of ``signoff run
+       signoff/varbank.toml`` matches 176 devices in varbank_lin (108 unit
+       fingers, 18 dummy fingers and 50 ladder segments), 126 in
+       varbank_conv and 54 in varpair, finger by finger. The sizing and the
+       benches in this form are not covered yet (sizing study step and C-V
+       benches step).
+   * - 3
+     - In arrangement A the body steps are compressed by n′/(1 + n′), so
+       adjacent transitions fell 6.5 to 7 mV apart and the slope deviation
+       read 190 % at tt. Neither tap_short nor half_width moved it by more
+       than 3.4 points, and the locked pending list had no
+       varbank:faults:NAME rows for them.
+     - High
+     - Arrangement O enters the sizing study from its first run, and the
+       sizing predicts the slope deviation with each slope fault applied.
+       The locked pending list holds varbank:faults:tap_short and
+       varbank:faults:half_width until a slope row is met.
+     - Not covered yet. Sizing study step (arrangement O and the slope
+       prediction with faults), and C-V benches step for the slope faults.
+   * - 4
+     - The nMOS-pair core holds the tank at VDD, where a unit in arrangement
+       C never inverts (ratio 1.08). With the tank at 0.3 V, the body at
+       0.6 V and a 0.3 V swing, each source and drain is 0.6 V forward at
+       the trough while the DC junction bench reports 0.3 V.
+     - Medium
+     - The vco core matches the arrangement. Every junction on the tank node
+       is checked at the trough, so the body is at most (tank DC − Va) +
+       0.3 V, and the junction bench sets the tank node to its DC minus Va.
+     - Not covered yet. Sizing study step (junction bench).
+   * - 5
+     - A test VCO with 216 varactor fingers ran at about 1 to 1.8 s of wall
+       time per simulated ns. A direct 1 MHz spectrum needs 5 to 10 µs per
+       VCO, which takes 1.5 to 5 h against signoff's 30-minute run limit.
+     - Medium to high
+     - CI runs a few hundred nanoseconds per VCO and derives L(1 MHz) =
+       S_f/(2 fm²) from the period sequence, checked against
+       KVCO² Sv/(2 fm²). A 10 µs run with the Verilog-A models is made once
+       outside CI and recorded.
+     - Not covered yet. Mismatch and vco bench step.
+   * - 6
+     - The hand formula for R had units of Ω·m. Corrected to the channel
+       term alone it gave Q 164 where the RF model gives 53, because RGO
+       (40 Ω per instance) and RSHG dominate, and no channel formula holds
+       near threshold at mid-tune.
+     - Medium
+     - Q is compared at the strong-inversion end of the grid with R = Rch/12
+       + RGO + RSHG·W/(12·L) per finger, never on the multi-finger form.
+     - Not covered yet. Q bench step.
+   * - 7
+     - With the sign of VSB inverted the sweep forward-biases source and
+       drain by up to 1.3 V. The Vth measure fails from 0.8 to 1.0 V forward
+       and √(2φF + VSB) has no real value below about −0.8 V, so the run
+       stops on an error that signoff does not count as a catch.
+     - Medium
+     - The sizing code refuses any body bias more than 0.3 V forward. It
+       reports that refusal, or a failed measure, as a failure of the
+       Vth-shift test with that test's own message, which the fault's
+       ``says`` names.
+     - Not covered yet. Sizing study step (Vth fit and the vsb_sign fault).
+   * - 8
+     - A ladder of 80 kΩ nominal falls to 71.3 kΩ at the bcs corner and
+       −40 °C (234 Ω per square) and draws 18.5 µA at 1.32 V, a margin of
+       7.5 % where 20 % was planned.
+     - Medium
+     - The nominal ladder is at least 89 kΩ (about 342 squares), and the tap
+       resistance and noise are restated at that value.
+     - Partly covered. tests/test_varbank.py::test_ladder_matches_hand_calculation
+       checks 50 rppd segments of w 0.5 µm and l 3.4 µm at 93.3 kΩ nominal
+       from the PCell parameters against a hand calculation within 1 %. The
+       ladder bench's i_ladder at ff_cold is not covered yet (sizing study
+       step).
+
+2.1 Items checked and holding
+-----------------------------
+
+Section 9 of *Design review of the varactor bank plan* lists six items that
+were worked and hold as planned. The table below gives how each is covered.
+
+.. list-table:: Items checked and holding
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Covered by
+   * - The isolated p-well extracts as its own net in Magic.
+     - Covered. The LVS of varbank_lin under signoff extracts each unit's
+       body as its own net (B2 to B6, and B1 on VSS at the 0 V tap) and
+       matches the schematic.
+   * - alterparam with rfmode=1 takes effect.
+     - Not covered yet. Sizing study step.
+   * - The .ac C and a slow-ramp C agree within 2.5 %.
+     - Not covered yet. C-V benches step.
+   * - Six islands, walls, ladder and ring take about 1,000 to 2,000 µm².
+     - Covered by the area row of signoff, which passes with
+       varbank_lin.area_um2 = 3151.3 µm² against at most 20000 µm². The
+       drawn cell is larger than the estimate because it also holds an
+       NWell guard ring, a row of fourteen half-unit islands and the line
+       routing.
+   * - 40 seeds on a per-finger varpair gave σ = 0.32 %.
+     - Not covered yet. Mismatch and vco bench step.
+   * - The ladder's tap noise at 1 MHz is thermal, about 16 nV/√Hz.
+     - Not covered yet. Mismatch and vco bench step.
+
+3 Cases of the second review
+============================
+
+A second review read the plan and worked three cases by hand, with nothing
+simulated. Each case holds for the plan as read. None of the parts it concerns
+is built yet, because arrangement O, the sizing code and the junction bench do
+not exist. Each case therefore stays open under the pending row study:sizing,
+narrowed as the row named in the table. The table below gives each case with
+the severity judged here and the rule it sets for the part that will be built.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 27 14 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix and rule
+     - Covered by
+   * - 1
+     - In arrangement O the tank reaches each unit's source-drain only
+       through a cap_cmim, so a DC junction bench that sets the tank pin to
+       its DC minus Va cannot move the internal source-drain node. With a
+       0.1 V tap, the body at 0 V, Va 0.6 V and 80 % coupling, operation
+       takes the internal node to −0.38 V, which is 0.38 V forward against
+       the 0.3 V limit, while the DC bench reports −0.1 V.
+     - High, because the binding junction row would pass on a bank whose
+       junctions conduct in operation.
+     - Arrangement O's junction figure comes from a settled transient with a
+       sine of amplitude Va on SD. The figure is the largest instantaneous
+       forward voltage at each unit's internal source-drain and body nodes,
+       in the sizing and in the junction bench.
+     - Not covered yet. Sizing study step, pending row
+       study:sizing:o_junction.
+   * - 2
+     - Arrangement O puts the island's p-well to nBuLay and sidewall junction
+       capacitance on the tank side when the body shares the source-drain
+       tap. The wiring budget of the plan's section 1.5 allows 33 fF at
+       L 0.21 µm or 93 fF at L 0.24 µm before the ratio falls under 2.0.
+       At an assumed 0.5 fF/µm² the larger budget is about 16 µm² per
+       half-unit island, less than a 2 µm finger island with its body ring
+       needs, and the sizing simulates only finger devices.
+     - High, because it can take arrangement O's ratio under 2.0 where the
+       sizing does not look.
+     - Every C and Q figure of arrangement O, in the sizing and in every C
+       and Q bench, includes the well junction capacitance from kit data and
+       the drawn island area. Where that capacitance takes the ratio under 2.0,
+       the body is isolated from SD through a resistor.
+     - Not covered yet. Sizing study step, pending row
+       study:sizing:o_well_cap.
+   * - 3
+     - Va comes from the vco bench, which runs after the sizing that needs it
+       and only at tt. A fast-cold core that swings wider than the typical
+       one can forward-bias a junction that the bench passed. In arrangement
+       C with a top body tap of 0.40 V and Va 0.45 V at tt, ff_cold gives a
+       tap of 0.44 V, a tank DC of 0.615 V and a true Va of 0.55 V, which is
+       0.375 V forward while the bench reports 0.275 V.
+     - Medium, because the excess is about 0.1 V and appears at the fast
+       corners only.
+     - Va is a fixed bound set in the sizing step. It is the largest
+       single-ended amplitude of the test core with a simple tank at every
+       corner and crossing over the tuning range. The sizing and the
+       junction bench use that bound, and the vco step rechecks it.
+     - Not covered yet. Sizing study step, pending row
+       study:sizing:amplitude.
+
+4 Keeping the table
+===================
+
+A row stays in this table once it is entered, and its entry in the column
+"Covered by" changes as the work proceeds. "Covered" means that the named test
+or run was done in full, and "partly covered" names the part that was done and
+the step that will cover the rest.
