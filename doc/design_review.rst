@@ -159,7 +159,7 @@ were worked and hold as planned. The table below gives how each is covered.
 3 Cases of the second review
 ============================
 
-A second review read the plan and worked three cases by hand, with nothing
+A second review found three cases by reading the plan and the specification, with nothing
 simulated. Each case holds for the plan as read. None of the parts it concerns
 is built yet, because arrangement O, the sizing code and the junction bench do
 not exist. Each case therefore stays open under the pending row study:sizing,

@@ -56,7 +56,7 @@ TEXT = 25
 # Rules
 # ----------------------------------------------------------------------------
 
-# Values in um, from the kit's layout rules; only those the generators use.
+# Kit rule values in um
 RULES = {
     "cont":              0.16,
     "cont_space":        0.18,

@@ -224,7 +224,7 @@ class Unit:
     isolated: bool
 
 
-# Gap from the NWell wall to the island's Activ, kept above nmosi.c.
+# Island Activ keeps 0.44 um from the wall, over the 0.39 um of nmosi.c.
 ISLAND_GAP = 0.44
 WALL       = 1.20
 PLATE_INSET = 0.30
@@ -233,9 +233,9 @@ PLATE_INSET = 0.30
 def unit(layout, name, fingers, finger_width, length, isolated=True, dummy=False):
     """Half of a varactor unit: rfnmos with its own body tap, in an isolated island when asked.
 
-    The island is a p-well bounded by an NWell wall on an ntap ring and a nBuLay
-    plate under it; units placed at their pitch share walls. A dummy has gate,
-    sources, drains and body joined on Metal1."""
+    The island is a p-well bounded by an NWell wall on an ntap ring and by an
+    nBuLay plate under it. Units placed at their pitch share walls. A dummy has
+    gate, sources, drains and body joined on Metal1."""
     device = rfnmos(layout, fingers, finger_width, length)
     sheet = Sheet(layout, name)
     inner = db.DBox(0, 0, snap(device.extent.width() + 2 * ISLAND_GAP),
@@ -266,11 +266,11 @@ def unit(layout, name, fingers, finger_width, length, isolated=True, dummy=False
             contacts(sheet, db.DBox(x - across, inner.bottom + RULES["cont_space"],
                                     x + across, inner.top - RULES["cont_space"]))
         sheet.rect("nBuLay", inner.enlarged(WALL - PLATE_INSET, WALL - PLATE_INSET))
-        pitch, height = snap(inner.width() + WALL), snap(inner.height() + 2 * WALL)
-    else:
-        pitch, height = snap(inner.width() + WALL), snap(inner.height() + 2 * WALL)
 
-    # Sources and drains joined on Metal3 over the strips
+    # Plain units keep the wall's room too, so that every bank has one row pitch.
+    pitch, height = snap(inner.width() + WALL), snap(inner.height() + 2 * WALL)
+
+    # Source-drain plate
     drains = db.DBox(channels[0].left, channels[0].bottom, channels[0].right, channels[-1].top)
     if not dummy:
         sheet.rect("Metal3", drains)
@@ -278,7 +278,7 @@ def unit(layout, name, fingers, finger_width, length, isolated=True, dummy=False
             vias(sheet, "Metal2", db.DBox(strip.left, strip.bottom - RULES["metal_via"] + 0.005,
                                           strip.right, strip.top + RULES["metal_via"] - 0.005))
 
-    # Landing pads on the gate ring's top bar and the guard ring's bottom bar
+    # Gate and body pads
     stub = 0.30
     top_bar = db.DBox(gate_ring.left + device.gate_width, gate_ring.top - device.gate_width,
                       gate_ring.right - device.gate_width, gate_ring.top)
@@ -298,7 +298,7 @@ def unit(layout, name, fingers, finger_width, length, isolated=True, dummy=False
         bodies.append(pad)
 
     if dummy:
-        # Join each strip to the gate ring and the gate ring to the body tap
+        # Dummy terminals joined
         ring_left = gate_ring.left + device.gate_width
         for strip in channels:
             sheet.box("Metal1", ring_left - 0.05, strip.bottom, strip.left + 0.05, strip.top)

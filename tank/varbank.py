@@ -4,7 +4,6 @@
 
 import argparse
 import dataclasses
-import math
 import sys
 import tomllib
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import pdk
-from .pdk import RULES, snap
+from .pdk import snap
 from .primitives import (Sheet, WALL, check_centroid, common_centroid, guard_rings,
                          ladder_segment, segment_ohms, unit, unit_row, vias, via_stack)
 
@@ -179,7 +178,7 @@ def bank(layout, name, record, kind):
     row_low, row_high = -WALL, inner.top + WALL
     left, right = -WALL, snap(len(slots) * half.pitch)
 
-    # Lines below the row, one per body net and one for VSS
+    # Body and VSS lines
     if kind == "lin":
         bodies = {unit_name: f"B{index + 1}" for index, unit_name in enumerate(names)}
         nets = [f"B{index + 1}" for index in range(len(names))] + ["VSS"]
@@ -192,7 +191,7 @@ def bank(layout, name, record, kind):
         top = snap(top - LINE - LINE_SPACE)
     lines_low = top + LINE_SPACE
 
-    # Ladder under the lines
+    # Ladder
     ladder = None
     if kind == "lin":
         segment = ladder_segment(layout, record.segment_width, record.segment_length)
@@ -209,7 +208,7 @@ def bank(layout, name, record, kind):
     ring_inner = db.DBox(snap(left - MARGIN), low, snap(right + MARGIN), snap(gate_high + MARGIN))
     ptap_outer, ntap_outer = guard_rings(sheet, ring_inner, RING, RING)
 
-    # Body stubs down to their lines
+    # Body stubs
     for slot in slots:
         net = "VSS" if slot.unit.dummy else bodies[slot.name]
         line_low, line_high = lines[net]
@@ -218,11 +217,11 @@ def bank(layout, name, record, kind):
             column(sheet, x, line_low, pad.top)
             vias(sheet, "Metal2", db.DBox(x - STUB / 2, line_low, x + STUB / 2, line_high))
 
-    # Gate bus above the row
+    # Gate bus
     gated = [slot for slot in slots if not slot.unit.dummy]
     gate_left = gated[0].x + inner.left
     gate_right = gated[-1].x + inner.right
-    gate = sheet.box("Metal3", gate_left, gate_low, gate_right, gate_high)
+    sheet.box("Metal3", gate_left, gate_low, gate_right, gate_high)
     for slot in gated:
         for pad in slot.unit.gates:
             x = slot.x + pad.center().x
@@ -230,7 +229,7 @@ def bank(layout, name, record, kind):
             vias(sheet, "Metal2", db.DBox(x - STUB / 2, gate_low, x + STUB / 2, gate_high))
     sheet.pin("Metal3", "G", db.DBox(gate_left, gate_low, gate_left + GATE_BUS, gate_high))
 
-    # Source-drain trunks on Metal4
+    # Source-drain trunks
     drains = half.drains
     if kind == "pair":
         middle = snap((drains.bottom + drains.top) / 2)
@@ -249,7 +248,7 @@ def bank(layout, name, record, kind):
         sheet.rect("Metal4", trunk)
         sheet.pin("Metal4", net, db.DBox(trunk.left, trunk.bottom, trunk.left + 1.0, trunk.top))
 
-    # Lines across the bank; VSS lands on the substrate ring at both ends
+    # Lines, VSS on the substrate ring
     for net, (line_low, line_high) in lines.items():
         sheet.box("Metal3", ptap_outer.left, line_low, ptap_outer.right, line_high)
         if net == "VSS":
@@ -259,7 +258,7 @@ def bank(layout, name, record, kind):
         else:
             sheet.label("Metal3", net, left + 0.5, (line_low + line_high) / 2)
 
-    # Island walls to the NWell ring on Metal2
+    # Walls to the NWell ring
     ntap_inner_left = ntap_outer.left + RING
     if isolated:
         middle = snap(inner.top / 2)
@@ -286,7 +285,7 @@ def draw_ladder(sheet, record, ladder, lines, ntap_outer):
         sheet.place(segment.cell, x, y0)
         heads.append((segment.bottom.moved(db.DVector(x, y0)), segment.top.moved(db.DVector(x, y0))))
 
-    # Node k joins segments k-1 and k: on top for odd k, at the bottom for even k
+    # Node k joins segments k-1 and k. Odd nodes lie on top, even ones at the bottom.
     nodes = []
     for node in range(record.segments + 1):
         side = node % 2
@@ -315,7 +314,7 @@ def draw_ladder(sheet, record, ladder, lines, ntap_outer):
             sheet.rect("Metal3", box)
             vias(sheet, "Metal3", box)
 
-    # Top of the ladder to the NWell ring below
+    # Ladder top to VDD
     landing = pad(record.segments)
     sheet.rect("Metal2", landing)
     vias(sheet, "Metal1", landing)
