@@ -55,22 +55,6 @@ def test_segment_resistance_rejects_a_zero_width():
         segment_ohms(0.0, 3.4)
 
 
-def test_tap_off_a_ladder_node_fails(tmp_path):
-    text = (ROOT / "design" / "varbank.toml").read_text().replace("0.072,", "0.073,")
-    path = tmp_path / "varbank.toml"
-    path.write_text(text)
-    with pytest.raises(varbank.RecordError, match="between ladder nodes"):
-        varbank.read_record(path)
-
-
-def test_falling_taps_fail(tmp_path):
-    text = (ROOT / "design" / "varbank.toml").read_text().replace("0.072, 0.144", "0.144, 0.072")
-    path = tmp_path / "varbank.toml"
-    path.write_text(text)
-    with pytest.raises(varbank.RecordError, match="rise"):
-        varbank.read_record(path)
-
-
 # ----------------------------------------------------------------------------
 # Sizing record
 # ----------------------------------------------------------------------------
@@ -93,27 +77,31 @@ def test_garbled_record_fails(tmp_path):
         varbank.read_record(path)
 
 
-def test_record_without_a_table_fails(tmp_path):
-    text = (ROOT / "design" / "varbank.toml").read_text()
+EDITS = [
+    (r"0\.072,",              "0.07201,",           "between ladder nodes"),
+    (r"0\.072, 0\.144",       "0.144, 0.072",       "rise"),
+    (r"\[ladder\]",           "[rungs]",            r"no \[ladder\] table"),
+    (r"fingers\s*=\s*18",      'fingers = "eighteen"', "fingers"),
+    (r"fingers\s*=\s*18",      "fingers = 17",       "even"),
+    (r'units\s*=\s*\["A", "B"\]', 'units = ["A"]',     "two units"),
+]
+
+
+def test_tap_within_rounding_of_a_node_is_taken(tmp_path):
+    text = (ROOT / "design" / "varbank.toml").read_text().replace("0.072,", "0.0720000001,")
     path = tmp_path / "varbank.toml"
-    path.write_text(text.replace("[ladder]", "[rungs]"))
-    with pytest.raises(varbank.RecordError, match=r"no \[ladder\] table"):
-        varbank.read_record(path)
+    path.write_text(text)
+    assert varbank.read_record(path).tap_nodes()[1] == 3
 
 
-def test_record_with_a_wrong_type_fails(tmp_path):
+@pytest.mark.parametrize("pattern, replacement, message", EDITS)
+def test_edited_record_fails_with_its_reason(tmp_path, pattern, replacement, message):
     text = (ROOT / "design" / "varbank.toml").read_text()
+    edited, count = re.subn(pattern, replacement, text, count=1)
+    assert count == 1
     path = tmp_path / "varbank.toml"
-    path.write_text(re.sub(r"fingers\s*=\s*18", 'fingers = "eighteen"', text))
-    with pytest.raises(varbank.RecordError, match="fingers"):
-        varbank.read_record(path)
-
-
-def test_record_with_odd_fingers_fails(tmp_path):
-    text = (ROOT / "design" / "varbank.toml").read_text()
-    path = tmp_path / "varbank.toml"
-    path.write_text(re.sub(r"fingers\s*=\s*18", "fingers = 17", text))
-    with pytest.raises(varbank.RecordError, match="even"):
+    path.write_text(edited)
+    with pytest.raises(varbank.RecordError, match=message):
         varbank.read_record(path)
 
 
