@@ -121,9 +121,11 @@ plan*, sections 1 to 8, with the severity that review assigned.
        resistance and noise are restated at that value.
      - Partly covered. tests/test_varbank.py::test_ladder_matches_hand_calculation
        checks 50 rppd segments of w 0.5 µm and l 3.4 µm at 93.3 kΩ nominal
-       from the PCell parameters against a hand calculation within 1 %. The
-       ladder bench's i_ladder at ff_cold is not covered yet (sizing study
-       step).
+       from the PCell parameters against a hand calculation within 1 %, and
+       test_segment_resistance_matches_ngspice compares one segment's
+       formula with an ngspice operating point of the kit's rppd model
+       within 1 %. The ladder bench's i_ladder at ff_cold is not covered yet
+       (sizing study step).
 
 2.1 Items checked and holding
 -----------------------------

@@ -2,7 +2,10 @@
 # test_varbank.py : sizing record, banks and schematics
 # ----------------------------------------------------------------------------
 
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -48,6 +51,22 @@ def test_ladder_matches_hand_calculation(banks, record):
     for drawn_tap, hand_tap in zip(record.tap_volts(), hand_taps):
         assert drawn_tap == pytest.approx(hand_tap, rel=0.01, abs=1e-9)
     assert max(record.tap_volts()) == pytest.approx(0.36, rel=0.01)
+
+
+def test_segment_resistance_matches_ngspice(tmp_path):
+    kit = pdk.kit_root()
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+    (tmp_path / "segment.sp").write_text(
+        "* one ladder segment at 1 V\n"
+        ".lib cornerRES.lib res_typ\n"
+        "vtop top 0 1\n"
+        "xsegment top 0 0 rppd w=0.5u l=3.4u b=0\n"
+        ".control\nop\nprint 1/(-i(vtop))\n.endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", "segment.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=120)
+    found = re.search(r"1/\(-i\(vtop\)\) = ([-+\d.e]+)", run.stdout)
+    assert run.returncode == 0 and found, run.stdout + run.stderr
+    assert float(found[1]) == pytest.approx(segment_ohms(0.5, 3.4), rel=0.01)
 
 
 def test_segment_resistance_rejects_a_zero_width():
