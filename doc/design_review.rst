@@ -161,10 +161,10 @@ were worked and hold as planned. The table below gives how each is covered.
 3 Cases of the second review
 ============================
 
-A second review found three cases by reading the plan and the specification, with nothing
-simulated. Each case holds for the plan as read. None of the parts it concerns
-is built yet, because arrangement O, the sizing code and the junction bench do
-not exist. Each case therefore stays open under the pending row study:sizing,
+A second review found three cases by reading the plan and the specification,
+with nothing simulated. Each case holds for the plan as read. None of the parts
+it concerns is built yet, because arrangement O, the sizing code and the
+junction bench do not exist. Each case therefore stays open under the pending row study:sizing,
 narrowed as the row named in the table. The table below gives each case with
 the severity judged here and the rule it sets for the part that will be built.
 

@@ -215,13 +215,11 @@ class Unit:
     """One half-unit cell and the places where routing lands on it, in its own coordinates."""
     cell: object
     pitch: float
-    height: float
     inner: db.DBox
     gates: list
     bodies: list
     drains: db.DBox
     dummy: bool
-    isolated: bool
 
 
 # Island Activ keeps 0.44 um from the wall, over the 0.39 um of nmosi.c.
@@ -268,7 +266,7 @@ def unit(layout, name, fingers, finger_width, length, isolated=True, dummy=False
         sheet.rect("nBuLay", inner.enlarged(WALL - PLATE_INSET, WALL - PLATE_INSET))
 
     # Plain units keep the wall's room too, so that every bank has one row pitch.
-    pitch, height = snap(inner.width() + WALL), snap(inner.height() + 2 * WALL)
+    pitch = snap(inner.width() + WALL)
 
     # Source-drain plate
     drains = db.DBox(channels[0].left, channels[0].bottom, channels[0].right, channels[-1].top)
@@ -304,7 +302,7 @@ def unit(layout, name, fingers, finger_width, length, isolated=True, dummy=False
             sheet.box("Metal1", ring_left - 0.05, strip.bottom, strip.left + 0.05, strip.top)
         sheet.box("Metal1", top_bar.left, top_bar.top - 0.05, top_bar.right,
                   guard.top - device.guard_width + 0.05)
-    return Unit(sheet.cell, pitch, height, inner, gates, bodies, drains, dummy, isolated)
+    return Unit(sheet.cell, pitch, inner, gates, bodies, drains, dummy)
 
 
 # ----------------------------------------------------------------------------
@@ -368,8 +366,6 @@ def unit_row(sheet, slots, half, dummy, y=0.0):
 class Segment:
     """One rppd segment with its head pads, in its own coordinates."""
     cell: object
-    width: float
-    length: float
     bottom: db.DBox
     top: db.DBox
     extent: db.DBox
@@ -383,7 +379,7 @@ def ladder_segment(layout, width, length):
                    key=lambda box: box.bottom)
     if len(heads) != 2:
         raise pdk.KitError(f"rppd drew {len(heads)} Metal1 heads, not 2")
-    return Segment(cell, width, length, heads[0], heads[1], cell.dbbox())
+    return Segment(cell, heads[0], heads[1], cell.dbbox())
 
 
 def segment_ohms(width, length, sheet=260.0):

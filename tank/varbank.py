@@ -154,8 +154,6 @@ LADDER_PITCH = 0.86
 class Bank:
     sheet: Sheet
     slots: list
-    lines: dict
-    ring: db.DBox
 
 
 def column(sheet, x, low, high, width=STUB, name="Metal2"):
@@ -273,7 +271,7 @@ def bank(layout, name, record, kind):
 
     if ladder:
         draw_ladder(sheet, record, ladder, lines, ntap_outer)
-    return Bank(sheet, slots, lines, ntap_outer)
+    return Bank(sheet, slots)
 
 
 def draw_ladder(sheet, record, ladder, lines, ntap_outer):
@@ -331,7 +329,7 @@ def layout_cell(record, name):
 
 
 def write_layout(record, name, folder):
-    layout, drawn = layout_cell(record, name)
+    layout, _ = layout_cell(record, name)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"
     layout.write(str(path))
