@@ -5,10 +5,10 @@
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
-CELLS  := varbank_lin varbank_conv varpair
+CELLS  := varbank_lin varbank_rival varbank_conv varpair
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts guard test clean
+.PHONY: all layouts guard sizing vth-shift test clean
 
 all: layouts
 
@@ -24,9 +24,18 @@ layouts: $(VENV)/installed
 guard: layouts
 	$(PY) -m tank.guard $(GDS)
 
+# Sizing study; rewrites design/varbank.toml, then the cells
+sizing: $(VENV)/installed
+	$(PY) -m tank.sizing study
+	$(MAKE) layouts
+
+vth-shift: $(VENV)/installed
+	$(PY) -m tank.sizing vth-shift
+
 test: layouts
 	$(PY) -m pytest -q tests
 	$(PY) -m tank.guard $(GDS)
+	$(PY) -m tank.sizing vth-shift
 	signoff run signoff/varbank.toml
 
 clean:

@@ -10,7 +10,8 @@ varactor bank plan*, and every case of a second review of the plan, *Linearized
 MOS Varactor Bank for IHP SG13G2*. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it, or "not covered yet"
 with the step of work that will cover it. Steps are named after the order of
-work in section 9 of the plan, and only the first layout issue is done.
+work in section 9 of the plan. The first layout step and the sizing study
+step are done.
 
 2 Findings of the plan review
 =============================
@@ -37,7 +38,11 @@ plan*, sections 1 to 8, with the severity that review assigned.
        parameter of every corner, while the ladder stays on the 1.2 V rail at
        ±10 %. The sizing judges cmid_corner at every corner and crossing
        before it chooses an arrangement.
-     - Not covered yet. Sizing study step (arrangement choice).
+     - Partly covered, in the sizing. ``make sizing`` simulates every family with
+       the tank DC from vreg at the three corners and at the crossings
+       slow_cold and fast_hot, and judges cmid_corner on each candidate
+       before the choice (doc/sizing.md, section 4). The same check on the
+       extracted bank waits for the C-V benches step.
    * - 2
      - Signoff extracts and simulates one device per finger with
        pre_layout=0, while the plan sized one multi-finger device and set
@@ -70,8 +75,12 @@ plan*, sections 1 to 8, with the severity that review assigned.
        sizing predicts the slope deviation with each slope fault applied.
        The locked pending list holds varbank:faults:tap_short and
        varbank:faults:half_width until a slope row is met.
-     - Not covered yet. Sizing study step (arrangement O and the slope
-       prediction with faults), and C-V benches step for the slope faults.
+     - Partly covered, in the sizing. Arrangement O is the third attempt of
+       ``make sizing``, and the study predicts the slope deviation of both
+       linearized banks with every tap short and every halved unit
+       (doc/sizing.md, section 6). No fault moves the chosen bank's figure
+       into the 15 % limit, because no attempt reaches it. The planted
+       faults wait for the C-V benches step.
    * - 4
      - The nMOS-pair core holds the tank at VDD, where a unit in arrangement
        C never inverts (ratio 1.08). With the tank at 0.3 V, the body at
@@ -81,7 +90,12 @@ plan*, sections 1 to 8, with the severity that review assigned.
      - The vco core matches the arrangement. Every junction on the tank node
        is checked at the trough, so the body is at most (tank DC − Va) +
        0.3 V, and the junction bench sets the tank node to its DC minus Va.
-     - Not covered yet. Sizing study step (junction bench).
+     - Covered. The sizing checks arrangement C's source and drain at the
+       trough, vreg/2 less the 0.3 V swing, and the junction bench of
+       signoff/varbank.toml holds the tank node at vreg less the swing.
+       tests/test_benches.py checks the bench's post script against hand
+       values, and the bench's figure on the drawn bank equals the
+       sizing's prediction at each corner (doc/sizing.md, section 5).
    * - 5
      - A test VCO with 216 varactor fingers ran at about 1 to 1.8 s of wall
        time per simulated ns. A direct 1 MHz spectrum needs 5 to 10 µs per
@@ -111,7 +125,13 @@ plan*, sections 1 to 8, with the severity that review assigned.
        reports that refusal, or a failed measure, as a failure of the
        Vth-shift test with that test's own message, which the fault's
        ``says`` names.
-     - Not covered yet. Sizing study step (Vth fit and the vsb_sign fault).
+     - Covered. tank/sizing.py refuses a sweep point more than 0.3 V
+       forward and turns a failed deck into the Vth-shift failure
+       (tests/test_sizing.py::test_inverted_body_bias_is_refused and
+       test_failed_simulation_is_a_failed_vth_shift_test). The vsb_sign
+       fault of signoff/varbank.toml applies tests/faults/vsb_sign.patch
+       and runs ``make vth-shift``, which must print "Vth-shift test
+       failed".
    * - 8
      - A ladder of 80 kΩ nominal falls to 71.3 kΩ at the bcs corner and
        −40 °C (234 Ω per square) and draws 18.5 µA at 1.32 V, a margin of
@@ -119,13 +139,15 @@ plan*, sections 1 to 8, with the severity that review assigned.
      - Medium
      - The nominal ladder is at least 89 kΩ (about 342 squares), and the tap
        resistance and noise are restated at that value.
-     - Partly covered. tests/test_varbank.py::test_ladder_matches_hand_calculation
+     - Covered. tests/test_varbank.py::test_ladder_matches_hand_calculation
        checks 50 rppd segments of w 0.5 µm and l 3.4 µm at 93.3 kΩ nominal
        from the PCell parameters against a hand calculation within 1 %, and
        test_segment_resistance_matches_ngspice compares one segment's
        formula with an ngspice operating point of the kit's rppd model
-       within 1 %. The ladder bench's i_ladder at ff_cold is not covered yet
-       (sizing study step).
+       within 1 %. tests/test_benches.py::test_ladder_bench_matches_the_hand_value_at_ff_cold
+       compares the ladder bench on the extracted varbank_lin at ff_cold
+       with a hand value of 15.64 µA within 2 %, which leaves 22 % margin
+       under the 20 µA limit.
 
 2.1 Items checked and holding
 -----------------------------
@@ -144,7 +166,9 @@ were worked and hold as planned. The table below gives how each is covered.
        body as its own net (B2 to B6, and B1 on VSS at the 0 V tap) and
        matches the schematic.
    * - alterparam with rfmode=1 takes effect.
-     - Not covered yet. Sizing study step.
+     - Not covered yet. The sizing sets rfmode=1 on each instance and uses
+       alterparam only for the tuning voltage. C-V benches step, which
+       compares the two model forms.
    * - The .ac C and a slow-ramp C agree within 2.5 %.
      - Not covered yet. C-V benches step.
    * - Six islands, walls, ladder and ring take about 1,000 to 2,000 µm².
@@ -162,11 +186,10 @@ were worked and hold as planned. The table below gives how each is covered.
 ============================
 
 A second review found three cases by reading the plan and the specification,
-with nothing simulated. Each case holds for the plan as read. None of the parts
-it concerns is built yet, because arrangement O, the sizing code and the
-junction bench do not exist. Each case therefore stays open under the pending row study:sizing,
-narrowed as the row named in the table. The table below gives each case with
-the severity judged here and the rule it sets for the part that will be built.
+with nothing simulated. Each case holds for the plan as read. The sizing code
+now carries the rules of the first two cases, and the third stays open under
+a narrowed row of signoff/pending. The table below gives each case with the
+severity judged here and the rule it sets.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -190,8 +213,16 @@ the severity judged here and the rule it sets for the part that will be built.
        sine of amplitude Va on SD. The figure is the largest instantaneous
        forward voltage at each unit's internal source-drain and body nodes,
        in the sizing and in the junction bench.
-     - Not covered yet. Sizing study step, pending row
-       study:sizing:o_junction.
+     - Covered, in the sizing, which is the only place where arrangement O
+       is judged on the junction row, because varbank_lin is in arrangement
+       A. tank/sizing.py runs each O finger with a 0.3 V sine on its tank
+       through the cmim and takes the most forward bias of the source-drain
+       to body and body to nBuLay junctions over the last nanosecond of
+       3 ns at tune voltages of 0.1, 0.6 and 1.1 V.
+       tests/test_sizing.py::test_o_junction_under_swing_matches_the_small_signal_divider
+       compares it with an AC run of the same finger within 5 %. The
+       chosen rival reaches 0.230 V in that run. A junction bench for an O bank in
+       varbank_lin would need the same transient.
    * - 2
      - Arrangement O puts the island's p-well to nBuLay and sidewall junction
        capacitance on the tank side when the body shares the source-drain
@@ -206,8 +237,15 @@ the severity judged here and the rule it sets for the part that will be built.
        and Q bench, includes the well junction capacitance from kit data and
        the drawn island area. Where that capacitance takes the ratio under 2.0,
        the body is isolated from SD through a resistor.
-     - Not covered yet. Sizing study step, pending row
-       study:sizing:o_well_cap.
+     - Partly covered. Every arrangement O family of the sizing carries the
+       kit's dpwdnw diode sized to each finger's share of the drawn island,
+       with the body on its own feed resistor, and the rival's layout feeds
+       source-drain and body through separate rppd strings. With the body
+       on the source-drain net six equal units at tt read a ratio_1g of 1.36,
+       and on its own feed 1.90, in the run of ``make sizing`` of
+       doc/sizing.md. Extraction writes no
+       p-well to nBuLay diode, so the cvrival and qrival benches must add it.
+       They are not written yet, pending row study:sizing:o_well_cap.
    * - 3
      - Va comes from the vco bench, which runs after the sizing that needs it
        and only at tt. A fast-cold core that swings wider than the typical
@@ -221,8 +259,10 @@ the severity judged here and the rule it sets for the part that will be built.
        single-ended amplitude of the test core with a simple tank at every
        corner and crossing over the tuning range. The sizing and the
        junction bench use that bound, and the vco step rechecks it.
-     - Not covered yet. Sizing study step, pending row
-       study:sizing:amplitude.
+     - Not covered yet. The sizing and the junction bench take a 0.3 V
+       swing, and the test core that bounds it is not built, pending row
+       study:sizing:amplitude. In arrangement A the tank drives only gates,
+       so the swing moves no junction of varbank_lin.
 
 4 Keeping the table
 ===================

@@ -40,6 +40,9 @@ LAYERS = {
     "Metal4":    (50, 0),
     "Via4":      (66, 0),
     "Metal5":    (67, 0),
+    "MIM":       (36, 0),
+    "Vmim":      (129, 0),
+    "TopMetal1": (126, 0),
     "EXTBlock":  (111, 0),
     "PolyRes":   (128, 0),
     "Boundary":  (189, 0),
@@ -80,6 +83,9 @@ RULES = {
     "nbulay_ring":       0.62,
     "nbulay_ptap":       0.50,
     "nwell_ptap":        0.24,
+    "mim_space":         0.60,
+    "top_metal_width":   1.64,
+    "top_metal_space":   1.64,
 }
 
 

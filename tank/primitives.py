@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# primitives.py : units, rows, guard rings and ladder segments
+# primitives.py : units, rows, rings, resistor strings and couplers
 # ----------------------------------------------------------------------------
 
 import dataclasses
@@ -56,32 +56,36 @@ class Sheet:
         self.label(name, text, box.center().x, box.center().y, port=True)
 
 
-def array(low, high, size, space, margin):
-    """Centres of as many squares of size as fit between low and high, margin kept at both ends."""
+def array(low, high, size, space, margin, anchored=False):
+    """Centres of as many squares of size as fit between low and high, margin kept at both ends.
+
+    The squares are centred in the room, or start at low when anchored."""
     room = high - low - 2 * margin
     count = int(math.floor((room + space) / (size + space) + 1e-9))
     if count < 1:
         return []
     span = count * size + (count - 1) * space
-    first = snap(low + (high - low - span) / 2 + size / 2)
+    first = snap(low + margin + size / 2) if anchored else snap(low + (high - low - span) / 2 + size / 2)
     pitch = size + space
     return [snap(first + index * pitch) for index in range(count)]
 
 
-def cuts(sheet, name, box, size, space, margin_x, margin_y):
-    """Fills box with square cuts of one layer; returns how many were placed."""
+def cuts(sheet, name, box, size, space, margin_x, margin_y, anchored=False):
+    """Fills box with square cuts of one layer; returns how many were placed.
+
+    Anchored columns start at the bottom of box instead of being centred in it."""
     placed = 0
     for x in array(box.left, box.right, size, space, margin_x):
-        for y in array(box.bottom, box.top, size, space, margin_y):
+        for y in array(box.bottom, box.top, size, space, margin_y, anchored):
             sheet.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
             placed += 1
     return placed
 
 
-def contacts(sheet, box):
+def contacts(sheet, box, anchored=False):
     """Contacts in a box of Activ or poly that Metal1 also covers."""
     margin = RULES["metal1_cont"]
-    return cuts(sheet, "Cont", box, RULES["cont"], RULES["cont_space"], margin, margin)
+    return cuts(sheet, "Cont", box, RULES["cont"], RULES["cont_space"], margin, margin, anchored)
 
 
 def vias(sheet, lower, box):
@@ -260,9 +264,11 @@ def unit(layout, name, fingers, finger_width, length, isolated=True, dummy=False
         for y in (-middle, inner.top + middle):
             contacts(sheet, db.DBox(inner.left + RULES["cont_space"], y - across,
                                     inner.right - RULES["cont_space"], y + across))
+        # Side walls are shared with neighbours of other heights, so their
+        # contacts start at the common bottom and land on one another.
         for x in (-middle, inner.right + middle):
             contacts(sheet, db.DBox(x - across, inner.bottom + RULES["cont_space"],
-                                    x + across, inner.top - RULES["cont_space"]))
+                                    x + across, inner.top - RULES["cont_space"]), anchored=True)
         sheet.rect("nBuLay", inner.enlarged(WALL - PLATE_INSET, WALL - PLATE_INSET))
 
     # Plain units keep the wall's room too, so that every bank has one row pitch.
@@ -347,12 +353,22 @@ class Slot:
     unit: Unit
 
 
-def unit_row(sheet, slots, half, dummy, y=0.0):
-    """Places the halves in slot order with a dummy at each end; returns the slots, dummies included."""
+def unit_row(sheet, slots, halves, dummy, y=0.0):
+    """Places the halves in slot order with a dummy at each end; returns the slots, dummies included.
+
+    halves maps each unit name to its half-unit. Halves of other fingers or L
+    differ in height only, so the row keeps one pitch and aligns the bottoms."""
+    pitches = {half.pitch for half in [dummy, *halves.values()]}
+    if len(pitches) != 1:
+        raise ValueError(f"halves of one row need one island width, not the pitches {sorted(pitches)}")
+    missing = sorted(set(slots) - set(halves))
+    if missing:
+        raise ValueError(f"no half-unit drawn for {missing}")
+    pitch = pitches.pop()
     placed = []
     for index, name in enumerate(["dummy"] + list(slots) + ["dummy"]):
-        chosen = dummy if name == "dummy" else half
-        x = snap(index * half.pitch)
+        chosen = dummy if name == "dummy" else halves[name]
+        x = snap(index * pitch)
         sheet.place(chosen.cell, x, y)
         placed.append(Slot(name, x, chosen))
     return placed
@@ -382,6 +398,56 @@ def ladder_segment(layout, width, length):
     return Segment(cell, heads[0], heads[1], cell.dbbox())
 
 
+def foldable(count):
+    return count >= 4 and count % 2 == 0
+
+
+def string_plan(count, folded=False):
+    """Column, tier and entry side (0 at the bottom, 1 on top) of each segment of a string, from node 0 on.
+
+    A straight string runs along one tier. A folded one, of an even count of
+    at least four, climbs from its first segment to an upper tier that runs
+    back over it, then comes down through its last segments, so that both its
+    ends lie on bottom heads of the lower tier."""
+    if not folded:
+        return [(index, 0, index % 2) for index in range(count)]
+    if not foldable(count):
+        raise ValueError(f"a folded string needs an even count of at least 4 segments, not {count}")
+    # Longest odd descent whose columns stay clear of the first segment's
+    down = max(odd for odd in range(1, count, 2) if 2 * odd + 2 <= count)
+    across = count - 1 - down
+    return ([(0, 0, 0)]
+            + [(column, 1, column % 2) for column in range(across)]
+            + [(across - 1 - index, 0, 1 - index % 2) for index in range(down)])
+
+
+def string_nodes(segment, count, x, y, pitch, folded=False, rise=0.0):
+    """The Metal1 of every node of a string drawn from x, y, with the side its first head lies on.
+
+    Node 0 is the first segment's free head and node count the last one's.
+    The upper tier of a folded string stands rise above the lower one."""
+    heads = []
+    for column, tier, entry in string_plan(count, folded):
+        origin = db.DVector(snap(x + column * pitch), snap(y + tier * rise))
+        sides = (segment.bottom.moved(origin), segment.top.moved(origin))
+        heads.append(((sides[entry], entry), (sides[1 - entry], 1 - entry)))
+    nodes = [heads[0][0]]
+    for (_, (leaving, side)), ((arriving, _), _) in zip(heads, heads[1:]):
+        nodes.append((leaving + arriving, side))
+    nodes.append(heads[-1][1])
+    return nodes
+
+
+def serpentine(sheet, segment, count, x, y, pitch, folded=False, rise=0.0):
+    """Draws a string of count segments from x, y, joined head to head; returns its nodes as string_nodes does."""
+    for column, tier, _ in string_plan(count, folded):
+        sheet.place(segment.cell, snap(x + column * pitch), snap(y + tier * rise))
+    nodes = string_nodes(segment, count, x, y, pitch, folded, rise)
+    for joined, _ in nodes[1:-1]:
+        sheet.rect("Metal1", joined)
+    return nodes
+
+
 def segment_ohms(width, length, sheet=260.0):
     """Resistance of one straight rppd from its PCell parameters, as the kit's model computes it.
 
@@ -391,3 +457,28 @@ def segment_ohms(width, length, sheet=260.0):
     if width <= 0 or length <= 0:
         raise ValueError(f"rppd needs a positive width and length, not w={width} l={length}")
     return sheet * length / (width + 0.012) + 2 * 35.0 / width
+
+
+# ----------------------------------------------------------------------------
+# Coupling capacitor
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Coupler:
+    """One cap_cmim with its plates, in its own coordinates."""
+    cell: object
+    lower: db.DBox
+    upper: db.DBox
+    extent: db.DBox
+
+
+def coupler(layout, width, length):
+    """The kit's cmim: Metal5 is its lower plate (MINUS), TopMetal1 its upper plate (PLUS)."""
+    cell = pdk.pcell(layout, "cmim", w=f"{width:g}u", l=f"{length:g}u")
+    plates = []
+    for name in ("Metal5", "TopMetal1"):
+        found = db.Region(cell.begin_shapes_rec(layout.layer(*pdk.LAYERS[name]))).merged()
+        if found.count() != 1:
+            raise pdk.KitError(f"cmim drew {found.count()} pieces of {name}, not one plate")
+        plates.append(found.bbox().to_dtype(layout.dbu))
+    return Coupler(cell, plates[0], plates[1], cell.dbbox())

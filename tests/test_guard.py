@@ -182,9 +182,14 @@ def test_command_line_fails_when_not_checked(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def generated(tmp_path_factory, record):
+def generated(tmp_path_factory, banks):
+    """The committed record's cells as GDS files, written from the session's drawing."""
     folder = tmp_path_factory.mktemp("gds")
-    return {name: varbank.write_layout(record, name, folder) for name in varbank.CELLS}
+    paths = {name: folder / f"{name}.gds" for name in varbank.CELLS}
+    for name, path in paths.items():
+        layout, _ = banks[name]
+        layout.write(str(path))
+    return paths
 
 
 def delete_bank_ring(path):

@@ -9,7 +9,7 @@ from tank import pdk
 
 def test_kit_library_has_the_pcells_we_draw():
     names = pdk.load().layout().pcell_names()
-    for name in ("rfnmos", "rppd"):
+    for name in ("rfnmos", "rppd", "cmim"):
         assert name in names
 
 

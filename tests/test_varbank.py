@@ -22,20 +22,36 @@ def texts(layout, cell, name, datatype):
     return {shape.text_string for shape in cell.shapes(layer).each() if shape.is_text()}
 
 
-def rppd_instances(layout, cell):
+def instances(layout, cell, pcell):
     found = []
     for instance in cell.each_inst():
-        if instance.cell.is_pcell_variant() and instance.cell.pcell_declaration().name() == "rppd":
+        if instance.cell.is_pcell_variant() and instance.cell.pcell_declaration().name() == pcell:
             found.append(instance.pcell_parameters_by_name())
     return found
+
+
+def rppd_instances(layout, cell):
+    return instances(layout, cell, "rppd")
+
+
+def devices(text):
+    return [line for line in text.splitlines() if "sg13_lv_nmos" in line]
+
+
+def sizes(record, name):
+    """(unit, fingers) of each unit of a cell, as the record gives them."""
+    if name == "varpair":
+        return [(unit, record.pair.fingers) for unit in record.pair.names]
+    units = record.rival if name == "varbank_rival" else record.lin
+    return list(zip(units.names, units.fingers))
 
 
 # ----------------------------------------------------------------------------
 # Ladder
 # ----------------------------------------------------------------------------
 
-def test_ladder_matches_hand_calculation(banks, record):
-    layout, bank = banks["varbank_lin"]
+def test_ladder_matches_hand_calculation(initial_banks, initial):
+    layout, bank = initial_banks["varbank_lin"]
     segments = rppd_instances(layout, bank.sheet.cell)
     assert len(segments) == 50
 
@@ -44,13 +60,25 @@ def test_ladder_matches_hand_calculation(banks, record):
     hand_total = 50 * hand_segment
     drawn = sum(segment_ohms(pdk.snap(float(p["w"].rstrip("u"))), float(p["l"].rstrip("u"))) for p in segments)
     assert drawn == pytest.approx(hand_total, rel=0.01)
-    assert record.ladder_ohms() == pytest.approx(hand_total, rel=0.01)
+    assert initial.ladder.ohms() == pytest.approx(hand_total, rel=0.01)
     assert hand_total >= 89e3
 
     hand_taps = [1.2 * node / 50 for node in (0, 3, 6, 9, 12, 15)]
-    for drawn_tap, hand_tap in zip(record.tap_volts(), hand_taps):
+    tap_volts = [initial.ladder.volts(node) for node in initial.nodes(initial.lin.taps)]
+    for drawn_tap, hand_tap in zip(tap_volts, hand_taps):
         assert drawn_tap == pytest.approx(hand_tap, rel=0.01, abs=1e-9)
-    assert max(record.tap_volts()) == pytest.approx(0.36, rel=0.01)
+    assert max(tap_volts) == pytest.approx(0.36, rel=0.01)
+
+
+def test_rival_holds_the_ladder_and_two_feed_strings_per_unit(initial_banks, initial):
+    layout, bank = initial_banks["varbank_rival"]
+    segments = rppd_instances(layout, bank.sheet.cell)
+    feeds = [p for p in segments if float(p["l"].rstrip("u")) == initial.rival.feed.length]
+    assert len(segments) == 50 + 2 * 6 * initial.rival.feed.segments
+    assert len(feeds) == 2 * 6 * initial.rival.feed.segments
+
+    # 10 segments of 260 ohm/sq over 20 um / 0.512 um plus 140 ohm of heads
+    assert initial.rival.feed.ohms() == pytest.approx(10 * (260 * 20 / 0.512 + 140), rel=0.01)
 
 
 def test_segment_resistance_matches_ngspice(tmp_path):
@@ -78,10 +106,19 @@ def test_segment_resistance_rejects_a_zero_width():
 # Sizing record
 # ----------------------------------------------------------------------------
 
-def test_record_is_marked_initial(record):
-    assert record.status == "initial"
-    assert record.fingers == 18 and record.finger_width == 2.0 and record.length == 0.22
-    assert len(record.units) == 6
+def test_record_is_marked_initial(initial):
+    assert initial.status == "initial"
+    assert initial.finger_width == 2.0
+    assert initial.lin.fingers == [18] * 6 and initial.lin.lengths == [0.22] * 6
+    assert initial.lin.arrangement == "A" and initial.rival.arrangement == "O"
+
+
+def test_rival_record_is_read_unit_by_unit(initial):
+    rival = initial.rival
+    assert len(rival.names) == len(rival.bodies) == len(rival.coupling) == 6
+    assert rival.coupling[0] == (27.0, 27.0)
+    assert (rival.feed.segments, rival.feed.width, rival.feed.length) == (10, 0.5, 20.0)
+    assert initial.nodes(rival.taps) == [0, 5, 10, 15, 20, 25]
 
 
 def test_missing_record_fails(tmp_path):
@@ -97,31 +134,47 @@ def test_garbled_record_fails(tmp_path):
 
 
 EDITS = [
-    (r"0\.072,",              "0.07201,",           "between ladder nodes"),
-    (r"0\.072, 0\.144",       "0.144, 0.072",       "rise"),
-    (r"\[ladder\]",           "[rungs]",            r"no \[ladder\] table"),
-    (r"fingers\s*=\s*18",      'fingers = "eighteen"', "fingers"),
-    (r"fingers\s*=\s*18",      "fingers = 17",       "even"),
-    (r'units\s*=\s*\["A", "B"\]', 'units = ["A"]',     "two units"),
+    (r"0\.072,",                    "0.07201,",                "between ladder nodes"),
+    (r"0\.072, 0\.144",             "0.144, 0.072",            "rise"),
+    (r"\[ladder\]",                 "[rungs]",                 r"no \[ladder\] table"),
+    (r"\[rival\]",                  "[spare]",                 r"no \[rival\] table"),
+    (r"fingers\s*=\s*\[18,",         'fingers = ["eighteen",',  "one finger count per unit"),
+    (r"fingers\s*=\s*\[18,",         "fingers = [17,",          "U1 fingers = 17 must be even"),
+    (r"fingers\s*=\s*18",            "fingers = 17",            r"\[pair\] fingers = 17 must be even"),
+    (r"lengths\s*=\s*\[0\.22, ",     "lengths = [",             "6 units need 6 lengths, not 5"),
+    (r'arrangement = "A"',          'arrangement = "C"',       "arrangement C has no generator"),
+    (r'arrangement = "O"',          'arrangement = "B"',       "none of A, C and O"),
+    (r"bodies\s*=\s*\[0\.0, 0\.12",  "bodies = [0.0, 0.24",     "body 0.24 V of U2 lies above its tap 0.12 V"),
+    (r"bodies\s*=\s*\[0\.0, 0\.12",  "bodies = [0.0, 0.1",      "body 0.1 V falls between ladder nodes"),
+    (r"coupling\s*=\s*\[\[27\.0, 27\.0\], ", "coupling = [",   "6 units need 6 coupling, not 5"),
+    (r"\[27\.0, 27\.0\],",            "[27.0],",                 r"coupling of U1 must be \[w, l\]"),
+    (r"segments = 10, ",             "",                        "feed lacks segments"),
+    (r"(taps\s*=\s*\[0\.0, 0\.072)", r"bodies = [0.0]\n\1",    "belong to arrangement O"),
+    (r'units\s*=\s*\["A", "B"\]',     'units = ["A"]',           "two units"),
 ]
 
 
-def test_tap_within_rounding_of_a_node_is_taken(tmp_path):
-    text = (ROOT / "design" / "varbank.toml").read_text().replace("0.072,", "0.0720000001,")
+def test_tap_within_rounding_of_a_node_is_taken(edited):
+    record = varbank.read_record(edited(r"0\.072,", "0.0720000001,"))
+    assert record.nodes(record.lin.taps)[1] == 3
+
+
+def test_record_under_a_generator_comment_is_read(tmp_path, initial_text):
     path = tmp_path / "varbank.toml"
-    path.write_text(text)
-    assert varbank.read_record(path).tap_nodes()[1] == 3
+    path.write_text("# Generated by tank.sizing from ngspice runs (make sizing); edit the code, not this record.\n"
+                    + initial_text)
+    assert varbank.read_record(path).rival.names == ["U1", "U2", "U3", "U4", "U5", "U6"]
+
+
+def test_body_at_or_below_its_tap_is_taken(edited):
+    record = varbank.read_record(edited(r"bodies\s*=\s*\[0\.0, 0\.12", "bodies = [0.0, 0.0"))
+    assert record.nodes(record.rival.bodies)[:2] == [0, 0]
 
 
 @pytest.mark.parametrize("pattern, replacement, message", EDITS)
-def test_edited_record_fails_with_its_reason(tmp_path, pattern, replacement, message):
-    text = (ROOT / "design" / "varbank.toml").read_text()
-    edited, count = re.subn(pattern, replacement, text, count=1)
-    assert count == 1
-    path = tmp_path / "varbank.toml"
-    path.write_text(edited)
+def test_edited_record_fails_with_its_reason(edited, pattern, replacement, message):
     with pytest.raises(varbank.RecordError, match=message):
-        varbank.read_record(path)
+        varbank.read_record(edited(pattern, replacement))
 
 
 def test_command_line_reports_a_garbled_record(tmp_path, capsys):
@@ -142,16 +195,30 @@ def test_committed_schematic_is_the_record_s(record, name):
     assert committed.startswith("* Generated by tank.varbank")
 
 
-@pytest.mark.parametrize("name, fingers", [("varbank_lin", 108), ("varbank_conv", 108), ("varpair", 36)])
-def test_one_device_per_finger_and_no_multiplier(record, name, fingers):
+@pytest.mark.parametrize("name", varbank.CELLS)
+def test_one_device_per_finger_and_no_multiplier(record, name):
+    units = sizes(record, name)
     text = varbank.schematic(record, name)
-    devices = [line for line in text.splitlines() if "sg13_lv_nmos" in line]
-    working = [line for line in devices if not line.startswith("Xdummy")]
-    assert len(working) == fingers
-    assert len(devices) == fingers + record.fingers
-    for line in devices:
+    found = devices(text)
+    working = [line for line in found if not line.startswith("Xdummy")]
+    assert len(working) == sum(fingers for _, fingers in units)
+    for unit, fingers in units:
+        assert len([line for line in working if line.startswith(f"X{unit}_")]) == fingers
+
+    # Dummies take the first unit's size
+    assert len(found) - len(working) == units[0][1]
+    for line in found:
         assert " ng=1 " in line and " rfmode=1" in line
-        assert not re.search(r"\bm\s*=", line)
+    assert not re.search(r"\bm\s*=", text)
+
+
+@pytest.mark.parametrize("name, fingers", [("varbank_lin", 108), ("varbank_rival", 108),
+                                           ("varbank_conv", 108), ("varpair", 36)])
+def test_initial_record_gives_one_device_per_finger(initial, name, fingers):
+    found = devices(varbank.schematic(initial, name))
+    working = [line for line in found if not line.startswith("Xdummy")]
+    assert len(working) == fingers
+    assert len(found) == fingers + 18
 
 
 def test_conventional_bank_has_the_linear_bank_s_width(record):
@@ -161,35 +228,89 @@ def test_conventional_bank_has_the_linear_bank_s_width(record):
     assert width("varbank_conv") == pytest.approx(width("varbank_lin"))
 
 
-def test_linear_bank_bodies_follow_the_taps(record):
-    text = varbank.schematic(record, "varbank_lin")
+def test_linear_bank_bodies_follow_the_taps(initial):
+    text = varbank.schematic(initial, "varbank_lin")
     bodies = {line.split()[0]: line.split()[4] for line in text.splitlines() if "sg13_lv_nmos" in line}
     assert bodies["XU1_1_1"] == "VSS"
     for index in range(2, 7):
         assert bodies[f"XU{index}_2_9"] == f"B{index}"
 
 
+def test_offset_bank_has_one_coupler_per_unit(initial):
+    lines = varbank.schematic(initial, "varbank_rival").splitlines()
+    couplers = [line.split() for line in lines if " cap_cmim " in line]
+    assert [words[:4] for words in couplers] == [[f"XCU{k}", "SD", f"S{k}", "cap_cmim"] for k in range(1, 7)]
+    assert all(words[4:] == ["w=27u", "l=27u"] for words in couplers)
+
+
+def test_offset_bank_feeds_each_unit_through_two_strings(initial):
+    lines = varbank.schematic(initial, "varbank_rival").splitlines()
+    feeds = [line.split() for line in lines if line.startswith("Xfeed_")]
+    assert len(feeds) == 6 * 2 * 10
+
+    def string(net):
+        found = [words for words in feeds if words[0].startswith(f"Xfeed_{net}_")]
+        high = {words[1] for words in found}
+        low = {words[2] for words in found}
+        start, end = (low - high), (high - low)
+        assert len(found) == 10 and len(start) == 1 and end == {net}
+        return start.pop()
+
+    # U1 sits on 0 V, so its strings start on VSS and keep S1 and B1 apart from it
+    assert string("S1") == string("B1") == "VSS"
+    for k, node in zip(range(2, 7), (5, 10, 15, 20, 25)):
+        assert string(f"S{k}") == string(f"B{k}") == f"ladder_{node}"
+
+
+def test_offset_bank_never_ties_a_body_to_its_source_drain(record):
+    lines = varbank.schematic(record, "varbank_rival").splitlines()
+    numbers = {unit: index + 1 for index, unit in enumerate(record.rival.names)}
+    for words in (line.split() for line in lines if "sg13_lv_nmos" in line and not line.startswith("Xdummy")):
+        k = numbers[words[0][1:].rsplit("_", 2)[0]]
+        assert words[1] == words[3] == f"S{k}"
+        assert words[4] == f"B{k}"
+
+
 # ----------------------------------------------------------------------------
 # Layouts
 # ----------------------------------------------------------------------------
 
-PORTS = {"varbank_lin": {"G", "SD", "VDD", "VSS"},
-         "varbank_conv": {"G", "SD", "VDD", "VSS"},
-         "varpair": {"G", "SDA", "SDB", "VDD", "VSS"}}
+PORTS = {"varbank_lin":   {"G", "SD", "VDD", "VSS"},
+         "varbank_rival": {"G", "SD", "VDD", "VSS"},
+         "varbank_conv":  {"G", "SD", "VDD", "VSS"},
+         "varpair":       {"G", "SDA", "SDB", "VDD", "VSS"}}
 
 
 @pytest.mark.parametrize("name", varbank.CELLS)
 def test_pins_are_labelled_on_metal_in_the_top_cell(banks, name):
     layout, bank = banks[name]
     found = set()
-    for metal in pdk.METALS:
+    for metal in pdk.METALS + ["TopMetal1"]:
         found |= texts(layout, bank.sheet.cell, metal, pdk.PIN)
     assert found == PORTS[name]
 
 
-def test_body_labels_in_the_top_cell(banks):
-    layout, bank = banks["varbank_lin"]
+def test_body_labels_in_the_top_cell(initial_banks):
+    layout, bank = initial_banks["varbank_lin"]
     assert texts(layout, bank.sheet.cell, "Metal3", pdk.TEXT) == {f"B{index}" for index in range(1, 7)}
+
+
+def test_rival_labels_its_bodies_and_source_drains(initial_banks):
+    layout, bank = initial_banks["varbank_rival"]
+    labels = {f"B{index}" for index in range(1, 7)} | {f"S{index}" for index in range(1, 7)}
+    assert texts(layout, bank.sheet.cell, "Metal3", pdk.TEXT) == labels
+
+
+def test_rival_has_one_cmim_per_unit(initial_banks, initial):
+    layout, bank = initial_banks["varbank_rival"]
+    found = instances(layout, bank.sheet.cell, "cmim")
+    assert len(found) == len(initial.rival.names)
+    assert all((p["w"], p["l"]) == ("27u", "27u") for p in found)
+
+
+def test_rival_sd_pin_sits_on_the_upper_plates(banks):
+    layout, bank = banks["varbank_rival"]
+    assert texts(layout, bank.sheet.cell, "TopMetal1", pdk.PIN) == {"SD"}
 
 
 def test_conventional_bank_sits_in_the_substrate(banks):
@@ -199,8 +320,85 @@ def test_conventional_bank_sits_in_the_substrate(banks):
     assert rppd_instances(layout, bank.sheet.cell) == []
 
 
-def test_rows_hold_twelve_halves_and_two_dummies(banks):
-    _, bank = banks["varbank_lin"]
+@pytest.mark.parametrize("name", ["varbank_lin", "varbank_rival"])
+def test_rows_hold_twelve_halves_and_two_dummies(initial_banks, name):
+    _, bank = initial_banks[name]
     names = [slot.name for slot in bank.slots]
     assert names[0] == names[-1] == "dummy"
     assert names[1:-1] == ["U1", "U2", "U3", "U4", "U5", "U6", "U6", "U5", "U4", "U3", "U2", "U1"]
+
+
+def test_unequal_units_keep_their_centroids_at_the_row_centre(edited):
+    path = edited(r"fingers\s*=\s*\[18, 18, 18, 18, 18, 18\]", "fingers = [8, 12, 16, 20, 24, 28]")
+    record = varbank.read_record(path)
+    _, bank = varbank.layout_cell(record, "varbank_lin")
+    centres = [slot.x + slot.unit.inner.center().x for slot in bank.slots]
+    middle = (centres[0] + centres[-1]) / 2
+    for name in record.lin.names:
+        found = [centre for centre, slot in zip(centres, bank.slots) if slot.name == name]
+        assert len(found) == 2 and sum(found) / 2 == pytest.approx(middle, abs=1e-6)
+    heights = {slot.name: slot.unit.inner.height() for slot in bank.slots}
+    assert heights["U1"] < heights["U6"] and heights["dummy"] == heights["U1"]
+    found = devices(varbank.schematic(record, "varbank_lin"))
+    assert len([line for line in found if line.startswith("XU6_")]) == 28
+
+
+def test_offset_bank_of_unequal_units_is_drawn(tmp_path, initial_text):
+    text = re.sub(r"(\[rival\]\s+arrangement = \"O\"\s+units\s*=.*\n)fingers\s*=.*\nlengths\s*=.*\n",
+                  r"\1fingers = [10, 14, 18, 22, 26, 30]\nlengths = [0.5, 0.22, 0.18, 0.3, 0.22, 0.13]\n", initial_text)
+    text = text.replace("bodies      = [0.0, 0.12", "bodies      = [0.0, 0.0")
+    path = tmp_path / "varbank.toml"
+    path.write_text(text)
+    record = varbank.read_record(path)
+    assert record.rival.fingers[-1] == 30 and record.rival.bodies[1] == 0.0
+    layout, bank = varbank.layout_cell(record, "varbank_rival")
+    assert len(instances(layout, bank.sheet.cell, "cmim")) == 6
+    heights = {slot.name: slot.unit.inner.height() for slot in bank.slots}
+    assert heights["U1"] != heights["U6"]
+
+
+# ----------------------------------------------------------------------------
+# Shared taps and a sized record
+# ----------------------------------------------------------------------------
+
+def bodies_of(text):
+    return {line.split()[0].split("_")[0][1:]: line.split()[4] for line in text.splitlines()
+            if "sg13_lv_nmos" in line and not line.startswith("Xdummy")}
+
+
+def test_units_on_one_tap_share_the_first_unit_s_body(nine_units):
+    assert nine_units.lin.taps == [0.024, 0.168, 0.168, 0.36, 0.36]
+    text = varbank.schematic(nine_units, "varbank_lin")
+    assert bodies_of(text) == {"U1": "B1", "U2": "B2", "U3": "B2", "U4": "B4", "U5": "B4"}
+    ladder = {line.split()[0]: line.split()[1:3] for line in text.splitlines() if line.startswith("Xladder_")}
+    assert ladder["Xladder_1"] == ["B1", "VSS"]
+    assert ladder["Xladder_7"] == ["B2", "ladder_6"]
+    assert ladder["Xladder_15"] == ["B4", "ladder_14"]
+
+
+def test_shared_taps_draw_one_labelled_line_each(nine_unit_banks):
+    layout, bank = nine_unit_banks["varbank_lin"]
+    assert texts(layout, bank.sheet.cell, "Metal3", pdk.TEXT) == {"B1", "B2", "B4"}
+
+
+def test_units_sharing_the_zero_tap_keep_their_bodies_on_vss(edited):
+    record = varbank.read_record(edited(r"0\.072,", "0.0,"))
+    assert bodies_of(varbank.schematic(record, "varbank_lin"))["U2"] == "VSS"
+    layout, bank = varbank.layout_cell(record, "varbank_lin")
+    assert texts(layout, bank.sheet.cell, "Metal3", pdk.TEXT) == {"B1", "B3", "B4", "B5", "B6"}
+
+
+def test_ladder_taps_on_neighbouring_nodes_keep_metal4_space(nine_unit_banks):
+    layout, bank = nine_unit_banks["varbank_lin"]
+    metal4 = db.Region(bank.sheet.cell.begin_shapes_rec(layout.layer(*pdk.LAYERS["Metal4"]))).merged()
+    assert metal4.space_check(int(round(0.21 / pdk.DBU))).is_empty()
+
+
+def test_offset_bank_of_nine_units_stays_compact(nine_units, nine_unit_banks):
+    layout, bank = nine_unit_banks["varbank_rival"]
+    assert len(instances(layout, bank.sheet.cell, "cmim")) == 9
+    assert len(rppd_instances(layout, bank.sheet.cell)) == 50 + 2 * 9 * nine_units.rival.feed.segments
+
+    # 15 699 um2 when first drawn over folded strings, 26 558 um2 before
+    box = bank.sheet.cell.dbbox()
+    assert box.width() * box.height() < 17000

@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# measure.py : capacitance figures from simulated data
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+GRID  = tuple(round(0.1 + 0.05 * index, 3) for index in range(21))
+SPAN  = (0.2, 1.0)
+MID   = 0.6
+STEP  = 0.05
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def curve(volts, farads, grid=GRID):
+    """A C(V) curve checked against the tuning grid, as two float arrays."""
+    volts = np.asarray(volts, dtype=float)
+    farads = np.asarray(farads, dtype=float)
+    if volts.shape != farads.shape or volts.ndim != 1:
+        raise MeasureError(f"C(V) needs one capacitance per voltage, not {volts.shape} and {farads.shape}")
+    if volts.size != len(grid) or not np.allclose(volts, grid, atol=1e-6):
+        raise MeasureError(f"C(V) is not on the tuning grid of {len(grid)} points from {grid[0]} to {grid[-1]} V")
+    if not np.all(np.isfinite(farads)):
+        raise MeasureError("C(V) holds a value that is not a finite number")
+    if np.any(farads <= 0):
+        raise MeasureError("C(V) holds a capacitance at or below zero")
+    return volts, farads
+
+
+def capacitance(current_imag, frequency, amplitude=1.0):
+    """C = Im(I) / (2 pi f V) of a small-signal current into the tank pin."""
+    if frequency <= 0 or amplitude == 0:
+        raise MeasureError(f"capacitance needs a positive frequency and an amplitude, not f={frequency} V={amplitude}")
+    return current_imag / (2 * math.pi * frequency * amplitude)
+
+
+def ratio(volts, farads):
+    """Cmax / Cmin over the grid."""
+    _, farads = curve(volts, farads)
+    return float(farads.max() / farads.min())
+
+
+def slope_deviation(volts, farads):
+    """Largest deviation of dC/dV from the least-squares slope over the span, in percent of that slope.
+
+    dC/dV is taken by central differences at each grid point of the span."""
+    volts, farads = curve(volts, farads)
+    return float(slope_deviations(volts, farads[np.newaxis, :])[0])
+
+
+def slope_deviations(volts, curves):
+    """slope_deviation of each row of a matrix of curves on the grid, unchecked."""
+    volts = np.asarray(volts, dtype=float)
+    inside = np.flatnonzero((volts >= SPAN[0] - 1e-9) & (volts <= SPAN[1] + 1e-9))
+    span = volts[inside]
+    centred = span - span.mean()
+    slope = (curves[:, inside] @ centred) / (centred @ centred)
+    if np.any(np.abs(slope) <= 1e-9 * np.abs(curves[:, inside]).mean(axis=1)):
+        raise MeasureError("C(V) has no slope over the span, so no deviation can be taken")
+    local = (curves[:, inside + 1] - curves[:, inside - 1]) / (volts[inside + 1] - volts[inside - 1])
+    return 100 * np.max(np.abs(local - slope[:, np.newaxis]), axis=1) / np.abs(slope)
+
+
+def at(volts, farads, point=MID):
+    """C at one grid point."""
+    volts, farads = curve(volts, farads)
+    found = np.flatnonzero(np.abs(volts - point) < 1e-6)
+    if found.size != 1:
+        raise MeasureError(f"{point} V is not a grid point")
+    return float(farads[found[0]])
+
+
+def cmid_deviation(cmid, typical):
+    """|C(0.6 V) / C_typ - 1| in percent."""
+    if not (math.isfinite(cmid) and math.isfinite(typical)) or typical <= 0 or cmid <= 0:
+        raise MeasureError(f"mid-tune C {cmid} and typical C {typical} must be positive numbers")
+    return 100 * abs(cmid / typical - 1)
+
+
+# ----------------------------------------------------------------------------
+# Raw files
+# ----------------------------------------------------------------------------
+
+def read_raw(path):
+    """Vectors of the first plot of an ngspice ASCII raw file, by lower-case name.
+
+    Complex values come back as complex arrays."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read the raw file {path}: {error}") from None
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip().lower()] = value.strip()
+        index += 1
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} is not an ngspice ASCII raw file") from None
+    complex_values = "complex" in header.get("flags", "")
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise MeasureError(f"{path}: garbled variable line {line!r}")
+        name = fields[1].lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+    body = lines[index + 1 + count:]
+    if not body or not body[0].startswith("Values:"):
+        raise MeasureError(f"{path}: no Values section")
+    numbers = " ".join(body[1:]).split()
+    expected = points * (count + 1)
+    if len(numbers) != expected:
+        raise MeasureError(f"{path}: {len(numbers)} fields where {points} points of {count} vectors need {expected}")
+
+    def number(text):
+        try:
+            if complex_values:
+                real, _, imag = text.partition(",")
+                return complex(float(real), float(imag))
+            return float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: {text!r} is not a number") from None
+
+    table = np.array([number(text) for text in numbers]).reshape(points, count + 1)
+    return {name: table[:, column + 1] for column, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Junctions
+# ----------------------------------------------------------------------------
+
+def junction_forward(vectors, drain, rail, prefix="xdut."):
+    """Most forward bias of any junction over a sweep, signed.
+
+    Bodies are the vectors named <prefix>b<k>. A unit's source and drain is
+    <prefix>s<k> where that exists, and the net drain otherwise. Each body is
+    checked against its source and drain and against nBuLay on the rail, and
+    the substrate against the NWell on the rail."""
+    bodies = {name[len(prefix) + 1:]: values for name, values in vectors.items()
+              if name.startswith(prefix + "b") and name[len(prefix) + 1:].isdigit()}
+    if not bodies:
+        raise MeasureError(f"no body vectors {prefix}b<k> in the sweep")
+    for name in (drain, rail):
+        if name not in vectors:
+            raise MeasureError(f"no vector {name} in the sweep")
+    worst = float(np.max(-vectors[rail]))
+    for number, body in bodies.items():
+        source = vectors.get(f"{prefix}s{number}", vectors[drain])
+        worst = max(worst, float(np.max(body - source)), float(np.max(body - vectors[rail])))
+    return worst

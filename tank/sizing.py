@@ -1,0 +1,1117 @@
+# ----------------------------------------------------------------------------
+# sizing.py : sizing study of the varactor banks
+# ----------------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import dataclasses
+import hashlib
+import json
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+from .primitives import segment_ohms
+
+ROOT   = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "design" / "varbank.toml"
+LIMITS = ROOT / "signoff" / "varbank.limits.toml"
+BUILD  = ROOT / "build" / "sizing"
+
+VTH_SHIFT = "Vth-shift test failed"
+
+
+# ----------------------------------------------------------------------------
+# Study settings
+# ----------------------------------------------------------------------------
+
+VSB            = tuple(round(-0.3 + 0.1 * index, 3) for index in range(17))
+FORWARD        = 0.3          # V, most forward bias of any junction
+FIT_TOLERANCE  = 0.005        # V, fitted against simulated Vth shift
+DRAIN          = 0.05         # V, drain above source in the Vth sweep
+SQUARE_CURRENT = 100e-9       # A per W/L square at threshold
+SWING          = 0.3          # V, single-ended tank amplitude until the vco bench reads it
+FINGER_WIDTH   = 2.0          # um
+TOTAL_FINGERS  = 108          # the initial bank's width, kept for every candidate
+LENGTHS        = (0.15, 0.18, 0.22, 0.26, 0.30)
+UNIT_LENGTH    = 0.22         # um, the unit of the thesis recipe and of varpair
+UNIT_FINGERS   = 18           # fingers of that unit
+FREQUENCIES    = (1e9, 5e9)
+
+# Tank-net wiring of the initial varbank_lin: 90.3 fF over 108 fingers, read
+# from signoff's capacitance extraction of the G net.
+WIRING = 0.836e-15            # F per finger
+
+# Ladder of the record: 50 rppd segments of 0.5 x 3.4 um on the 1.2 V rail
+RAIL        = 1.2
+SEGMENTS    = 50
+SEGMENT     = (0.5, 3.4)      # um
+
+# Arrangement O: coupling cmim per finger and one feed resistor per net. The
+# first drawn varbank_rival put about 18 fF of wiring on each 18-finger unit's
+# source-drain net and 15 fF on its body net, to nets at AC ground.
+SOURCE_WIRING = 1.0e-15       # F per finger
+BODY_WIRING   = 0.8e-15       # F per finger
+COUPLINGS   = (30e-15, 60e-15, 120e-15)
+CMIM_AREA   = 1.5e-15         # F/um2
+CMIM_EDGE   = 0.04e-15        # F/um
+FEED        = (10, 0.5, 20.0) # rppd segments, width and length in um
+
+# Island of a nine-finger half-unit at L = 0.22 um, from tank.primitives
+ISLAND = (5.1, 9.02)          # um
+
+CROSSINGS = [
+    # slow MOS with fast passives, and fast MOS with slow passives on the low supply
+    dict(name="slow_cold", process="ss", vdd=1.08, vreg=1.17, temp=-40, res="bcs", cap="bcs"),
+    dict(name="fast_hot",  process="ff", vdd=1.08, vreg=1.17, temp=125, res="wcs", cap="wcs"),
+]
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+class VthShiftError(SizingError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    vreg: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def libraries(self):
+        return spice.corner_libraries(self.process, self.res, self.cap)
+
+    def tap(self, volts):
+        """A ladder tap at this corner's rail, given at the nominal rail."""
+        return volts * self.vdd / RAIL
+
+
+def corners(path=LIMITS):
+    """The locked corners, tt first."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the corners from {path}: {error}") from None
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            found.append(Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
+                                vreg=float(entry["params"]["vreg"]), temp=float(entry["temp"]),
+                                res=entry.get("res", "typ"), cap=entry.get("cap", "typ")))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: corner {entry.get('name')!r} lacks {error}") from None
+    if not found or found[0].name != "tt":
+        raise SizingError(f"{path} must list the tt corner first")
+    return found
+
+
+def crossings():
+    return [Corner(**entry) for entry in CROSSINGS]
+
+
+# ----------------------------------------------------------------------------
+# Vth against VSB
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Fit:
+    vth0: float
+    gamma: float
+    phi: float          # 2 phi_F
+    worst: float        # largest shift error, V
+
+
+def sweep_biases(vsb_values, source=0.0, drain=DRAIN):
+    """Source, drain and body voltage of each point of the Vth sweep."""
+    points = []
+    for vsb in vsb_values:
+        body = source - vsb
+        points.append((vsb, source, source + drain, body))
+    return points
+
+
+def refuse_forward(points):
+    """Raises the Vth-shift failure when any point puts the body more than FORWARD forward."""
+    forward, vsb = max((body - min(source, drain), vsb) for vsb, source, drain, body in points)
+    if forward > FORWARD + 1e-9:
+        raise VthShiftError(f"{VTH_SHIFT}: the sweep would put the body {forward:.2f} V forward "
+                            f"at VSB = {vsb:+.1f} V, over the {FORWARD} V allowed")
+
+
+def vth_deck(corner, length, points):
+    threshold = SQUARE_CURRENT * FINGER_WIDTH / length
+    lines = [f"* Vth against VSB, one finger, {corner.name}",
+             corner.libraries(),
+             f".temp {corner.temp:g}",
+             f"vd drain 0 dc {points[0][2]:g}",
+             f"vs source 0 dc {points[0][1]:g}",
+             f"vb body 0 dc {points[0][3]:g}",
+             "vg gate 0 dc 0",
+             f"xm drain gate source body sg13_lv_nmos w={FINGER_WIDTH:g}u l={length:g}u ng=1 rfmode=1 pre_layout=0",
+             ".control"]
+    for index, (_, source, drain, body) in enumerate(points):
+        lines += [f"alter vs dc = {source:g}",
+                  f"alter vd dc = {drain:g}",
+                  f"alter vb dc = {body:g}",
+                  f"dc vg {source:g} {source + 1.6:g} 0.002",
+                  "let drain_current = -i(vd)",
+                  f"meas dc gate_{index} when drain_current = {threshold:g} cross=1",
+                  f"let vth_{index} = gate_{index} - {source:g}",
+                  f"print vth_{index}"]
+    lines += ["echo finished = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_vth(corner, length, folder):
+    """Constant-current Vth of one finger at each VSB of the sweep."""
+    points = sweep_biases(VSB)
+    refuse_forward(points)
+    names = [f"vth_{index}" for index in range(len(points))]
+    try:
+        found = spice.run(vth_deck(corner, length, points), folder, f"vth_{corner.name}", names)
+    except spice.SpiceError as error:
+        raise VthShiftError(f"{VTH_SHIFT}: {error}") from None
+    return np.array([point[0] for point in points]), np.array([found[name] for name in names])
+
+
+def fit_body_effect(vsb, vth):
+    """Least-squares Vth0, gamma and 2 phi_F of Vth = Vth0 + gamma (sqrt(2phiF + VSB) - sqrt(2phiF))."""
+    vsb, vth = np.asarray(vsb, float), np.asarray(vth, float)
+    if vsb.size < 3 or vsb.shape != vth.shape or not np.all(np.isfinite(vth)):
+        raise SizingError("the body-effect fit needs three or more finite Vth points")
+
+    def solve(phi):
+        term = np.sqrt(phi + vsb) - math.sqrt(phi)
+        matrix = np.column_stack([np.ones_like(vsb), term])
+        (vth0, gamma), *_ = np.linalg.lstsq(matrix, vth, rcond=None)
+        error = vth0 + gamma * term - vth
+        return float(error @ error), vth0, gamma
+
+    # Linear in Vth0 and gamma for a given 2 phi_F, so scan 2 phi_F and refine
+    low = max(0.05, -vsb.min() + 1e-3)
+    scan = np.linspace(low, 3.0, 600)
+    errors = [solve(phi)[0] for phi in scan]
+    best = int(np.argmin(errors))
+    left, right = scan[max(best - 1, 0)], scan[min(best + 1, len(scan) - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        first, second = right - golden * (right - left), left + golden * (right - left)
+        if solve(first)[0] < solve(second)[0]:
+            right = second
+        else:
+            left = first
+    phi = (left + right) / 2
+    _, vth0, gamma = solve(phi)
+    return Fit(float(vth0), float(gamma), float(phi), 0.0)
+
+
+def shift_errors(vsb, vth, fit):
+    """Simulated shift from VSB = 0 against the fitted one, at each point."""
+    vsb, vth = np.asarray(vsb, float), np.asarray(vth, float)
+    zero = np.flatnonzero(np.abs(vsb) < 1e-9)
+    if zero.size != 1:
+        raise SizingError("the Vth sweep must hold VSB = 0 once")
+    simulated = vth - vth[zero[0]]
+    fitted = fit.gamma * (np.sqrt(fit.phi + vsb) - math.sqrt(fit.phi))
+    return simulated - fitted
+
+
+def check_vth_shift(corner, vsb, vth):
+    """The Vth-shift test on one corner's sweep; returns the fit or raises VthShiftError."""
+    vsb, vth = np.asarray(vsb, float), np.asarray(vth, float)
+    steps = np.diff(vth)
+    if np.any(steps <= 0):
+        index = int(np.argmin(steps))
+        raise VthShiftError(f"{VTH_SHIFT}: at {corner}, Vth does not rise from VSB = {vsb[index]:+.1f} V "
+                            f"to {vsb[index + 1]:+.1f} V ({vth[index]:.4f} to {vth[index + 1]:.4f} V)")
+    fit = fit_body_effect(vsb, vth)
+    errors = shift_errors(vsb, vth, fit)
+    index = int(np.argmax(np.abs(errors)))
+    fit.worst = float(abs(errors[index]))
+    if fit.worst > FIT_TOLERANCE:
+        raise VthShiftError(f"{VTH_SHIFT}: at {corner}, the fit misses the shift at VSB = {vsb[index]:+.1f} V "
+                            f"by {1e3 * fit.worst:.1f} mV, over {1e3 * FIT_TOLERANCE:.0f} mV")
+    return fit
+
+
+def vth_shift_test(length=UNIT_LENGTH, folder=BUILD / "vth"):
+    """Sweeps, fits and checks Vth against VSB at every locked corner."""
+    fits, sweeps = {}, {}
+    for corner in corners():
+        vsb, vth = simulate_vth(corner, length, Path(folder) / corner.name)
+        fits[corner.name] = check_vth_shift(corner.name, vsb, vth)
+        sweeps[corner.name] = (vsb, vth)
+    return fits, sweeps
+
+
+# ----------------------------------------------------------------------------
+# Unit C-V families
+# ----------------------------------------------------------------------------
+
+# A family is one finger per tap, every finger on its own tank source, so that
+# one deck gives the C(V) of each tap at once. Taps are given at the nominal
+# rail and follow the corner's rail, as the ladder's do.
+
+@dataclasses.dataclass(frozen=True)
+class Family:
+    arrangement: str
+    corner: Corner
+    length: float
+    taps: tuple             # V at the nominal rail
+    coupling: float = 0.0   # F per finger, arrangement O only
+    tied: bool = False      # arrangement O with each body on its source-drain net
+
+
+def node_volts(node):
+    """A ladder node's tap at the nominal rail."""
+    return round(RAIL * node / SEGMENTS, 6)
+
+
+def feed_ohms():
+    segments, width, length = FEED
+    return segments * segment_ohms(width, length)
+
+
+def well_finger():
+    """dpwdnw size whose bottom and edge equal one finger's share of a half-unit island."""
+    width, height = ISLAND
+    return width + 2.1, height + 2.1, 1.0 / 9
+
+
+def finger_line(name, drain, gate, source, body, length):
+    return (f"x{name} {drain} {gate} {source} {body} sg13_lv_nmos "
+            f"w={FINGER_WIDTH:g}u l={length:g}u ng=1 rfmode=1 pre_layout=0")
+
+
+def family_circuit(family):
+    """Netlist lines of every setting's finger, its tank source and its parasitics."""
+    corner, lines, nodesets = family.corner, [], []
+    for index, tap in enumerate(family.taps):
+        volts = corner.tap(tap)
+        tank = f"tank{index}"
+        lines.append(f"c_wire{index} {tank} 0 {WIRING:g}")
+        if family.arrangement == "A":
+            lines += [f"v_tank{index} {tank} 0 dc {corner.vreg:g} ac 1",
+                      f"v_body{index} body{index} 0 dc {volts:g}",
+                      finger_line(f"m{index}", "tune", tank, "tune", f"body{index}", family.length)]
+        elif family.arrangement == "C":
+            lines += [f"v_tank{index} {tank} 0 dc {corner.vreg / 2:g} ac 1",
+                      f"v_body{index} body{index} 0 dc {volts:g}",
+                      finger_line(f"m{index}", tank, "tune", tank, f"body{index}", family.length)]
+        elif family.arrangement == "O":
+            # One finger's share of the unit's cmim, feeds and island well
+            share = UNIT_FINGERS
+            side = cmim_side(family.coupling)
+            width, height, part = well_finger()
+            body = f"drain{index}" if family.tied else f"body{index}"
+            lines += [f"v_tank{index} {tank} 0 dc {corner.vreg:g} ac 1",
+                      f"x_coupling{index} {tank} drain{index} cap_cmim w={side:.4g}u l={side:.4g}u",
+                      f"v_tap{index} tap{index} 0 dc {volts:g}",
+                      f"r_drain{index} drain{index} tap{index} {feed_ohms() * share:g}"]
+            if not family.tied:
+                lines.append(f"r_body{index} body{index} tap{index} {feed_ohms() * share:g}")
+            lines += [f"x_well{index} {body} vdd dpwdnw w={width:g}u l={height:g}u mf={part:.6g}",
+                      f"c_source{index} drain{index} 0 {SOURCE_WIRING:g}",
+                      f"c_body{index} {body} 0 {BODY_WIRING:g}",
+                      finger_line(f"m{index}", f"drain{index}", "tune", f"drain{index}", body, family.length)]
+            nodesets += [f"v(drain{index})={volts:g}"] + ([] if family.tied else [f"v(body{index})={volts:g}"])
+        else:
+            raise SizingError(f"unknown arrangement {family.arrangement!r}")
+    lines += [f"v_rail vdd 0 dc {corner.vdd:g}", "v_tune tune 0 dc 'tune'"]
+    if nodesets:
+        # The well diode has a second DC solution far below the rail; start at the taps.
+        lines.append(".nodeset " + " ".join(nodesets))
+    return lines
+
+
+def family_deck(family):
+    corner = family.corner
+    lines = [f"* C-V family, arrangement {family.arrangement}, {corner.name}, L = {family.length:g} um",
+             corner.libraries(),
+             f".temp {corner.temp:g}", ".param tune = 0.1"]
+    lines += family_circuit(family)
+    lines.append(".control")
+    for point, volts in enumerate(measure.GRID):
+        lines += [f"alterparam tune = {volts:g}", "reset", "ac lin 1 1e9 1e9"]
+        for index in range(len(family.taps)):
+            lines += [f"let c1_{index}_{point} = -imag(i(v_tank{index}))/(2*pi*1e9)",
+                      f"print c1_{index}_{point}"]
+        lines.append("ac lin 1 5e9 5e9")
+        for index in range(len(family.taps)):
+            lines += [f"let c5_{index}_{point} = -imag(i(v_tank{index}))/(2*pi*5e9)",
+                      f"let g5_{index}_{point} = -real(i(v_tank{index}))",
+                      f"print c5_{index}_{point} g5_{index}_{point}"]
+    lines += ["echo finished = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def junction_deck(family, tunes=(0.1, 0.6, 1.1)):
+    """Settled transient of arrangement O's fingers with the tank swinging by SWING.
+
+    Prints the most forward instantaneous bias of each finger's source-drain to
+    body and body to nBuLay junctions."""
+    corner = family.corner
+    lines = [f"* junctions under swing, arrangement O, {corner.name}, L = {family.length:g} um",
+             corner.libraries(), f".temp {corner.temp:g}", ".param tune = 0.1"]
+    # Drive each tank through 10 ohm, which keeps the cmim's 55 mohm from
+    # stalling the first time steps against an ideal source.
+    for line in family_circuit(family):
+        if line.startswith("v_tank"):
+            name, node = line.split()[:2]
+            lines.append(f"r_source{node[4:]} {node}_source {node} 10")
+            line = f"{name} {node}_source 0 dc {corner.vreg:g} sin({corner.vreg:g} {SWING:g} 5e9)"
+        lines.append(line)
+    lines.append(".control")
+    for point, volts in enumerate(tunes):
+        # A 1 ps first step; at 4 ps some fingers stall at the start
+        lines += [f"alterparam tune = {volts:g}", "reset", "tran 1p 3n"]
+        for index in range(len(family.taps)):
+            lines += [f"let sd_{index} = v(body{index}) - v(drain{index})",
+                      f"let well_{index} = v(body{index}) - v(vdd)",
+                      f"meas tran sd_{index}_{point} max sd_{index} from=2n to=3n",
+                      f"meas tran well_{index}_{point} max well_{index} from=2n to=3n"]
+    lines += ["echo finished = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n", len(tunes)
+
+
+def ladder_deck(corner):
+    width, length = SEGMENT
+    lines = [f"* ladder current, {corner.name}", corner.libraries(), f".temp {corner.temp:g}",
+             f"v_rail node{SEGMENTS} 0 dc {corner.vdd:g}"]
+    for index in range(SEGMENTS):
+        low = "0" if index == 0 else f"node{index}"
+        lines.append(f"x_segment{index} node{index + 1} {low} 0 rppd w={width:g}u l={length:g}u b=0")
+    lines += [".control", "op", "let i_ladder = -i(v_rail)*1e6", "print i_ladder",
+              "echo finished = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Simulation runs
+# ----------------------------------------------------------------------------
+
+def cached_run(deck, folder, name, wants=()):
+    """spice.run, skipped when the same deck already ran in folder."""
+    folder = Path(folder)
+    digest = hashlib.sha256(deck.encode()).hexdigest()
+    cache = folder / f"{name}.json"
+    if cache.is_file():
+        stored = json.loads(cache.read_text())
+        if stored.get("deck") == digest and all(want.lower() in stored["values"] for want in wants):
+            return stored["values"]
+    found = spice.run(deck, folder, name, wants)
+    cache.write_text(json.dumps({"deck": digest, "values": found}))
+    return found
+
+
+def family_name(family):
+    coupling = f"_{family.coupling * 1e15:g}f" if family.arrangement == "O" else ""
+    coupling += "_tied" if family.tied else ""
+    digest = hashlib.sha256(repr(family.taps).encode()).hexdigest()[:8]
+    return f"{family.arrangement}_{family.corner.name}_{family.length:g}{coupling}_{digest}"
+
+
+def run_family(family, folder):
+    """{tap: (C at 1 GHz, C at 5 GHz, G at 5 GHz)} over the grid, per finger."""
+    name = family_name(family)
+    points = range(len(measure.GRID))
+    wants = [f"{kind}_{index}_{point}" for index in range(len(family.taps))
+             for point in points for kind in ("c1", "c5", "g5")]
+    found = cached_run(family_deck(family), Path(folder) / name, "family", wants)
+    table = {}
+    for index, tap in enumerate(family.taps):
+        table[tap] = np.array([[found[f"{kind}_{index}_{point}"] for point in points]
+                               for kind in ("c1", "c5", "g5")])
+    return table
+
+
+def run_junctions(family, folder):
+    """{tap: most forward bias} of arrangement O under the tank swing."""
+    deck, count = junction_deck(family)
+    wants = [f"{kind}_{index}_{point}" for index in range(len(family.taps))
+             for point in range(count) for kind in ("sd", "well")]
+    found = cached_run(deck, Path(folder) / family_name(family), "junction", wants)
+    return {tap: max(found[f"{kind}_{index}_{point}"] for point in range(count) for kind in ("sd", "well"))
+            for index, tap in enumerate(family.taps)}
+
+
+def run_ladder(corner, folder):
+    return cached_run(ladder_deck(corner), Path(folder) / f"ladder_{corner.name}", "ladder", ["i_ladder"])["i_ladder"]
+
+
+def jobs():
+    """Parallel ngspice runs, one thread each; SIZING_JOBS overrides the count."""
+    return max(1, int(os.environ.get("SIZING_JOBS", min(6, os.cpu_count() or 1))))
+
+
+def run_all(tasks):
+    """Runs (function, argument, folder) tasks in parallel; returns results in order."""
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs()) as pool:
+        futures = [pool.submit(function, argument, folder) for function, argument, folder in tasks]
+        return [future.result() for future in futures]
+
+
+# ----------------------------------------------------------------------------
+# Candidates
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    fingers: int
+    length: float
+    tap: float              # V at the nominal rail; body tap in A and C, source-drain and body tap in O
+
+
+@dataclasses.dataclass(frozen=True)
+class Candidate:
+    arrangement: str
+    units: tuple
+    coupling: float = 0.0   # F per finger, arrangement O only
+
+
+@dataclasses.dataclass
+class Figures:
+    ratio_1g: float
+    ratio_5g: float
+    slope_dev_1g: float
+    slope_dev_5g: float
+    cmid: float             # F at 0.6 V and 1 GHz
+    cmid_dev: float         # % against the typical corner
+    junction: float         # V, most forward, signed
+    q_mid_5g: float
+    wiring_headroom: float  # F of further tank wiring before a ratio falls to its limit
+    series_budget: float    # ohm of series wiring before q_mid falls to its limit
+
+
+def limits(path=LIMITS):
+    """{row: (least, most)} of the locked specification."""
+    data = tomllib.loads(Path(path).read_text())
+    return {row["name"]: (row.get("min"), row.get("max")) for row in data.get("spec", [])}
+
+
+class Tables:
+    """Simulated families and junctions, looked up by unit and corner."""
+
+    def __init__(self):
+        self.families = {}
+        self.junctions = {}
+
+    def curve(self, arrangement, corner, unit, coupling):
+        key = (arrangement, corner.name, unit.length, coupling if arrangement == "O" else 0.0)
+        try:
+            return self.families[key][round(unit.tap, 6)]
+        except KeyError:
+            raise SizingError(f"no simulated family for {arrangement} at {corner.name}, "
+                              f"L = {unit.length} um, tap {unit.tap} V") from None
+
+    def junction(self, corner, unit, coupling):
+        try:
+            return self.junctions[(corner.name, unit.length, coupling)][round(unit.tap, 6)]
+        except KeyError:
+            raise SizingError(f"no junction run for O at {corner.name}, L = {unit.length} um, tap {unit.tap} V") from None
+
+
+def junction_forward(candidate, corner, tables):
+    """Most forward bias of any junction over the tuning range, tank at its trough."""
+    taps = [corner.tap(unit.tap) for unit in candidate.units]
+    well = max(taps) - corner.vdd
+    substrate = -corner.vdd
+    if candidate.arrangement == "A":
+        drain = max(taps) - measure.GRID[0]
+    elif candidate.arrangement == "C":
+        drain = max(taps) - (corner.vreg / 2 - SWING)
+    else:
+        drain = max(tables.junction(corner, unit, candidate.coupling) for unit in candidate.units)
+    return max(drain, well, substrate)
+
+
+def bank_curves(candidate, tables, corner_list):
+    """C at 1 and 5 GHz and G at 5 GHz of the bank, one row per corner."""
+    rows = []
+    for corner in corner_list:
+        rows.append(sum(unit.fingers * tables.curve(candidate.arrangement, corner, unit, candidate.coupling)
+                        for unit in candidate.units))
+    stacked = np.array(rows)
+    return stacked[:, 0, :], stacked[:, 1, :], stacked[:, 2, :]
+
+
+def figures(candidate, tables, corner_list, rows):
+    """Every predicted figure at each corner, as arrays in corner order; C_typ is the first corner's."""
+    grid = np.array(measure.GRID)
+    middle = measure.GRID.index(measure.MID)
+    ratio_limit, q_limit = rows["ratio_1g"][0], rows["q_mid"][0]
+    omega = 2 * math.pi * 5e9
+    c1, c5, g5 = bank_curves(candidate, tables, corner_list)
+    cmid = c1[:, middle]
+    q_mid = omega * c5[:, middle] / g5[:, middle]
+    return dict(
+        ratio_1g        = c1.max(axis=1) / c1.min(axis=1),
+        ratio_5g        = c5.max(axis=1) / c5.min(axis=1),
+        slope_dev_1g    = measure.slope_deviations(grid, c1),
+        slope_dev_5g    = measure.slope_deviations(grid, c5),
+        cmid            = cmid,
+        cmid_dev        = 100 * np.abs(cmid / cmid[0] - 1),
+        junction        = np.array([junction_forward(candidate, corner, tables) for corner in corner_list]),
+        q_mid_5g        = q_mid,
+        wiring_headroom = np.minimum(c1.max(axis=1) - ratio_limit * c1.min(axis=1),
+                                     c5.max(axis=1) - ratio_limit * c5.min(axis=1)) / (ratio_limit - 1),
+        series_budget   = (1 / q_limit - 1 / q_mid) / (omega * c5[:, middle]))
+
+
+def worsts(found, candidate):
+    """The worst value of each binding figure over the corners."""
+    return {"ratio_1g":    float(found["ratio_1g"].min()),
+            "ratio_5g":    float(found["ratio_5g"].min()),
+            "slope_1g":    float(found["slope_dev_1g"].max()),
+            "slope_5g":    float(found["slope_dev_5g"].max()),
+            "cmid_corner": float(found["cmid_dev"].max()),
+            "junction":    float(found["junction"].max()),
+            "q_mid":       float(found["q_mid_5g"].min()),
+            "area":        area_estimate(candidate)}
+
+
+def shortfalls(candidate, found, rows):
+    """Each binding row that the candidate misses, with its worst figure."""
+    missed = {}
+    for row, value in worsts(found, candidate).items():
+        low, high = rows[row]
+        if (low is not None and value < low) or (high is not None and value > high):
+            missed[row] = value
+    return missed
+
+
+def score(candidate, found, rows):
+    """Worst slope deviation, plus a steep penalty for each other binding row missed."""
+    worst = worsts(found, candidate)
+    penalty = (1e4 * max(0.0, rows["ratio_1g"][0] - min(worst["ratio_1g"], worst["ratio_5g"]))
+               + 1e4 * max(0.0, worst["junction"] - rows["junction"][1])
+               + 1e2 * max(0.0, worst["cmid_corner"] - rows["cmid_corner"][1])
+               + 1e1 * max(0.0, rows["q_mid"][0] - worst["q_mid"])
+               + 1e-1 * max(0.0, worst["area"] - rows["area"][1]))
+    return max(worst["slope_1g"], worst["slope_5g"]) + penalty
+
+
+def area_estimate(candidate):
+    """Cell area from a fit to drawn banks of 4 to 10 units, within about 10 %.
+
+    The tallest half-unit, the distinct body lines of A and C, and in O the
+    cmim shelves or the folded feed strings set the height; the row sets the
+    width."""
+    count = len(candidate.units)
+    tallest = max(unit.fingers / 2 * (unit.length + 0.38) for unit in candidate.units)
+    width = 12.6 * count + 20.36
+    if candidate.arrangement != "O":
+        lines = len({unit.tap for unit in candidate.units})
+        return width * (20.85 + tallest + 1.10 * lines)
+    shelf = 12.6 * count + 13.8
+    sides = sorted((cmim_side(candidate.coupling * unit.fingers) for unit in candidate.units), reverse=True)
+    shelves = []
+    for side in sides:
+        for row in shelves:
+            if sum(item + 1.2 for item in row) + len(row) + side + 1.2 <= shelf:
+                row.append(side)
+                break
+        else:
+            shelves.append([side])
+    caps = sum(max(row) + 1.2 for row in shelves) + len(shelves) - 1
+    segments, _, length = FEED
+    feeds = length + 1.22 if 2 * count * (0.86 * segments + 1.04) <= shelf else 2 * length + 3.64
+    return width * (17.94 + tallest + 3.67 * count + max(caps, feeds))
+
+
+def cmim_side(farads):
+    """Side of a square cap_cmim of the given capacitance."""
+    edge, plate = 4 * CMIM_EDGE, CMIM_AREA
+    return (-edge + math.sqrt(edge * edge + 4 * plate * farads)) / (2 * plate)
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Space:
+    """What the search may change in one attempt."""
+    arrangement: str
+    taps: tuple             # allowed taps, V at the nominal rail, rising
+    lengths: tuple
+    couplings: tuple = (0.0,)
+    counts: tuple = (6,)
+    unequal: bool = True    # unit widths may differ
+
+
+def spread(count, total=TOTAL_FINGERS):
+    """Even finger counts per unit, as equal as they can be, summing to total."""
+    pairs = total // 2
+    return [2 * (pairs // count + (1 if index < pairs % count else 0)) for index in range(count)]
+
+
+def uniform(space, count, length, coupling, top=None):
+    """Equal units with taps spread evenly over the allowed range."""
+    taps = space.taps if top is None else tuple(tap for tap in space.taps if tap <= top + 1e-9)
+    picks = [taps[round(index * (len(taps) - 1) / max(count - 1, 1))] for index in range(count)]
+    return Candidate(space.arrangement,
+                     tuple(Unit(fingers, length, tap) for fingers, tap in zip(spread(count), picks)),
+                     coupling)
+
+
+def neighbours(candidate, space):
+    """Every candidate one step away: a tap, a length, a coupling, or a finger pair moved."""
+    units = list(candidate.units)
+    taps, lengths, couplings = list(space.taps), list(space.lengths), list(space.couplings)
+    for index, unit in enumerate(units):
+        place = taps.index(unit.tap)
+        for step in (-1, 1):
+            if 0 <= place + step < len(taps):
+                changed = units.copy()
+                changed[index] = dataclasses.replace(unit, tap=taps[place + step])
+                yield dataclasses.replace(candidate, units=tuple(changed))
+        place = lengths.index(unit.length)
+        for step in (-1, 1):
+            if 0 <= place + step < len(lengths):
+                changed = units.copy()
+                changed[index] = dataclasses.replace(unit, length=lengths[place + step])
+                yield dataclasses.replace(candidate, units=tuple(changed))
+    if space.unequal:
+        for giver, taker in ((a, b) for a in range(len(units)) for b in range(len(units)) if a != b):
+            if units[giver].fingers >= 6:
+                changed = units.copy()
+                changed[giver] = dataclasses.replace(units[giver], fingers=units[giver].fingers - 2)
+                changed[taker] = dataclasses.replace(units[taker], fingers=units[taker].fingers + 2)
+                yield dataclasses.replace(candidate, units=tuple(changed))
+    place = couplings.index(candidate.coupling)
+    for step in (-1, 1):
+        if 0 <= place + step < len(couplings):
+            yield dataclasses.replace(candidate, coupling=couplings[place + step])
+
+
+def climb(candidate, space, judge, steps=400):
+    """Steepest descent over neighbours, at most steps moves."""
+    best, best_score = candidate, judge(candidate)
+    for _ in range(steps):
+        scored = [(judge(other), index, other) for index, other in enumerate(neighbours(best, space))]
+        if not scored:
+            break
+        value, _, other = min(scored, key=lambda item: (item[0], item[1]))
+        if value >= best_score - 1e-9:
+            break
+        best, best_score = other, value
+    return best, best_score
+
+
+def kick(candidate, space, generator, moves=4):
+    """A few random steps away from a local best, drawn from a seeded generator."""
+    for _ in range(moves):
+        options = list(neighbours(candidate, space))
+        candidate = options[int(generator.integers(len(options)))]
+    return candidate
+
+
+def search(space, judge, starts=4, seed=1):
+    """Best candidate of a space: climbs from even starts and seeded restarts."""
+    generator = np.random.default_rng(seed)
+    best, best_score = None, math.inf
+    for count in space.counts:
+        for length in space.lengths if not space.unequal else (UNIT_LENGTH,):
+            for coupling in space.couplings:
+                start = uniform(space, count, length, coupling)
+                found, value = climb(start, space, judge)
+                for _ in range(starts):
+                    again, again_value = climb(kick(found, space, generator), space, judge)
+                    if again_value < value - 1e-9:
+                        found, value = again, again_value
+                if value < best_score - 1e-9:
+                    best, best_score = found, value
+    return best, best_score
+
+
+# ----------------------------------------------------------------------------
+# Study
+# ----------------------------------------------------------------------------
+
+TAP_NODES = {"A": range(0, 18), "C": range(0, 26), "O": range(0, 26)}
+COUNTS    = tuple(range(4, 11))
+
+
+def study_corners():
+    return corners() + crossings()
+
+
+def simulate_tables(corner_list, folder, extra=()):
+    """Every family, junction run and ladder run that the search reads."""
+    families, junctions = [], []
+    for corner in corner_list:
+        for arrangement in "ACO":
+            taps = tuple(node_volts(node) for node in TAP_NODES[arrangement])
+            for length in LENGTHS:
+                for coupling in (COUPLINGS if arrangement == "O" else (0.0,)):
+                    family = Family(arrangement, corner, length, taps, coupling)
+                    families.append(family)
+                    if arrangement == "O":
+                        junctions.append(family)
+    families += list(extra)
+    junctions += [family for family in extra if family.arrangement == "O"]
+    tasks = ([(run_family, family, folder) for family in families]
+             + [(run_junctions, family, folder) for family in junctions]
+             + [(run_ladder, corner, folder) for corner in corner_list])
+    results = run_all(tasks)
+    tables = Tables()
+    for family, table in zip(families, results[:len(families)]):
+        key = (family.arrangement, family.corner.name, family.length, family.coupling)
+        tables.families.setdefault(key, {}).update({round(tap, 6): curves for tap, curves in table.items()})
+    for family, table in zip(junctions, results[len(families):len(families) + len(junctions)]):
+        key = (family.corner.name, family.length, family.coupling)
+        tables.junctions.setdefault(key, {}).update({round(tap, 6): value for tap, value in table.items()})
+    ladder = {corner.name: value for corner, value in zip(corner_list, results[len(families) + len(junctions):])}
+    return tables, ladder
+
+
+def usable_top(arrangement, corner_list, tables, coupling=0.0):
+    """Highest allowed tap that keeps every junction within its limit at every corner."""
+    top = None
+    for node in TAP_NODES[arrangement]:
+        unit = Unit(UNIT_FINGERS, UNIT_LENGTH, node_volts(node))
+        probe = Candidate(arrangement, (unit,), coupling)
+        if all(junction_forward(probe, corner, tables) <= FORWARD + 1e-9 for corner in corner_list):
+            top = unit.tap
+    if top is None:
+        raise SizingError(f"no tap of arrangement {arrangement} keeps its junctions within {FORWARD} V")
+    return top
+
+
+@dataclasses.dataclass
+class Attempt:
+    name: str
+    candidate: Candidate
+    found: dict
+    missed: dict
+    value: float
+
+
+def attempt(name, candidate, tables, corner_list, rows):
+    found = figures(candidate, tables, corner_list, rows)
+    return Attempt(name, candidate, found, shortfalls(candidate, found, rows), score(candidate, found, rows))
+
+
+def shorted_taps(taps, first, second, segments=SEGMENTS):
+    """Tap voltages at the nominal rail once the ladder between two tap nodes is shorted."""
+    nodes = [round(tap / RAIL * segments) for tap in taps]
+    low, high = sorted((nodes[first], nodes[second]))
+    remaining = segments - (high - low)
+    moved = []
+    for node in nodes:
+        if node <= low:
+            place = node
+        elif node >= high:
+            place = node - (high - low)
+        else:
+            place = low
+        moved.append(round(RAIL * place / remaining, 6))
+    return moved
+
+
+def fault_candidates(candidate):
+    """The bank with each pair of neighbouring taps shorted, and with each unit at half width.
+
+    Units are named U1 upwards in the record's order, and a tap is named by the
+    first unit on it."""
+    units = ordered(candidate)
+    candidate = dataclasses.replace(candidate, units=tuple(units))
+    taps = [unit.tap for unit in units]
+    first = {}
+    for index, tap in enumerate(taps):
+        first.setdefault(tap, index)
+    distinct = sorted(first)
+    faults = {}
+    for low, high in zip(distinct, distinct[1:]):
+        moved = shorted_taps(taps, first[low], first[high])
+        faults[f"tap_short U{first[low] + 1}-U{first[high] + 1}"] = dataclasses.replace(
+            candidate, units=tuple(dataclasses.replace(unit, tap=tap) for unit, tap in zip(units, moved)))
+    for index, unit in enumerate(units):
+        halved = list(units)
+        halved[index] = dataclasses.replace(unit, fingers=max(2, 2 * round(unit.fingers / 4)))
+        faults[f"half_width U{index + 1}"] = dataclasses.replace(candidate, units=tuple(halved))
+    return faults
+
+
+def fault_families(candidates, corner_list):
+    """Families for the shorted taps, which fall between ladder nodes."""
+    extra = []
+    for candidate in candidates:
+        keys = {(unit.length, unit.tap) for unit in candidate.units}
+        for corner in corner_list:
+            for length in sorted({length for length, _ in keys}):
+                taps = tuple(sorted({tap for unit_length, tap in keys if unit_length == length}))
+                extra.append(Family(candidate.arrangement, corner, length, taps, candidate.coupling))
+    return extra
+
+
+def well_check(corner, folder):
+    """Ratio at 1 GHz of six equal O units, body on its source-drain net and on its own feed."""
+    taps = tuple(node_volts(node) for node in (0, 5, 10, 15, 20, 25))
+    grid = np.array(measure.GRID)
+    ratios = {}
+    for tied in (True, False):
+        family = Family("O", corner, UNIT_LENGTH, taps, COUPLINGS[1], tied)
+        total = sum(UNIT_FINGERS * curves[0] for curves in run_family(family, folder).values())
+        ratios["tied" if tied else "fed"] = measure.ratio(grid, total)
+    return ratios
+
+
+def run_study(folder=BUILD):
+    """Vth fits, the three attempts, the choice and the fault predictions."""
+    folder = Path(folder)
+    rows = limits()
+    fits, sweeps = vth_shift_test(folder=folder / "vth")
+    corner_list = study_corners()
+    tables, ladder = simulate_tables(corner_list, folder / "families")
+    well = well_check(corner_list[0], folder / "families")
+
+    def judge_with(space):
+        return lambda candidate: score(candidate, figures(candidate, tables, corner_list, rows), rows)
+
+    attempts = []
+
+    # Attempt 1: the thesis recipe in A and C
+    for arrangement in "AC":
+        top = usable_top(arrangement, corner_list, tables)
+        space = Space(arrangement, tuple(node_volts(node) for node in TAP_NODES[arrangement]), (UNIT_LENGTH,))
+        recipe = uniform(space, 6, UNIT_LENGTH, 0.0, top=top)
+        attempts.append(attempt(f"1{arrangement}", recipe, tables, corner_list, rows))
+
+    # Attempt 2: the optimised body-biased bank
+    for arrangement in "AC":
+        space = Space(arrangement, tuple(node_volts(node) for node in TAP_NODES[arrangement]), LENGTHS,
+                      counts=COUNTS)
+        best, _ = search(space, judge_with(space))
+        attempts.append(attempt(f"2{arrangement}", best, tables, corner_list, rows))
+
+    # Attempt 3: the offset-biased bank
+    space = Space("O", tuple(node_volts(node) for node in TAP_NODES["O"]), LENGTHS, COUPLINGS, COUNTS)
+    best, _ = search(space, judge_with(space))
+    attempts.append(attempt("3O", best, tables, corner_list, rows))
+
+    body = min((item for item in attempts if item.candidate.arrangement in "AC"), key=lambda item: item.value)
+    offset = attempts[-1]
+    slopes = {"slope_1g", "slope_5g"}
+    if slopes & body.missed.keys() and not offset.missed:
+        chosen, rival = offset, body
+    else:
+        chosen, rival = body, offset
+
+    faults = {}
+    for role, item in (("lin", chosen), ("rival", rival)):
+        cases = fault_candidates(item.candidate)
+        extra = fault_families(cases.values(), corner_list)
+        more, _ = simulate_tables([], folder / "families", extra)
+        tables.families.update({key: {**tables.families.get(key, {}), **value} for key, value in more.families.items()})
+        tables.junctions.update({key: {**tables.junctions.get(key, {}), **value} for key, value in more.junctions.items()})
+        faults[role] = {name: worsts(figures(case, tables, corner_list, rows), case)
+                        for name, case in cases.items()}
+    return Study(fits, sweeps, corner_list, attempts, chosen, rival, faults, ladder, rows, well)
+
+
+@dataclasses.dataclass
+class Study:
+    fits: dict
+    sweeps: dict
+    corners: list
+    attempts: list
+    chosen: Attempt
+    rival: Attempt
+    faults: dict
+    ladder: dict
+    rows: dict
+    well: dict
+
+
+# ----------------------------------------------------------------------------
+# Record and report
+# ----------------------------------------------------------------------------
+
+FIGURES = ("ratio_1g", "ratio_5g", "slope_dev_1g", "slope_dev_5g", "cmid", "cmid_dev",
+           "junction", "q_mid_5g", "wiring_headroom", "series_budget")
+
+
+def ordered(candidate):
+    """Units by rising tap, named U1 upwards."""
+    return sorted(candidate.units, key=lambda unit: (unit.tap, unit.length, unit.fingers))
+
+
+def pair_unit(candidate):
+    """The commonest unit size of the bank, the larger on a tie."""
+    sizes = [(unit.fingers, unit.length) for unit in candidate.units]
+    return max(set(sizes), key=lambda size: (sizes.count(size), size))
+
+
+def toml_list(values, form="{:g}"):
+    return "[" + ", ".join(form.format(value) for value in values) + "]"
+
+
+def bank_table(role, candidate):
+    units = ordered(candidate)
+    lines = [f"[{role}]",
+             f'arrangement = "{candidate.arrangement}"',
+             "units       = " + toml_list([f"U{index + 1}" for index in range(len(units))], '"{}"'),
+             "fingers     = " + toml_list([unit.fingers for unit in units]),
+             "lengths     = " + toml_list([unit.length for unit in units]),
+             "taps        = " + toml_list([unit.tap for unit in units])]
+    if candidate.arrangement == "O":
+        sides = [round(cmim_side(candidate.coupling * unit.fingers), 2) for unit in units]
+        segments, width, length = FEED
+        lines += ["bodies      = " + toml_list([unit.tap for unit in units]),
+                  "coupling    = [" + ", ".join(f"[{side:g}, {side:g}]" for side in sides) + "]",
+                  f"feed        = {{segments = {segments}, width = {width:g}, length = {length:g}}}"]
+    return lines
+
+
+def predicted_tables(role, item, corner_list):
+    lines = []
+    for index, corner in enumerate(corner_list):
+        lines += ["", f"[predicted.{role}.{corner.name}]"]
+        for name in FIGURES:
+            value = float(item.found[name][index])
+            if name in ("cmid", "wiring_headroom"):
+                lines.append(f"{name + '_ff':<20} = {value * 1e15:.4g}")
+            else:
+                lines.append(f"{name:<20} = {value:.4g}")
+    return lines
+
+
+def record_text(study):
+    segments_width, segments_length = SEGMENT
+    fingers, length = pair_unit(study.chosen.candidate)
+    lines = ["# Generated by tank.sizing from ngspice runs of sg13_lv_nmos (make sizing); edit the code, not this record.",
+             "# ----------------------------------------------------------------------------",
+             "# varbank.toml : sizing record of the varactor banks",
+             "# ----------------------------------------------------------------------------",
+             "",
+             'status = "sized"',
+             "",
+             "[unit]",
+             f"finger_width = {FINGER_WIDTH:g}",
+             ""]
+    lines += bank_table("lin", study.chosen.candidate) + [""]
+    lines += bank_table("rival", study.rival.candidate) + [""]
+    lines += ["[ladder]",
+              f"rail           = {RAIL:g}",
+              f"segments       = {SEGMENTS}",
+              f"segment_width  = {segments_width:g}",
+              f"segment_length = {segments_length:g}",
+              "",
+              "[pair]",
+              'units   = ["A", "B"]',
+              f"fingers = {fingers}",
+              f"length  = {length:g}"]
+    lines += ["", "# Predicted figures, C_typ at tt", "", "[predicted]",
+              f'lin_attempt   = "{study.chosen.name}"',
+              f'rival_attempt = "{study.rival.name}"',
+              f"area_lin_um2  = {area_estimate(study.chosen.candidate):.0f}"]
+    lines += predicted_tables("lin", study.chosen, study.corners)
+    lines += predicted_tables("rival", study.rival, study.corners)
+    lines += ["", "[predicted.ladder_ua]"]
+    lines += [f"{name:<8} = {value:.4g}" for name, value in study.ladder.items()]
+    for role in ("lin", "rival"):
+        lines += ["", f"[predicted.faults.{role}]"]
+        for name, worst in study.faults[role].items():
+            key = name.replace(" ", "_").replace("-", "_")
+            lines.append(f"{key:<20} = {max(worst['slope_1g'], worst['slope_5g']):.4g}")
+    return "\n".join(lines) + "\n"
+
+
+def describe(candidate):
+    units = ordered(candidate)
+    text = ", ".join(f"{unit.fingers}f/{unit.length:g}/{unit.tap:g}V" for unit in units)
+    if candidate.arrangement == "O":
+        text += f", cmim {candidate.coupling * 1e15:g} fF per finger"
+    return f"{candidate.arrangement}: {len(units)} units ({text})"
+
+
+def report_text(study):
+    lines = ["# Sizing study run", "",
+             "## Body effect", "",
+             "| Corner | Vth0 (V) | gamma (V^0.5) | 2 phi_F (V) | worst fit error (mV) | shift over -0.3 to 1.2 V (mV) |",
+             "|---|---|---|---|---|---|"]
+    for name, fit in study.fits.items():
+        vsb, vth = study.sweeps[name]
+        shift = vth[np.argmin(np.abs(vsb - 1.2))] - vth[0]
+        lines.append(f"| {name} | {fit.vth0:.4f} | {fit.gamma:.4f} | {fit.phi:.3f} | {1e3 * fit.worst:.2f} | {1e3 * shift:.0f} |")
+    lines += ["", "## Attempts", "",
+              "| Attempt | Bank | ratio_1g | ratio_5g | slope_1g % | slope_5g % | cmid % | junction V | q_mid | area um2 | missed |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for item in study.attempts:
+        worst = worsts(item.found, item.candidate)
+        lines.append(f"| {item.name} | {describe(item.candidate)} | {worst['ratio_1g']:.2f} | {worst['ratio_5g']:.2f} | "
+                     f"{worst['slope_1g']:.0f} | {worst['slope_5g']:.0f} | {worst['cmid_corner']:.1f} | "
+                     f"{worst['junction']:+.3f} | {worst['q_mid']:.1f} | {worst['area']:.0f} | "
+                     f"{', '.join(sorted(item.missed)) or 'none'} |")
+    for role, item in (("varbank_lin", study.chosen), ("varbank_rival", study.rival)):
+        lines += ["", f"## {role}, attempt {item.name}", "", describe(item.candidate), "",
+                  "| Corner | " + " | ".join(FIGURES) + " |", "|---" * (len(FIGURES) + 1) + "|"]
+        for index, corner in enumerate(study.corners):
+            values = []
+            for name in FIGURES:
+                value = float(item.found[name][index])
+                values.append(f"{value * 1e15:.1f} fF" if name in ("cmid", "wiring_headroom") else f"{value:.3g}")
+            lines.append(f"| {corner.name} | " + " | ".join(values) + " |")
+    lines += ["", "## Island well in arrangement O", "",
+              f"Six units of {UNIT_FINGERS} fingers at L = {UNIT_LENGTH} um, taps 0 to 0.6 V, "
+              f"{COUPLINGS[1] * 1e15:g} fF of cmim per finger, at {study.corners[0].name}: ratio_1g "
+              f"{study.well['tied']:.2f} with each body on its source-drain net, "
+              f"{study.well['fed']:.2f} with each body on its own feed."]
+    lines += ["", "## Ladder current", "", "| Corner | i_ladder (uA) |", "|---|---|"]
+    lines += [f"| {name} | {value:.2f} |" for name, value in study.ladder.items()]
+    for role in ("lin", "rival"):
+        lines += ["", f"## Faults on {role}", "", "| Fault | slope_1g % | slope_5g % |", "|---|---|---|"]
+        for name, worst in study.faults[role].items():
+            lines.append(f"| {name} | {worst['slope_1g']:.1f} | {worst['slope_5g']:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tank.sizing", description="Sizing study of the varactor banks.")
+    parser.add_argument("action", choices=["vth-shift", "study"])
+    parser.add_argument("--record", default=str(RECORD))
+    parser.add_argument("--folder", default=str(BUILD))
+    options = parser.parse_args(argv)
+    folder = Path(options.folder)
+    try:
+        if options.action == "vth-shift":
+            fits, _ = vth_shift_test(folder=folder / "vth")
+            for name, fit in fits.items():
+                print(f"{name:<8} Vth0 {fit.vth0:.4f} V  gamma {fit.gamma:.4f} V^0.5  2phiF {fit.phi:.3f} V  "
+                      f"worst shift error {1e3 * fit.worst:.2f} mV")
+            print("Vth-shift test passed")
+            return 0
+        study = run_study(folder)
+        Path(options.record).write_text(record_text(study))
+        (folder / "report.md").write_text(report_text(study))
+        print(report_text(study))
+        print(f"wrote {options.record} and {folder / 'report.md'}")
+        return 0
+    except VthShiftError as error:
+        print(error)
+        return 1
+    except (SizingError, spice.SpiceError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

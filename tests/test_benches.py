@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# test_benches.py : ladder and junction benches and their post script
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tank import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ----------------------------------------------------------------------------
+# Ladder
+# ----------------------------------------------------------------------------
+
+def test_ladder_bench_matches_the_hand_value_at_ff_cold():
+    # rppd at bcs and -40 C: 234 ohm/sq (1 + 170e-6 dT + 0.4e-6 dT^2) over
+    # W + 12 nm, and two heads of 35 ohm um / W (1 - 950e-6 dT), dT = -67 K
+    delta = -67.0
+    sheet = 234.0 * (1 + 170e-6 * delta + 0.4e-6 * delta ** 2)
+    body = sheet * 3.4 / (0.5 + 0.012)
+    heads = 2 * 35.0 / 0.5 * (1 - 950e-6 * delta)
+    hand = 1.32 / (50 * (body + heads)) * 1e6
+    assert hand == pytest.approx(15.64, abs=0.01)
+
+    run = subprocess.run(["signoff", "sim", "signoff/varbank.toml", "ladder", "--corner", "ff_cold"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=900)
+    found = re.search(r"ladder ff_cold: i_ladder=([-+\d.e]+)", run.stdout)
+    assert run.returncode == 0 and found, run.stdout + run.stderr
+    assert float(found[1]) == pytest.approx(hand, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Raw files and junctions
+# ----------------------------------------------------------------------------
+
+SWEEP = """* two islands on a swept drain
+.subckt bank tune vdd
+v_b1 b1 0 0.25
+v_s2 s2 0 0.5
+v_b2 b2 0 0.3
+r1 tune b1 1meg
+r2 s2 b2 1meg
+.ends
+xdut tune vdd bank
+v_tune tune 0 0.1
+v_rail vdd 0 1.2
+.control
+set filetype = ascii
+dc v_tune 0.1 1.1 0.5
+write sweep.raw
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("raw")
+    (folder / "sweep.sp").write_text(SWEEP)
+    run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "sweep.raw"
+
+
+def vectors_of(tune, bodies, sources=None, rail=1.2):
+    tune = np.asarray(tune, float)
+    found = {"tune": tune, "vdd": np.full_like(tune, rail)}
+    for number, value in bodies.items():
+        found[f"xdut.b{number}"] = np.full_like(tune, value)
+    for number, value in (sources or {}).items():
+        found[f"xdut.s{number}"] = np.full_like(tune, value)
+    return found
+
+
+def test_raw_file_is_read(raw):
+    vectors = measure.read_raw(raw)
+    assert vectors["tune"] == pytest.approx([0.1, 0.6, 1.1])
+    assert vectors["vdd"] == pytest.approx([1.2] * 3)
+    assert vectors["xdut.s2"] == pytest.approx([0.5] * 3)
+
+
+def test_raw_sweep_gives_the_hand_forward_bias(raw):
+    # B1 0.25 V over the drain at 0.1 V; B2 0.3 V under its own drain at 0.5 V
+    assert measure.junction_forward(measure.read_raw(raw), "tune", "vdd") == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("No. Points:", "Points:"), "not an ngspice ASCII raw file"),
+    (lambda text: text.rsplit("\n", 3)[0] + "\n", "fields where"),
+    (lambda text: text.replace("Values:", "Numbers:"), "no Values section"),
+    (lambda text: re.sub(r"1\.100000+e\+00", "1.1.0", text), "is not a number"),
+])
+def test_garbled_raw_file_fails(raw, tmp_path, damage, message):
+    path = tmp_path / "garbled.raw"
+    path.write_text(damage(raw.read_text()))
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_raw(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_raw(tmp_path / "junction.raw")
+
+
+def test_forward_bias_of_a_body_above_the_lowest_tune_voltage():
+    vectors = vectors_of([0.1, 0.6, 1.1], {2: 0.25, 3: 0.36})
+    assert measure.junction_forward(vectors, "tune", "vdd") == pytest.approx(0.26)
+
+
+@pytest.mark.parametrize("bodies", [{2: 0.41, 3: 0.1}, {2: 0.1, 3: 0.41}])
+def test_worst_body_is_found_in_either_order(bodies):
+    vectors = vectors_of([0.1, 0.6, 1.1], bodies)
+    assert measure.junction_forward(vectors, "tune", "vdd") == pytest.approx(0.31)
+
+
+def test_own_source_drain_net_is_used_where_labelled():
+    vectors = vectors_of([0.1, 0.6], {1: 0.2}, {1: 0.2})
+    assert measure.junction_forward(vectors, "tune", "vdd") == pytest.approx(0.0)
+
+
+def test_fully_reverse_design_gives_a_negative_figure():
+    vectors = vectors_of([0.3, 1.1], {1: 0.0})
+    assert measure.junction_forward(vectors, "tune", "vdd") == pytest.approx(-0.3)
+
+
+def test_well_junction_counts_when_the_rail_is_low():
+    vectors = vectors_of([0.5, 1.1], {1: 0.45}, rail=0.1)
+    assert measure.junction_forward(vectors, "tune", "vdd") == pytest.approx(0.35)
+
+
+def test_sweep_without_bodies_fails():
+    with pytest.raises(measure.MeasureError, match="no body vectors"):
+        measure.junction_forward({"tune": np.zeros(2), "vdd": np.ones(2)}, "tune", "vdd")
+
+
+def test_post_script_prints_the_figure_and_fails_without_a_raw_file(raw, tmp_path):
+    shutil.copy(raw, tmp_path / "junction.raw")
+    script = ROOT / "benches" / "junction.py"
+    run = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
+                         env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 0 and run.stdout == "forward = 0.1500\n", run.stderr
+    (tmp_path / "junction.raw").unlink()
+    run = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
+                         env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 1 and "cannot read" in run.stderr

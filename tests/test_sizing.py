@@ -1,0 +1,217 @@
+# ----------------------------------------------------------------------------
+# test_sizing.py : body-effect fit, Vth-shift test and search
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from tank import measure, sizing, spice
+
+VSB   = np.array(sizing.VSB)
+KNOWN = dict(vth0=0.34, gamma=0.25, phi=0.80)
+
+
+def body_effect(vsb, vth0, gamma, phi):
+    return vth0 + gamma * (np.sqrt(phi + vsb) - math.sqrt(phi))
+
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+
+def test_fit_recovers_a_known_gamma():
+    # Alternating 0.3 mV offsets keep the fit from being exact
+    vth = body_effect(VSB, **KNOWN) + 3e-4 * (-1) ** np.arange(VSB.size)
+    fit = sizing.fit_body_effect(VSB, vth)
+    assert fit.gamma == pytest.approx(KNOWN["gamma"], rel=0.01)
+    assert fit.phi == pytest.approx(KNOWN["phi"], rel=0.05)
+    assert fit.vth0 == pytest.approx(KNOWN["vth0"], abs=1e-3)
+
+
+def test_fit_needs_finite_points():
+    with pytest.raises(sizing.SizingError):
+        sizing.fit_body_effect(VSB[:2], np.array([0.3, 0.31]))
+    with pytest.raises(sizing.SizingError):
+        sizing.fit_body_effect(VSB, np.full(VSB.size, np.nan))
+
+
+# ----------------------------------------------------------------------------
+# Vth-shift test
+# ----------------------------------------------------------------------------
+
+def bumped(size):
+    """Known data with one point raised by size volts."""
+    vth = body_effect(VSB, **KNOWN)
+    vth[12] += size
+    return vth
+
+
+def worst_error(size):
+    vth = bumped(size)
+    return np.max(np.abs(sizing.shift_errors(VSB, vth, sizing.fit_body_effect(VSB, vth))))
+
+
+def bump_for(error):
+    """Bump whose fitted shift error equals error, by bisection."""
+    low, high = 0.0, 0.05
+    for _ in range(50):
+        middle = (low + high) / 2
+        low, high = (middle, high) if worst_error(middle) < error else (low, middle)
+    return (low + high) / 2
+
+
+def test_shift_error_just_inside_the_limit_passes():
+    fit = sizing.check_vth_shift("tt", VSB, bumped(bump_for(0.0049)))
+    assert fit.worst == pytest.approx(0.0049, abs=1e-5)
+
+
+def test_shift_error_just_past_the_limit_fails():
+    with pytest.raises(sizing.VthShiftError, match=f"^{sizing.VTH_SHIFT}: at tt, the fit misses"):
+        sizing.check_vth_shift("tt", VSB, bumped(bump_for(0.0051)))
+
+
+def test_vth_that_falls_with_vsb_fails():
+    vth = body_effect(VSB, **KNOWN)
+    vth[5], vth[6] = vth[6], vth[5]
+    with pytest.raises(sizing.VthShiftError, match="does not rise"):
+        sizing.check_vth_shift("ss_hot", VSB, vth)
+
+
+def test_sweep_holds_the_body_at_most_0_3_volt_forward():
+    sizing.refuse_forward(sizing.sweep_biases([-0.3, 0.0, 1.3]))
+    with pytest.raises(sizing.VthShiftError, match=f"^{sizing.VTH_SHIFT}: the sweep would put the body 0.31 V forward"):
+        sizing.refuse_forward(sizing.sweep_biases([-0.31]))
+
+
+def test_inverted_body_bias_is_refused():
+    points = [(vsb, 0.0, 0.05, +vsb) for vsb in sizing.VSB]
+    with pytest.raises(sizing.VthShiftError, match="1.30 V forward"):
+        sizing.refuse_forward(points)
+
+
+def test_failed_simulation_is_a_failed_vth_shift_test(monkeypatch, tmp_path):
+    def broken(*arguments, **keywords):
+        raise spice.SpiceError("deck vth_tt: printed no value for vth_3")
+    monkeypatch.setattr(spice, "run", broken)
+    corner = sizing.corners()[0]
+    with pytest.raises(sizing.VthShiftError, match=f"^{sizing.VTH_SHIFT}: deck vth_tt"):
+        sizing.simulate_vth(corner, 0.22, tmp_path)
+
+
+def test_command_line_prints_the_test_s_message(monkeypatch, capsys):
+    def refused(*arguments, **keywords):
+        raise sizing.VthShiftError(f"{sizing.VTH_SHIFT}: planted")
+    monkeypatch.setattr(sizing, "vth_shift_test", refused)
+    assert sizing.main(["vth-shift"]) == 1
+    assert f"{sizing.VTH_SHIFT}: planted" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+def test_corners_come_from_the_locked_limits():
+    names = [corner.name for corner in sizing.corners()]
+    assert names == ["tt", "ss_hot", "ff_cold"]
+    ff = sizing.corners()[2]
+    assert (ff.vdd, ff.vreg, ff.temp, ff.res) == (1.32, 1.23, -40, "bcs")
+    assert ff.tap(0.36) == pytest.approx(0.396)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read the corners"):
+        sizing.corners(tmp_path / "varbank.limits.toml")
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "varbank.limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    with pytest.raises(sizing.SizingError, match="lacks"):
+        sizing.corners(path)
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+ROWS = {"ratio_1g": (2.0, None), "ratio_5g": (2.0, None), "slope_1g": (None, 15), "slope_5g": (None, 15),
+        "q_mid": (15, None), "cmid_corner": (None, 12), "junction": (None, 0.3), "area": (None, 20000)}
+
+GRID = np.array(measure.GRID)
+FLAT = 1e-15 * (2.0 + 3.0 * GRID)
+STEEP = 1e-15 * (2.0 + 3.0 / (1 + np.exp(-(GRID - 0.6) / 0.05)))
+
+
+def synthetic(first, second):
+    """Tables holding two one-finger families at taps 0 and 0.024 V."""
+    tables = sizing.Tables()
+    corner = sizing.corners()[0]
+    curves = {}
+    for tap, farads in ((0.0, first), (0.024, second)):
+        curves[tap] = np.array([farads, farads, 1e-6 * np.ones_like(farads)])
+    tables.families[("A", corner.name, 0.22, 0.0)] = curves
+    return tables, [corner]
+
+
+@pytest.mark.parametrize("first, second, flatter", [(FLAT, STEEP, 0.0), (STEEP, FLAT, 0.024)])
+def test_search_picks_the_flatter_family(first, second, flatter):
+    tables, corner_list = synthetic(first, second)
+    space = sizing.Space("A", (0.0, 0.024), (0.22,), counts=(1,), unequal=False)
+
+    def judge(candidate):
+        return sizing.score(candidate, sizing.figures(candidate, tables, corner_list, ROWS), ROWS)
+
+    best, value = sizing.search(space, judge, starts=2)
+    assert best.units[0].tap == flatter
+    assert value == pytest.approx(0.0, abs=1e-6)
+
+
+def test_shorted_taps_join_two_nodes_and_stretch_the_rest():
+    taps = [0.0, 0.072, 0.144, 0.216]
+    moved = sizing.shorted_taps(taps, 1, 2)
+    assert moved[1] == moved[2] == pytest.approx(1.2 * 3 / 47, rel=1e-5)
+    assert moved[3] == pytest.approx(1.2 * 6 / 47, rel=1e-5)
+    assert moved[0] == 0.0
+
+
+def test_faults_short_distinct_neighbouring_taps_in_record_order():
+    units = (sizing.Unit(22, 0.26, 0.36), sizing.Unit(22, 0.15, 0.024), sizing.Unit(26, 0.15, 0.168),
+             sizing.Unit(16, 0.18, 0.168), sizing.Unit(22, 0.3, 0.36))
+    faults = sizing.fault_candidates(sizing.Candidate("A", units))
+    assert sorted(name for name in faults if name.startswith("tap_short")) == ["tap_short U1-U2", "tap_short U2-U4"]
+    shorted = faults["tap_short U1-U2"].units
+    assert shorted[0].tap == shorted[1].tap == shorted[2].tap
+    assert [unit.fingers for unit in faults["half_width U1"].units] == [12, 26, 16, 22, 22]
+
+
+def test_spread_keeps_the_total_and_even_counts():
+    for count in range(4, 11):
+        fingers = sizing.spread(count)
+        assert sum(fingers) == sizing.TOTAL_FINGERS
+        assert all(value % 2 == 0 for value in fingers)
+        assert max(fingers) - min(fingers) <= 2
+
+
+# ----------------------------------------------------------------------------
+# Arrangement O junction against a small-signal run
+# ----------------------------------------------------------------------------
+
+def test_o_junction_under_swing_matches_the_small_signal_divider(tmp_path):
+    corner = sizing.corners()[0]
+    family = sizing.Family("O", corner, 0.22, (0.24,), 60e-15)
+    forward = sizing.run_junctions(family, tmp_path)[0.24]
+
+    # Same fingers with 1 V AC on the tank at the lowest tune voltage; the
+    # source-drain to body swing scaled to the tank amplitude, plus its DC
+    lines = [line for line in sizing.family_deck(family).splitlines() if line != ".control"]
+    deck = "\n".join(lines[:lines.index(next(line for line in lines if line.startswith("alterparam")))])
+    deck += ("\n.control\nalterparam tune = 0.1\nreset\nop\n"
+             "let bias = v(body0) - v(drain0)\nprint bias\n"
+             "ac lin 1 5e9 5e9\nlet gain = abs(v(body0) - v(drain0))\nprint gain\n"
+             "echo finished = 1\n.endc\n.end\n")
+    found = spice.run(deck, tmp_path / "small", "divider", ["bias", "gain"])
+    hand = found["bias"] + sizing.SWING * found["gain"]
+    assert 0.1 < hand < 0.3
+    assert forward == pytest.approx(hand, rel=0.05)

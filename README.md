@@ -8,30 +8,40 @@ equal width serves as the reference, and varpair holds two units for matching.
 
 ## 1 Cells
 
-The layout library draws three cells from the sizing record in
-design/varbank.toml. The record is still the initial one, set before the
-sizing study.
+The layout library draws four cells from the sizing record in
+design/varbank.toml, which the sizing study writes. The study and its choice
+are in doc/sizing.md. A bank's units may differ in fingers and L. The halves
+of one row then differ in height only, stand on one baseline and share their
+NWell walls, and the dummies take the first unit's size.
 
 | Cell | Content | Pins |
 |---|---|---|
-| varbank_lin | six units of 18 fingers of 2 um at L = 0.22 um, each in two half-unit islands in common-centroid order, a dummy half at each end, an rppd ladder on the rail with taps from 0 to 0.36 V, a ptap ring on VSS and an NWell ring on VDD | G, SD, VDD, VSS |
-| varbank_conv | the same row and rings with the units in the plain substrate and their bodies on VSS | G, SD, VDD, VSS |
-| varpair | two units of varbank_lin's row in the order A B B A, with separate source-drain pins | G, SDA, SDB, VDD, VSS |
+| varbank_lin | the body-biased bank in arrangement A, five units of 16 to 26 fingers of 2 um at L from 0.15 to 0.30 um, each in two half-unit islands in common-centroid order, a dummy half at each end, an rppd ladder on the rail with body taps from 0.024 to 0.36 V, a ptap ring on VSS and an NWell ring on VDD | G, SD, VDD, VSS |
+| varbank_rival | the offset-biased bank in arrangement O in the same kind of row. Each unit has its own cap_cmim from SD to its source-drain net, and its source-drain and body are each fed from a ladder tap through a string of ten rppd segments under the cmims | G, SD, VDD, VSS |
+| varbank_conv | varbank_lin's row and rings with the units in the plain substrate and their bodies on VSS | G, SD, VDD, VSS |
+| varpair | two equal units of the record's pair size in the order A B B A, with separate source-drain pins | G, SDA, SDB, VDD, VSS |
 
-The body nets of varbank_lin carry the labels B1 to B6 in the top cell. B1
-sits on the ladder's 0 V end, so it is the VSS net.
+varbank_lin draws one body line per distinct tap and labels it in the top
+cell with the body net of the first unit on that tap, so units that share a
+tap share one net. A line on the ladder's 0 V end is the VSS net.
+varbank_rival labels its body nets B1 upwards and its source-drain nets S1
+upwards, none of them VSS, since even a 0 V unit is fed through its strings.
 
 ## 2 Use
 
-Two commands serve the project.
+These commands serve the project.
 
 | Command | Action |
 |---|---|
 | `make` | creates .venv on first use, draws every layout into build/gds and writes every schematic into cells/ |
-| `make test` | runs the pytest suites and the guard-ring check, then `signoff run signoff/varbank.toml` |
+| `make test` | runs the pytest suites, the guard-ring check and the Vth-shift test, then `signoff run signoff/varbank.toml` |
+| `make sizing` | reruns the sizing study, rewrites design/varbank.toml and redraws the cells |
+| `make vth-shift` | runs the sizing code's Vth-shift test alone |
 
 `bash .ci/run` installs what the run needs, prints the open items of
-signoff/pending and calls `make test`.
+signoff/pending and calls `make test`. The sizing study runs ngspice decks
+in parallel, one thread each, six at a time unless SIZING_JOBS says
+otherwise, and keeps each deck's folder and results under build/sizing.
 
 ## 3 Tools
 
@@ -43,6 +53,7 @@ under `$PDK_ROOT`.
 | signoff | the project's sign-off: kit DRC, LVS with Magic and netgen, extraction, benches and faults |
 | ngspice, magic, netgen, klayout, openvaf | run by signoff and by later benches and views |
 | Python 3.11 or newer | the `tank` package, with klayout 0.30.12, numpy and pytest from pyproject.toml |
+| python3 with numpy | the benches' post scripts, which signoff starts as `python3` |
 
 Only a run of `signoff run signoff/varbank.toml` whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
@@ -56,9 +67,10 @@ Every package that the specification names was served. klayout is pinned to
 
 | Path | Content |
 |---|---|
-| tank/ | kit access, layout primitives, bank generators, the guard-ring check |
-| design/varbank.toml | the sizing record |
+| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the ngspice runner, the sizing study and the measurement code |
+| design/varbank.toml | the sizing record, written by tank.sizing |
+| benches/ | the ngspice decks of the sign-off's benches and their post scripts |
 | cells/ | SPICE schematics generated from the record, one device per finger |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the design review table |
+| doc/ | the sizing study and the design review table |
 | tests/ | pytest suites, and planted faults in tests/faults |

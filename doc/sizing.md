@@ -1,0 +1,251 @@
+# Sizing Study of the Varactor Banks
+
+## 1 Method
+
+The sizing code, tank/sizing.py, simulates sg13_lv_nmos in the form that
+signoff extracts. Every device is one finger of 2 µm (ng = 1, rfmode=1,
+pre_layout=0), and a bank is the sum of its fingers. `make sizing` runs the
+study, rewrites design/varbank.toml and redraws the cells. Every figure in
+this document comes from the run named in section 8.
+
+The study runs at the three locked corners and at two crossings of its own.
+The crossings come before the crossings configuration of the sign-off and
+are defined in the sizing code as follows.
+
+| Corner | MOS | vdd (V) | vreg (V) | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| slow_cold | ss | 1.08 | 1.17 | −40 °C | bcs |
+| fast_hot | ff | 1.08 | 1.17 | 125 °C | wcs |
+
+Each unit C-V family holds one finger per ladder tap on its own tank source.
+C is Im(I)/(2πfV) from .ac at 1 and 5 GHz on the 21-point tuning grid, and Q
+is Im(Y)/Re(Y) at 5 GHz. Taps follow the corner's rail, and the tank DC
+follows vreg. Each family carries the parasitics of its arrangement.
+
+| Arrangement | Tank node and DC | Tuning line | Parasitics in the family |
+|---|---|---|---|
+| A | G at vreg | SD | 0.836 fF of tank wiring per finger |
+| C | SD at vreg/2 | G | tank wiring, and the model's source-drain junctions on the tank |
+| O | SD pin at vreg, through a cap_cmim | G | tank wiring, the cmim, a feed of 103 kΩ to the source-drain net and another to the body, the kit's dpwdnw island diode, 1.0 fF per finger on the source-drain net and 0.8 fF on the body |
+
+The tank wiring per finger is the G net of the initial varbank_lin, 90.3 fF
+over 108 fingers, from signoff's capacitance extraction. The source-drain and
+body wiring of arrangement O come from the extraction of the first drawn
+varbank_rival, about 18 fF and 15 fF per 18-finger unit to nets at AC ground.
+The island diode takes each finger's share of a nine-finger half-unit island
+of 5.10 × 9.02 µm.
+
+## 2 Body effect
+
+The Vth-shift test sweeps one finger at L = 0.22 µm with VSB from −0.3 to
+1.3 V in 0.1 V steps and the drain 50 mV above the source. Vth is the gate
+voltage at 100 nA per square. The code refuses a sweep point whose body is
+more than 0.3 V forward, and it reports that refusal or a failed deck as a
+failure of the Vth-shift test. A least-squares fit gives Vth0, γ and 2φF, and
+the test passes when Vth rises at every step and the fit predicts every shift
+from VSB = 0 within 5 mV. `make vth-shift` runs the test alone, and `make
+test` runs it in CI.
+
+The fit at each locked corner is given below.
+
+| Corner | Vth0 (V) | γ (V^½) | 2φF (V) | Worst shift error (mV) | Shift from −0.3 to 1.2 V (mV) |
+|---|---|---|---|---|---|
+| tt | 0.3417 | 0.2556 | 0.794 | 0.10 | 181 |
+| ss_hot | 0.3223 | 0.2607 | 0.679 | 0.17 | 197 |
+| ff_cold | 0.3351 | 0.2500 | 0.861 | 0.07 | 172 |
+
+γ lies at the upper end of the plan's scoping range, and the shift is slightly
+larger than the 0.15 to 0.17 V that the plan expected.
+
+## 3 Search
+
+A candidate is a list of units, each with a finger count, an L and a tap, and
+in arrangement O a cmim per finger. Every candidate holds the 108 fingers of
+the initial bank, so that the banks stay comparable with varbank_conv. Its
+score is the worst slope deviation over both frequencies and all five
+corners, plus a steep penalty for each other binding row that it misses. The
+rows judged are ratio_1g, ratio_5g, cmid_corner with C_typ at tt, junction,
+q_mid without wiring resistance, and area from an estimate of the drawn
+cell. The ladder is the record's, and its current is simulated at each corner.
+
+The junction rule takes the tank at its trough with a 0.3 V single-ended
+swing. In arrangement A the tank drives gates only, so the figure is the
+highest body tap less the lowest tuning voltage. In arrangement C it is the
+highest body tap less vreg/2 less the swing. In arrangement O it is the most
+forward instantaneous bias of any finger's source-drain to body or body to
+nBuLay junction in a 3 ns transient with a 0.3 V sine on the tank.
+
+The search climbs by steepest descent over single steps, which move one tap
+by one ladder node, one L to the next of 0.15, 0.18, 0.22, 0.26 and 0.30 µm,
+two fingers from one unit to another, or the cmim to the next of 30, 60 and
+120 fF per finger. It starts from equal units with even taps at each unit
+count and restarts four times from seeded random steps away.
+
+## 4 Attempts
+
+The three attempts of the plan were run. Each line below gives the worst
+figure over the five corners.
+
+| Attempt | Bank | ratio_1g | ratio_5g | slope_1g (%) | slope_5g (%) | cmid (%) | junction (V) | q_mid | Area (µm²) | Rows missed |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1, thesis recipe, A | 6 × 18 fingers at 0.22 µm, taps 0 to 0.36 V in 72 mV steps | 2.55 | 2.55 | 260 | 260 | 11.6 | 0.296 | 28.7 | 3152 | slope_1g, slope_5g |
+| 1, thesis recipe, C | 6 × 18 fingers at 0.22 µm, taps 0 to 0.552 V | 1.73 | 1.72 | 3446 | 3415 | 3.4 | 0.292 | 34.3 | 3152 | ratio_1g, ratio_5g, slope_1g, slope_5g |
+| 2, optimised, A | see section 5 | 2.44 | 2.44 | 190 | 190 | 12.0 | 0.296 | 29.3 | 2637 | slope_1g, slope_5g |
+| 2, optimised, C | 8 units of 4 to 20 fingers, L 0.15 to 0.30 µm, taps 0 to 0.552 V | 2.01 | 2.00 | 2727 | 2807 | 3.6 | 0.292 | 31.9 | 4016 | ratio_5g, slope_1g, slope_5g |
+| 3, offset-biased, O | see section 5 | 2.00 | 2.00 | 96 | 96 | 11.3 | 0.230 | 29.1 | 19542 | slope_1g, slope_5g |
+
+No attempt reaches the 15 % slope rows. In arrangement A the body steps move
+each unit's transition by only a few millivolts, since the gates sit on the
+tank and the steps are compressed by n′/(1 + n′). Units of shorter L move
+their transitions further than the taps do, which is why the optimised bank
+mixes L from 0.15 to 0.30 µm. In arrangement C the transitions lie near
+1.0 V at the top of the grid and the source-drain junctions load the tank,
+so both ratio and slope fail. Arrangement O spreads the transitions by its
+full taps, but no unit can start below a tune voltage of about 0.3 V, where
+a 0 V tap puts its transition. The grid from 0.2 V therefore begins on a
+flat stretch, and the best O bank still deviates by 96 %. Its cmim, feeds and
+island well hold its ratio at the 2.0 limit.
+
+The study isolated the island well of arrangement O as the plan's second
+review asked. Six equal O units at tt read a ratio_1g of 1.36 with each body
+on its own source-drain net and 1.90 with each body on its own feed.
+
+## 5 Choice
+
+varbank_lin stays the body-biased bank, attempt 2 in arrangement A. The
+offset-biased bank misses the slope rows as well, so the condition for
+moving it into varbank_lin does not hold. It becomes varbank_rival, attempt 3.
+
+varbank_lin has the five units below, U1 lowest. U2 and U3 share a tap, as do
+U4 and U5, and units on one tap share one body net.
+
+| Unit | Fingers | L (µm) | Body tap (V) |
+|---|---|---|---|
+| U1 | 22 | 0.15 | 0.024 |
+| U2 | 26 | 0.15 | 0.168 |
+| U3 | 16 | 0.18 | 0.168 |
+| U4 | 22 | 0.26 | 0.360 |
+| U5 | 22 | 0.30 | 0.360 |
+
+varbank_rival has the five units below, each with its own cmim of 120 fF per
+finger and its body fed from its own source-drain tap.
+
+| Unit | Fingers | L (µm) | Tap (V) | cmim side (µm) |
+|---|---|---|---|---|
+| U1 | 28 | 0.30 | 0 | 47.28 |
+| U2 | 16 | 0.26 | 0.288 | 35.72 |
+| U3 | 4 | 0.18 | 0.408 | 17.84 |
+| U4 | 28 | 0.26 | 0.528 | 47.28 |
+| U5 | 32 | 0.18 | 0.600 | 50.54 |
+
+The predicted figures of varbank_lin at each corner are given below. The
+wiring headroom is the tank wiring that may still be added before a ratio
+falls to 2.0, and the series budget is the wiring resistance that takes
+q_mid to 15. Both restate the plan's wiring budget in the form that every
+bench uses.
+
+| Corner | ratio_1g | slope_1g (%) | C(0.6 V) (fF) | cmid (%) | junction (V) | q_mid | Wiring headroom (fF) | Series budget (Ω) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.49 | 138 | 635.6 | 0 | 0.260 | 40.5 | 141 | 2.10 |
+| ss_hot | 2.44 | 109 | 579.6 | 8.8 | 0.224 | 33.6 | 123 | 2.03 |
+| ff_cold | 2.53 | 190 | 695.4 | 9.4 | 0.296 | 46.0 | 157 | 2.06 |
+| slow_cold | 2.48 | 154 | 559.4 | 12.0 | 0.224 | 29.3 | 136 | 1.85 |
+| fast_hot | 2.50 | 143 | 656.6 | 3.3 | 0.224 | 39.1 | 145 | 1.99 |
+
+The predicted figures of varbank_rival at each corner are given below.
+
+| Corner | ratio_1g | slope_1g (%) | C(0.6 V) (fF) | cmid (%) | junction (V) | q_mid | Wiring headroom (fF) | Series budget (Ω) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.07 | 72 | 660.0 | 0 | 0.226 | 35.1 | 32 | 1.84 |
+| ss_hot | 2.00 | 49 | 677.6 | 2.7 | 0.220 | 29.1 | 1 | 1.52 |
+| ff_cold | 2.12 | 94 | 656.5 | 0.5 | 0.230 | 40.0 | 57 | 2.02 |
+| slow_cold | 2.04 | 96 | 630.8 | 4.4 | 0.223 | 37.9 | 18 | 2.03 |
+| fast_hot | 2.08 | 52 | 734.4 | 11.3 | 0.228 | 29.9 | 40 | 1.45 |
+
+The rival's ratio stands at its limit at ss_hot with less than 1 fF of
+headroom. Any wiring beyond the sizing's estimate takes it under 2.0 there.
+
+## 6 Faults
+
+The study predicts the slope deviation of each linearized bank with each
+slope fault. A tap short joins two neighbouring taps and stretches the
+ladder's other steps, and a halved unit keeps half its fingers. The worst
+slope deviation over the corners is given below.
+
+| Fault | varbank_lin (%) | varbank_rival (%) |
+|---|---|---|
+| none | 190 | 96 |
+| tap_short U1-U2 | 195 | 97 |
+| tap_short U2-U3 | | 97 |
+| tap_short U2-U4 | 215 | |
+| tap_short U3-U4 | | 97 |
+| tap_short U4-U5 | | 175 |
+| half_width U1 | 205 | 153 |
+| half_width U2 | 207 | 124 |
+| half_width U3 | 197 | 96 |
+| half_width U4 | 185 | 113 |
+| half_width U5 | 189 | 97 |
+
+In varbank_lin a tap is named by its first unit, so tap_short U2-U4 joins the
+tap of U2 and U3 to the tap of U4 and U5.
+
+The slope row catches a fault only when it is met. Since neither bank meets the slope
+rows, no fault of either kind would turn a passing slope row into a failing
+one, and the tap_short and half_width faults stay on signoff/pending with
+that reason.
+
+## 7 Ladder and junction against the benches
+
+The ladder is 50 rppd segments of 0.5 × 3.4 µm, 93.3 kΩ nominal. The study
+simulates the same string at each corner, and the ladder bench of the
+sign-off measures the extracted varbank_lin.
+
+| Corner | Sizing (µA) | Ladder bench (µA) | Hand value (µA) |
+|---|---|---|---|
+| tt | 12.86 | 12.86 | |
+| ss_hot | 10.46 | 10.46 | |
+| ff_cold | 15.64 | 15.64 | 15.64 |
+
+The hand value at ff_cold takes 234 Ω per square at bcs with the model's
+temperature terms at −40 °C, over W + 12 nm, and 70 Ω per segment of head
+resistance with its own temperature term.
+tests/test_benches.py holds the ladder bench to it within 2 %.
+
+The junction bench sweeps the tuning line of the extracted varbank_lin with
+the tank at vreg less the 0.3 V swing and reads every body net. It gives the
+sizing's figures at each corner.
+
+| Corner | Sizing (V) | Junction bench (V) |
+|---|---|---|
+| tt | 0.260 | 0.260 |
+| ss_hot | 0.224 | 0.224 |
+| ff_cold | 0.296 | 0.296 |
+
+The areas drawn from the record agree with the estimate. varbank_lin measures
+2635.8 µm² against 2637 µm² estimated, and varbank_rival 19501 µm² against
+19542 µm².
+
+## 8 Run
+
+The sizing figures above come from one run of `make sizing` on 2026-12-23
+with tank/sizing.py as committed with this document. Its tables are written
+to build/sizing/report.md, and design/varbank.toml holds its predicted
+figures. The bench figures and drawn areas of section 7 come from `signoff
+run signoff/varbank.toml` on the cells drawn from that record, on the same
+day.
+
+## 9 Limits of the study
+
+The study takes a 0.3 V single-ended swing. The test core that bounds the
+swing over the corners and crossings is not built yet, so the junction
+figures of arrangements C and O rest on that value.
+
+q_mid is predicted without wiring resistance. The series budget in section 5
+is what the layout may add, and the Q benches measure the extracted bank.
+
+The area of each candidate is an estimate, fitted within about 10 % to 91
+trial records of 4 to 10 units drawn by tank.varbank. Those trial records
+are not kept in the repository. The sign-off measures the drawn area.
+
+Extraction writes no p-well to nBuLay diode. The sign-off's benches therefore
+read arrangement O without its island well, unless they add it.
