@@ -215,3 +215,51 @@ def test_o_junction_under_swing_matches_the_small_signal_divider(tmp_path):
     hand = found["bias"] + sizing.SWING * found["gain"]
     assert 0.1 < hand < 0.3
     assert forward == pytest.approx(hand, rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Binding rows of a candidate
+# ----------------------------------------------------------------------------
+
+SMALL = sizing.Candidate("A", (sizing.Unit(18, 0.22, 0.0),))
+PASSING = dict(ratio_1g=2.5, ratio_5g=2.5, slope_dev_1g=10.0, slope_dev_5g=10.0, cmid_dev=5.0,
+               junction=0.2, q_mid_5g=30.0)
+
+
+def found_with(**changes):
+    """Two corners of figures, the second carrying the changes."""
+    return {name: np.array([PASSING[name], changes.get(name, PASSING[name])]) for name in PASSING}
+
+
+@pytest.mark.parametrize("name, row, inside, outside", [
+    ("ratio_1g",     "ratio_1g",    2.01,  1.99),
+    ("ratio_5g",     "ratio_5g",    2.01,  1.99),
+    ("slope_dev_1g", "slope_1g",    14.9,  15.1),
+    ("slope_dev_5g", "slope_5g",    14.9,  15.1),
+    ("cmid_dev",     "cmid_corner", 11.9,  12.1),
+    ("junction",     "junction",    0.299, 0.301),
+    ("q_mid_5g",     "q_mid",       15.1,  14.9),
+])
+def test_row_is_missed_just_past_its_limit(name, row, inside, outside):
+    assert row not in sizing.shortfalls(SMALL, found_with(**{name: inside}), ROWS)
+    assert sizing.shortfalls(SMALL, found_with(**{name: outside}), ROWS) == {row: pytest.approx(outside)}
+
+
+@pytest.mark.parametrize("order", [(1.9, 2.4), (2.4, 1.9)])
+def test_worst_ratio_is_the_least_in_either_order(order):
+    found = found_with()
+    found["ratio_1g"] = np.array(order)
+    assert sizing.worsts(found, SMALL)["ratio_1g"] == 1.9
+
+
+@pytest.mark.parametrize("order", [(40.0, 12.0), (12.0, 40.0)])
+def test_worst_slope_is_the_greatest_in_either_order(order):
+    found = found_with()
+    found["slope_dev_5g"] = np.array(order)
+    assert sizing.worsts(found, SMALL)["slope_5g"] == 40.0
+
+
+def test_area_past_its_limit_is_missed():
+    wide = sizing.Candidate("O", tuple(sizing.Unit(10, 0.22, 0.0) for _ in range(10)), 120e-15)
+    assert sizing.area_estimate(wide) > 20000
+    assert "area" in sizing.shortfalls(wide, found_with(), ROWS)

@@ -66,7 +66,8 @@ score is the worst slope deviation over both frequencies and all five
 corners, plus a steep penalty for each other binding row that it misses. The
 rows judged are ratio_1g, ratio_5g, cmid_corner with C_typ at tt, junction,
 q_mid without wiring resistance, and area from an estimate of the drawn
-cell. The ladder is the record's, and its current is simulated at each corner.
+cell. Every candidate uses the record's ladder, whose current is simulated
+at each corner and stays within the 20 µA limit (section 7).
 
 The junction rule takes the tank at its trough with a 0.3 V single-ended
 swing. In arrangement A the tank drives gates only, so the figure is the
