@@ -4,18 +4,33 @@
 
 import os
 import sys
+import tomllib
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from tank import measure  # noqa: E402
 
 
+def body_nets(record):
+    """Body nets of varbank_lin off VSS: one per distinct tap above 0 V in A, one per unit in O."""
+    lin = tomllib.loads(Path(record).read_text())["lin"]
+    if lin["arrangement"] == "O":
+        return len(lin["units"])
+    return len({tap for tap in lin["taps"] if tap > 0})
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    record = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "design" / "varbank.toml"
     try:
+        expected = body_nets(record)
         vectors = measure.read_raw(folder / "junction.raw")
-        forward = measure.junction_forward(vectors, drain="tune", rail="vdd")
+        forward = measure.junction_forward(vectors, drain="tune", rail="vdd", expected=expected)
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"error: cannot read the body nets of varbank_lin from {record}: {error}", file=sys.stderr)
+        return 1
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -95,7 +95,7 @@ plan*, sections 1 to 8, with the severity that review assigned.
        signoff/varbank.toml holds the tank node at vreg less the swing.
        tests/test_benches.py checks the bench's post script against hand
        values, and the bench's figure on the drawn bank equals the
-       sizing's prediction at each corner (doc/sizing.md, section 5).
+       sizing's prediction at each corner (doc/sizing.md, section 7).
    * - 5
      - A test VCO with 216 varactor fingers ran at about 1 to 1.8 s of wall
        time per simulated ns. A direct 1 MHz spectrum needs 5 to 10 µs per

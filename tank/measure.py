@@ -41,7 +41,12 @@ def capacitance(current_imag, frequency, amplitude=1.0):
 def ratio(volts, farads):
     """Cmax / Cmin over the grid."""
     _, farads = curve(volts, farads)
-    return float(farads.max() / farads.min())
+    return float(ratios(farads[np.newaxis, :])[0])
+
+
+def ratios(curves):
+    """ratio of each row of a matrix of curves, unchecked."""
+    return curves.max(axis=1) / curves.min(axis=1)
 
 
 def slope_deviation(volts, farads):
@@ -139,17 +144,20 @@ def read_raw(path):
 # Junctions
 # ----------------------------------------------------------------------------
 
-def junction_forward(vectors, drain, rail, prefix="xdut."):
+def junction_forward(vectors, drain, rail, prefix="xdut.", expected=None):
     """Most forward bias of any junction over a sweep, signed.
 
     Bodies are the vectors named <prefix>b<k>. A unit's source and drain is
     <prefix>s<k> where that exists, and the net drain otherwise. Each body is
     checked against its source and drain and against nBuLay on the rail, and
-    the substrate against the NWell on the rail."""
+    the substrate against the NWell on the rail. Where expected is given, the
+    sweep must hold that many bodies."""
     bodies = {name[len(prefix) + 1:]: values for name, values in vectors.items()
               if name.startswith(prefix + "b") and name[len(prefix) + 1:].isdigit()}
     if not bodies:
         raise MeasureError(f"no body vectors {prefix}b<k> in the sweep")
+    if expected is not None and len(bodies) != expected:
+        raise MeasureError(f"{len(bodies)} body vectors {prefix}b<k> in the sweep, where the bank has {expected}")
     for name in (drain, rail):
         if name not in vectors:
             raise MeasureError(f"no vector {name} in the sweep")

@@ -523,7 +523,7 @@ class Tables:
             raise SizingError(f"no junction run for O at {corner.name}, L = {unit.length} um, tap {unit.tap} V") from None
 
 
-def junction_forward(candidate, corner, tables):
+def bank_junction(candidate, corner, tables):
     """Most forward bias of any junction over the tuning range, tank at its trough."""
     taps = [corner.tap(unit.tap) for unit in candidate.units]
     well = max(taps) - corner.vdd
@@ -557,13 +557,13 @@ def figures(candidate, tables, corner_list, rows):
     cmid = c1[:, middle]
     q_mid = omega * c5[:, middle] / g5[:, middle]
     return dict(
-        ratio_1g        = c1.max(axis=1) / c1.min(axis=1),
-        ratio_5g        = c5.max(axis=1) / c5.min(axis=1),
+        ratio_1g        = measure.ratios(c1),
+        ratio_5g        = measure.ratios(c5),
         slope_dev_1g    = measure.slope_deviations(grid, c1),
         slope_dev_5g    = measure.slope_deviations(grid, c5),
         cmid            = cmid,
         cmid_dev        = 100 * np.abs(cmid / cmid[0] - 1),
-        junction        = np.array([junction_forward(candidate, corner, tables) for corner in corner_list]),
+        junction        = np.array([bank_junction(candidate, corner, tables) for corner in corner_list]),
         q_mid_5g        = q_mid,
         wiring_headroom = np.minimum(c1.max(axis=1) - ratio_limit * c1.min(axis=1),
                                      c5.max(axis=1) - ratio_limit * c5.min(axis=1)) / (ratio_limit - 1),
@@ -672,18 +672,13 @@ def neighbours(candidate, space):
     units = list(candidate.units)
     taps, lengths, couplings = list(space.taps), list(space.lengths), list(space.couplings)
     for index, unit in enumerate(units):
-        place = taps.index(unit.tap)
-        for step in (-1, 1):
-            if 0 <= place + step < len(taps):
-                changed = units.copy()
-                changed[index] = dataclasses.replace(unit, tap=taps[place + step])
-                yield dataclasses.replace(candidate, units=tuple(changed))
-        place = lengths.index(unit.length)
-        for step in (-1, 1):
-            if 0 <= place + step < len(lengths):
-                changed = units.copy()
-                changed[index] = dataclasses.replace(unit, length=lengths[place + step])
-                yield dataclasses.replace(candidate, units=tuple(changed))
+        for field, values in (("tap", taps), ("length", lengths)):
+            place = values.index(getattr(unit, field))
+            for step in (-1, 1):
+                if 0 <= place + step < len(values):
+                    changed = units.copy()
+                    changed[index] = dataclasses.replace(unit, **{field: values[place + step]})
+                    yield dataclasses.replace(candidate, units=tuple(changed))
     if space.unequal:
         for giver, taker in ((a, b) for a in range(len(units)) for b in range(len(units)) if a != b):
             if units[giver].fingers >= 6:
@@ -768,7 +763,11 @@ def simulate_tables(corner_list, folder, extra=()):
              + [(run_ladder, corner, folder) for corner in corner_list])
     results = run_all(tasks)
     tables = Tables()
+    grid = np.array(measure.GRID)
     for family, table in zip(families, results[:len(families)]):
+        for curves in table.values():
+            for farads in curves[:2]:
+                measure.curve(grid, farads)
         key = (family.arrangement, family.corner.name, family.length, family.coupling)
         tables.families.setdefault(key, {}).update({round(tap, 6): curves for tap, curves in table.items()})
     for family, table in zip(junctions, results[len(families):len(families) + len(junctions)]):
@@ -784,7 +783,7 @@ def usable_top(arrangement, corner_list, tables, coupling=0.0):
     for node in TAP_NODES[arrangement]:
         unit = Unit(UNIT_FINGERS, UNIT_LENGTH, node_volts(node))
         probe = Candidate(arrangement, (unit,), coupling)
-        if all(junction_forward(probe, corner, tables) <= FORWARD + 1e-9 for corner in corner_list):
+        if all(bank_junction(probe, corner, tables) <= FORWARD + 1e-9 for corner in corner_list):
             top = unit.tap
     if top is None:
         raise SizingError(f"no tap of arrangement {arrangement} keeps its junctions within {FORWARD} V")

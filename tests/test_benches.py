@@ -142,13 +142,42 @@ def test_sweep_without_bodies_fails():
         measure.junction_forward({"tune": np.zeros(2), "vdd": np.ones(2)}, "tune", "vdd")
 
 
+def post(folder, record):
+    script = ROOT / "benches" / "junction.py"
+    return subprocess.run([sys.executable, str(script), str(record)], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+def two_bodies(folder, taps="[0.0, 0.1, 0.1, 0.2]"):
+    record = folder / "varbank.toml"
+    record.write_text(f'[lin]\narrangement = "A"\nunits = ["U1", "U2", "U3", "U4"]\ntaps = {taps}\n')
+    return record
+
+
 def test_post_script_prints_the_figure_and_fails_without_a_raw_file(raw, tmp_path):
     shutil.copy(raw, tmp_path / "junction.raw")
-    script = ROOT / "benches" / "junction.py"
-    run = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
-                         env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    run = post(tmp_path, two_bodies(tmp_path))
     assert run.returncode == 0 and run.stdout == "forward = 0.1500\n", run.stderr
     (tmp_path / "junction.raw").unlink()
-    run = subprocess.run([sys.executable, str(script)], capture_output=True, text=True,
-                         env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    run = post(tmp_path, two_bodies(tmp_path))
     assert run.returncode == 1 and "cannot read" in run.stderr
+
+
+def test_post_script_fails_when_a_body_net_is_missing_from_the_sweep(raw, tmp_path):
+    shutil.copy(raw, tmp_path / "junction.raw")
+    run = post(tmp_path, two_bodies(tmp_path, "[0.0, 0.1, 0.2, 0.3]"))
+    assert run.returncode == 1 and "2 body vectors" in run.stderr and "has 3" in run.stderr
+
+
+def test_post_script_fails_without_the_record(raw, tmp_path):
+    shutil.copy(raw, tmp_path / "junction.raw")
+    run = post(tmp_path, tmp_path / "varbank.toml")
+    assert run.returncode == 1 and "cannot read the body nets" in run.stderr
+
+
+def test_post_script_counts_the_body_nets_of_the_committed_schematic():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import junction
+    schematic = (ROOT / "cells" / "varbank_lin.spice").read_text()
+    bodies = {line.split()[4] for line in schematic.splitlines() if "sg13_lv_nmos" in line}
+    assert junction.body_nets(ROOT / "design" / "varbank.toml") == len(bodies - {"VSS"})

@@ -5,8 +5,9 @@
 The sizing code, tank/sizing.py, simulates sg13_lv_nmos in the form that
 signoff extracts. Every device is one finger of 2 µm (ng = 1, rfmode=1,
 pre_layout=0), and a bank is the sum of its fingers. `make sizing` runs the
-study, rewrites design/varbank.toml and redraws the cells. Every figure in
-this document comes from the run named in section 8.
+study, rewrites design/varbank.toml and redraws the cells. The figures of
+sections 2 to 6 come from the run named in section 8, and section 1 names
+the runs that set the study's parasitics.
 
 The study runs at the three locked corners and at two crossings of its own.
 The crossings come before the crossings configuration of the sign-off and
@@ -29,9 +30,13 @@ follows vreg. Each family carries the parasitics of its arrangement.
 | O | SD pin at vreg, through a cap_cmim | G | tank wiring, the cmim, a feed of 103 kΩ to the source-drain net and another to the body, the kit's dpwdnw island diode, 1.0 fF per finger on the source-drain net and 0.8 fF on the body |
 
 The tank wiring per finger is the G net of the initial varbank_lin, 90.3 fF
-over 108 fingers, from signoff's capacitance extraction. The source-drain and
-body wiring of arrangement O come from the extraction of the first drawn
-varbank_rival, about 18 fF and 15 fF per 18-finger unit to nets at AC ground.
+over 108 fingers, read from `signoff run signoff/varbank.toml` on the initial
+record at commit e63b3da on 2026-12-23. The source-drain and body wiring of
+arrangement O come from a later `signoff run` on the same day, which
+extracted the first drawn varbank_rival from the initial record in the sized
+format, about 18 fF and 15 fF per 18-finger unit to nets at AC ground. That
+run's tree was not committed, and its record is kept as
+tests/cases/record_initial.toml.
 The island diode takes each finger's share of a nine-finger half-unit island
 of 5.10 × 9.02 µm.
 
