@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 CELLS  := varbank_lin varbank_rival varbank_conv varpair
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts guard sizing vth-shift test clean
+.PHONY: all layouts guard sizing vth-shift typical datasheet test clean
 
 all: layouts
 
@@ -31,6 +31,14 @@ sizing: $(VENV)/installed
 
 vth-shift: $(VENV)/installed
 	$(PY) -m tank.sizing vth-shift
+
+# Typical mid-tune C from the cv bench at tt; rewrites doc/varbank_lin.typ
+typical: layouts
+	$(PY) -m tank.datasheet typical
+
+# C-V tables of every bank in both model forms, into build/datasheet
+datasheet: layouts
+	$(PY) -m tank.datasheet tables
 
 test: layouts
 	$(PY) -m pytest -q tests

@@ -10,8 +10,8 @@ varactor bank plan*, and every case of a second review of the plan, *Linearized
 MOS Varactor Bank for IHP SG13G2*. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it, or "not covered yet"
 with the step of work that will cover it. Steps are named after the order of
-work in section 9 of the plan. The first layout step and the sizing study
-step are done.
+work in section 9 of the plan. The first layout step, the sizing study step
+and the C-V benches step are done.
 
 2 Findings of the plan review
 =============================
@@ -38,11 +38,14 @@ plan*, sections 1 to 8, with the severity that review assigned.
        parameter of every corner, while the ladder stays on the 1.2 V rail at
        ±10 %. The sizing judges cmid_corner at every corner and crossing
        before it chooses an arrangement.
-     - Partly covered, in the sizing. ``make sizing`` simulates every family with
-       the tank DC from vreg at the three corners and at the crossings
-       slow_cold and fast_hot, and judges cmid_corner on each candidate
-       before the choice (doc/sizing.md, section 4). The same check on the
-       extracted bank waits for the C-V benches step.
+     - Partly covered. ``make sizing`` simulates every family with the tank
+       DC from vreg at the three corners and at the crossings slow_cold and
+       fast_hot, and judges cmid_corner on each candidate before the choice
+       (doc/sizing.md, section 4). The cv bench holds the tank pin of the
+       extracted varbank_lin at vreg, and in ``signoff run
+       signoff/varbank.toml`` of 2026-12-23 its cmid_dev reads 8.98 % at
+       ss_hot and 9.56 % at ff_cold against C_typ. The extracted bank at the
+       crossings is not run yet (crossings step).
    * - 2
      - Signoff extracts and simulates one device per finger with
        pre_layout=0, while the plan sized one multi-finger device and set
@@ -55,15 +58,19 @@ plan*, sections 1 to 8, with the severity that review assigned.
        pre_layout=0) with rfmode=1 in every bench, and units are drawn with
        the kit's rfnmos PCell. The initial L is 0.22 µm, and the datasheet
        reports the ratio in both model forms.
-     - Partly covered. The units are drawn with the kit's rfnmos PCell, and
-       cells/varbank_lin.spice, cells/varbank_conv.spice and
-       cells/varpair.spice write one sg13_lv_nmos instance per finger
-       (ng=1, rfmode=1, no m). The LVS of ``signoff run
-       signoff/varbank.toml`` matches 176 devices in varbank_lin (108 unit
-       fingers, 18 dummy fingers and 50 ladder segments), 126 in
-       varbank_conv and 54 in varpair, finger by finger. The sizing and the
-       benches in this form are not covered yet (sizing study step and C-V
-       benches step).
+     - Covered for C, and for Q in the q bench step. The units are drawn
+       with the kit's rfnmos PCell, and cells/varbank_lin.spice,
+       cells/varbank_conv.spice and cells/varpair.spice write one
+       sg13_lv_nmos instance per finger (ng=1, rfmode=1, no m). The LVS of
+       ``signoff run signoff/varbank.toml`` matches them finger by finger.
+       The sizing simulates the same per-finger form (doc/sizing.md). The
+       cv, cvrival, cvconv and charge benches run on the extracted netlist,
+       whose every finger carries rfmode=1 and pre_layout=0, and
+       doc/varbank_lin.md, section 4, gives ratio and slope of every bank
+       at every corner in both model forms from ``make datasheet``.
+       varbank_lin reads a ratio_1g of 2.55 to 2.65 with rfmode=1 and 1.88
+       to 1.96 with rfmode=0. The q bench is not written yet (Q bench
+       step).
    * - 3
      - In arrangement A the body steps are compressed by n′/(1 + n′), so
        adjacent transitions fell 6.5 to 7 mV apart and the slope deviation
@@ -75,12 +82,21 @@ plan*, sections 1 to 8, with the severity that review assigned.
        sizing predicts the slope deviation with each slope fault applied.
        The locked pending list holds varbank:faults:tap_short and
        varbank:faults:half_width until a slope row is met.
-     - Partly covered, in the sizing. Arrangement O is the third attempt of
-       ``make sizing``, and the study predicts the slope deviation of both
-       linearized banks with every tap short and every halved unit
-       (doc/sizing.md, section 6). No fault moves the chosen bank's figure
-       into the 15 % limit, because no attempt reaches it. The planted
-       faults wait for the C-V benches step.
+     - Covered as far as the missed slope row allows. Arrangement O is the
+       third attempt of ``make sizing``, and the study predicts the slope
+       deviation of both linearized banks with every tap short and every
+       halved unit (doc/sizing.md, section 6). signoff/varbank.toml plants
+       tap_short twice, failing lvs and spec:slope_1g, and half_width once,
+       failing spec:slope_1g, from tests/faults/tap_short.patch and
+       tests/faults/half_width.patch. In ``signoff run
+       signoff/varbank.toml`` of 2026-12-23 the lvs entry catches the short.
+       The clean varbank_lin reads a slope_dev_1g of 139.4, 109.4 and
+       191.1 % at tt, ss_hot and ff_cold, the tap short 141.1, 108.6 and
+       193.7 %, and the halved U3 143.6, 109.2 and 198.1 %. The two slope
+       entries can catch nothing while the row is missed, so
+       varbank:faults:tap_short and varbank:faults:half_width stay in
+       signoff/pending. tests/test_faults.py checks that every patch
+       applies and starts by saying it is a deliberate test bug.
    * - 4
      - The nMOS-pair core holds the tank at VDD, where a unit in arrangement
        C never inverts (ratio 1.08). With the tank at 0.3 V, the body at
@@ -166,11 +182,17 @@ were worked and hold as planned. The table below gives how each is covered.
        body as its own net (B2 to B6, and B1 on VSS at the 0 V tap) and
        matches the schematic.
    * - alterparam with rfmode=1 takes effect.
-     - Not covered yet. The sizing sets rfmode=1 on each instance and uses
-       alterparam only for the tuning voltage. C-V benches step, which
-       compares the two model forms.
+     - No longer needed. No bench or sizing deck switches rfmode by
+       alterparam. Every finger's instance carries rfmode=1, and ``make
+       datasheet`` reruns the C benches with the instance parameter rewritten
+       to rfmode=0. The two forms differ by up to 100 fF at 0.1 V
+       (doc/varbank_lin.md, section 4), so the parameter takes effect.
    * - The .ac C and a slow-ramp C agree within 2.5 %.
-     - Not covered yet. C-V benches step.
+     - Covered by the charge_check row. The charge bench of ``signoff run
+       signoff/varbank.toml`` reads a largest difference of 0.481 % at tt
+       on the extracted varbank_lin. It integrates with Gear, since the
+       trapezoidal rule let the RF model's non-quasi-static nodes ring and
+       put the ramp C up to 70 % high in strong inversion.
    * - Six islands, walls, ladder and ring take about 1,000 to 2,000 µm².
      - Covered by the area row of signoff, which passes with
        varbank_lin.area_um2 = 3151.3 µm² against at most 20000 µm². The
@@ -238,14 +260,21 @@ severity judged here and the rule it sets.
        the drawn island area. Where that capacitance takes the ratio under 2.0,
        the body is isolated from SD through a resistor.
      - Partly covered. Every arrangement O family of the sizing carries the
-       kit's dpwdnw diode sized to each finger's share of the drawn island,
-       with the body on its own feed resistor, and the rival's layout feeds
-       source-drain and body through separate rppd strings. With the body
-       on the source-drain net six equal units at tt read a ratio_1g of 1.36,
-       and on its own feed 1.90, in the run of ``make sizing`` of
-       doc/sizing.md. Extraction writes no
-       p-well to nBuLay diode, so the cvrival and qrival benches must add it.
-       They are not written yet, pending row study:sizing:o_well_cap.
+       kit's dpwdnw diode, with the body on its own feed resistor, and the
+       rival's layout feeds source-drain and body through separate rppd
+       strings. With the body on the source-drain net six equal units at tt
+       read a ratio_1g of 1.36, and on its own feed 1.90, in the run of
+       ``make sizing`` of doc/sizing.md. Extraction writes no p-well to
+       nBuLay diode, so tank.varbank writes one dpwdnw per drawn island,
+       sized to its p-well area and perimeter, into
+       cells/varbank_lin.wells.spice and cells/varbank_rival.wells.spice,
+       and the cv, cvrival and charge benches include them. With the wells
+       cvrival reads a ratio_1g of 1.87 to 1.98 over the corners in
+       ``signoff run signoff/varbank.toml``, under the 2.0 of the stretch
+       row, and the sizing had predicted 2.00 to 2.13. The sizing's own well
+       model loses most of each finger's sidewall and leaves the well out of
+       arrangement A, and the q benches are not written yet, pending row
+       study:sizing:o_well_cap.
    * - 3
      - Va comes from the vco bench, which runs after the sizing that needs it
        and only at tt. A fast-cold core that swings wider than the typical

@@ -86,6 +86,60 @@ def cmid_deviation(cmid, typical):
     return 100 * abs(cmid / typical - 1)
 
 
+def ramp_capacitance(time, current, step):
+    """C = Q / step of a transient ramp, Q the integrated current less its DC part.
+
+    current is the current into the tank pin, which is -i(v) of the source
+    that drives it. The DC part is the current at the first sample, which
+    must come before the ramp starts."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 3:
+        raise MeasureError(f"a ramp needs one current per time point, three or more, not {time.shape} and {current.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasureError("the ramp holds a value that is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the ramp's time points do not rise")
+    if not math.isfinite(step) or step == 0:
+        raise MeasureError(f"a ramp needs a voltage step, not {step}")
+    flowing = current - current[0]
+    charge = float(np.sum(np.diff(time) * (flowing[1:] + flowing[:-1]) / 2))
+    return charge / step
+
+
+def charge_deviation(volts, ac, ramp):
+    """Largest |C_ramp / C_ac - 1| over the grid, in percent of the .ac C."""
+    volts, ac = curve(volts, ac)
+    _, ramp = curve(volts, ramp)
+    return float(100 * np.max(np.abs(ramp / ac - 1)))
+
+
+def cv_figures(vectors):
+    """Ratio and slope deviation at 1 and 5 GHz, and C at both ends and mid-tune at 1 GHz.
+
+    Vectors are tune, c_1g and c_5g, and c_typical where the bench has a
+    typical value, which adds cmid_dev."""
+    for name in ("tune", "c_1g", "c_5g"):
+        if name not in vectors:
+            raise MeasureError(f"the C-V data holds no vector {name}")
+    volts = np.real(vectors["tune"])
+    figures = {}
+    for band in ("1g", "5g"):
+        farads = np.real(vectors[f"c_{band}"])
+        figures[f"ratio_{band}"] = ratio(volts, farads)
+        figures[f"slope_dev_{band}"] = slope_deviation(volts, farads)
+    low, cmid, high = (at(volts, np.real(vectors["c_1g"]), point) for point in (GRID[0], MID, GRID[-1]))
+    figures["c_low_ff"] = low * 1e15
+    figures["cmid_ff"] = cmid * 1e15
+    figures["c_high_ff"] = high * 1e15
+    if "c_typical" in vectors:
+        typical = np.real(vectors["c_typical"])
+        if typical.size == 0 or not np.allclose(typical, typical[0], rtol=1e-9, atol=0):
+            raise MeasureError("the typical C is not one value")
+        figures["cmid_dev"] = cmid_deviation(cmid, float(typical[0]))
+    return figures
+
+
 # ----------------------------------------------------------------------------
 # Raw files
 # ----------------------------------------------------------------------------

@@ -181,3 +181,81 @@ def test_post_script_counts_the_body_nets_of_the_committed_schematic():
     schematic = (ROOT / "cells" / "varbank_lin.spice").read_text()
     bodies = {line.split()[4] for line in schematic.splitlines() if "sg13_lv_nmos" in line}
     assert junction.body_nets(ROOT / "design" / "varbank.toml") == len(bodies - {"VSS"})
+
+
+# ----------------------------------------------------------------------------
+# C-V and charge benches on a stand-in bank
+# ----------------------------------------------------------------------------
+
+# A capacitor of 0.5 pF + 0.4 pF/V across tank and tuning pins stands in for
+# each bank, so that sign, scale and pin order of the decks show in the figures.
+STAND_IN = {
+    "varbank_lin":   (".subckt varbank_lin g sd vdd vss", "c_bank g sd c = '1p * (0.5 + 0.4 * v(g, sd))'"),
+    "varbank_conv":  (".subckt varbank_conv g sd vdd vss", "c_bank g sd c = '1p * (0.5 + 0.4 * v(g, sd))'"),
+    "varbank_rival": (".subckt varbank_rival g sd vdd vss", "c_bank sd g c = '1p * (0.5 + 0.4 * v(sd, g))'"),
+}
+
+
+def run_stand_in(bench, cell, folder, script):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    title, rest = deck.split("\n", 1)
+    rest = re.sub(r"^\.include \$ROOT/cells/\w+\.wells\.spice\n", "", rest, flags=re.M)
+    header = [".param vdd = 1.2 vreg = 1.2", *STAND_IN[cell], ".ends"]
+    (folder / "run.sp").write_text("\n".join([title, *header, rest.replace("$ROOT", str(ROOT))]))
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                         env=os.environ | {"OMP_NUM_THREADS": "1"})
+    assert run.returncode == 0, run.stdout + run.stderr
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def typical_farads():
+    found = re.search(r"c_typ\s*=\s*(\S+)", (ROOT / "doc" / "varbank_lin.typ").read_text())
+    return float(found[1])
+
+
+@pytest.mark.parametrize("bench, cell", [("cv", "varbank_lin"), ("cvconv", "varbank_conv"),
+                                         ("cvrival", "varbank_rival")])
+def test_cv_bench_reads_the_stand_in_capacitor(bench, cell, tmp_path):
+    # Tank at 1.2 V: the capacitor sees 1.1 V at the low end of the grid and
+    # 0.1 V at the high end in arrangement A, the reverse for the rival bank.
+    run = run_stand_in(bench, cell, tmp_path, "cv.py")
+    assert run.returncode == 0, run.stderr
+    figures = printed(run.stdout)
+    low, high = (0.94, 0.54) if cell != "varbank_rival" else (0.5 + 0.4 * (1.2 - 0.1), 0.5 + 0.4 * 0.1)
+    assert figures["ratio_1g"] == pytest.approx(max(low, high) / min(low, high), rel=1e-4)
+    assert figures["ratio_5g"] == pytest.approx(figures["ratio_1g"], rel=1e-4)
+    assert figures["slope_dev_1g"] == pytest.approx(0.0, abs=0.01)
+    assert figures["c_low_ff"] == pytest.approx(1e3 * low, rel=1e-4)
+    assert figures["c_high_ff"] == pytest.approx(1e3 * high, rel=1e-4)
+    assert figures["cmid_ff"] == pytest.approx(1e3 * (0.5 + 0.4 * 0.6), rel=1e-4)
+    if bench == "cv":
+        hand = 100 * abs(0.74e-12 / typical_farads() - 1)
+        assert figures["cmid_dev"] == pytest.approx(hand, rel=1e-3)
+    else:
+        assert "cmid_dev" not in figures
+
+
+def test_charge_bench_matches_the_stand_in_capacitor(tmp_path):
+    run = run_stand_in("charge", "varbank_lin", tmp_path, "charge.py")
+    assert run.returncode == 0, run.stderr
+    assert printed(run.stdout)["dev"] < 0.1
+
+
+def test_cv_post_script_fails_without_its_data(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "cv.py")], capture_output=True, text=True,
+                         env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 1 and "cannot read" in run.stderr
+
+
+def test_charge_post_script_fails_when_a_ramp_is_missing(tmp_path):
+    run = run_stand_in("charge", "varbank_lin", tmp_path, "charge.py")
+    assert run.returncode == 0, run.stderr
+    (tmp_path / "ramp_7.raw").unlink()
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "charge.py")], capture_output=True, text=True,
+                         env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 1 and "ramp_7.raw" in run.stderr

@@ -68,3 +68,122 @@ def test_capacitance_from_a_current():
 
 def test_value_at_the_middle_of_the_grid():
     assert measure.at(GRID, 1e-15 * (1 + GRID)) == pytest.approx(1.6e-15)
+
+
+# ----------------------------------------------------------------------------
+# Figures near their limits
+# ----------------------------------------------------------------------------
+
+def quadratic_with_deviation(percent):
+    # C = 1 + V + a V^2 deviates by 0.8 a over a slope of 1 + 1.2 a at the span's ends
+    a = percent / (80 - 1.2 * percent)
+    return 1e-15 * (1 + GRID + a * GRID ** 2)
+
+
+@pytest.mark.parametrize("percent", [14.9, 15.1])
+def test_slope_deviation_just_either_side_of_the_limit(percent):
+    assert measure.slope_deviation(GRID, quadratic_with_deviation(percent)) == pytest.approx(percent, abs=1e-9)
+
+
+@pytest.mark.parametrize("target", [1.99, 2.01])
+def test_ratio_just_either_side_of_the_limit(target):
+    farads = 1e-15 * np.linspace(1, target, 21)
+    assert measure.ratio(GRID, farads) == pytest.approx(target, abs=1e-12)
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_cubic_curve_takes_its_steeper_end_in_either_direction(mirror):
+    # C = 0.5 + V^3. Central differences give 3 V^2 + h^2 with h = 50 mV, and
+    # the least-squares slope over 17 points about 0.6 V is 1.08 + 0.0025 * 43
+    # = 1.1875. The end at 1.0 V deviates by 3.0025 - 1.1875 = 1.815, more
+    # than the 1.065 at 0.2 V, so the figure is 152.84 %.
+    volts = 1.2 - GRID if mirror else GRID
+    farads = 1e-15 * (0.5 + volts ** 3)
+    assert measure.slope_deviation(GRID, farads) == pytest.approx(100 * 1.815 / 1.1875)
+
+
+# ----------------------------------------------------------------------------
+# Transient-ramp C
+# ----------------------------------------------------------------------------
+
+def ramp(farads=1e-12, step=0.02, rise=0.5e-9, leak=1e-9):
+    """Current into a capacitor on a linear ramp, with a DC leak, sampled every 2 ps."""
+    time = np.linspace(0, 1e-9, 501)
+    current = np.where((time > 0.2e-9) & (time < 0.2e-9 + rise), farads * step / rise, 0.0) + leak
+    return time, current
+
+
+def test_ramp_capacitance_of_a_linear_capacitor():
+    # 40 uA for 0.5 ns is 20 fC over 20 mV; the 1 nA leak is taken off
+    time, current = ramp()
+    assert measure.ramp_capacitance(time, current, 0.02) == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_falling_ramp_gives_the_same_capacitance():
+    time, current = ramp(step=-0.02)
+    assert measure.ramp_capacitance(time, current, -0.02) == pytest.approx(1e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, current, step, message", [
+    (np.linspace(0, 1, 5), np.zeros(4), 0.02, "one current per time point"),
+    (np.array([0.0, 2.0, 1.0]), np.zeros(3), 0.02, "do not rise"),
+    (np.linspace(0, 1, 3), np.array([0.0, math.nan, 0.0]), 0.02, "finite"),
+    (np.linspace(0, 1, 3), np.zeros(3), 0.0, "voltage step"),
+    (np.linspace(0, 1, 2), np.zeros(2), 0.02, "three or more"),
+])
+def test_garbled_ramp_fails(time, current, step, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.ramp_capacitance(time, current, step)
+
+
+@pytest.mark.parametrize("percent", [4.9, 5.1])
+@pytest.mark.parametrize("index", [0, 20])
+def test_charge_deviation_takes_the_largest_at_either_end(percent, index):
+    ac = np.full(21, 1e-12)
+    ramp_farads = ac * np.linspace(1.01, 0.99, 21)
+    ramp_farads[index] = ac[index] * (1 + percent / 100)
+    assert measure.charge_deviation(GRID, ac, ramp_farads) == pytest.approx(percent)
+
+
+def test_charge_deviation_needs_both_curves_on_the_grid():
+    with pytest.raises(measure.MeasureError, match="one capacitance per voltage"):
+        measure.charge_deviation(GRID, np.full(21, 1e-12), np.full(20, 1e-12))
+
+
+# ----------------------------------------------------------------------------
+# C-V bench figures
+# ----------------------------------------------------------------------------
+
+def bench_vectors(typical=None):
+    vectors = {"tune": GRID.copy(), "c_1g": 1e-15 * (700 - 400 * GRID), "c_5g": 1e-15 * (710 - 400 * GRID)}
+    if typical is not None:
+        vectors["c_typical"] = np.full(21, typical)
+    return vectors
+
+
+def test_cv_figures_of_a_linear_bank():
+    figures = measure.cv_figures(bench_vectors(typical=4.6e-13))
+    assert figures["ratio_1g"] == pytest.approx(660 / 260)
+    assert figures["ratio_5g"] == pytest.approx(670 / 270)
+    assert figures["slope_dev_1g"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["c_low_ff"] == pytest.approx(660)
+    assert figures["cmid_ff"] == pytest.approx(460)
+    assert figures["c_high_ff"] == pytest.approx(260)
+    assert figures["cmid_dev"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_cv_figures_leave_out_cmid_dev_without_a_typical_value():
+    assert "cmid_dev" not in measure.cv_figures(bench_vectors())
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda vectors: vectors.pop("c_5g"), "no vector c_5g"),
+    (lambda vectors: vectors.pop("tune"), "no vector tune"),
+    (lambda vectors: vectors.__setitem__("c_typical", np.linspace(1e-13, 2e-13, 21)), "not one value"),
+    (lambda vectors: vectors.__setitem__("tune", GRID[::-1].copy()), "tuning grid"),
+])
+def test_garbled_cv_data_fails(damage, message):
+    vectors = bench_vectors(typical=4.6e-13)
+    damage(vectors)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.cv_figures(vectors)

@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# charge.py : transient-ramp C against the .ac C of the charge bench
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tank import measure  # noqa: E402
+
+STEP = 0.02
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        ac = measure.read_raw(folder / "charge.raw")
+        for name in ("tune", "c_1g"):
+            if name not in ac:
+                raise measure.MeasureError(f"charge.raw holds no vector {name}")
+        ramp = []
+        for point in range(len(measure.GRID)):
+            vectors = measure.read_raw(folder / f"ramp_{point}.raw")
+            # ngspice names a vector derived from i() as a current
+            if "time" not in vectors or "i(current)" not in vectors:
+                raise measure.MeasureError(f"ramp_{point}.raw holds no time and current")
+            ramp.append(measure.ramp_capacitance(vectors["time"], vectors["i(current)"], STEP))
+        deviation = measure.charge_deviation(ac["tune"], ac["c_1g"], np.array(ramp))
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"dev = {deviation:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

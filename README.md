@@ -37,6 +37,8 @@ These commands serve the project.
 | `make test` | runs the pytest suites, the guard-ring check and the Vth-shift test, then `signoff run signoff/varbank.toml` |
 | `make sizing` | reruns the sizing study, rewrites design/varbank.toml and redraws the cells |
 | `make vth-shift` | runs the sizing code's Vth-shift test alone |
+| `make typical` | rewrites C_typ in doc/varbank_lin.typ from the cv bench at tt |
+| `make datasheet` | writes the datasheet's C-V tables of every bank in both model forms to build/datasheet/tables.md |
 
 `bash .ci/run` installs what the run needs, prints the open items of
 signoff/pending and calls `make test`. The sizing study runs ngspice decks
@@ -70,7 +72,7 @@ Every package that the specification names was served. klayout is pinned to
 | tank/ | kit access, layout primitives, bank generators, the guard-ring check, the ngspice runner, the sizing study and the measurement code |
 | design/varbank.toml | the sizing record, written by tank.sizing |
 | benches/ | the ngspice decks of the sign-off's benches and their post scripts |
-| cells/ | SPICE schematics generated from the record, one device per finger |
+| cells/ | SPICE schematics generated from the record, one device per finger, and the island well diodes that the C benches add to the extracted banks |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the sizing study and the design review table |
+| doc/ | the datasheet of varbank_lin with its typical C, the sizing study and the design review table |
 | tests/ | pytest suites, and planted faults in tests/faults |

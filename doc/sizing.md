@@ -253,5 +253,13 @@ The area of each candidate is an estimate, fitted within about 10 % to 91
 trial records of 4 to 10 units drawn by tank.varbank. Those trial records
 are not kept in the repository. The sign-off measures the drawn area.
 
-Extraction writes no p-well to nBuLay diode. The sign-off's benches therefore
-read arrangement O without its island well, unless they add it.
+Extraction writes no p-well to nBuLay diode. The C benches of the sign-off
+add one kit dpwdnw diode per drawn island from cells/varbank_lin.wells.spice
+and cells/varbank_rival.wells.spice, sized to the island's p-well area and
+perimeter. The study models the well less closely. Its arrangement A
+families carry no well at all. Its arrangement O families give each finger
+one ninth of an island through mf, and the kit's diode then subtracts its
+3 µm perimeter allowance once per finger, so most of the sidewall drops out.
+The cvrival bench of `signoff run signoff/varbank.toml` reads a ratio_1g of
+1.93 at tt where the study predicted 2.07, and the cv bench reads 2.60 for
+varbank_lin where it predicted 2.49.
