@@ -35,15 +35,17 @@ def corner_folder(bench, corner):
     return ROOT / "build" / "signoff" / f"varbank.sim.{bench}" / "spec" / bench / corner
 
 
-def simulate(bench):
-    """Runs one C-V bench at every corner on the extracted netlist, as signoff does.
+def simulate(bench, corner=None):
+    """Runs one C-V bench at one corner or at all of them on the extracted netlist, as signoff does.
 
     signoff sim exits with 1 when a row is missed, which the slope rows are;
     the run counts when every corner printed its figures."""
     shutil.rmtree(ROOT / "build" / "signoff" / f"varbank.sim.{bench}", ignore_errors=True)
-    run = subprocess.run(["signoff", "sim", CONFIG, bench], cwd=ROOT, capture_output=True, text=True)
+    corners = [corner] if corner else CORNERS
+    chosen = ["--corner", corner] if corner else []
+    run = subprocess.run(["signoff", "sim", CONFIG, bench, *chosen], cwd=ROOT, capture_output=True, text=True)
     printed = {line.split(":")[0] for line in run.stdout.splitlines() if "=" in line}
-    missing = [corner for corner in CORNERS if f"{bench} {corner}" not in printed]
+    missing = [name for name in corners if f"{bench} {name}" not in printed]
     if run.returncode not in (0, 1) or missing:
         raise DatasheetError(f"signoff sim {CONFIG} {bench} exited with {run.returncode} and printed no figures "
                              f"at {', '.join(missing) or 'no corner missing'}:\n{run.stdout}{run.stderr}")
@@ -66,15 +68,15 @@ def post_figures(folder):
         raise DatasheetError(f"cannot read {log}: {error}") from None
 
 
-def without_rf_model(bench, corner):
-    """Reruns signoff's deck of one corner with every finger in the kit's plain model (rfmode=0)."""
+def rerun(bench, corner, rfmode):
+    """Reruns signoff's deck of one corner with every finger in the given model form."""
     source = corner_folder(bench, corner)
-    folder = FOLDER / bench / corner
+    folder = FOLDER / f"rfmode{rfmode}" / bench / corner
     try:
         deck, cells = (source / "run.sp").read_text(), (source / "cells.spice").read_text()
     except OSError as error:
         raise DatasheetError(f"cannot read signoff's run of {bench} at {corner}: {error}") from None
-    cells, count = RF_MODEL.subn("rfmode=0", cells)
+    cells, count = RF_MODEL.subn(f"rfmode={rfmode}", cells)
     if count == 0:
         raise DatasheetError(f"{source / 'cells.spice'} holds no device with rfmode=1")
     if ".endc" not in deck:
@@ -99,7 +101,7 @@ def collect():
     for cell, bench, corner in jobs:
         table[cell, corner, 1] = post_figures(corner_folder(bench, corner))
     with ThreadPoolExecutor(8) as pool:
-        plain = pool.map(lambda job: without_rf_model(job[1], job[2]), jobs)
+        plain = pool.map(lambda job: rerun(job[1], job[2], 0), jobs)
         for (cell, _, corner), found in zip(jobs, plain):
             table[cell, corner, 0] = found
     return table
@@ -147,7 +149,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         if options.command == "typical":
-            simulate("cv")
+            simulate("cv", "tt")
             found = post_figures(corner_folder("cv", "tt"))
             TYPICAL.write_text(typical_text(found["cmid_ff"], f"signoff sim {CONFIG} cv at tt"))
             print(f"{TYPICAL}: C_typ = {found['cmid_ff']:.2f} fF")

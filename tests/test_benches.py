@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tank import measure
+from tank import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -259,3 +259,29 @@ def test_charge_post_script_fails_when_a_ramp_is_missing(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "charge.py")], capture_output=True, text=True,
                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 1 and "ramp_7.raw" in run.stderr
+
+
+# ----------------------------------------------------------------------------
+# Island well diodes
+# ----------------------------------------------------------------------------
+
+def test_island_diode_matches_the_model_card_at_its_bias():
+    # U2's first island from cells/varbank_lin.wells.spice, body at 0.168 V
+    # under a 1.2 V rail, so 1.032 V reverse. dincaparea_mod gives
+    # cj 0.9672 fF/um2, mj 0.3436, vj 0.7312 V on the area and cjsw
+    # 0.436 fF/um, mjsw 0.3234, php 0.7036 V on the perimeter less 3 um:
+    # 0.9672 * 53.601 / (1 + 1.032 / 0.7312)^0.3436 = 38.31 fF, and
+    # 0.436 * 28.22 / (1 + 1.032 / 0.7036)^0.3234 = 9.19 fF.
+    hand = 38.31e-15 + 9.19e-15
+    line = next(line for line in (ROOT / "cells" / "varbank_lin.wells.spice").read_text().splitlines()
+                if line.startswith("Xwell_U2_1 "))
+    name, body, rail, *rest = line.split()
+    assert (body, rail) == ("xdut.b2", "vdd")
+    deck = "\n".join(["* one island diode", spice.corner_libraries("tt"), ".temp 27",
+                      " ".join([name, "body", "vdd", *rest]),
+                      "v_body body 0 dc 0.168 ac 1", "v_rail vdd 0 dc 1.2",
+                      ".control", "ac lin 1 1e9 1e9",
+                      "let c_island = -imag(i(v_body)) / (2 * pi * 1e9)", "print c_island",
+                      "echo finished = 1", ".endc", ".end"]) + "\n"
+    found = spice.run(deck, ROOT / "build" / "tests" / "island", "island", ["c_island"])
+    assert found["c_island"] == pytest.approx(hand, rel=0.01)

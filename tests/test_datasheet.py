@@ -58,4 +58,15 @@ def test_tables_list_every_bank_corner_and_model_form():
 def test_rerun_without_signoff_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     with pytest.raises(datasheet.DatasheetError, match="cannot read signoff's run"):
-        datasheet.without_rf_model("cv", "tt")
+        datasheet.rerun("cv", "tt", 0)
+
+
+def test_rerun_in_the_signed_off_form_repeats_signoff_at_tt(tmp_path, monkeypatch):
+    # The rfmode=0 tables come from this rerun path, which signoff never
+    # simulates; in the rfmode=1 form it must give signoff's own figures.
+    datasheet.simulate("cv", "tt")
+    expected = datasheet.post_figures(datasheet.corner_folder("cv", "tt"))
+    monkeypatch.setattr(datasheet, "FOLDER", tmp_path)
+    found = datasheet.rerun("cv", "tt", 1)
+    for name in datasheet.FIGURES:
+        assert found[name] == pytest.approx(expected[name], rel=1e-4), name

@@ -114,9 +114,9 @@ The table below gives Cmax/Cmin over the grid and the slope deviation over
 | varbank_conv | ff_cold | 0 | 1.936 | 1.936 | 221.1 | 221.1 |
 
 The two model forms differ by more than the corners do. The RF model gives
-each bank about 100 fF more at 0.1 V and about 40 fF less at 1.1 V, so
-varbank_lin reads a ratio of 2.55 to 2.65 in the signed-off form and 1.88 to
-1.96 with rfmode=0. The slope deviation of varbank_lin stays between 109 and
+each bank 90 to 100 fF more in strong inversion and 40 to 50 fF less in
+depletion, so varbank_lin reads a ratio of 2.55 to 2.65 in the signed-off
+form and 1.88 to 1.96 with rfmode=0. The slope deviation of varbank_lin stays between 109 and
 205 % in both forms, close to the conventional bank's. The body steps of
 arrangement A move each unit's transition by a few millivolts only, as
 doc/sizing.md explains.
@@ -156,7 +156,11 @@ stand-in capacitor of 0.5 pF + 0.4 pF/V and checks C at both ends and at
 mid-tune, the ratio and the zero slope deviation against their hand values.
 tests/test_measure.py checks the measurement code on synthetic curves just
 either side of each limit and on a cubic curve whose slope deviation is
-worked out in the test.
+worked out in the test. tests/test_benches.py also holds one island's well
+diode, 47.5 fF at 1.032 V reverse, to the value worked from the kit's model
+card within 1 %. tests/test_datasheet.py reruns signoff's cv deck at tt in
+the rfmode=1 form by the path that gives the rfmode=0 tables, and requires
+signoff's own figures from it.
 
 ## 7 Runs
 
