@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from tank import measure  # noqa: E402
 
-STEP = 0.02
+STEP  = 0.02
+START = 0.2e-9
 
 
 def main():
@@ -29,6 +30,9 @@ def main():
             # ngspice names a vector derived from i() as a current
             if "time" not in vectors or "i(current)" not in vectors:
                 raise measure.MeasureError(f"ramp_{point}.raw holds no time and current")
+            if vectors["time"][0] >= START:
+                raise measure.MeasureError(f"ramp_{point}.raw starts at {vectors['time'][0]:.3g} s, not before "
+                                           f"the ramp at {START:g} s, so its DC current is unknown")
             ramp.append(measure.ramp_capacitance(vectors["time"], vectors["i(current)"], STEP))
         deviation = measure.charge_deviation(ac["tune"], ac["c_1g"], np.array(ramp))
     except measure.MeasureError as error:

@@ -270,8 +270,8 @@ severity judged here and the rule it sets.
        cells/varbank_lin.wells.spice and cells/varbank_rival.wells.spice,
        and the cv, cvrival and charge benches include them. With the wells
        cvrival reads a ratio_1g of 1.87 to 1.98 over the corners in
-       ``signoff run signoff/varbank.toml``, under the 2.0 of the stretch
-       row, and the sizing had predicted 2.00 to 2.13. The sizing's own well
+       ``signoff run signoff/varbank.toml`` of 2026-12-23, under the 2.0 of
+       the stretch row, and the sizing had predicted 2.00 to 2.13. The sizing's own well
        model loses most of each finger's sidewall and leaves the well out of
        arrangement A, and the q benches are not written yet, pending row
        study:sizing:o_well_cap.

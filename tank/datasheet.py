@@ -118,25 +118,28 @@ def typical_text(cmid_ff, run):
             f".param c_typ = {cmid_ff * 1e-15:.6g}\n")
 
 
+CAPACITANCE = (("C(0.1 V) fF", "c_low_ff", ".1f"), ("C(0.6 V) fF", "cmid_ff", ".1f"),
+               ("C(1.1 V) fF", "c_high_ff", ".1f"))
+SHAPE       = (("ratio_1g", "ratio_1g", ".3f"), ("ratio_5g", "ratio_5g", ".3f"),
+               ("slope_dev_1g %", "slope_dev_1g", ".1f"), ("slope_dev_5g %", "slope_dev_5g", ".1f"))
+
+
+def table_lines(table, columns):
+    """One markdown table of the given figures, one row per bank, model form and corner."""
+    lines = ["| Bank | Corner | rfmode | " + " | ".join(title for title, _, _ in columns) + " |",
+             "|---" * (3 + len(columns)) + "|"]
+    for cell in BENCHES:
+        for rfmode in (1, 0):
+            for corner in CORNERS:
+                found = table[cell, corner, rfmode]
+                values = [format(found[name], style) for _, name, style in columns]
+                lines.append(f"| {cell} | {corner} | {rfmode} | " + " | ".join(values) + " |")
+    return lines
+
+
 def tables(table):
-    """Markdown tables of C and of ratio and slope deviation, one row per bank, corner and model form."""
-    lines = ["| Bank | Corner | rfmode | C(0.1 V) fF | C(0.6 V) fF | C(1.1 V) fF |",
-             "|---|---|---|---|---|---|"]
-    for cell in BENCHES:
-        for rfmode in (1, 0):
-            for corner in CORNERS:
-                found = table[cell, corner, rfmode]
-                lines.append(f"| {cell} | {corner} | {rfmode} | {found['c_low_ff']:.1f} | "
-                             f"{found['cmid_ff']:.1f} | {found['c_high_ff']:.1f} |")
-    lines += ["", "| Bank | Corner | rfmode | ratio_1g | ratio_5g | slope_dev_1g % | slope_dev_5g % |",
-              "|---|---|---|---|---|---|---|"]
-    for cell in BENCHES:
-        for rfmode in (1, 0):
-            for corner in CORNERS:
-                found = table[cell, corner, rfmode]
-                lines.append(f"| {cell} | {corner} | {rfmode} | {found['ratio_1g']:.3f} | {found['ratio_5g']:.3f} | "
-                             f"{found['slope_dev_1g']:.1f} | {found['slope_dev_5g']:.1f} |")
-    return "\n".join(lines) + "\n"
+    """Markdown tables of C and of ratio and slope deviation."""
+    return "\n".join(table_lines(table, CAPACITANCE) + [""] + table_lines(table, SHAPE)) + "\n"
 
 
 # ----------------------------------------------------------------------------

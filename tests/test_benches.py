@@ -196,8 +196,8 @@ STAND_IN = {
 }
 
 
-def run_stand_in(bench, cell, folder, script):
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+def run_stand_in(bench, cell, folder, script, edit=lambda deck: deck):
+    deck = edit((ROOT / "benches" / f"{bench}.sp").read_text())
     title, rest = deck.split("\n", 1)
     rest = re.sub(r"^\.include \$ROOT/cells/\w+\.wells\.spice\n", "", rest, flags=re.M)
     header = [".param vdd = 1.2 vreg = 1.2", *STAND_IN[cell], ".ends"]
@@ -244,6 +244,14 @@ def test_charge_bench_matches_the_stand_in_capacitor(tmp_path):
     run = run_stand_in("charge", "varbank_lin", tmp_path, "charge.py")
     assert run.returncode == 0, run.stderr
     assert printed(run.stdout)["dev"] < 0.1
+
+
+def test_charge_post_script_fails_when_the_ramps_start_after_the_ramp(tmp_path):
+    def late(deck):
+        assert "tran 2p 1n 0.1n" in deck
+        return deck.replace("tran 2p 1n 0.1n", "tran 2p 1n 0.3n")
+    run = run_stand_in("charge", "varbank_lin", tmp_path, "charge.py", late)
+    assert run.returncode == 1 and "DC current is unknown" in run.stderr
 
 
 def test_cv_post_script_fails_without_its_data(tmp_path):

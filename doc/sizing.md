@@ -260,6 +260,6 @@ perimeter. The study models the well less closely. Its arrangement A
 families carry no well at all. Its arrangement O families give each finger
 one ninth of an island through mf, and the kit's diode then subtracts its
 3 µm perimeter allowance once per finger, so most of the sidewall drops out.
-The cvrival bench of `signoff run signoff/varbank.toml` reads a ratio_1g of
-1.93 at tt where the study predicted 2.07, and the cv bench reads 2.60 for
-varbank_lin where it predicted 2.49.
+The cvrival bench of `signoff run signoff/varbank.toml` of 2026-12-23 reads
+a ratio_1g of 1.93 at tt where the study predicted 2.07, and the cv bench
+reads 2.60 for varbank_lin where it predicted 2.49.

@@ -41,7 +41,8 @@ The specification's three corners apply, tt, ss_hot and ff_cold, each with
 its own rail, vreg and temperature. C is taken with the tank pin at vreg and
 the tuning line on the 21-point grid from 0.1 to 1.1 V. The typical value
 C_typ is the C at 0.6 V and 1 GHz at tt, held in doc/varbank_lin.typ, which
-the cv bench reads.
+the cv bench reads. The table below gives it from `make typical` of
+2026-12-23.
 
 | Quantity | Value |
 |---|---|
