@@ -36,7 +36,7 @@ vth-shift: $(VENV)/installed
 typical: layouts
 	$(PY) -m tank.datasheet typical
 
-# C-V tables of every bank in both model forms, into build/datasheet
+# C-V tables of every bank in both model forms and Q tables, into build/datasheet
 datasheet: layouts
 	$(PY) -m tank.datasheet tables
 

@@ -10,8 +10,8 @@ varactor bank plan*, and every case of a second review of the plan, *Linearized
 MOS Varactor Bank for IHP SG13G2*. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it, or "not covered yet"
 with the step of work that will cover it. Steps are named after the order of
-work in section 9 of the plan. The first layout step, the sizing study step
-and the C-V benches step are done.
+work in section 9 of the plan. The first layout step, the sizing study step,
+the C-V benches step and the Q bench step are done.
 
 2 Findings of the plan review
 =============================
@@ -45,7 +45,10 @@ plan*, sections 1 to 8, with the severity that review assigned.
        extracted varbank_lin at vreg, and in ``signoff run
        signoff/varbank.toml`` of 2026-12-23 its cmid_dev reads 8.98 % at
        ss_hot and 9.56 % at ff_cold against C_typ. The extracted bank at the
-       crossings is not run yet (crossings step).
+       crossings ss_cold and ff_hot is run once outside CI from
+       signoff/varbank_crossings.toml (doc/crossings.md). There cmid_dev
+       misses at ss_cold with 12.07 %, so the row stays open under
+       study:crossings.
    * - 2
      - Signoff extracts and simulates one device per finger with
        pre_layout=0, while the plan sized one multi-finger device and set
@@ -58,7 +61,7 @@ plan*, sections 1 to 8, with the severity that review assigned.
        pre_layout=0) with rfmode=1 in every bench, and units are drawn with
        the kit's rfnmos PCell. The initial L is 0.22 µm, and the datasheet
        reports the ratio in both model forms.
-     - Covered for C, and for Q in the q bench step. The units are drawn
+     - Covered. The units are drawn
        with the kit's rfnmos PCell, and cells/varbank_lin.spice,
        cells/varbank_conv.spice and cells/varpair.spice write one
        sg13_lv_nmos instance per finger (ng=1, rfmode=1, no m). The LVS of
@@ -69,8 +72,9 @@ plan*, sections 1 to 8, with the severity that review assigned.
        doc/varbank_lin.md, section 4, gives ratio and slope of every bank
        at every corner in both model forms from ``make datasheet``.
        varbank_lin reads a ratio_1g of 2.55 to 2.65 with rfmode=1 and 1.88
-       to 1.96 with rfmode=0. The q bench is not written yet (Q bench
-       step).
+       to 1.96 with rfmode=0. The q, qrival and qconv benches take Q from
+       .ac at 5 GHz on the same per-finger netlists, extracted with wiring
+       resistance (parasitics = "rc" on every cell).
    * - 3
      - In arrangement A the body steps are compressed by n′/(1 + n′), so
        adjacent transitions fell 6.5 to 7 mV apart and the slope deviation
@@ -130,7 +134,22 @@ plan*, sections 1 to 8, with the severity that review assigned.
      - Medium
      - Q is compared at the strong-inversion end of the grid with R = Rch/12
        + RGO + RSHG·W/(12·L) per finger, never on the multi-finger form.
-     - Not covered yet. Q bench step.
+     - Covered. tests/test_hand_q.py drives one 26-finger unit of the
+       extracted varpair (tests/fixtures/varpair.rc.spice, with wiring
+       resistance) at 5 GHz with its gate at 1.20 V and its source-drain at
+       0.1 V, the strong-inversion end of the grid at tt. The simulation
+       reads Q 52.5 and C 111.5 fF. The hand value takes Vth 0.438 V and
+       the channel conductance from one finger's operating point, RGO
+       40 Ω and RSHG 3 Ω/sq from the card of sg13g2_lv_nmos_psp_rf, and
+       1.95 Ω of gate and source-drain wiring read from the fixture's
+       resistors. It gives 77.5 Ω per finger and Q 57.9, 10 % above the
+       simulation, and the test allows 20 %. A factor of 2 in R, RGO
+       counted once per unit or the wiring left out each fail it. The
+       agreement is partly a cancellation. The card adds RINT/(W·L),
+       43.4 Ω per finger, which the formula leaves out, while the channel
+       term loads only the intrinsic part of C and counts for less than
+       Rch/12. test_card_gate_resistance_holds_a_contact_term_the_hand_formula_leaves_out
+       holds the card's 87.75 Ω per finger against the operating point.
    * - 7
      - With the sign of VSB inverted the sweep forward-biases source and
        drain by up to 1.3 V. The Vth measure fails from 0.8 to 1.0 V forward
@@ -189,13 +208,14 @@ were worked and hold as planned. The table below gives how each is covered.
        (doc/varbank_lin.md, section 4), so the parameter takes effect.
    * - The .ac C and a slow-ramp C agree within 2.5 %.
      - Covered by the charge_check row. The charge bench of ``signoff run
-       signoff/varbank.toml`` reads a largest difference of 0.481 % at tt
+       signoff/varbank.toml`` reads a largest difference of 0.466 % at tt
        on the extracted varbank_lin. It integrates with Gear, since the
        trapezoidal rule let the RF model's non-quasi-static nodes ring and
        put the ramp C up to 70 % high in strong inversion.
    * - Six islands, walls, ladder and ring take about 1,000 to 2,000 µm².
      - Covered by the area row of signoff, which passes with
-       varbank_lin.area_um2 = 3151.3 µm² against at most 20000 µm². The
+       varbank_lin.area_um2 = 2802.6 µm² against at most 20000 µm² in
+       ``signoff run signoff/varbank.toml`` of 2026-12-23. The
        drawn cell is larger than the estimate because it also holds an
        NWell guard ring, a row of fourteen half-unit islands and the line
        routing.
@@ -268,13 +288,12 @@ severity judged here and the rule it sets.
        nBuLay diode, so tank.varbank writes one dpwdnw per drawn island,
        sized to its p-well area and perimeter, into
        cells/varbank_lin.wells.spice and cells/varbank_rival.wells.spice,
-       and the cv, cvrival and charge benches include them. With the wells
+       and the cv, cvrival, charge, q and qrival benches include them. With the wells
        cvrival reads a ratio_1g of 1.87 to 1.98 over the corners in
        ``signoff run signoff/varbank.toml`` of 2026-12-23, under the 2.0 of
        the stretch row, and the sizing had predicted 2.00 to 2.13. The sizing's own well
        model loses most of each finger's sidewall and leaves the well out of
-       arrangement A, and the q benches are not written yet, pending row
-       study:sizing:o_well_cap.
+       arrangement A, pending row study:sizing:o_well_cap.
    * - 3
      - Va comes from the vco bench, which runs after the sizing that needs it
        and only at tt. A fast-cold core that swings wider than the typical
@@ -293,7 +312,41 @@ severity judged here and the rule it sets.
        study:sizing:amplitude. In arrangement A the tank drives only gates,
        so the swing moves no junction of varbank_lin.
 
-4 Keeping the table
+4 Observations from the Q bench step
+====================================
+
+The Q bench step turned up two facts that no review named. The table below
+gives them with what was done.
+
+.. list-table:: Observations
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Observation
+     - Action
+   * - Magic writes each extracted finger with as=0 and ps=0, giving the
+       shared source and drain strips to one finger's ad and pd. The kit's
+       sg13_lv_nmos subcircuit takes as=0 as absent and recomputes both as
+       and ad as w·z1, 0.68 µm² a side, about 3.6 times the drawn junction
+       area per finger.
+     - Noted in the pending row stretch:rival, since arrangement O puts the
+       source and drain on the tank side. A scratch rerun of the cvrival and
+       qrival decks at tt with as set to 1e-18 read a ratio_1g of 2.09
+       against 2.01 and Q 13.0 against 11.8 on the earlier rival wiring.
+       varbank_lin, whose tank drives only gates, moved from 2.538 to 2.548.
+       The signed-off figures keep the netlist as signoff extracts it.
+   * - The wiring resistance held most of the loss. The first layout read
+       q_mid_5g 11.3 at tt, against 39 with the extracted resistors of G and
+       SD set to 1 mΩ.
+     - The generator now gives every half-unit one Metal2 gate pad along
+       its whole gate-ring bar, a 3 µm gate bus of Metal2 and Metal3 fed from
+       the middle, and in arrangements A and the conventional bank a
+       source-drain trunk doubled on Metal5. Arrangement O's source-drain
+       lines and coupler drops scale with each unit's coupler. The q bench
+       then reads 25.9 to 30.9 and qrival 17.4 to 20.1 over the corners in
+       ``signoff run signoff/varbank.toml`` of 2026-12-23.
+
+5 Keeping the table
 ===================
 
 A row stays in this table once it is entered, and its entry in the column

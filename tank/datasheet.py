@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# datasheet.py : typical C and C-V tables of the banks
+# datasheet.py : typical C, C-V and Q tables of the banks
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -18,8 +18,10 @@ CONFIG   = "signoff/varbank.toml"
 TYPICAL  = ROOT / "doc" / "varbank_lin.typ"
 FOLDER   = ROOT / "build" / "datasheet"
 BENCHES  = {"varbank_lin": "cv", "varbank_rival": "cvrival", "varbank_conv": "cvconv"}
+QUALITY  = {"varbank_lin": "q", "varbank_rival": "qrival", "varbank_conv": "qconv"}
 CORNERS  = ("tt", "ss_hot", "ff_cold")
 FIGURES  = ("c_low_ff", "cmid_ff", "c_high_ff", "ratio_1g", "ratio_5g", "slope_dev_1g", "slope_dev_5g")
+Q_FIGURES = ("q_mid_5g", "q_low_5g", "q_low_tune")
 RF_MODEL = re.compile(r"\brfmode=1\b")
 
 
@@ -36,7 +38,7 @@ def corner_folder(bench, corner):
 
 
 def simulate(bench, corner=None):
-    """Runs one C-V bench at one corner or at all of them on the extracted netlist, as signoff does.
+    """Runs one bench at one corner or at all of them on the extracted netlist, as signoff does.
 
     signoff sim exits with 1 when a row is missed, which the slope rows are;
     the run counts when every corner printed its figures."""
@@ -51,19 +53,19 @@ def simulate(bench, corner=None):
                              f"at {', '.join(missing) or 'no corner missing'}:\n{run.stdout}{run.stderr}")
 
 
-def figures(text, source):
-    """The C-V figures that the bench's post script printed."""
+def figures(text, source, names=FIGURES):
+    """The figures that a bench's post script printed, C-V ones unless names says otherwise."""
     found = spice.values(text)
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise DatasheetError(f"{source} printed no {', '.join(missing)}")
-    return {name: found[name] for name in FIGURES}
+    return {name: found[name] for name in names}
 
 
-def post_figures(folder):
+def post_figures(folder, names=FIGURES):
     log = folder / "post.log"
     try:
-        return figures(log.read_text(), log)
+        return figures(log.read_text(), log, names)
     except OSError as error:
         raise DatasheetError(f"cannot read {log}: {error}") from None
 
@@ -95,8 +97,11 @@ def rerun(bench, corner, rfmode):
 def collect():
     """{(cell, corner, rfmode): figures} of every bank at every corner in both model forms."""
     with ThreadPoolExecutor(len(BENCHES)) as pool:
-        list(pool.map(simulate, BENCHES.values()))
+        list(pool.map(simulate, [*BENCHES.values(), *QUALITY.values()]))
     table = {}
+    for cell, bench in QUALITY.items():
+        for corner in CORNERS:
+            table[cell, corner, "q"] = post_figures(corner_folder(bench, corner), Q_FIGURES)
     jobs = [(cell, bench, corner) for cell, bench in BENCHES.items() for corner in CORNERS]
     for cell, bench, corner in jobs:
         table[cell, corner, 1] = post_figures(corner_folder(bench, corner))
@@ -137,9 +142,26 @@ def table_lines(table, columns):
     return lines
 
 
+QUALITY_COLUMNS = (("q_mid_5g", "q_mid_5g", ".2f"), ("lowest Q", "q_low_5g", ".2f"),
+                   ("at tuning voltage (V)", "q_low_tune", ".2f"))
+
+
+def quality_lines(table):
+    """One markdown table of Q at 5 GHz, one row per bank and corner, in the signed-off form."""
+    lines = ["| Bank | Corner | " + " | ".join(title for title, _, _ in QUALITY_COLUMNS) + " |",
+             "|---" * (2 + len(QUALITY_COLUMNS)) + "|"]
+    for cell in QUALITY:
+        for corner in CORNERS:
+            found = table[cell, corner, "q"]
+            values = [format(found[name], style) for _, name, style in QUALITY_COLUMNS]
+            lines.append(f"| {cell} | {corner} | " + " | ".join(values) + " |")
+    return lines
+
+
 def tables(table):
-    """Markdown tables of C and of ratio and slope deviation."""
-    return "\n".join(table_lines(table, CAPACITANCE) + [""] + table_lines(table, SHAPE)) + "\n"
+    """Markdown tables of C, of ratio and slope deviation, and of Q."""
+    return "\n".join(table_lines(table, CAPACITANCE) + [""] + table_lines(table, SHAPE) + [""]
+                     + quality_lines(table)) + "\n"
 
 
 # ----------------------------------------------------------------------------

@@ -141,6 +141,43 @@ def cv_figures(vectors):
 
 
 # ----------------------------------------------------------------------------
+# Quality factor
+# ----------------------------------------------------------------------------
+
+def quality(susceptance, conductance):
+    """Q = Im(Y) / Re(Y) at each point, for a capacitive and lossy admittance."""
+    susceptance = np.asarray(susceptance, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if susceptance.shape != conductance.shape:
+        raise MeasureError(f"Q needs one conductance per susceptance, not {susceptance.shape} and {conductance.shape}")
+    if not (np.all(np.isfinite(susceptance)) and np.all(np.isfinite(conductance))):
+        raise MeasureError("the admittance holds a value that is not a finite number")
+    if np.any(susceptance <= 0):
+        raise MeasureError("the admittance is not capacitive at every point")
+    if np.any(conductance <= 0):
+        raise MeasureError("the admittance has no loss at some point, so Q is not defined")
+    return susceptance / conductance
+
+
+def q_figures(vectors):
+    """Q at mid-tune and the lowest Q over the grid, with the voltage where it lies.
+
+    Vectors are tune, b_5g = Im(Y) and g_5g = Re(Y) at the tank pin."""
+    for name in ("tune", "b_5g", "g_5g"):
+        if name not in vectors:
+            raise MeasureError(f"the Q data holds no vector {name}")
+    volts = np.real(vectors["tune"])
+    factors = quality(np.real(vectors["b_5g"]), np.real(vectors["g_5g"]))
+    volts, factors = curve(volts, factors)
+    lowest = int(np.argmin(factors))
+    return {
+        "q_mid_5g": at(volts, factors),
+        "q_low_5g": float(factors[lowest]),
+        "q_low_tune": float(volts[lowest]),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Raw files
 # ----------------------------------------------------------------------------
 

@@ -289,12 +289,12 @@ def unit(layout, name, fingers, finger_width, length, isolated=True, dummy=False
     bottom_bar = db.DBox(guard.left + device.guard_width, guard.bottom,
                          guard.right - device.guard_width, guard.bottom + device.guard_width)
     gates, bodies = [], []
-    for x in array(top_bar.left, top_bar.right, stub, 0.6, 0.1):
-        pad = db.DBox(x - stub / 2, top_bar.bottom, x + stub / 2, top_bar.top)
-        if not dummy:
-            sheet.rect("Metal2", pad)
-            vias(sheet, "Metal1", pad)
-            gates.append(pad)
+    if not dummy:
+        # One Metal2 pad along the whole top bar, so that every via1 it holds feeds the gates
+        pad = db.DBox(gate_ring.left, top_bar.bottom, gate_ring.right, top_bar.top)
+        sheet.rect("Metal2", pad)
+        vias(sheet, "Metal1", pad)
+        gates.append(pad)
     for x in array(bottom_bar.left, bottom_bar.right, stub, 0.6, 0.1):
         pad = db.DBox(x - stub / 2, bottom_bar.bottom, x + stub / 2, bottom_bar.top)
         sheet.rect("Metal2", pad)

@@ -4,6 +4,7 @@
 
 import argparse
 import dataclasses
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -11,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import pdk
-from .pdk import snap
+from .pdk import RULES, snap
 from .primitives import (Sheet, WALL, check_centroid, common_centroid, coupler, foldable, guard_rings,
                          ladder_segment, segment_ohms, serpentine, string_nodes, string_plan, unit, unit_row,
                          vias, via_stack)
@@ -315,9 +316,8 @@ def contents(record, name):
 # ----------------------------------------------------------------------------
 
 STUB          = 0.30
-GATE_BUS      = 1.00
+GATE_BUS      = 3.00
 LINE          = 0.60
-SD_LINE       = 1.00
 LINE_SPACE    = 0.50
 CLEAR         = 0.60
 RING          = 0.60
@@ -327,10 +327,30 @@ STRING_CLEAR  = 1.20
 STRING_GAP    = 1.00
 LANE_SPACE    = 0.30
 LANE_STEP     = 0.10
-DROP          = 1.00
-LANDING       = 2.00
+
+# Arrangement O. Source-drain lines and drops scale with the unit's share of
+# the largest coupler, down to their least widths, since wider wiring adds
+# capacitance behind the couplers and lowers the ratio. SD_GAP keeps the
+# lines off the gate bus and the VSS line, SD_THIN is the line out to a feed
+# string's riser, NECK the width of a drain column where it crosses the gate
+# bus or the body lines. TOP_BAR is the height of the TopMetal1 straps and
+# SD_BAR the width of the bar that joins the shelves across the row.
+# RING_ROOM is the margin and the rings on each side, for the area estimate
+# of the coupler plan, and PLAN_SLACK the share of area within which plans
+# count as equal.
+SD_LINE       = 2.00
+SD_LINE_MIN   = 1.00
+SD_GAP        = 1.00
+SD_THIN       = 0.60
+DROP          = 2.00
+DROP_MIN      = 1.00
+LANDING       = 3.00
+NECK          = 1.00
 CAP_GAP       = 1.00
 TOP_BAR       = 3.00
+SD_BAR        = 4.00
+RING_ROOM     = 3.30
+PLAN_SLACK    = 0.001
 
 
 @dataclasses.dataclass
@@ -340,30 +360,26 @@ class Bank:
 
 
 class Lanes:
-    """Vertical Metal4 wires already drawn, so that a new one finds a free x."""
+    """Vertical Metal4 wires already drawn, so that a new one finds a free x.
+
+    A wire of a named net may overlap wires of its own net."""
 
     def __init__(self):
         self.taken = []
 
-    def clear(self, x, width, low, high):
+    def clear(self, x, width, low, high, net=None):
         half = width / 2 + LANE_SPACE
         return all(x + half <= left or x - half >= right or high + LANE_SPACE <= bottom or low - LANE_SPACE >= top
-                   for left, bottom, right, top in self.taken)
+                   or (net is not None and owner == net)
+                   for left, bottom, right, top, owner in self.taken)
 
-    def take(self, x, width, low, high):
-        self.taken.append((x - width / 2, low, x + width / 2, high))
+    def take(self, x, width, low, high, net=None):
+        self.taken.append((x - width / 2, low, x + width / 2, high, net))
 
     def copy(self):
         lanes = Lanes()
         lanes.taken = list(self.taken)
         return lanes
-
-    def pick(self, candidates, width, low, high, what):
-        for x in candidates:
-            if self.clear(x, width, low, high):
-                self.take(x, width, low, high)
-                return x
-        raise LayoutError(f"no free Metal4 lane for {what} between y = {low:g} and {high:g} um")
 
 
 def column(sheet, x, low, high, width=STUB, name="Metal2"):
@@ -447,19 +463,23 @@ def bank(layout, cell):
     gate_high = snap(gate_low + GATE_BUS)
     top = gate_high
 
-    # Arrangement O: source-drain lines, node lines with the ladder, then strings and couplers
+    # Arrangement O: the coupler plan, source-drain lines over the gate bus and
+    # under the body lines, node lines with the ladder, then strings and couplers
     band = None
     node_lines = {}
     if kind == "O":
-        sd_lines, top = tracks([varactor.drain for varactor in cell.varactors], snap(gate_high + LINE_SPACE),
-                               SD_LINE, upward=True)
-        lines.update(sd_lines)
+        plan = plan_couplers(layout, cell, (left, right), snap(gate_high - lines_low))
+        upper, top = stack_lines(line_order(cell, plan, "top", slots), plan.widths, snap(gate_high + SD_GAP), True)
+        lower, _ = stack_lines(line_order(cell, plan, "bottom", slots), plan.widths, snap(lines_low - SD_GAP), False)
+        lines.update(upper)
+        lines.update(lower)
         used = sorted({0} | {varactor.tap for varactor in cell.varactors}
                       | {varactor.body_tap for varactor in cell.varactors})
         node_lines, top = tracks(used, snap(top + LINE_SPACE), LINE, upward=True)
-        band = draw_offset(layout, sheet, cell, slots, lines, node_lines, (left, right), top)
+        band = draw_offset(layout, sheet, cell, slots, lines, node_lines, plan, top, gate_high)
         spans.append(band.span)
         top = band.top
+        low = min(low, snap(band.low - MARGIN))
 
     span_left = snap(min(edge for edge, _ in spans))
     span_right = snap(max(edge for _, edge in spans))
@@ -476,16 +496,16 @@ def bank(layout, cell):
             column(sheet, x, line_low, pad.top)
             vias(sheet, "Metal2", db.DBox(x - STUB / 2, line_low, x + STUB / 2, line_high))
 
-    # Gate bus
-    gate_left = gated[0].x + gated[0].unit.inner.left
-    gate_right = gated[-1].x + gated[-1].unit.inner.right
-    sheet.box("Metal3", gate_left, gate_low, gate_right, gate_high)
+    # Gate bus on Metal2 and Metal3, fed from the middle
+    gate_bus = db.DBox(gated[0].x + gated[0].unit.inner.left, gate_low,
+                       gated[-1].x + gated[-1].unit.inner.right, gate_high)
     for slot in gated:
         for pad in slot.unit.gates:
-            x = slot.x + pad.center().x
-            column(sheet, x, pad.bottom, gate_high)
-            vias(sheet, "Metal2", db.DBox(x - STUB / 2, gate_low, x + STUB / 2, gate_high))
-    sheet.pin("Metal3", "G", db.DBox(gate_left, gate_low, gate_left + GATE_BUS, gate_high))
+            sheet.box("Metal2", slot.x + pad.left, pad.bottom, slot.x + pad.right, gate_high)
+    sheet.rect("Metal2", gate_bus)
+    sheet.rect("Metal3", gate_bus)
+    vias(sheet, "Metal2", gate_bus)
+    sheet.pin("Metal3", "G", db.DBox(centre - 0.5, gate_low, centre + 0.5, gate_high))
 
     if kind != "O":
         draw_trunks(sheet, cell, gated, by_name)
@@ -555,7 +575,14 @@ def draw_trunks(sheet, cell, gated, by_name):
         trunk = db.DBox(min(box.left for box in boxes), max(box.bottom for box in boxes),
                         max(box.right for box in boxes), min(box.top for box in boxes))
         sheet.rect("Metal4", trunk)
-        sheet.pin("Metal4", net, db.DBox(trunk.left, trunk.bottom, trunk.left + 1.0, trunk.top))
+        if cell.kind == "pair":
+            sheet.pin("Metal4", net, db.DBox(trunk.left, trunk.bottom, trunk.left + 1.0, trunk.top))
+            continue
+        # A bank's trunk doubles on Metal5 and is fed from the middle
+        sheet.rect("Metal5", trunk)
+        vias(sheet, "Metal4", trunk)
+        middle = trunk.center().x
+        sheet.pin("Metal5", net, db.DBox(middle - 0.5, trunk.bottom, middle + 0.5, trunk.top))
 
 
 # ----------------------------------------------------------------------------
@@ -601,64 +628,231 @@ class Band:
     top: float
     inputs: dict
     supply: db.DBox
+    low: float
 
 
 @dataclasses.dataclass
-class Shelf:
-    left: float
-    height: float
+class Stack:
+    """The couplers of one column of a shelf, from the row outward, and the column's place along the band."""
     members: list
+    width: float
+    height: float
+    weight: float
+    left: float = 0.0
 
 
-def draw_offset(layout, sheet, cell, slots, lines, node_lines, row, top):
-    """Arrangement O: drains to their lines, the ladder among the node lines, feed strings and couplers above.
+@dataclasses.dataclass
+class CouplerPlan:
+    """Where the couplers go: a shelf over the band and one under the row, each in columns.
 
-    The feed strings stand in tiers over the node lines, each end on a Metal4
-    riser down to its line, and the couplers sit on shelves over the strings.
-    The band is as wide as the row unless the ladder, a string or a coupler is
-    wider."""
-    by_name = {varactor.name: varactor for varactor in cell.varactors}
-    lanes = Lanes()
-    reach = {varactor.drain: [] for varactor in cell.varactors}
-    inputs = {node: [] for node in node_lines}
+    side maps each source-drain net to "top" or "bottom", widths its line's width."""
+    couplers: dict
+    feed: object
+    span: tuple
+    shelves: dict
+    side: dict
+    widths: dict
+    weights: dict
 
-    # Body feeds first, since their risers must cross the row between the drains
-    feed = ladder_segment(layout, cell.feed.width, cell.feed.length)
-    count = cell.feed.segments
-    strands = [Strand(feed, count, [(0, node_lines[varactor.body_tap], inputs[varactor.body_tap]),
-                                    (count, lines[varactor.line], None)]) for varactor in cell.varactors]
-    strands += [Strand(feed, count, [(0, node_lines[varactor.tap], inputs[varactor.tap]),
-                                     (count, lines[varactor.drain], reach[varactor.drain])])
-                for varactor in cell.varactors]
+
+def share(cell):
+    """Each unit's coupler area over the largest one's, by source-drain net."""
+    areas = {varactor.drain: varactor.coupling[0] * varactor.coupling[1] for varactor in cell.varactors}
+    largest = max(areas.values())
+    return {net: area / largest for net, area in areas.items()}
+
+
+def pack(items, width):
+    """Columns of couplers along one shelf no wider than width, widest first, or None.
+
+    A coupler that no longer fits beside the others stands on the lowest column wide enough to hold it."""
+    stacks = []
+    for varactor, extent, weight in sorted(items, key=lambda item: (-item[1].width(), -item[2])):
+        used = sum(stack.width for stack in stacks) + CAP_GAP * len(stacks)
+        if used + extent.width() <= width + 1e-9:
+            stacks.append(Stack([varactor], extent.width(), extent.height(), weight))
+            continue
+        wide = [stack for stack in stacks if stack.width + 1e-9 >= extent.width()]
+        if not wide:
+            return None
+        stack = min(wide, key=lambda stack: stack.height)
+        stack.members.append(varactor)
+        stack.height = snap(stack.height + CAP_GAP + extent.height())
+        stack.weight += weight
+    return stacks
+
+
+def plan_couplers(layout, cell, row, band):
+    """Splits the couplers between a shelf over the band and one under the row's body lines.
+
+    band is the height from the lowest body line to the gate bus's top.
+    Every split and band width is tried, and the plan of least estimated
+    area is kept; among plans within PLAN_SLACK of it, the one whose stacked
+    couplers stand nearest the row, weighted by their area, then the one
+    with more of that weight on the lower shelf, whose drops are shorter,
+    since they need not pass the node lines and the ladder. The estimate
+    counts the feed strings under the upper shelf, in as many tiers as the
+    band's width holds once the upper shelf's drops have taken their lanes.
+    Within a shelf the heaviest columns sit nearest the row's centre, where
+    every unit's centroid lies."""
     couplers = {}
     for varactor in cell.varactors:
         if varactor.coupling not in couplers:
             couplers[varactor.coupling] = coupler(layout, *varactor.coupling)
+    feed = ladder_segment(layout, cell.feed.width, cell.feed.length)
     rungs = ladder_segment(layout, cell.ladder.segment_width, cell.ladder.segment_length)
     ladder_width = (cell.ladder.segments - 1) * LADDER_PITCH + rungs.extent.width()
+    weights = share(cell)
+    widths = {net: tenth(max(SD_LINE_MIN, SD_LINE * weight)) for net, weight in weights.items()}
+    items = [(varactor, couplers[varactor.coupling].extent, weights[varactor.drain]) for varactor in cell.varactors]
 
     row_left, row_right = row
-    centre = (row_left + row_right) / 2
-    width = max([row_right - row_left, ladder_width] + [strand.extent().width() for strand in strands]
-                + [drawn.extent.width() for drawn in couplers.values()])
-    span = (snap(centre - width / 2), snap(centre + width / 2))
+    strands = 2 * len(cell.varactors)
+    shapes = [Strand(feed, cell.feed.segments, [], folded).extent() for folded in (False, True)
+              if not folded or foldable(cell.feed.segments)]
+    least = max([row_right - row_left, ladder_width] + [shape.width() for shape in shapes]
+                + [extent.width() for _, extent, _ in items])
 
-    # Drains up to their source-drain lines
-    for slot in slots:
-        if slot.unit.dummy:
+    # Node lines and the ladder over the upper lines, then the strings
+    used = {0} | {varactor.tap for varactor in cell.varactors} | {varactor.body_tap for varactor in cell.varactors}
+    nodes = max(len(used) * (LINE + LINE_SPACE), LINE + LINE_SPACE + rungs.extent.height())
+    fixed = band + nodes + STRING_CLEAR + 2 * RING_ROOM
+
+    def strings_height(width, stacks):
+        """Height of the strings under the upper shelf, less the room that its drops take from the risers.
+
+        A drop takes its own width and a riser's clearance on either side,
+        and a string can straddle it only if it fits between the string's
+        risers, which stand about three pitches apart."""
+        blocked = 0.0
+        for stack in stacks:
+            for depth, varactor in enumerate(stack.members):
+                drops = 2 if depth == 0 else 1
+                blocked += drops * (drop_widths(weights[varactor.drain])[0] + 2 * LANE_SPACE + STUB
+                                    + 3 * LADDER_PITCH)
+        heights = []
+        for shape in shapes:
+            room = width - blocked
+            across = max(1, int((room + STRING_GAP) / (shape.width() + STRING_GAP) + 1e-9))
+            tiers = -(-strands // across)
+            heights.append(tiers * shape.height() + (tiers - 1) * STRING_CLEAR)
+        return min(heights)
+
+    def lines_height(nets):
+        return sum(widths[net] + LINE_SPACE for net in nets) + (SD_GAP if nets else 0.0)
+
+    def reach(stacks):
+        """Area-weighted distance of stacked couplers from the row."""
+        total = 0.0
+        for stack in stacks:
+            offset = 0.0
+            for varactor in stack.members:
+                total += weights[varactor.drain] * offset
+                offset += couplers[varactor.coupling].extent.height() + CAP_GAP
+        return total
+
+    count = len(items)
+    found = []
+    for mask in range(1 << count):
+        below = [item for index, item in enumerate(items) if mask >> index & 1]
+        above = [item for index, item in enumerate(items) if not mask >> index & 1]
+        if not above:
             continue
-        net = by_name[slot.name].drain
-        drains = slot.unit.drains.moved(db.DVector(slot.x, 0))
-        line_low, line_high = lines[net]
-        vias(sheet, "Metal3", drains)
-        sheet.box("Metal4", drains.left, drains.bottom, drains.right, line_high)
-        vias(sheet, "Metal3", db.DBox(drains.left, line_low, drains.right, line_high))
-        lanes.take(drains.center().x, drains.width(), drains.bottom, line_high)
-        reach[net] += [drains.left, drains.right]
+        full = [sum(extent.width() for _, extent, _ in group) + CAP_GAP * (len(group) - 1)
+                for group in (below, above) if group]
+        for width in sorted({least} | {max(least, value) for value in full}):
+            shelves = {"bottom": pack(below, width), "top": pack(above, width)}
+            if any(stacks is None for stacks in shelves.values()):
+                continue
+            low = max([stack.height for stack in shelves["bottom"]], default=0.0)
+            high = max(max(stack.height for stack in shelves["top"]), strings_height(width, shelves["top"]))
+            height = (fixed + low + high + (CAP_GAP if below else 0.0)
+                      + lines_height([item[0].drain for item in below])
+                      + lines_height([item[0].drain for item in above]))
+            area = (width + 2 * RING_ROOM) * height
+            lower = sum(weight for _, _, weight in below)
+            found.append((area, reach(shelves["bottom"]) + reach(shelves["top"]), -lower, width, shelves))
+    least_area = min(entry[0] for entry in found)
+    _, _, _, width, shelves = min((entry for entry in found if entry[0] <= (1 + PLAN_SLACK) * least_area),
+                                  key=lambda entry: (entry[1], entry[2], entry[0]))
+
+    centre = snap((row_left + row_right) / 2)
+    span = (snap(centre - width / 2), snap(centre + width / 2))
+    for stacks in shelves.values():
+        arrange_stacks(stacks, span, centre)
+    side = {varactor.drain: name for name, stacks in shelves.items() for stack in stacks for varactor in stack.members}
+    return CouplerPlan(couplers, feed, span, shelves, side, widths, weights)
+
+
+def arrange_stacks(stacks, span, centre):
+    """Sets each column's left edge: the heaviest on the left of the centre, the next on its right, and so on outward,
+    then moves the whole shelf inside the span."""
+    if not stacks:
+        return
+    order = sorted(stacks, key=lambda stack: -stack.weight)
+    left_side, right_side = [], []
+    for index, stack in enumerate(order):
+        (left_side if index % 2 == 0 else right_side).append(stack)
+    x = snap(centre - CAP_GAP / 2)
+    for stack in left_side:
+        stack.left = snap(x - stack.width)
+        x = snap(stack.left - CAP_GAP)
+    x = snap(centre + CAP_GAP / 2)
+    for stack in right_side:
+        stack.left = x
+        x = snap(x + stack.width + CAP_GAP)
+    first = min(stack.left for stack in stacks)
+    last = max(stack.left + stack.width for stack in stacks)
+    shift = max(0.0, span[0] - first) - max(0.0, last - span[1])
+    for stack in stacks:
+        stack.left = snap(stack.left + shift)
+
+
+def stack_lines(nets, widths, start, upward):
+    """Horizontal source-drain tracks of their own widths, stacked from start: {net: (low, high)} and the far edge."""
+    found = {}
+    edge = start
+    for net in nets:
+        near = edge
+        far = snap(near + widths[net]) if upward else snap(near - widths[net])
+        found[net] = (min(near, far), max(near, far))
+        edge = snap(far + LINE_SPACE) if upward else snap(far - LINE_SPACE)
+    if nets:
+        edge = snap(edge - LINE_SPACE) if upward else snap(edge + LINE_SPACE)
+    return found, edge
+
+
+def line_order(cell, plan, side, slots):
+    """Source-drain nets of one side, heaviest nearest the row, then shortest."""
+    spread = {}
+    for slot in slots:
+        if not slot.unit.dummy:
+            net = next(varactor.drain for varactor in cell.varactors if varactor.name == slot.name)
+            spread.setdefault(net, []).append(slot.x)
+    nets = [varactor.drain for varactor in cell.varactors if plan.side[varactor.drain] == side]
+    return sorted(nets, key=lambda net: (-plan.weights[net], max(spread[net]) - min(spread[net])))
+
+
+def draw_offset(layout, sheet, cell, slots, lines, node_lines, plan, top, gate_high):
+    """Arrangement O: drains to their lines, the ladder among the node lines, feed strings and the upper shelf above,
+    the lower shelf under the row's lines.
+
+    Each coupler on a shelf's first row drops to its line at every half of
+    its unit, straight over the half where the coupler reaches over it and
+    at the coupler's nearest edge where not; a stacked coupler drops once.
+    A line is drawn wide only from a drop to the half it serves, and thin
+    out to its feed string's riser. The drops take their lanes before the
+    feed strings look for their risers' lanes."""
+    by_name = {varactor.name: varactor for varactor in cell.varactors}
+    lanes = Lanes()
+    inputs = {node: [] for node in node_lines}
+    span = plan.span
 
     # Ladder at the band's right end, its taps on Metal2. Keep it above node
     # line 0, whose ring ties carry Metal2 at the line's height, since the
     # VDD strap leaves the ladder's last head on Metal2 for the ring.
+    rungs = ladder_segment(layout, cell.ladder.segment_width, cell.ladder.segment_length)
+    ladder_width = (cell.ladder.segments - 1) * LADDER_PITCH + rungs.extent.width()
     _, line_zero = node_lines[0]
     y = snap(line_zero + LINE_SPACE - rungs.extent.bottom)
     x = snap(span[1] - ladder_width - rungs.extent.left)
@@ -677,7 +871,84 @@ def draw_offset(layout, sheet, cell, slots, lines, node_lines, row, top):
     vias(sheet, "Metal1", supply)
     bottom = snap(max(top, y + rungs.extent.top) + STRING_CLEAR)
 
-    # Feed strings
+    # Couplers: the upper shelf from the strings' bottom up, the lower one from
+    # under the lowest line down
+    lowest = min(line_low for line_low, _ in lines.values())
+    ceiling = snap(lowest - SD_GAP)
+    placed = []
+    for name, stacks in plan.shelves.items():
+        for stack in stacks:
+            edge = bottom if name == "top" else ceiling
+            for depth, varactor in enumerate(stack.members):
+                drawn = plan.couplers[varactor.coupling]
+                extent = drawn.extent
+                x = snap(stack.left - extent.left)
+                y = snap(edge - extent.bottom) if name == "top" else snap(edge - extent.top)
+                origin = db.DVector(x, y)
+                box = extent.moved(origin)
+                placed.append((varactor, drawn, box, origin, name, depth))
+                edge = snap(box.top + CAP_GAP) if name == "top" else snap(box.bottom - CAP_GAP)
+
+    # Drains to their source-drain lines, up or down
+    halves = {varactor.drain: [] for varactor in cell.varactors}
+    body_low = snap(min(lines[net][0] for net in lines if net not in halves) - LINE_SPACE / 2)
+    for slot in slots:
+        if slot.unit.dummy:
+            continue
+        net = by_name[slot.name].drain
+        drains = slot.unit.drains.moved(db.DVector(slot.x, 0))
+        line_low, line_high = lines[net]
+        low, high = (drains.bottom, line_high) if plan.side[net] == "top" else (line_low, drains.top)
+        vias(sheet, "Metal3", drains)
+        # Full width over the drains and near the line, NECK wide where the
+        # column crosses the gate bus or the body lines, whose overlap loads the unit
+        if plan.side[net] == "top":
+            neck = (drains.top, snap(gate_high + LINE_SPACE / 2))
+        else:
+            neck = (body_low, drains.bottom)
+        middle = drains.center().x
+        sheet.box("Metal4", drains.left, low, drains.right, neck[0])
+        sheet.box("Metal4", middle - NECK / 2, neck[0], middle + NECK / 2, neck[1])
+        sheet.box("Metal4", drains.left, neck[1], drains.right, high)
+        grid_vias(sheet, "Metal3", db.DBox(drains.left, line_low, drains.right, line_high))
+        lanes.take(drains.center().x, drains.width(), low, high, net)
+        halves[net].append(drains)
+
+    # Drops from each lower plate to its line, as wide as a lane allows
+    pieces = {net: [] for net in halves}
+    for varactor, drawn, box, origin, name, depth in sorted(placed, key=lambda entry: (entry[5], -plan.weights[entry[0].drain])):
+        lower = drawn.lower.moved(origin)
+        net = varactor.drain
+        line_low, line_high = lines[net]
+        if name == "top":
+            low, high = line_low, snap(lower.bottom + LANDING)
+            land = (lower.bottom, high)
+        else:
+            low, high = snap(lower.top - LANDING), line_high
+            land = (low, lower.top)
+        served = [[drains] for drains in halves[net]] if depth == 0 else [halves[net]]
+        for group in served:
+            target = sum(drains.center().x for drains in group) / len(group)
+            x, width = drop_lane(lanes, lower, target, plan.weights[net], low, high, net)
+            lanes.take(x, width, low, high, net)
+            drop = sheet.box("Metal4", x - width / 2, low, x + width / 2, high)
+            grid_vias(sheet, "Metal4", db.DBox(drop.left, land[0], drop.right, land[1]))
+            grid_vias(sheet, "Metal3", db.DBox(drop.left, line_low, drop.right, line_high))
+            for drains in group:
+                pieces[net].append((min(drop.left, drains.left), max(drop.right, drains.right)))
+
+    # Feed strings, body feeds first, since their risers must cross the row
+    # between the drains; a source-drain feed lands on its line's thin edge.
+    count = cell.feed.segments
+    feeds = {net: [] for net in halves}
+    strands = [Strand(plan.feed, count, [(0, node_lines[varactor.body_tap], inputs[varactor.body_tap]),
+                                         (count, lines[varactor.line], None)]) for varactor in cell.varactors]
+    # The source-drain feeds follow in the order of their lines' middles, so
+    # that each riser lands near the wide part of its line.
+    middle = {net: sum(left + right for left, right in found) / (2 * len(found)) for net, found in pieces.items()}
+    strands += [Strand(plan.feed, count, [(0, node_lines[varactor.tap], inputs[varactor.tap]),
+                                          (count, thin_edge(lines[varactor.drain]), feeds[varactor.drain])])
+                for varactor in sorted(cell.varactors, key=lambda varactor: middle[varactor.drain])]
     strings_top = arrange_strands(lanes, strands, span, bottom)
     for strand in strands:
         nodes = strand.draw(sheet)
@@ -692,32 +963,149 @@ def draw_offset(layout, sheet, cell, slots, lines, node_lines, row, top):
     # Put each unit's source-drain net on the Metal5 lower plate and SD on the
     # upper plate, so that the plate with more parasitic to substrate sits
     # behind the coupling capacitor instead of on the tank node.
-    placed, couplers_top = place_couplers(cell, couplers, bottom, span)
-    for varactor, drawn, extent in placed:
-        origin = db.DVector(extent.left - drawn.extent.left, extent.bottom - drawn.extent.bottom)
+    for varactor, drawn, box, origin, name, depth in placed:
         sheet.place(drawn.cell, origin.x, origin.y)
-        lower = drawn.lower.moved(origin)
-        net = varactor.drain
-        line_low, line_high = lines[net]
-        drop_top = snap(lower.bottom + LANDING)
-        middle = lower.center().x
-        candidates = sorted((snap(lower.left + DROP / 2 + step * LANE_STEP)
-                             for step in range(int((lower.width() - DROP) / LANE_STEP) + 1)),
-                            key=lambda x: abs(x - middle))
-        x = lanes.pick(candidates, DROP, line_low, drop_top, f"the coupler of {net}")
-        sheet.box("Metal4", x - DROP / 2, line_low, x + DROP / 2, drop_top)
-        vias(sheet, "Metal4", db.DBox(x - DROP / 2, lower.bottom, x + DROP / 2, drop_top))
-        vias(sheet, "Metal3", db.DBox(x - DROP / 2, line_low, x + DROP / 2, line_high))
-        reach[net] += [x - DROP / 2, x + DROP / 2]
-    draw_upper_plates(sheet, placed)
+    draw_upper_plates(sheet, placed, snap((span[0] + span[1]) / 2))
 
-    # Source-drain lines as far as their wires reach
-    for net in (varactor.drain for varactor in cell.varactors):
-        edges = reach[net]
+    # Source-drain lines: wide from each drop to the halves it serves, thin to the feed
+    for net in halves:
         line_low, line_high = lines[net]
-        sheet.box("Metal3", min(edges), line_low, max(edges), line_high)
-        sheet.label("Metal3", net, min(edges) + 0.5, (line_low + line_high) / 2)
-    return Band(span, max(strings_top, couplers_top), inputs, supply)
+        merged = []
+        for left, right in sorted(pieces[net]):
+            if merged and left <= merged[-1][1] + LINE_SPACE:
+                merged[-1] = (merged[-1][0], max(merged[-1][1], right))
+            else:
+                merged.append((left, right))
+        for left, right in merged:
+            sheet.box("Metal3", left, line_low, right, line_high)
+        thin_low, thin_high = thin_edge(lines[net])
+        edges = feeds[net]
+        for riser_left, riser_right in zip(edges[::2], edges[1::2]):
+            if any(left <= riser_left and riser_right <= right for left, right in merged):
+                continue
+            near = min(merged, key=lambda piece: max(piece[0] - riser_right, riser_left - piece[1]))
+            if riser_left > near[1]:
+                sheet.box("Metal3", near[1], thin_low, riser_right, thin_high)
+            else:
+                sheet.box("Metal3", riser_left, thin_low, near[0], thin_high)
+        sheet.label("Metal3", net, merged[0][0] + 0.5, (line_low + line_high) / 2)
+    tops = [box.top for _, _, box, _, name, _ in placed if name == "top"]
+    bottoms = [box.bottom for _, _, box, _, name, _ in placed if name == "bottom"]
+    return Band(span, max([strings_top] + tops), inputs, supply, min(bottoms + [lowest]))
+
+
+def thin_edge(line):
+    """The upper edge of a source-drain track, where a feed's riser lands and its thin line runs."""
+    line_low, line_high = line
+    return (max(line_low, snap(line_high - SD_THIN)), line_high)
+
+
+def drop_lane(lanes, lower, target, weight, low, high, net):
+    """The x and width of the widest drop under a lower plate that finds a lane, nearest to target."""
+    for width in drop_widths(weight):
+        if width > lower.width():
+            continue
+        first, last = snap(lower.left + width / 2), snap(lower.right - width / 2)
+        steps = int((last - first) / LANE_STEP + 1e-9) + 1
+        candidates = sorted((snap(first + step * LANE_STEP) for step in range(steps)),
+                            key=lambda x: abs(x - target))
+        for x in candidates:
+            if lanes.clear(x, width, low, high, net):
+                return x, width
+    raise LayoutError(f"no free Metal4 lane for the coupler of {net} between y = {low:g} and {high:g} um")
+
+
+def grid_vias(sheet, lower, box):
+    """Vias from lower metal to the next one up on one pitch across the cell, so that fields of one net that
+    overlap share their cuts."""
+    margin, size = RULES["metal_via"], RULES["via"]
+    pitch = size + RULES["via_array_space"]
+
+    def places(start, end):
+        first = math.ceil((start + margin + size / 2) / pitch - 1e-9)
+        last = math.floor((end - margin - size / 2) / pitch + 1e-9)
+        return [snap(index * pitch) for index in range(first, last + 1)]
+
+    placed = 0
+    for x in places(box.left, box.right):
+        for y in places(box.bottom, box.top):
+            sheet.box(pdk.VIAS[lower], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            placed += 1
+    if not placed:
+        raise LayoutError(f"no via fits in {box} above {lower}")
+    return placed
+
+
+def drop_widths(weight):
+    """Widths to try for a drop, widest first."""
+    widest = tenth(max(DROP_MIN, DROP * weight))
+    found = [widest]
+    while found[-1] > DROP_MIN:
+        found.append(tenth(max(DROP_MIN, found[-1] - 0.5)))
+    return found
+
+
+def tenth(value):
+    """A width rounded to 0.1 um, so that its half stays on the grid."""
+    return round(value * 10) / 10
+
+
+def draw_upper_plates(sheet, placed, centre):
+    """Joins the upper plates on TopMetal1: straps between neighbours along each shelf's edge nearest the row,
+    between stacked couplers, and a bar across the row from one shelf to the other with the SD pin at its middle.
+
+    Straps rather than one sheet over the whole grid keep TopMetal1 off the
+    substrate, whose capacitance would load the tank node."""
+    uppers = {}
+    for varactor, drawn, box, origin, name, depth in placed:
+        uppers[varactor.drain] = drawn.upper.moved(origin)
+    bases = {}
+    for side in ("top", "bottom"):
+        found = sorted(((uppers[entry[0].drain], entry) for entry in placed if entry[4] == side and entry[5] == 0),
+                       key=lambda pair: pair[0].left)
+        bases[side] = [plate for plate, _ in found]
+        for left_plate, right_plate in zip(bases[side], bases[side][1:]):
+            if side == "top":
+                low = max(left_plate.bottom, right_plate.bottom)
+                sheet.box("TopMetal1", left_plate.right, low, right_plate.left, low + TOP_BAR)
+            else:
+                high = min(left_plate.top, right_plate.top)
+                sheet.box("TopMetal1", left_plate.right, high - TOP_BAR, right_plate.left, high)
+
+    # Stacked couplers to the one under them, along their left edges
+    for varactor, drawn, box, origin, name, depth in placed:
+        if depth == 0:
+            continue
+        inner = next(uppers[entry[0].drain] for entry in placed
+                     if entry[4] == name and entry[5] == depth - 1 and entry[2].left == box.left)
+        outer = uppers[varactor.drain]
+        left = max(inner.left, outer.left)
+        if name == "top":
+            sheet.box("TopMetal1", left, inner.top - TOP_BAR, left + TOP_BAR, outer.bottom + TOP_BAR)
+        else:
+            sheet.box("TopMetal1", left, outer.top - TOP_BAR, left + TOP_BAR, inner.bottom + TOP_BAR)
+
+    if bases["top"] and bases["bottom"]:
+        # The bar crosses the row at the centre, over the drops, whose metal
+        # takes most of its fringe off the substrate; the shelves' edges nearest
+        # the row are joined end to end, so any place along both of them serves.
+        upper, lower = bases["top"][0], bases["bottom"][0]
+        first = max(upper.left, lower.left)
+        last = min(bases["top"][-1].right, bases["bottom"][-1].right)
+        if last - first >= SD_BAR:
+            left = snap(min(max(centre - SD_BAR / 2, first), last - SD_BAR))
+        else:
+            left = min(upper.left, lower.left)
+            sheet.box("TopMetal1", left, upper.bottom, upper.left + SD_BAR, upper.bottom + TOP_BAR)
+            sheet.box("TopMetal1", left, lower.top - TOP_BAR, lower.left + SD_BAR, lower.top)
+        bar = sheet.box("TopMetal1", left, lower.top - TOP_BAR, left + SD_BAR, upper.bottom + TOP_BAR)
+        middle = snap((lower.top + upper.bottom) / 2)
+        pin = db.DBox(bar.left, snap(middle - TOP_BAR / 2), bar.right, snap(middle + TOP_BAR / 2))
+    else:
+        plate = (bases["top"] or bases["bottom"])[0]
+        low = plate.bottom if bases["top"] else plate.top - TOP_BAR
+        pin = db.DBox(plate.left, low, plate.left + TOP_BAR, low + TOP_BAR)
+    sheet.pin("TopMetal1", "SD", pin)
 
 
 def arrange_strands(lanes, strands, span, bottom):
@@ -777,53 +1165,6 @@ def fit(lanes, strand, x, y, right):
             return origin, risers
         x = snap(x + LANE_STEP)
     return None
-
-
-def place_couplers(cell, couplers, bottom, span):
-    """The cap_cmim of every unit on shelves across span from bottom up, the tallest first.
-
-    Returns (varactor, coupler, placed extent) for each and the top edge."""
-    left, right = span
-    shelves = []
-    for varactor in sorted(cell.varactors, key=lambda varactor: -couplers[varactor.coupling].extent.height()):
-        extent = couplers[varactor.coupling].extent
-        shelf = next((shelf for shelf in shelves if shelf.left + extent.width() <= right + 1e-9), None)
-        if shelf is None:
-            shelf = Shelf(left, extent.height(), [])
-            shelves.append(shelf)
-        shelf.members.append((varactor, shelf.left))
-        shelf.left = snap(shelf.left + extent.width() + CAP_GAP)
-
-    placed = []
-    for shelf in shelves:
-        for varactor, x in shelf.members:
-            drawn = couplers[varactor.coupling]
-            origin = db.DVector(snap(x - drawn.extent.left), snap(bottom - drawn.extent.bottom))
-            placed.append((varactor, drawn, drawn.extent.moved(origin)))
-        bottom = snap(bottom + shelf.height + CAP_GAP)
-    return placed, snap(bottom - CAP_GAP)
-
-
-def draw_upper_plates(sheet, couplers):
-    """Joins the upper plates on TopMetal1: straps between neighbours along the bottom, a bar up the left side.
-
-    Straps rather than one sheet over the whole grid keep TopMetal1 off the
-    substrate, whose capacitance would load the tank node."""
-    rows = {}
-    for _, drawn, extent in couplers:
-        origin = db.DVector(extent.left - drawn.extent.left, extent.bottom - drawn.extent.bottom)
-        rows.setdefault(extent.bottom, []).append(drawn.upper.moved(origin))
-    firsts = []
-    for plates in rows.values():
-        plates.sort(key=lambda plate: plate.left)
-        for left_plate, right_plate in zip(plates, plates[1:]):
-            bottom = max(left_plate.bottom, right_plate.bottom)
-            sheet.box("TopMetal1", left_plate.right, bottom, right_plate.left, bottom + TOP_BAR)
-        firsts.append(plates[0])
-    firsts.sort(key=lambda plate: plate.bottom)
-    bar_left = min(plate.left for plate in firsts)
-    bar = sheet.box("TopMetal1", bar_left, firsts[0].bottom, bar_left + TOP_BAR, firsts[-1].bottom + TOP_BAR)
-    sheet.pin("TopMetal1", "SD", db.DBox(bar.left, bar.bottom, bar.right, bar.bottom + TOP_BAR))
 
 
 # ----------------------------------------------------------------------------

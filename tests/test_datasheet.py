@@ -44,13 +44,29 @@ def test_typical_file_holds_the_mid_tune_capacitance_in_farads():
         datasheet.typical_text(0.0, "a run")
 
 
+Q_POST = """q_mid_5g = 29.098
+q_low_5g = 20.569
+q_low_tune = 0.8
+"""
+
+
+def test_q_figures_are_read_and_a_missing_one_fails():
+    found = datasheet.figures(Q_POST, "post.log", datasheet.Q_FIGURES)
+    assert found["q_low_5g"] == pytest.approx(20.569)
+    with pytest.raises(datasheet.DatasheetError, match="q_low_tune"):
+        datasheet.figures(Q_POST.replace("q_low_tune = 0.8\n", ""), "post.log", datasheet.Q_FIGURES)
+
+
 def test_tables_list_every_bank_corner_and_model_form():
     found = datasheet.figures(POST, "post.log")
     table = {(cell, corner, rfmode): found for cell in datasheet.BENCHES for corner in datasheet.CORNERS
              for rfmode in (0, 1)}
+    quality = datasheet.figures(Q_POST, "post.log", datasheet.Q_FIGURES)
+    table |= {(cell, corner, "q"): quality for cell in datasheet.QUALITY for corner in datasheet.CORNERS}
     text = datasheet.tables(table)
     rows = [line for line in text.splitlines() if line.startswith("| varbank")]
-    assert len(rows) == 2 * 3 * 3 * 2
+    assert len(rows) == 2 * 3 * 3 * 2 + 3 * 3
+    assert "| varbank_rival | ss_hot | 29.10 | 20.57 | 0.80 |" in text
     assert "| varbank_lin | tt | 1 | 707.0 | 622.0 | 260.0 |" in text
     assert "| varbank_conv | ff_cold | 0 | 2.719 | 2.756 | 141.0 | 140.3 |" in text
 

@@ -3,6 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +14,7 @@ import pytest
 from tank import measure
 
 GRID = np.array(measure.GRID)
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_linear_curve_has_no_slope_deviation():
@@ -187,3 +192,82 @@ def test_garbled_cv_data_fails(damage, message):
     damage(vectors)
     with pytest.raises(measure.MeasureError, match=message):
         measure.cv_figures(vectors)
+
+
+# ----------------------------------------------------------------------------
+# Quality factor
+# ----------------------------------------------------------------------------
+
+def q_vectors(factors, farads=6e-13):
+    """Admittance of a capacitor at 5 GHz whose Q at each grid point is given."""
+    susceptance = np.full(21, 2 * math.pi * 5e9 * farads)
+    return {"tune": GRID.copy(), "b_5g": susceptance, "g_5g": susceptance / np.asarray(factors, dtype=float)}
+
+
+def test_q_of_a_series_rc_by_its_formula():
+    # 0.6 pF with 2 ohm in series at 5 GHz: Q = 1 / (w R C) = 26.53
+    omega, ohms, farads = 2 * math.pi * 5e9, 2.0, 6e-13
+    admittance = 1 / (ohms + 1 / (1j * omega * farads))
+    found = measure.quality(admittance.imag, admittance.real)
+    assert found == pytest.approx(1 / (omega * ohms * farads))
+    assert found == pytest.approx(26.526, abs=1e-3)
+
+
+@pytest.mark.parametrize("factor", [14.9, 15.1])
+def test_q_mid_just_either_side_of_the_limit(factor):
+    factors = np.full(21, 30.0)
+    factors[10] = factor
+    figures = measure.q_figures(q_vectors(factors))
+    assert figures["q_mid_5g"] == pytest.approx(factor)
+    assert figures["q_low_5g"] == pytest.approx(factor)
+    assert figures["q_low_tune"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("factors, volts", [
+    (np.linspace(12, 40, 21), 0.1),
+    (np.linspace(40, 12, 21), 1.1),
+])
+def test_lowest_q_is_found_in_either_order(factors, volts):
+    figures = measure.q_figures(q_vectors(factors))
+    assert figures["q_low_5g"] == pytest.approx(12)
+    assert figures["q_low_tune"] == pytest.approx(volts)
+    assert figures["q_mid_5g"] == pytest.approx(26)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda vectors: vectors.pop("g_5g"), "no vector g_5g"),
+    (lambda vectors: vectors.pop("b_5g"), "no vector b_5g"),
+    (lambda vectors: vectors.pop("tune"), "no vector tune"),
+    (lambda vectors: vectors["g_5g"].__setitem__(3, math.nan), "finite"),
+    (lambda vectors: vectors["g_5g"].__setitem__(3, 0.0), "no loss"),
+    (lambda vectors: vectors["b_5g"].__setitem__(3, -1e-3), "not capacitive"),
+    (lambda vectors: vectors.__setitem__("g_5g", vectors["g_5g"][:20]), "one conductance per susceptance"),
+    (lambda vectors: vectors.__setitem__("tune", GRID + 0.01), "tuning grid"),
+])
+def test_garbled_q_data_fails(damage, message):
+    vectors = q_vectors(np.full(21, 20.0))
+    damage(vectors)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.q_figures(vectors)
+
+
+def test_q_post_script_reads_a_raw_file(tmp_path):
+    lines = ["Title: q", "Date: none", "Plotname: const", "Flags: real",
+             "No. Variables: 3", "No. Points: 21", "Variables:",
+             "\t0\ttune\tvoltage", "\t1\tb_5g\tnotype", "\t2\tg_5g\tnotype", "Values:"]
+    vectors = q_vectors(np.linspace(20, 30, 21))
+    for index in range(21):
+        lines.append(f" {index}\t{vectors['tune'][index]:.6e}")
+        lines.append(f"\t{vectors['b_5g'][index]:.9e}")
+        lines.append(f"\t{vectors['g_5g'][index]:.9e}")
+    (tmp_path / "q.raw").write_text("\n".join(lines) + "\n")
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "q.py")], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert post.returncode == 0, post.stderr
+    assert "q_mid_5g = 25" in post.stdout
+    assert "q_low_5g = 20" in post.stdout
+    (tmp_path / "q.raw").write_text("Title: q\n")
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "q.py")], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert post.returncode == 1
+    assert "not an ngspice ASCII raw file" in post.stderr

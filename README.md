@@ -38,7 +38,7 @@ These commands serve the project.
 | `make sizing` | reruns the sizing study, rewrites design/varbank.toml and redraws the cells |
 | `make vth-shift` | runs the sizing code's Vth-shift test alone |
 | `make typical` | rewrites C_typ in doc/varbank_lin.typ from the cv bench at tt |
-| `make datasheet` | writes the datasheet's C-V tables of every bank in both model forms to build/datasheet/tables.md |
+| `make datasheet` | writes the datasheet's C-V tables of every bank in both model forms and its Q tables to build/datasheet/tables.md |
 
 `bash .ci/run` installs what the run needs, prints the open items of
 signoff/pending and calls `make test`. The sizing study runs ngspice decks
@@ -54,13 +54,22 @@ under `$PDK_ROOT`.
 |---|---|
 | signoff | the project's sign-off: kit DRC, LVS with Magic and netgen, extraction, benches and faults |
 | ngspice, magic, netgen, klayout, openvaf | run by signoff and by later benches and views |
-| Python 3.11 or newer | the `tank` package, with klayout 0.30.12, numpy and pytest from pyproject.toml |
+| Python 3.11 or newer | the `tank` package, with klayout 0.30.12, numpy, psutil and pytest from pyproject.toml |
 | python3 with numpy | the benches' post scripts, which signoff starts as `python3` |
 
 Only a run of `signoff run signoff/varbank.toml` whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands on a row of signoff/pending, and no release is cut while that list
 holds a row.
+
+The kit's PCell library imports psutil, which pyproject.toml therefore
+installs, although the package's own code does not use it. Without it the
+library prints a warning for every PCell variant. `make` still prints
+"Box.destroy: already destroyed!" a few times for each rfnmos variant. The
+kit's PCell code calls destroy on boxes that it has already destroyed, and
+its logger reports each second call and goes on. The warning remains
+because it comes from the kit, and the cells drawn under it pass DRC and
+LVS.
 
 Every package that the specification names was served. klayout is pinned to
 0.30.12, a 0.30 release.

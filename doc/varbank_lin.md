@@ -46,7 +46,7 @@ the cv bench reads. The table below gives it from `make typical` of
 
 | Quantity | Value |
 |---|---|
-| C_typ | 625.82 fF |
+| C_typ | 638.02 fF |
 
 ## 4 Capacitance
 
@@ -69,24 +69,24 @@ for every bank, corner and model form. The run is `make datasheet` of
 
 | Bank | Corner | rfmode | C(0.1 V) fF | C(0.6 V) fF | C(1.1 V) fF |
 |---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 709.3 | 625.8 | 272.5 |
-| varbank_lin | ss_hot | 1 | 674.2 | 569.6 | 264.3 |
-| varbank_lin | ff_cold | 1 | 744.4 | 685.7 | 281.3 |
-| varbank_lin | tt | 0 | 608.2 | 553.8 | 316.5 |
-| varbank_lin | ss_hot | 0 | 583.8 | 515.8 | 309.9 |
-| varbank_lin | ff_cold | 0 | 632.6 | 594.0 | 323.6 |
-| varbank_rival | tt | 1 | 519.8 | 706.6 | 1005.2 |
-| varbank_rival | ss_hot | 1 | 538.3 | 727.4 | 1007.6 |
-| varbank_rival | ff_cold | 1 | 508.1 | 700.4 | 1008.4 |
-| varbank_rival | tt | 0 | 571.6 | 707.5 | 913.6 |
-| varbank_rival | ss_hot | 0 | 591.3 | 728.2 | 920.9 |
-| varbank_rival | ff_cold | 0 | 558.5 | 698.9 | 912.2 |
-| varbank_conv | tt | 1 | 710.0 | 617.8 | 277.9 |
-| varbank_conv | ss_hot | 1 | 674.6 | 559.3 | 269.2 |
-| varbank_conv | ff_cold | 1 | 745.2 | 681.5 | 287.1 |
-| varbank_conv | tt | 0 | 608.8 | 548.6 | 319.8 |
-| varbank_conv | ss_hot | 0 | 584.2 | 509.0 | 312.9 |
-| varbank_conv | ff_cold | 0 | 633.4 | 591.5 | 327.1 |
+| varbank_lin | tt | 1 | 721.6 | 638.0 | 284.3 |
+| varbank_lin | ss_hot | 1 | 686.5 | 581.8 | 276.1 |
+| varbank_lin | ff_cold | 1 | 756.6 | 697.9 | 293.1 |
+| varbank_lin | tt | 0 | 620.5 | 566.0 | 328.4 |
+| varbank_lin | ss_hot | 0 | 596.0 | 528.0 | 321.9 |
+| varbank_lin | ff_cold | 0 | 644.8 | 606.3 | 335.5 |
+| varbank_rival | tt | 1 | 484.4 | 675.0 | 979.8 |
+| varbank_rival | ss_hot | 1 | 499.1 | 692.8 | 979.0 |
+| varbank_rival | ff_cold | 1 | 475.7 | 671.4 | 985.7 |
+| varbank_rival | tt | 0 | 536.3 | 675.1 | 885.7 |
+| varbank_rival | ss_hot | 0 | 551.7 | 692.0 | 889.2 |
+| varbank_rival | ff_cold | 0 | 526.5 | 669.5 | 887.2 |
+| varbank_conv | tt | 1 | 721.1 | 629.0 | 289.0 |
+| varbank_conv | ss_hot | 1 | 685.8 | 570.5 | 280.4 |
+| varbank_conv | ff_cold | 1 | 756.4 | 692.7 | 298.2 |
+| varbank_conv | tt | 0 | 620.0 | 559.8 | 331.0 |
+| varbank_conv | ss_hot | 0 | 595.4 | 520.2 | 324.1 |
+| varbank_conv | ff_cold | 0 | 644.6 | 602.7 | 338.4 |
 
 ### 4.3 Ratio and slope deviation
 
@@ -95,62 +95,115 @@ The table below gives Cmax/Cmin over the grid and the slope deviation over
 
 | Bank | Corner | rfmode | ratio_1g | ratio_5g | slope_dev_1g % | slope_dev_5g % |
 |---|---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 2.603 | 2.608 | 139.4 | 139.1 |
-| varbank_lin | ss_hot | 1 | 2.551 | 2.555 | 109.4 | 110.5 |
-| varbank_lin | ff_cold | 1 | 2.646 | 2.652 | 191.1 | 189.9 |
-| varbank_lin | tt | 0 | 1.922 | 1.923 | 149.1 | 149.1 |
-| varbank_lin | ss_hot | 0 | 1.884 | 1.885 | 113.2 | 113.1 |
-| varbank_lin | ff_cold | 0 | 1.955 | 1.956 | 205.4 | 205.3 |
-| varbank_rival | tt | 1 | 1.934 | 1.991 | 72.4 | 73.0 |
-| varbank_rival | ss_hot | 1 | 1.872 | 1.932 | 49.7 | 52.1 |
-| varbank_rival | ff_cold | 1 | 1.985 | 2.039 | 93.5 | 94.5 |
-| varbank_rival | tt | 0 | 1.598 | 1.611 | 67.7 | 67.8 |
-| varbank_rival | ss_hot | 0 | 1.557 | 1.568 | 48.5 | 48.5 |
-| varbank_rival | ff_cold | 0 | 1.633 | 1.648 | 94.7 | 94.6 |
-| varbank_conv | tt | 1 | 2.555 | 2.555 | 158.2 | 158.9 |
-| varbank_conv | ss_hot | 1 | 2.506 | 2.505 | 114.3 | 115.9 |
-| varbank_conv | ff_cold | 1 | 2.596 | 2.596 | 214.8 | 215.1 |
-| varbank_conv | tt | 0 | 1.904 | 1.904 | 161.9 | 161.9 |
-| varbank_conv | ss_hot | 0 | 1.867 | 1.867 | 116.9 | 116.9 |
-| varbank_conv | ff_cold | 0 | 1.936 | 1.936 | 221.1 | 221.1 |
+| varbank_lin | tt | 1 | 2.538 | 2.539 | 139.4 | 138.9 |
+| varbank_lin | ss_hot | 1 | 2.486 | 2.486 | 109.5 | 110.4 |
+| varbank_lin | ff_cold | 1 | 2.582 | 2.583 | 191.0 | 189.8 |
+| varbank_lin | tt | 0 | 1.889 | 1.890 | 149.1 | 149.1 |
+| varbank_lin | ss_hot | 0 | 1.852 | 1.852 | 113.2 | 113.2 |
+| varbank_lin | ff_cold | 0 | 1.922 | 1.923 | 205.4 | 205.3 |
+| varbank_rival | tt | 1 | 2.023 | 2.043 | 72.3 | 72.9 |
+| varbank_rival | ss_hot | 1 | 1.962 | 1.979 | 49.5 | 52.5 |
+| varbank_rival | ff_cold | 1 | 2.072 | 2.095 | 93.4 | 94.5 |
+| varbank_rival | tt | 0 | 1.651 | 1.665 | 67.6 | 67.6 |
+| varbank_rival | ss_hot | 0 | 1.612 | 1.623 | 48.3 | 48.3 |
+| varbank_rival | ff_cold | 0 | 1.685 | 1.700 | 94.0 | 93.9 |
+| varbank_conv | tt | 1 | 2.495 | 2.494 | 158.2 | 158.8 |
+| varbank_conv | ss_hot | 1 | 2.446 | 2.444 | 114.3 | 115.9 |
+| varbank_conv | ff_cold | 1 | 2.536 | 2.535 | 214.8 | 214.9 |
+| varbank_conv | tt | 0 | 1.873 | 1.873 | 161.9 | 161.9 |
+| varbank_conv | ss_hot | 0 | 1.837 | 1.837 | 116.9 | 116.9 |
+| varbank_conv | ff_cold | 0 | 1.905 | 1.905 | 221.1 | 221.2 |
 
 The two model forms differ by more than the corners do. The RF model gives
 each bank 90 to 100 fF more in strong inversion and 40 to 50 fF less in
-depletion, so varbank_lin reads a ratio of 2.55 to 2.65 in the signed-off
-form and 1.88 to 1.96 with rfmode=0. The slope deviation of varbank_lin stays between 109 and
+depletion, so varbank_lin reads a ratio of 2.49 to 2.58 in the signed-off
+form and 1.85 to 1.92 with rfmode=0. The slope deviation of varbank_lin stays between 109 and
 205 % in both forms, close to the conventional bank's. The body steps of
 arrangement A move each unit's transition by a few millivolts only, as
 doc/sizing.md explains.
 
-## 5 Rows of the specification
+## 5 Quality factor
 
-The table below gives the binding C rows of varbank_lin from `signoff run
+### 5.1 Method
+
+The q, qrival and qconv benches drive the tank pin with 1 V of AC at 5 GHz
+at each point of the tuning grid and take Q = Im(Y)/Re(Y) at that pin. They
+run on the netlist that signoff extracts with wiring resistance
+(parasitics = "rc"), every finger in the RF model, and they add the island
+well diodes as the C benches do. Each bench prints Q at mid-tune, q_mid_5g,
+and the lowest Q over the grid with the tuning voltage where it lies.
+
+### 5.2 Wiring for Q
+
+The gate and source-drain wiring carries the tank current, so it sets most
+of the loss beside the devices' own gate resistance. Each half-unit's gate
+ring takes one Metal2 pad along its whole top bar, with a via1 cut every
+0.41 µm, and the pad rises as a strap of the same width into a 3 µm gate bus
+of Metal2 and Metal3 joined by a via2 array. The G pin sits at the middle of
+the bus. In varbank_lin and varbank_conv the source-drain trunk runs on
+Metal4 over the drains, doubled on Metal5 through a via4 array, with its pin
+at the middle.
+
+The earlier wiring, two 0.3 µm stubs per half-unit on single via1 cuts and a
+1 µm Metal3 bus fed from its end, read q_mid_5g 11.3 at tt in `signoff sim
+signoff/varbank.toml q --corner tt` on 2026-12-23. Reruns of that deck with
+the extracted resistors of one net set to 1 mΩ read 29.6 with the gate net
+shorted and 12.4 with the source-drain net shorted, so the gate wiring held
+most of the loss. The reruns were made with a scratch script that is not
+part of the project.
+
+### 5.3 Results
+
+The table below gives Q at 5 GHz for every bank and corner in the signed-off
+form, from `make datasheet` of 2026-12-23.
+
+| Bank | Corner | q_mid_5g | lowest Q | at tuning voltage (V) |
+|---|---|---|---|---|
+| varbank_lin | tt | 29.10 | 20.57 | 0.80 |
+| varbank_lin | ss_hot | 25.92 | 19.77 | 0.75 |
+| varbank_lin | ff_cold | 30.92 | 19.25 | 0.85 |
+| varbank_rival | tt | 19.18 | 17.40 | 0.90 |
+| varbank_rival | ss_hot | 17.43 | 16.30 | 0.85 |
+| varbank_rival | ff_cold | 20.12 | 17.60 | 0.95 |
+| varbank_conv | tt | 27.78 | 20.24 | 0.75 |
+| varbank_conv | ss_hot | 24.64 | 20.11 | 0.70 |
+| varbank_conv | ff_cold | 29.91 | 18.80 | 0.80 |
+
+varbank_lin meets q_mid at every corner, and varbank_rival and
+varbank_conv meet their stretch Q rows. The lowest Q over the grid lies
+between 0.7 and 0.95 V, where the units pass through their transitions.
+No row judges it.
+
+## 6 Rows of the specification
+
+The table below gives the binding C and Q rows of varbank_lin from `signoff run
 signoff/varbank.toml` of 2026-12-23, worst corner first.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| ratio_1g | at least 2.0 | 2.551 | ss_hot | met |
-| ratio_5g | at least 2.0 | 2.555 | ss_hot | met |
-| slope_1g | at most 15 % | 191.05 % | ff_cold | missed |
-| slope_5g | at most 15 % | 189.86 % | ff_cold | missed |
-| cmid_corner | at most 12 % | 9.56 % | ff_cold | met |
-| cmid_typical | at most 0.5 % | 0.0005 % | tt | met |
-| charge_check | at most 5 % | 0.481 % | tt | met |
+| ratio_1g | at least 2.0 | 2.486 | ss_hot | met |
+| ratio_5g | at least 2.0 | 2.486 | ss_hot | met |
+| slope_1g | at most 15 % | 191.03 % | ff_cold | missed |
+| slope_5g | at most 15 % | 189.79 % | ff_cold | missed |
+| cmid_corner | at most 12 % | 9.38 % | ff_cold | met |
+| q_mid | at least 15 | 25.92 | ss_hot | met |
+| cmid_typical | at most 0.5 % | 0.0002 % | tt | met |
+| charge_check | at most 5 % | 0.466 % | tt | met |
 
 The slope rows stay open in signoff/pending. The tap_short and half_width
 faults target slope_1g and can catch nothing while it is missed, so their
 rows stay open too. The lvs entry of tap_short catches the shorted taps.
 
-## 6 Checks of the measurement
+## 7 Checks of the measurement
 
 The charge bench ramps the tank pin by 20 mV through its DC in 0.5 ns at
 each grid point and divides the integrated current by the step. It runs at
 tt with Gear integration, because under the trapezoidal rule the RF model's
 non-quasi-static nodes ring and the charge then follows the time step. Its
 largest difference from the .ac C at 1 GHz is the charge_check figure of
-section 5. In the run of section 5 the ramp C lies 0.08 % above the .ac C in
-strong inversion and 0.45 to 0.48 % above it from 0.9 V up, where the units
-deplete.
+section 6. In an earlier run of 2026-12-23, on the first wiring, the ramp C
+lay 0.08 % above the .ac C in strong inversion and 0.45 to 0.48 % above it
+from 0.9 V up, where the units deplete.
 
 tests/test_benches.py runs the cv, cvrival, cvconv and charge decks on a
 stand-in capacitor of 0.5 pF + 0.4 pF/V and checks C at both ends and at
@@ -163,12 +216,19 @@ card within 1 %. tests/test_datasheet.py reruns signoff's cv deck at tt in
 the rfmode=1 form by the path that gives the rfmode=0 tables, and requires
 signoff's own figures from it.
 
-## 7 Runs
+tests/test_measure.py checks the Q code on a series RC whose Q is worked by
+its formula, on Q of 14.9 and 15.1 at mid-tune and on the lowest Q at either
+end of the grid. tests/test_hand_q.py compares Q of one 26-finger unit of
+the extracted varpair at the strong-inversion end, 52.5 at tt, with the hand
+value from the channel, the card's gate resistance and the extracted wiring,
+57.9, and allows 20 %.
+
+## 8 Runs
 
 `make typical` writes doc/varbank_lin.typ from `signoff sim
-signoff/varbank.toml cv` at tt. `make datasheet` runs the cv, cvrival and
-cvconv benches at every corner through `signoff sim`, reruns each corner's
-deck with rfmode=0 under build/datasheet, and writes the tables of section 4
-to build/datasheet/tables.md. The figures above come from those two
+signoff/varbank.toml cv` at tt. `make datasheet` runs the cv, cvrival,
+cvconv, q, qrival and qconv benches at every corner through `signoff sim`,
+reruns each C deck with rfmode=0 under build/datasheet, and writes the
+tables of sections 4 and 5 to build/datasheet/tables.md. The figures above come from those two
 commands and one `signoff run signoff/varbank.toml`, all on 2026-12-23 with
 the cells drawn from the committed sizing record.
