@@ -1,8 +1,11 @@
 # ----------------------------------------------------------------------------
-# measure.py : capacitance figures from simulated data
+# measure.py : capacitance and Q figures from simulated data
 # ----------------------------------------------------------------------------
 
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -229,6 +232,19 @@ def read_raw(path):
 
     table = np.array([number(text) for text in numbers]).reshape(points, count + 1)
     return {name: table[:, column + 1] for column, name in enumerate(names)}
+
+
+def post(raw, figures_of):
+    """A bench's post script: figures of the raw file in $SIGNOFF_DIR as "name = value" lines, or 1 on error."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = figures_of(read_raw(folder / raw))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
 
 
 # ----------------------------------------------------------------------------
