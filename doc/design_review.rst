@@ -330,8 +330,8 @@ gives them with what was done.
        and ad as w·z1, 0.68 µm² a side, about 3.6 times the drawn junction
        area per finger.
      - Noted in the pending row stretch:rival, since arrangement O puts the
-       source and drain on the tank side. A scratch rerun of the cvrival and
-       qrival decks at tt with as set to 1e-18 read a ratio_1g of 2.09
+       source and drain on the tank side. A scratch rerun on 2026-12-23 of signoff's
+       cvrival and qrival decks at tt with as set to 1e-18 read a ratio_1g of 2.09
        against 2.01 and Q 13.0 against 11.8 on the earlier rival wiring.
        varbank_lin, whose tank drives only gates, moved from 2.538 to 2.548.
        The signed-off figures keep the netlist as signoff extracts it.
