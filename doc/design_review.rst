@@ -6,12 +6,39 @@ yarrow-tank Design Review Table
 =======
 
 This table holds every finding of the plan's review, *Design review of the
-varactor bank plan*, and every case of a second review of the plan, *Linearized
-MOS Varactor Bank for IHP SG13G2*. Each row gives the failing case, its
-severity, the fix, and the test or run that covers it, or "not covered yet"
-with the step of work that will cover it. Steps are named after the order of
-work in section 9 of the plan. The first layout step, the sizing study step,
-the C-V benches step and the Q bench step are done.
+varactor bank plan*, together with its third turn, *Review of the change to
+global sizing*, and every case of the plan's second review, *Cases from a
+second review of the plan*. Each row gives the failing case, its severity, the
+fix, and the test or run that covers it, or "not covered yet" with the step of
+work that will cover it. Steps are named after the order of work in section 9
+of *Linearized MOS Varactor Bank for IHP SG13G2*, the plan. The first layout
+step, the sizing study step, the C-V benches step and the Q bench step are
+done. Step 7, further attempts on the slope rows, has not begun beyond the
+sizing study's three attempts.
+
+The figures of this table come from the runs below, unless a row names
+another run.
+
+.. list-table:: Runs
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Name
+     - Run
+   * - clean-clone run
+     - ``bash .ci/run`` on a fresh clone of commit 29919da with an empty
+       HOME on 2026-12-23, which ends in ``signoff run
+       signoff/varbank.toml``. Its per-corner figures are read from
+       build/signoff/varbank/spec/values.csv.
+   * - fault runs
+     - ``signoff sim signoff/varbank.toml cv`` at the three corners on
+       2026-12-23 in two fresh clones of commit 29919da, one with
+       tests/faults/tap_short.patch applied and one with
+       tests/faults/half_width.patch, after ``make layouts``.
+   * - datasheet run
+     - ``make datasheet`` of 2026-12-23, named in doc/varbank_lin.md,
+       section 8. Its rfmode=1 ratios equal those of the clean-clone run to
+       the four digits that the datasheet gives.
 
 2 Findings of the plan review
 =============================
@@ -42,9 +69,9 @@ plan*, sections 1 to 8, with the severity that review assigned.
        DC from vreg at the three corners and at the crossings slow_cold and
        fast_hot, and judges cmid_corner on each candidate before the choice
        (doc/sizing.md, section 4). The cv bench holds the tank pin of the
-       extracted varbank_lin at vreg, and in ``signoff run
-       signoff/varbank.toml`` of 2026-12-23 its cmid_dev reads 8.98 % at
-       ss_hot and 9.56 % at ff_cold against C_typ. The extracted bank at the
+       extracted varbank_lin at vreg, and in the clean-clone run its
+       cmid_dev reads 8.81 % at ss_hot and 9.38 % at ff_cold against
+       C_typ. The extracted bank at the
        crossings ss_cold and ff_hot is run once outside CI from
        signoff/varbank_crossings.toml (doc/crossings.md). There cmid_dev
        misses at ss_cold with 12.07 %, so the row stays open under
@@ -70,9 +97,9 @@ plan*, sections 1 to 8, with the severity that review assigned.
        cv, cvrival, cvconv and charge benches run on the extracted netlist,
        whose every finger carries rfmode=1 and pre_layout=0, and
        doc/varbank_lin.md, section 4, gives ratio and slope of every bank
-       at every corner in both model forms from ``make datasheet``.
-       varbank_lin reads a ratio_1g of 2.55 to 2.65 with rfmode=1 and 1.88
-       to 1.96 with rfmode=0. The q, qrival and qconv benches take Q from
+       at every corner in both model forms from the datasheet run.
+       varbank_lin reads a ratio_1g of 2.49 to 2.58 with rfmode=1 and 1.85
+       to 1.92 with rfmode=0. The q, qrival and qconv benches take Q from
        .ac at 5 GHz on the same per-finger netlists, extracted with wiring
        resistance (parasitics = "rc" on every cell).
    * - 3
@@ -92,14 +119,17 @@ plan*, sections 1 to 8, with the severity that review assigned.
        halved unit (doc/sizing.md, section 6). signoff/varbank.toml plants
        tap_short twice, failing lvs and spec:slope_1g, and half_width once,
        failing spec:slope_1g, from tests/faults/tap_short.patch and
-       tests/faults/half_width.patch. In ``signoff run
-       signoff/varbank.toml`` of 2026-12-23 the lvs entry catches the short.
-       The clean varbank_lin reads a slope_dev_1g of 139.4, 109.4 and
-       191.1 % at tt, ss_hot and ff_cold, the tap short 141.1, 108.6 and
-       193.7 %, and the halved U3 143.6, 109.2 and 198.1 %. The two slope
-       entries can catch nothing while the row is missed, so
+       tests/faults/half_width.patch. In the clean-clone run the lvs entry
+       catches the short. The clean varbank_lin reads a slope_dev_1g of
+       139.4, 109.5 and 191.0 % at tt, ss_hot and ff_cold there, and the
+       fault runs read 141.1, 108.6 and 193.6 % with the tap short and
+       143.6, 109.2 and 198.0 % with the halved U3. The two slope entries
+       can catch nothing while the row is missed, so
        varbank:faults:tap_short and varbank:faults:half_width stay in
-       signoff/pending. tests/test_faults.py checks that every patch
+       signoff/pending. The same fault runs move cmid_dev to 0.73 % at tt
+       with the tap short, and to 5.84 % at tt and 14.06 % at ss_hot with
+       the halved U3, past the limits of cmid_typical and cmid_corner. No
+       [[fault]] entry uses those rows yet. tests/test_faults.py checks that every patch
        applies and starts by saying it is a deliberate test bug.
    * - 4
      - The nMOS-pair core holds the tank at VDD, where a unit in arrangement
@@ -214,8 +244,8 @@ were worked and hold as planned. The table below gives how each is covered.
        put the ramp C up to 70 % high in strong inversion.
    * - Six islands, walls, ladder and ring take about 1,000 to 2,000 µm².
      - Covered by the area row of signoff, which passes with
-       varbank_lin.area_um2 = 2802.6 µm² against at most 20000 µm² in
-       ``signoff run signoff/varbank.toml`` of 2026-12-23. The
+       varbank_lin.area_um2 = 2802.6 µm² against at most 20000 µm² in the
+       clean-clone run. The
        drawn cell is larger than the estimate because it also holds an
        NWell guard ring, a row of fourteen half-unit islands and the line
        routing.
@@ -224,7 +254,125 @@ were worked and hold as planned. The table below gives how each is covered.
    * - The ladder's tap noise at 1 MHz is thermal, about 16 nV/√Hz.
      - Not covered yet. Mismatch and vco bench step.
 
-3 Cases of the second review
+3 Findings of the review of the change to global sizing
+=======================================================
+
+The table below gives findings 10 to 15 of *Review of the change to global
+sizing*, sections 10 to 15, with the severity that review assigned. The
+change puts a linear program over single-unit C-V curves in place of the
+sizing study's local search. None of its work is done yet, so most rows name
+step 7 of the plan, further attempts on the slope rows.
+
+.. list-table:: Findings 10 to 15
+   :header-rows: 1
+   :widths: 6 26 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The couplers of arrangement O block DC, so a DC sweep with the tank
+       pin at its DC less Va leaves every source-drain on its tap and shows
+       no forward bias. In operation the source-drain follows about 0.9 of
+       the swing and the body 0.1 to 0.2 of it. A body on its source-drain
+       tap then reaches 0.28 to 0.34 V forward at Va = 0.4 V, and a body set
+       0.3 V forward reaches 0.6 V.
+     - Serious
+     - In arrangement O the junction bench is a settled transient with a
+       sine of amplitude Va on the tank pin, and it reads the peak forward
+       bias of every junction. The sizing places each body by the fractions
+       of the swing that its source-drain and body follow.
+     - Partly covered. The sizing judges every O candidate in a 3 ns
+       transient with a 0.3 V sine on the tank, as for case 1 of the second
+       review (section 4), and the chosen varbank_rival reaches 0.230 V
+       there (doc/sizing.md, section 5). It judges each body by that
+       transient but does not yet set it from the two fractions. The
+       junction bench of signoff/varbank.toml serves varbank_lin, whose tank
+       drives only gates, and stays a DC sweep. No junction bench runs on an
+       O bank. Step 7 writes the transient bench with the benches that run
+       on both linearized banks.
+   * - 11
+     - A source-drain node fed from its tap through tens of kΩ has a time
+       constant of several ns with its coupler and unit. A ramp that is not
+       much shorter lets the tap hold the node, so the ramp charges the
+       coupler alone. At a 1 ns ramp the ramp C differs from the .ac C by
+       the order of 50 %, and charge_check, once met, would fail CI after a
+       swap of the banks.
+     - Serious
+     - With couplers and feeds the ramp is shorter than a hundredth of the
+       slowest feed's time constant, which the bench states, and the check
+       is repeated on a one-unit case.
+     - Not covered yet. The charge bench runs on varbank_lin, which has no
+       coupler or feed on its tank pin, and reads 0.466 % at tt in the
+       clean-clone run. No charge bench runs on varbank_rival. Step 7
+       writes one with the stated ramp and its one-unit check.
+   * - 12
+     - At the 15.2 % optimum of the linear program the ratio is exactly 2.00
+       at ss_hot. A real cap_cmim in series with its bottom plate takes that
+       mix to about 1.83, and the kit's default junction areas in the
+       extracted netlist take it lower still.
+     - Serious
+     - The program's dictionary is built in the form that the sign-off
+       measures, with default junction areas, the extracted cmim, taps as
+       fractions of the rail, wells, feeds and wiring. The bound is reported
+       at a ratio of exactly 2.0, and the drawn bank is sized with a stated
+       margin.
+     - Not covered yet. The sizing has no linear program and reports no
+       bound. Its O families carry the cmim, both feeds, the island diode
+       and taps that follow the corner's rail. Their fingers carry no as or
+       ad, so the model gives them the same default junction areas as the
+       extracted fingers. Their well model drops most of each island's
+       sidewall, pending row study:sizing:o_well_cap. varbank_rival was
+       sized to a ratio_1g of 2.00 at ss_hot with no margin and reads 1.96
+       there in the clean-clone run. Step 7 builds the program and sizes
+       the drawn bank with a stated margin.
+   * - 13
+     - Slope and ratio do not change when every finger count is scaled, so
+       the program sets no bank size. Q through the gate wiring goes with
+       ω R_g C_bank², each unit used carries a fixed island, coupler and
+       feed, a basic solution can use dozens of units, and common-centroid
+       halves need finger pairs.
+     - Serious
+     - The bank's C at tt and 0.6 V is fixed first, and R_g is taken from a
+       layout of that size, so that Q becomes a linear bound. The drawn
+       bank comes from a mixed-integer program with finger pairs and one
+       binary for each unit used, and it is extracted and sized once more.
+     - Not covered yet. The sizing holds every candidate at the initial
+       bank's 108 fingers in even counts per unit, judges q_mid without
+       wiring resistance and estimates area from a fit to drawn records
+       (doc/sizing.md, sections 3 and 9). Step 7 sizes the drawn bank by the
+       mixed-integer program.
+   * - 14
+     - The junction, charge, ladder and area rows run on varbank_lin alone,
+       so the other bank's eligibility under section 1.9 of the plan is only
+       known after it has been renamed. A swap would also leave C_typ, the
+       faults, varpair, the views and the model on the old bank.
+     - Serious
+     - A make target runs every bench of varbank_lin on both linearized
+       banks and prints the figures without gating. A swap lands as one
+       change that moves C_typ, the faults, varpair, the symbol, the LEF and
+       the model.
+     - Not covered yet. signoff/varbank.toml runs only the cvrival and
+       qrival benches on varbank_rival, and no make target runs the other
+       benches on it.
+       Step 7 adds the target and makes the choice.
+   * - 15
+     - In arrangement O the taps and the rail move the C-V one to one. The
+       tap noise of about 14 to 19 nV/√Hz enters unfiltered at 1 MHz, 18 to
+       21 dB above its share in the body-biased bank, and supply pushing
+       grows by the same factor, while the cl_noise row counts only the
+       control line.
+     - Minor
+     - The ladder-noise share and the supply pushing of both banks are
+       reported and weighed in the choice of section 1.9 and in the
+       datasheet.
+     - Not covered yet. Neither figure is measured for either bank. Step 7
+       reports both beside the figures of finding 14, and the mismatch and
+       vco bench step measures the ladder-noise share in the test VCO.
+
+4 Cases of the second review
 ============================
 
 A second review found three cases by reading the plan and the specification,
@@ -288,10 +436,11 @@ severity judged here and the rule it sets.
        nBuLay diode, so tank.varbank writes one dpwdnw per drawn island,
        sized to its p-well area and perimeter, into
        cells/varbank_lin.wells.spice and cells/varbank_rival.wells.spice,
-       and the cv, cvrival, charge, q and qrival benches include them. With the wells
-       cvrival reads a ratio_1g of 1.87 to 1.98 over the corners in
-       ``signoff run signoff/varbank.toml`` of 2026-12-23, under the 2.0 of
-       the stretch row, and the sizing had predicted 2.00 to 2.13. The sizing's own well
+       and the cv, cvrival, charge, q and qrival benches include them. With the
+       wells cvrival reads a ratio_1g of 1.96 to 2.07 over the corners in
+       the clean-clone run, under the 2.0 of the stretch row at ss_hot, where
+       the sizing had predicted 2.00 to 2.12 (doc/sizing.md, section 5). The
+       sizing's own well
        model loses most of each finger's sidewall and leaves the well out of
        arrangement A, pending row study:sizing:o_well_cap.
    * - 3
@@ -312,7 +461,7 @@ severity judged here and the rule it sets.
        study:sizing:amplitude. In arrangement A the tank drives only gates,
        so the swing moves no junction of varbank_lin.
 
-4 Observations from the Q bench step
+5 Observations from the Q bench step
 ====================================
 
 The Q bench step turned up two facts that no review named. The table below
@@ -344,9 +493,9 @@ gives them with what was done.
        source-drain trunk doubled on Metal5. Arrangement O's source-drain
        lines and coupler drops scale with each unit's coupler. The q bench
        then reads 25.9 to 30.9 and qrival 17.4 to 20.1 over the corners in
-       ``signoff run signoff/varbank.toml`` of 2026-12-23.
+       the clean-clone run.
 
-5 Keeping the table
+6 Keeping the table
 ===================
 
 A row stays in this table once it is entered, and its entry in the column
