@@ -37,8 +37,9 @@ another run.
        tests/faults/half_width.patch, after ``make layouts``.
    * - datasheet run
      - ``make datasheet`` of 2026-12-23, named in doc/varbank_lin.md,
-       section 8. Its rfmode=1 ratios equal those of the clean-clone run to
-       the four digits that the datasheet gives.
+       section 8. Its rfmode=1 ratio_1g of each bank at each corner equals
+       that of the clean-clone run to the four digits that the datasheet
+       gives.
 
 2 Findings of the plan review
 =============================
@@ -71,9 +72,9 @@ plan*, sections 1 to 8, with the severity that review assigned.
        (doc/sizing.md, section 4). The cv bench holds the tank pin of the
        extracted varbank_lin at vreg, and in the clean-clone run its
        cmid_dev reads 8.81 % at ss_hot and 9.38 % at ff_cold against
-       C_typ. The extracted bank at the
-       crossings ss_cold and ff_hot is run once outside CI from
-       signoff/varbank_crossings.toml (doc/crossings.md). There cmid_dev
+       C_typ. The extracted bank at the crossings ss_cold and ff_hot is run
+       once outside CI from signoff/varbank_crossings.toml
+       (doc/crossings.md). There cmid_dev
        misses at ss_cold with 12.07 %, so the row stays open under
        study:crossings.
    * - 2
@@ -129,8 +130,9 @@ plan*, sections 1 to 8, with the severity that review assigned.
        signoff/pending. The same fault runs move cmid_dev to 0.73 % at tt
        with the tap short, and to 5.84 % at tt and 14.06 % at ss_hot with
        the halved U3, past the limits of cmid_typical and cmid_corner. No
-       [[fault]] entry uses those rows yet. tests/test_faults.py checks that every patch
-       applies and starts by saying it is a deliberate test bug.
+       [[fault]] entry uses those rows yet. tests/test_faults.py checks that
+       every patch applies and starts by saying it is a deliberate test
+       bug.
    * - 4
      - The nMOS-pair core holds the tank at VDD, where a unit in arrangement
        C never inverts (ratio 1.08). With the tank at 0.3 V, the body at
@@ -245,10 +247,9 @@ were worked and hold as planned. The table below gives how each is covered.
    * - Six islands, walls, ladder and ring take about 1,000 to 2,000 µm².
      - Covered by the area row of signoff, which passes with
        varbank_lin.area_um2 = 2802.6 µm² against at most 20000 µm² in the
-       clean-clone run. The
-       drawn cell is larger than the estimate because it also holds an
-       NWell guard ring, a row of fourteen half-unit islands and the line
-       routing.
+       clean-clone run. The drawn cell is larger than the estimate because
+       it also holds an NWell guard ring, a row of fourteen half-unit
+       islands and the line routing.
    * - 40 seeds on a per-finger varpair gave σ = 0.32 %.
      - Not covered yet. Mismatch and vco bench step.
    * - The ladder's tap noise at 1 MHz is thermal, about 16 nV/√Hz.
@@ -356,8 +357,7 @@ step 7 of the plan, further attempts on the slope rows.
        the model.
      - Not covered yet. signoff/varbank.toml runs only the cvrival and
        qrival benches on varbank_rival, and no make target runs the other
-       benches on it.
-       Step 7 adds the target and makes the choice.
+       benches on it. Step 7 adds the target and makes the choice.
    * - 15
      - In arrangement O the taps and the rail move the C-V one to one. The
        tap noise of about 14 to 19 nV/√Hz enters unfiltered at 1 MHz, 18 to
@@ -411,8 +411,8 @@ severity judged here and the rule it sets.
        3 ns at tune voltages of 0.1, 0.6 and 1.1 V.
        tests/test_sizing.py::test_o_junction_under_swing_matches_the_small_signal_divider
        compares it with an AC run of the same finger within 5 %. The
-       chosen rival reaches 0.230 V in that run. A junction bench for an O bank in
-       varbank_lin would need the same transient.
+       chosen rival reaches 0.230 V in that run. A junction bench for an O
+       bank in varbank_lin would need the same transient.
    * - 2
      - Arrangement O puts the island's p-well to nBuLay and sidewall junction
        capacitance on the tank side when the body shares the source-drain
@@ -436,13 +436,13 @@ severity judged here and the rule it sets.
        nBuLay diode, so tank.varbank writes one dpwdnw per drawn island,
        sized to its p-well area and perimeter, into
        cells/varbank_lin.wells.spice and cells/varbank_rival.wells.spice,
-       and the cv, cvrival, charge, q and qrival benches include them. With the
-       wells cvrival reads a ratio_1g of 1.96 to 2.07 over the corners in
-       the clean-clone run, under the 2.0 of the stretch row at ss_hot, where
-       the sizing had predicted 2.00 to 2.12 (doc/sizing.md, section 5). The
-       sizing's own well
-       model loses most of each finger's sidewall and leaves the well out of
-       arrangement A, pending row study:sizing:o_well_cap.
+       and the cv, cvrival, charge, q and qrival benches include them. With
+       the wells cvrival reads a ratio_1g of 1.96 to 2.07 over the corners
+       in the clean-clone run, under the 2.0 of the stretch row at ss_hot,
+       where the sizing had predicted 2.00 to 2.12 (doc/sizing.md, section
+       5). The sizing's own well model loses most of each finger's sidewall
+       and leaves the well out of arrangement A, pending row
+       study:sizing:o_well_cap.
    * - 3
      - Va comes from the vco bench, which runs after the sizing that needs it
        and only at tt. A fast-cold core that swings wider than the typical
@@ -479,9 +479,10 @@ gives them with what was done.
        and ad as w·z1, 0.68 µm² a side, about 3.6 times the drawn junction
        area per finger.
      - Noted in the pending row stretch:rival, since arrangement O puts the
-       source and drain on the tank side. A scratch rerun on 2026-12-23 of signoff's
-       cvrival and qrival decks at tt with as set to 1e-18 read a ratio_1g of 2.09
-       against 2.01 and Q 13.0 against 11.8 on the earlier rival wiring.
+       source and drain on the tank side. A scratch rerun on 2026-12-23 of
+       signoff's cvrival and qrival decks at tt with as set to 1e-18 read a
+       ratio_1g of 2.09 against 2.01 and Q 13.0 against 11.8 on the earlier
+       rival wiring.
        varbank_lin, whose tank drives only gates, moved from 2.538 to 2.548.
        The signed-off figures keep the netlist as signoff extracts it.
    * - The wiring resistance held most of the loss. The first layout read
