@@ -263,3 +263,32 @@ def test_area_past_its_limit_is_missed():
     wide = sizing.Candidate("O", tuple(sizing.Unit(10, 0.22, 0.0) for _ in range(10)), 120e-15)
     assert sizing.area_estimate(wide) > 20000
     assert "area" in sizing.shortfalls(wide, found_with(), ROWS)
+
+
+# ----------------------------------------------------------------------------
+# Area estimate against the drawn banks
+# ----------------------------------------------------------------------------
+
+def candidate_of(units):
+    """The sizing candidate of one bank of the record."""
+    coupling = 0.0
+    if units.arrangement == "O":
+        side = units.coupling[0][0]
+        coupling = (sizing.CMIM_AREA * side ** 2 + 4 * sizing.CMIM_EDGE * side) / units.fingers[0]
+    members = tuple(sizing.Unit(fingers, length, tap)
+                    for fingers, length, tap in zip(units.fingers, units.lengths, units.taps))
+    return sizing.Candidate(units.arrangement, members, coupling)
+
+
+# The estimate was fitted before the rival's couplers were packed on two
+# shelves over folded feed strings, so the drawn rival sits well under it.
+@pytest.mark.parametrize("name, role", [
+    ("varbank_lin", "lin"),
+    pytest.param("varbank_rival", "rival", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the estimate is 19 % above the drawn varbank_rival")),
+])
+def test_area_estimate_holds_the_drawn_bank_within_ten_percent(record, banks, name, role):
+    box = banks[name][1].sheet.cell.dbbox()
+    drawn = box.width() * box.height()
+    estimate = sizing.area_estimate(candidate_of(getattr(record, role)))
+    assert estimate == pytest.approx(drawn, rel=0.10)

@@ -204,18 +204,25 @@ that reason.
 
 The ladder is 50 rppd segments of 0.5 × 3.4 µm, 93.3 kΩ nominal. The study
 simulates the same string at each corner, and the ladder bench of the
-sign-off measures the extracted varbank_lin.
+sign-off measures the extracted varbank_lin. The bench figures below come
+from the bench run of section 8.
 
 | Corner | Sizing (µA) | Ladder bench (µA) | Hand value (µA) |
 |---|---|---|---|
-| tt | 12.86 | 12.86 | |
-| ss_hot | 10.46 | 10.46 | |
-| ff_cold | 15.64 | 15.64 | 15.64 |
+| tt | 12.86 | 12.77 | |
+| ss_hot | 10.46 | 10.38 | |
+| ff_cold | 15.64 | 15.53 | 15.64 |
 
 The hand value at ff_cold takes 234 Ω per square at bcs with the model's
 temperature terms at −40 °C, over W + 12 nm, and 70 Ω per segment of head
 resistance with its own temperature term.
 tests/test_benches.py holds the ladder bench to it within 2 %.
+
+The bench reads 0.7 % under the hand value for two reasons. The drawn ladder
+joins its segments through 46 links of 30.3 Ω each, 1.39 kΩ in all, and the
+extracted rppd carries postsim=1, which takes 9 Ω off each of its 100 heads.
+On a copy of the bench's ff_cold deck, ngspice reads 15.82 µA with the
+links set to 1 mΩ and 15.64 µA with postsim=0 as well, the hand value.
 
 The junction bench sweeps the tuning line of the extracted varbank_lin with
 the tank at vreg less the 0.3 V swing and reads every body net. It gives the
@@ -227,18 +234,22 @@ sizing's figures at each corner.
 | ss_hot | 0.224 | 0.224 |
 | ff_cold | 0.296 | 0.296 |
 
-The areas drawn from the record agree with the estimate. varbank_lin measures
-2635.8 µm² against 2637 µm² estimated, and varbank_rival 19501 µm² against
-19542 µm².
+The drawn areas differ from the estimate. varbank_lin measures 2802.6 µm²
+against 2637 µm² estimated, 6 % over, and varbank_rival 16447 µm² against
+19542 µm², 16 % under. The estimate was fitted before the Q bench step
+redrew the gate and source-drain wiring and packed the rival's couplers on
+two shelves over folded feed strings. tests/test_sizing.py compares the
+estimate with both drawn banks and lists the rival as a miss.
 
 ## 8 Run
 
 The sizing figures above come from one run of `make sizing` on 2026-12-23
-with tank/sizing.py as committed with this document. Its tables are written
-to build/sizing/report.md, and design/varbank.toml holds its predicted
-figures. The bench figures and drawn areas of section 7 come from `signoff
-run signoff/varbank.toml` on the cells drawn from that record, on the same
-day.
+at commit d6527d1, which wrote design/varbank.toml with its predicted
+figures. tank/sizing.py has since changed only in names, a shared ratio
+function and checks of its inputs. Its tables are written to
+build/sizing/report.md. The bench figures and drawn areas of section 7 come
+from `signoff run signoff/varbank.toml` at commit 025d654 on 2026-12-23, on
+the cells that `make layouts` drew from that record.
 
 ## 9 Limits of the study
 
@@ -250,8 +261,12 @@ q_mid is predicted without wiring resistance. The series budget in section 5
 is what the layout may add, and the Q benches measure the extracted bank.
 
 The area of each candidate is an estimate, fitted within about 10 % to 91
-trial records of 4 to 10 units drawn by tank.varbank. Those trial records
-are not kept in the repository. The sign-off measures the drawn area.
+trial records of 4 to 10 units drawn by tank.varbank before the Q bench
+step. Those trial records are not kept in the repository. The present
+layout code draws varbank_rival 16 % under its estimate (section 7). The
+search held every O candidate's estimate under the 20000 µm² of the area
+row, so it never scored the O banks whose estimate passed that limit but
+whose drawn area would not. The sign-off measures the drawn area.
 
 Extraction writes no p-well to nBuLay diode. The C benches of the sign-off
 add one kit dpwdnw diode per drawn island from cells/varbank_lin.wells.spice
@@ -260,6 +275,6 @@ perimeter. The study models the well less closely. Its arrangement A
 families carry no well at all. Its arrangement O families give each finger
 one ninth of an island through mf, and the kit's diode then subtracts its
 3 µm perimeter allowance once per finger, so most of the sidewall drops out.
-The cvrival bench of `signoff run signoff/varbank.toml` of 2026-12-23 reads
-a ratio_1g of 1.93 at tt where the study predicted 2.07, and the cv bench
-reads 2.60 for varbank_lin where it predicted 2.49.
+The cvrival bench of the bench run of section 8 reads a ratio_1g of 2.02 at
+tt where the study predicted 2.07, and the cv bench reads 2.54 for
+varbank_lin where it predicted 2.49.
