@@ -129,10 +129,13 @@ plan*, sections 1 to 8, with the severity that review assigned.
        varbank:faults:tap_short and varbank:faults:half_width stay in
        signoff/pending. The same fault runs move cmid_dev to 0.73 % at tt
        with the tap short, and to 5.84 % at tt and 14.06 % at ss_hot with
-       the halved U3, past the limits of cmid_typical and cmid_corner. No
-       [[fault]] entry uses those rows yet. tests/test_faults.py checks that
-       every patch applies and starts by saying it is a deliberate test
-       bug.
+       the halved U3, past the limits of cmid_typical and cmid_corner. The
+       tap_short_cmid and half_width_cmid entries of signoff/varbank.toml
+       plant the same patches and fail spec:cmid_typical, and both catch
+       their fault in ``signoff run signoff/varbank.toml --only faults`` at
+       commit eafa16d with the two entries added. tests/test_faults.py
+       checks that every patch applies without fuzz or offset and starts by
+       saying it is a deliberate test bug.
    * - 4
      - The nMOS-pair core holds the tank at VDD, where a unit in arrangement
        C never inverts (ratio 1.08). With the tank at 0.3 V, the body at

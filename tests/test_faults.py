@@ -55,10 +55,11 @@ def test_patch_applies_to_the_tracked_files(patch, tmp_path):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, tmp_path / name)
 
-    # No fuzz, so that a patch whose context has drifted is regenerated
+    # No fuzz or offset, so that a patch whose context has drifted is regenerated
     run = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--fuzz=0", "-i", str(patch)],
                          cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
+    assert "offset" not in run.stdout, run.stdout
 
 
 # ----------------------------------------------------------------------------

@@ -195,10 +195,12 @@ slope deviation over the corners is given below.
 In varbank_lin a tap is named by its first unit, so tap_short U2-U4 joins the
 tap of U2 and U3 to the tap of U4 and U5.
 
-The slope row catches a fault only when it is met. Since neither bank meets the slope
-rows, no fault of either kind would turn a passing slope row into a failing
-one, and the tap_short and half_width faults stay on signoff/pending with
-that reason.
+The slope row catches a fault only when it is met. Since neither bank meets
+the slope rows, no fault of either kind would turn a passing slope row into
+a failing one, and the tap_short and half_width slope entries stay on
+signoff/pending with that reason. The sign-off catches both faults on
+cmid_typical instead, through its tap_short_cmid and half_width_cmid
+entries.
 
 ## 7 Ladder and junction against the benches
 

@@ -192,7 +192,9 @@ signoff/varbank.toml` of 2026-12-23, worst corner first.
 
 The slope rows stay open in signoff/pending. The tap_short and half_width
 faults target slope_1g and can catch nothing while it is missed, so their
-rows stay open too. The lvs entry of tap_short catches the shorted taps.
+rows stay open too. The lvs entry of tap_short catches the shorted taps,
+and the tap_short_cmid and half_width_cmid entries catch both faults on
+cmid_typical, since each moves C(0.6 V) at tt off C_typ.
 
 ## 7 Checks of the measurement
 
