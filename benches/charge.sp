@@ -10,6 +10,8 @@
 
 * Integrate with Gear. The trapezoidal rule leaves the RF model's
 * non-quasi-static nodes ringing, and the charge then follows the time step.
+* Step at 1 ps, since at 2 ps one point of the bank sized for the swept
+* junction stopped at its first step with the time step too small.
 .option method = gear
 
 * Extraction leaves out the island wells
@@ -36,7 +38,7 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
 
   * The tran's operating point must sit at the ramp's start
   alter v_tank dc = $&start
-  tran 2p 1n 0.1n
+  tran 1p 1n 0.1n
   let current = -i(v_tank)
   write ramp_{$point}.raw current
   destroy all

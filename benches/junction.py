@@ -12,6 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from tank import measure  # noqa: E402
 
+# Transients of the bench, at 0.1, 0.6 and 1.1 V
+SWINGS = 3
+
 
 def body_nets(record):
     """Body nets of varbank_lin off VSS: one per distinct tap above 0 V in A, one per unit in O."""
@@ -26,15 +29,18 @@ def main():
     record = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "design" / "varbank.toml"
     try:
         expected = body_nets(record)
-        vectors = measure.read_raw(folder / "junction.raw")
-        forward = measure.junction_forward(vectors, drain="tune", rail="vdd", expected=expected)
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"error: cannot read the body nets of varbank_lin from {record}: {error}", file=sys.stderr)
         return 1
+    try:
+        forward = {}
+        for name in ["junction"] + [f"swing_{point}" for point in range(SWINGS)]:
+            vectors = measure.read_raw(folder / f"{name}.raw")
+            forward[name] = measure.junction_forward(vectors, drain="tune", rail="vdd", expected=expected)
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"forward = {forward:.4f}")
+    print(f"forward = {max(forward.values()):.4f}")
     return 0
 
 

@@ -52,6 +52,13 @@ RAIL        = 1.2
 SEGMENTS    = 50
 SEGMENT     = (0.5, 3.4)      # um
 
+# Bodies of arrangement A hang on ladder taps of about 20 kohm and follow the
+# tank through gate and wiring capacitance. In the junction bench's transient
+# of the drawn varbank_lin at ff_cold, a 0.3 V swing lifts a body's peak
+# 20 mV above its tap at 1 GHz, and up to 27 mV at 5 GHz, where the figure
+# moves with the time step.
+BODY_SHARE  = 0.09            # peak body rise per volt of tank swing
+
 # Arrangement O: coupling cmim per finger and one feed resistor per net. The
 # first drawn varbank_rival put about 18 fF of wiring on each 18-finger unit's
 # source-drain net and 15 fF on its body net, to nets at AC ground.
@@ -529,7 +536,7 @@ def bank_junction(candidate, corner, tables):
     well = max(taps) - corner.vdd
     substrate = -corner.vdd
     if candidate.arrangement == "A":
-        drain = max(taps) - measure.GRID[0]
+        drain = max(taps) + BODY_SHARE * SWING - measure.GRID[0]
     elif candidate.arrangement == "C":
         drain = max(taps) - (corner.vreg / 2 - SWING)
     else:

@@ -62,13 +62,22 @@ write sweep.raw
 """
 
 
-@pytest.fixture(scope="module")
-def raw(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("raw")
-    (folder / "sweep.sp").write_text(SWEEP)
+def sweep_raw(folder, text):
+    (folder / "sweep.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
     return folder / "sweep.raw"
+
+
+@pytest.fixture(scope="module")
+def raw(tmp_path_factory):
+    return sweep_raw(tmp_path_factory.mktemp("raw"), SWEEP)
+
+
+@pytest.fixture(scope="module")
+def raised(tmp_path_factory):
+    """The sweep with the first body 0.1 V higher, as a swing lifts it."""
+    return sweep_raw(tmp_path_factory.mktemp("raised"), SWEEP.replace("v_b1 b1 0 0.25", "v_b1 b1 0 0.35"))
 
 
 def vectors_of(tune, bodies, sources=None, rail=1.2):
@@ -154,23 +163,40 @@ def two_bodies(folder, taps="[0.0, 0.1, 0.1, 0.2]"):
     return record
 
 
-def test_post_script_prints_the_figure_and_fails_without_a_raw_file(raw, tmp_path):
-    shutil.copy(raw, tmp_path / "junction.raw")
+RAWS = ["junction.raw", "swing_0.raw", "swing_1.raw", "swing_2.raw"]
+
+
+def bench_output(folder, raw, raised=None, at=None):
+    """The bench's raw files in folder, each a copy of raw, with raised in place of the file named at."""
+    for name in RAWS:
+        shutil.copy(raised if name == at else raw, folder / name)
+
+
+@pytest.mark.parametrize("name", RAWS)
+def test_post_script_fails_without_each_raw_file(raw, tmp_path, name):
+    bench_output(tmp_path, raw)
     run = post(tmp_path, two_bodies(tmp_path))
     assert run.returncode == 0 and run.stdout == "forward = 0.1500\n", run.stderr
-    (tmp_path / "junction.raw").unlink()
+    (tmp_path / name).unlink()
     run = post(tmp_path, two_bodies(tmp_path))
-    assert run.returncode == 1 and "cannot read" in run.stderr
+    assert run.returncode == 1 and "cannot read" in run.stderr and name in run.stderr
+
+
+@pytest.mark.parametrize("at", ["junction.raw", "swing_0.raw", "swing_2.raw"])
+def test_post_script_takes_the_most_forward_of_the_sweep_and_the_swings(raw, raised, tmp_path, at):
+    bench_output(tmp_path, raw, raised, at)
+    run = post(tmp_path, two_bodies(tmp_path))
+    assert run.returncode == 0 and run.stdout == "forward = 0.2500\n", run.stderr
 
 
 def test_post_script_fails_when_a_body_net_is_missing_from_the_sweep(raw, tmp_path):
-    shutil.copy(raw, tmp_path / "junction.raw")
+    bench_output(tmp_path, raw)
     run = post(tmp_path, two_bodies(tmp_path, "[0.0, 0.1, 0.2, 0.3]"))
     assert run.returncode == 1 and "2 body vectors" in run.stderr and "has 3" in run.stderr
 
 
 def test_post_script_fails_without_the_record(raw, tmp_path):
-    shutil.copy(raw, tmp_path / "junction.raw")
+    bench_output(tmp_path, raw)
     run = post(tmp_path, tmp_path / "varbank.toml")
     assert run.returncode == 1 and "cannot read the body nets" in run.stderr
 
@@ -248,8 +274,8 @@ def test_charge_bench_matches_the_stand_in_capacitor(tmp_path):
 
 def test_charge_post_script_fails_when_the_ramps_start_after_the_ramp(tmp_path):
     def late(deck):
-        assert "tran 2p 1n 0.1n" in deck
-        return deck.replace("tran 2p 1n 0.1n", "tran 2p 1n 0.3n")
+        assert "tran 1p 1n 0.1n" in deck
+        return deck.replace("tran 1p 1n 0.1n", "tran 1p 1n 0.3n")
     run = run_stand_in("charge", "varbank_lin", tmp_path, "charge.py", late)
     assert run.returncode == 1 and "DC current is unknown" in run.stderr
 

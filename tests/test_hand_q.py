@@ -11,7 +11,7 @@
 #   Q_hand   = 1 / (omega * R_unit * C)             at 5 GHz
 #
 # on ONE unit of the extracted varpair (tests/fixtures/varpair.rc.spice, made
-# by `signoff extract` with parasitics = "rc"). Unit A is 26 fingers of
+# by `signoff extract` with parasitics = "rc"). Unit A is 30 fingers of
 # sg13_lv_nmos, w = 2 um, l = 0.15 um (design/varbank.toml [pair] and
 # [unit]), each finger its own instance with rfmode=1 and pre_layout=0; its
 # bodies are on VSS (cells/varpair.spice).
@@ -51,38 +51,38 @@
 # reduction at 0.66 V overdrive and the series resistance that PSP puts
 # into the channel current (rsw1).
 #
-# Worked numbers (L = 0.15 um, W = 2 um, 26 fingers, f = 5 GHz):
+# Worked numbers (L = 0.15 um, W = 2 um, 30 fingers, f = 5 GHz):
 #   VGS - Vth        = 1.10 - 0.4384                         = 0.6616 V
 #   Rch              = 0.15u / (2.764e-4 * 2u * 0.6616)      = 410.2 ohm
 #   Rch/12                                                   = 34.18 ohm
 #   RSHG*W/(12*L)    = 3 * 2 / (12 * 0.15)                   = 3.333 ohm
 #   R per finger     = 34.18 + 40 + 3.333                    = 77.52 ohm
-#   R / 26                                                   = 2.981 ohm
-#   R_wiring         = R_G 1.378 + R_SDA 0.571               = 1.949 ohm
+#   R / 30                                                   = 2.584 ohm
+#   R_wiring         = R_G 1.371 + R_SDA 0.503               = 1.874 ohm
 #                      (each from its pin to all of unit A's terminals on
 #                      that net shorted together, over the fixture's R lines)
-#   R_unit           = 2.981 + 1.949                         = 4.930 ohm
-#   C (simulated)                                            = 111.46 fF
-#   Q_hand           = 1 / (2 pi 5e9 * 4.930 * 111.46f)      = 57.9
-#   Q (simulated)                                            = 52.5, hand/simulated = 1.10
+#   R_unit           = 2.584 + 1.874                         = 4.458 ohm
+#   C (simulated)                                            = 128.24 fF
+#   Q_hand           = 1 / (2 pi 5e9 * 4.458 * 128.24f)      = 55.7
+#   Q (simulated)                                            = 50.4, hand/simulated = 1.105
 #
-# Tolerance 20 %. The hand value is 10 % above the simulation. A factor of 2
-# in R puts it 45 % below or 121 % above, RGO counted per unit instead of per
-# finger 58 % above, R_wiring left out 82 % above, and the channel term left
-# out 50 % above. 20 % is twice the present gap and under half the smallest
-# of those.
+# Tolerance 20 %. The hand value is 10.5 % above the simulation. A factor of
+# 2 in R puts it 45 % below or 121 % above, RGO counted per unit instead of
+# per finger 55 % above, R_wiring left out 91 % above, and the channel term
+# left out 48 % above. 20 % is 1.9 times the present gap and under half the
+# smallest of those.
 #
-# The 10 % is a near cancellation and not a match term by term. The card's
+# The 10.5 % is a near cancellation and not a match term by term. The card's
 # gate resistance per finger is 87.75 ohm, not the formula's 43.33 ohm,
 # because PSP adds RINT/(W*L) = 43.42 ohm and RSHG*XGW/(2*L) = 1.0 ohm
 # (test_card_gate_resistance_holds_a_contact_term_the_hand_formula_leaves_out).
-# That omission alone puts Q_hand 18 % low. It is offset by the channel term:
+# That omission alone puts Q_hand 17 % low. It is offset by the channel term:
 # one finger simulated alone in the same drive reads 4.00 fF and 99.05 ohm in
 # series, so the NQS channel adds 11.3 ohm, not Rch/12 = 34.2 ohm, as its
 # loss reaches only the intrinsic part of C, about 60 % of it beside the
 # 1.53 fF of overlap (op cgsol + cgdol), which weights Rch/12 by about 0.38.
-# The unit's 7.4 fF of G-to-SDA wiring capacitance, which has no series R,
-# dilutes the device loss further, by (26 * 4.00 / 111.46)^2 = 0.87.
+# The unit's 8.1 fF of G-to-SDA wiring capacitance, which has no series R,
+# dilutes the device loss further, by (30 * 4.00 / 128.24)^2 = 0.88.
 
 import math
 import re
@@ -106,7 +106,7 @@ RAIL      = 1.20
 TOLERANCE = 0.20
 
 # The hand calculation's numbers, as worked above
-FINGERS  = 26
+FINGERS  = 30
 LENGTH   = 0.15e-6
 WIDTH    = 2e-6
 VGS      = VREG - TUNE
@@ -117,12 +117,12 @@ RCH      = 410.2
 RGO      = 40.0
 RSHG     = 3.0
 R_FINGER = 77.52
-R_GATE   = 1.378
-R_SD     = 0.571
-R_WIRING = 1.949
-R_UNIT   = 4.930
-C_UNIT   = 111.46e-15
-Q_HAND   = 57.9
+R_GATE   = 1.371
+R_SD     = 0.503
+R_WIRING = 1.874
+R_UNIT   = 4.458
+C_UNIT   = 128.24e-15
+Q_HAND   = 55.7
 
 # PSP 103.6 gate resistance of one finger, PSP103_module.include line 1568 in
 # $PDK_ROOT/ihp-sg13g2/libs.tech/verilog-a/psp103:

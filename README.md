@@ -81,7 +81,7 @@ Every package that the specification names was served. klayout is pinned to
 | tank/ | kit access, layout primitives, bank generators, the guard-ring check, the ngspice runner, the sizing study and the measurement code |
 | design/varbank.toml | the sizing record, written by tank.sizing |
 | benches/ | the ngspice decks of the sign-off's benches and their post scripts |
-| cells/ | SPICE schematics generated from the record, one device per finger, and the island well diodes that the C benches add to the extracted banks |
+| cells/ | SPICE schematics generated from the record, one device per finger, the island well diodes that the benches add to the extracted banks, and the nets that the junction bench saves |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | the datasheet of varbank_lin with its typical C, the sizing study and the design review table |
 | tests/ | pytest suites, and planted faults in tests/faults |

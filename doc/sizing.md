@@ -75,11 +75,15 @@ cell. Every candidate uses the record's ladder, whose current is simulated
 at each corner and stays within the 20 µA limit (section 7).
 
 The junction rule takes the tank at its trough with a 0.3 V single-ended
-swing. In arrangement A the tank drives gates only, so the figure is the
-highest body tap less the lowest tuning voltage. In arrangement C it is the
-highest body tap less vreg/2 less the swing. In arrangement O it is the most
-forward instantaneous bias of any finger's source-drain to body or body to
-nBuLay junction in a 3 ns transient with a 0.3 V sine on the tank.
+swing. In arrangement A the tank drives gates only, but each body hangs on a
+ladder tap of about 20 kΩ and follows the tank through the gate and wiring
+capacitance. The figure is therefore the highest body tap, raised by 0.09 of
+the swing, less the lowest tuning voltage. That share comes from the
+junction bench on the first drawn varbank_lin (section 7). In arrangement C
+it is the highest body tap less vreg/2 less the swing. In arrangement O it
+is the most forward instantaneous bias of any finger's source-drain to body
+or body to nBuLay junction in a 3 ns transient with a 0.3 V sine on the
+tank.
 
 The search climbs by steepest descent over single steps, which move one tap
 by one ladder node, one L to the next of 0.15, 0.18, 0.22, 0.26 and 0.30 µm,
@@ -94,9 +98,9 @@ figure over the five corners.
 
 | Attempt | Bank | ratio_1g | ratio_5g | slope_1g (%) | slope_5g (%) | cmid (%) | junction (V) | q_mid | Area (µm²) | Rows missed |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1, thesis recipe, A | 6 × 18 fingers at 0.22 µm, taps 0 to 0.36 V in 72 mV steps | 2.55 | 2.55 | 260 | 260 | 11.6 | 0.296 | 28.7 | 3152 | slope_1g, slope_5g |
+| 1, thesis recipe, A | 6 × 18 fingers at 0.22 µm, taps 0 to 0.336 V in steps of 48 to 72 mV | 2.55 | 2.55 | 261 | 261 | 11.7 | 0.297 | 28.6 | 3152 | slope_1g, slope_5g |
 | 1, thesis recipe, C | 6 × 18 fingers at 0.22 µm, taps 0 to 0.552 V | 1.73 | 1.72 | 3446 | 3415 | 3.4 | 0.292 | 34.3 | 3152 | ratio_1g, ratio_5g, slope_1g, slope_5g |
-| 2, optimised, A | see section 5 | 2.44 | 2.44 | 190 | 190 | 12.0 | 0.296 | 29.3 | 2637 | slope_1g, slope_5g |
+| 2, optimised, A | see section 5 | 2.46 | 2.46 | 192 | 191 | 12.0 | 0.297 | 28.4 | 2807 | slope_1g, slope_5g |
 | 2, optimised, C | 8 units of 4 to 20 fingers, L 0.15 to 0.30 µm, taps 0 to 0.552 V | 2.01 | 2.00 | 2727 | 2807 | 3.6 | 0.292 | 31.9 | 4016 | ratio_5g, slope_1g, slope_5g |
 | 3, offset-biased, O | see section 5 | 2.00 | 2.00 | 96 | 96 | 11.3 | 0.230 | 29.1 | 19542 | slope_1g, slope_5g |
 
@@ -127,11 +131,11 @@ U4 and U5, and units on one tap share one body net.
 
 | Unit | Fingers | L (µm) | Body tap (V) |
 |---|---|---|---|
-| U1 | 22 | 0.15 | 0.024 |
-| U2 | 26 | 0.15 | 0.168 |
-| U3 | 16 | 0.18 | 0.168 |
-| U4 | 22 | 0.26 | 0.360 |
-| U5 | 22 | 0.30 | 0.360 |
+| U1 | 20 | 0.15 | 0.024 |
+| U2 | 30 | 0.15 | 0.168 |
+| U3 | 14 | 0.18 | 0.168 |
+| U4 | 16 | 0.26 | 0.336 |
+| U5 | 28 | 0.30 | 0.336 |
 
 varbank_rival has the five units below, each with its own cmim of 120 fF per
 finger and its body fed from its own source-drain tap.
@@ -152,11 +156,11 @@ bench uses.
 
 | Corner | ratio_1g | slope_1g (%) | C(0.6 V) (fF) | cmid (%) | junction (V) | q_mid | Wiring headroom (fF) | Series budget (Ω) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.49 | 138 | 635.6 | 0 | 0.260 | 40.5 | 141 | 2.10 |
-| ss_hot | 2.44 | 109 | 579.6 | 8.8 | 0.224 | 33.6 | 123 | 2.03 |
-| ff_cold | 2.53 | 190 | 695.4 | 9.4 | 0.296 | 46.0 | 157 | 2.06 |
-| slow_cold | 2.48 | 154 | 559.4 | 12.0 | 0.224 | 29.3 | 136 | 1.85 |
-| fast_hot | 2.50 | 143 | 656.6 | 3.3 | 0.224 | 39.1 | 145 | 1.99 |
+| tt | 2.51 | 140 | 640.5 | 0 | 0.263 | 39.3 | 146 | 2.05 |
+| ss_hot | 2.46 | 109 | 583.9 | 8.8 | 0.229 | 32.4 | 128 | 1.96 |
+| ff_cold | 2.55 | 192 | 700.7 | 9.4 | 0.297 | 44.9 | 163 | 2.02 |
+| slow_cold | 2.49 | 154 | 563.7 | 12.0 | 0.229 | 28.4 | 140 | 1.78 |
+| fast_hot | 2.51 | 144 | 661.7 | 3.3 | 0.229 | 37.9 | 150 | 1.94 |
 
 The predicted figures of varbank_rival at each corner are given below.
 
@@ -180,16 +184,16 @@ slope deviation over the corners is given below.
 
 | Fault | varbank_lin (%) | varbank_rival (%) |
 |---|---|---|
-| none | 190 | 96 |
-| tap_short U1-U2 | 195 | 97 |
+| none | 192 | 96 |
+| tap_short U1-U2 | 197 | 97 |
 | tap_short U2-U3 | | 97 |
-| tap_short U2-U4 | 215 | |
+| tap_short U2-U4 | 214 | |
 | tap_short U3-U4 | | 97 |
 | tap_short U4-U5 | | 175 |
-| half_width U1 | 205 | 153 |
-| half_width U2 | 207 | 124 |
+| half_width U1 | 207 | 153 |
+| half_width U2 | 209 | 124 |
 | half_width U3 | 197 | 96 |
-| half_width U4 | 185 | 113 |
+| half_width U4 | 187 | 113 |
 | half_width U5 | 189 | 97 |
 
 In varbank_lin a tap is named by its first unit, so tap_short U2-U4 joins the
@@ -226,18 +230,40 @@ extracted rppd carries postsim=1, which takes 9 Ω off each of its 100 heads.
 On a copy of the bench's ff_cold deck, ngspice reads 15.82 µA with the
 links set to 1 mΩ and 15.64 µA with postsim=0 as well, the hand value.
 
-The junction bench sweeps the tuning line of the extracted varbank_lin with
-the tank at vreg less the 0.3 V swing and reads every body net. It gives the
-sizing's figures at each corner.
+The junction bench reads every body net of the extracted varbank_lin, with
+the island wells added, in two ways. A DC sweep of the tuning line holds the
+tank at vreg less the 0.3 V swing. Three transients at tuning voltages of
+0.1, 0.6 and 1.1 V swing the tank by 0.3 V at 1 GHz around vreg for 24 ns
+and read the last 2 ns. The figure is the most forward bias of either. In
+arrangement A the DC tank level moves no junction, since the tank drives
+gates only, but each body hangs on its ladder tap and follows the swing.
+
+The first drawn varbank_lin, with its top tap at 0.360 V, read 0.260, 0.224
+and 0.296 V at tt, ss_hot and ff_cold in the DC sweep alone, equal to the
+sizing's figures of that time. The transients read 0.2795, 0.2421 and
+0.3164 V, a miss at ff_cold. There the top body swung 40 mV peak to peak at
+0.1 V. A 5 GHz transient of 20 to 60 ns on the same netlist read 0.3166 to
+0.3217 V under Gear, with the figure moving with the time step between 1
+and 10 ps, and 0.3229 V under the trapezoidal rule. The 1 GHz figure held
+within 0.2 mV from 2 to 10 ps. The bench takes
+1 GHz for that reason. The sizing now raises each body of arrangement A by
+0.09 of the swing, which covers the 5 GHz spread, and the resized bank tops
+out at 0.336 V.
+
+The table below gives the resized bank.
 
 | Corner | Sizing (V) | Junction bench (V) |
 |---|---|---|
-| tt | 0.260 | 0.260 |
-| ss_hot | 0.224 | 0.224 |
-| ff_cold | 0.296 | 0.296 |
+| tt | 0.263 | 0.2556 |
+| ss_hot | 0.229 | 0.2207 |
+| ff_cold | 0.297 | 0.2902 |
 
-The drawn areas differ from the estimate. varbank_lin measures 2802.6 µm²
-against 2637 µm² estimated, 6 % over, and varbank_rival 16447 µm² against
+The bench reads 7 to 8 mV under the sizing, whose share of the swing is
+taken at its 5 GHz bound. At ff_cold the transient lifts the top body 20.6
+mV over its DC tap.
+
+The drawn areas differ from the estimate. varbank_lin measures 2972.6 µm²
+against 2807 µm² estimated, 6 % over, and varbank_rival 16447 µm² against
 19542 µm², 16 % under. The estimate was fitted before the Q bench step
 redrew the gate and source-drain wiring and packed the rival's couplers on
 two shelves over folded feed strings. tests/test_sizing.py compares the
@@ -246,18 +272,21 @@ estimate with both drawn banks and lists the rival as a miss.
 ## 8 Run
 
 The sizing figures above come from one run of `make sizing` on 2026-12-23
-at commit d6527d1, which wrote design/varbank.toml with its predicted
-figures. tank/sizing.py has since changed only in names, a shared ratio
-function and checks of its inputs. Its tables are written to
-build/sizing/report.md. The bench figures and drawn areas of section 7 come
-from `signoff run signoff/varbank.toml` at commit 025d654 on 2026-12-23, on
-the cells that `make layouts` drew from that record.
+on the tree of the commit "Junction bench swings the tank, varbank_lin
+resized for its bodies' share of the swing", which wrote design/varbank.toml
+with its predicted figures. Its tables are written to build/sizing/report.md.
+The same run reproduced the earlier record exactly before the body's share
+was added. The bench figures and drawn areas of section 7 come from `signoff
+run signoff/varbank.toml` on that tree on the same day. The figures of the
+first drawn varbank_lin come from `signoff sim signoff/varbank.toml
+junction` on its cells, with the new bench, and from ngspice on copies of
+that bench's ff_cold deck.
 
 ## 9 Limits of the study
 
 The study takes a 0.3 V single-ended swing. The test core that bounds the
 swing over the corners and crossings is not built yet, so the junction
-figures of arrangements C and O rest on that value.
+figures of every arrangement rest on that value.
 
 q_mid is predicted without wiring resistance. The series budget in section 5
 is what the layout may add, and the Q benches measure the extracted bank.
@@ -279,4 +308,4 @@ one ninth of an island through mf, and the kit's diode then subtracts its
 3 µm perimeter allowance once per finger, so most of the sidewall drops out.
 The cvrival bench of the bench run of section 8 reads a ratio_1g of 2.02 at
 tt where the study predicted 2.07, and the cv bench reads 2.54 for
-varbank_lin where it predicted 2.49.
+varbank_lin where it predicted 2.51.
