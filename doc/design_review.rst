@@ -26,13 +26,13 @@ another run.
    * - Name
      - Run
    * - clean-clone run
-     - ``bash .ci/run`` on a fresh clone of commit 29919da with an empty
+     - ``bash .ci/run`` on a fresh clone of commit 237837a with an empty
        HOME on 2026-12-23, which ends in ``signoff run
        signoff/varbank.toml``. Its per-corner figures are read from
        build/signoff/varbank/spec/values.csv.
    * - fault runs
      - ``signoff sim signoff/varbank.toml cv`` at the three corners on
-       2026-12-23 in two fresh clones of commit 29919da, one with
+       2026-12-23 in two fresh clones of commit 237837a, one with
        tests/faults/tap_short.patch applied and one with
        tests/faults/half_width.patch, after ``make layouts``.
    * - datasheet run
@@ -71,11 +71,11 @@ plan*, sections 1 to 8, with the severity that review assigned.
        fast_hot, and judges cmid_corner on each candidate before the choice
        (doc/sizing.md, section 4). The cv bench holds the tank pin of the
        extracted varbank_lin at vreg, and in the clean-clone run its
-       cmid_dev reads 8.81 % at ss_hot and 9.38 % at ff_cold against
+       cmid_dev reads 8.78 % at ss_hot and 9.36 % at ff_cold against
        C_typ. The extracted bank at the crossings ss_cold and ff_hot is run
        once outside CI from signoff/varbank_crossings.toml
        (doc/crossings.md). There cmid_dev
-       misses at ss_cold with 12.07 %, so the row stays open under
+       misses at ss_cold with 12.03 %, so the row stays open under
        study:crossings.
    * - 2
      - Signoff extracts and simulates one device per finger with
@@ -99,8 +99,8 @@ plan*, sections 1 to 8, with the severity that review assigned.
        whose every finger carries rfmode=1 and pre_layout=0, and
        doc/varbank_lin.md, section 4, gives ratio and slope of every bank
        at every corner in both model forms from the datasheet run.
-       varbank_lin reads a ratio_1g of 2.49 to 2.58 with rfmode=1 and 1.85
-       to 1.92 with rfmode=0. The q, qrival and qconv benches take Q from
+       varbank_lin reads a ratio_1g of 2.49 to 2.59 with rfmode=1 and 1.86
+       to 1.93 with rfmode=0. The q, qrival and qconv benches take Q from
        .ac at 5 GHz on the same per-finger netlists, extracted with wiring
        resistance (parasitics = "rc" on every cell).
    * - 3
@@ -122,18 +122,17 @@ plan*, sections 1 to 8, with the severity that review assigned.
        failing spec:slope_1g, from tests/faults/tap_short.patch and
        tests/faults/half_width.patch. In the clean-clone run the lvs entry
        catches the short. The clean varbank_lin reads a slope_dev_1g of
-       139.4, 109.5 and 191.0 % at tt, ss_hot and ff_cold there, and the
-       fault runs read 141.1, 108.6 and 193.6 % with the tap short and
-       143.6, 109.2 and 198.0 % with the halved U3. The two slope entries
+       140.9, 109.8 and 193.0 % at tt, ss_hot and ff_cold there, and the
+       fault runs read 141.5, 108.9 and 195.0 % with the tap short and
+       143.9, 109.6 and 198.2 % with the halved U3. The two slope entries
        can catch nothing while the row is missed, so
        varbank:faults:tap_short and varbank:faults:half_width stay in
-       signoff/pending. The same fault runs move cmid_dev to 0.73 % at tt
-       with the tap short, and to 5.84 % at tt and 14.06 % at ss_hot with
+       signoff/pending. The same fault runs move cmid_dev to 0.76 % at tt
+       with the tap short, and to 4.32 % at tt and 12.67 % at ss_hot with
        the halved U3, past the limits of cmid_typical and cmid_corner. The
        tap_short_cmid and half_width_cmid entries of signoff/varbank.toml
        plant the same patches and fail spec:cmid_typical, and both catch
-       their fault in ``signoff run signoff/varbank.toml --only faults`` at
-       commit eafa16d with the two entries added. tests/test_faults.py
+       their fault in the clean-clone run. tests/test_faults.py
        checks that every patch applies without fuzz or offset and starts by
        saying it is a deliberate test bug.
    * - 4
@@ -147,9 +146,11 @@ plan*, sections 1 to 8, with the severity that review assigned.
        0.3 V, and the junction bench sets the tank node to its DC minus Va.
      - Covered. The sizing checks arrangement C's source and drain at the
        trough, vreg/2 less the 0.3 V swing, and the junction bench of
-       signoff/varbank.toml holds the tank node at vreg less the swing.
+       signoff/varbank.toml holds the tank node at vreg less the swing in
+       its DC sweep and swings it by 0.3 V around vreg in three transients.
        tests/test_benches.py checks the bench's post script against hand
-       values, and the bench's figure on the drawn bank equals the
+       values. In arrangement A the bodies follow the swing (case 1 of the
+       second review, section 4), and the bench reads 7 to 8 mV under the
        sizing's prediction at each corner (doc/sizing.md, section 7).
    * - 5
      - A test VCO with 216 varactor fingers ran at about 1 to 1.8 s of wall
@@ -169,15 +170,15 @@ plan*, sections 1 to 8, with the severity that review assigned.
      - Medium
      - Q is compared at the strong-inversion end of the grid with R = Rch/12
        + RGO + RSHG·W/(12·L) per finger, never on the multi-finger form.
-     - Covered. tests/test_hand_q.py drives one 26-finger unit of the
+     - Covered. tests/test_hand_q.py drives one 30-finger unit of the
        extracted varpair (tests/fixtures/varpair.rc.spice, with wiring
        resistance) at 5 GHz with its gate at 1.20 V and its source-drain at
        0.1 V, the strong-inversion end of the grid at tt. The simulation
-       reads Q 52.5 and C 111.5 fF. The hand value takes Vth 0.438 V and
+       reads Q 50.4 and C 128.2 fF. The hand value takes Vth 0.438 V and
        the channel conductance from one finger's operating point, RGO
        40 Ω and RSHG 3 Ω/sq from the card of sg13g2_lv_nmos_psp_rf, and
-       1.95 Ω of gate and source-drain wiring read from the fixture's
-       resistors. It gives 77.5 Ω per finger and Q 57.9, 10 % above the
+       1.87 Ω of gate and source-drain wiring read from the fixture's
+       resistors. It gives 77.5 Ω per finger and Q 55.7, 10.5 % above the
        simulation, and the test allows 20 %. A factor of 2 in R, RGO
        counted once per unit or the wiring left out each fail it. The
        agreement is partly a cancellation. The card adds RINT/(W·L),
@@ -243,13 +244,13 @@ were worked and hold as planned. The table below gives how each is covered.
        (doc/varbank_lin.md, section 4), so the parameter takes effect.
    * - The .ac C and a slow-ramp C agree within 2.5 %.
      - Covered by the charge_check row. The charge bench of ``signoff run
-       signoff/varbank.toml`` reads a largest difference of 0.466 % at tt
+       signoff/varbank.toml`` reads a largest difference of 0.448 % at tt
        on the extracted varbank_lin. It integrates with Gear, since the
        trapezoidal rule let the RF model's non-quasi-static nodes ring and
        put the ramp C up to 70 % high in strong inversion.
    * - Six islands, walls, ladder and ring take about 1,000 to 2,000 µm².
      - Covered by the area row of signoff, which passes with
-       varbank_lin.area_um2 = 2802.6 µm² against at most 20000 µm² in the
+       varbank_lin.area_um2 = 2972.6 µm² against at most 20000 µm² in the
        clean-clone run. The drawn cell is larger than the estimate because
        it also holds an NWell guard ring, a row of fourteen half-unit
        islands and the line routing.
@@ -309,7 +310,7 @@ step 7 of the plan, further attempts on the slope rows.
        slowest feed's time constant, which the bench states, and the check
        is repeated on a one-unit case.
      - Not covered yet. The charge bench runs on varbank_lin, which has no
-       coupler or feed on its tank pin, and reads 0.466 % at tt in the
+       coupler or feed on its tank pin, and reads 0.448 % at tt in the
        clean-clone run. No charge bench runs on varbank_rival. Step 7
        writes one with the stated ramp and its one-unit check.
    * - 12
@@ -379,9 +380,10 @@ step 7 of the plan, further attempts on the slope rows.
 ============================
 
 A second review found three cases by reading the plan and the specification,
-with nothing simulated. Each case holds for the plan as read. The sizing code
-now carries the rules of the first two cases, and the third stays open under
-a narrowed row of signoff/pending. The table below gives each case with the
+with nothing simulated. Each case holds for the plan as read, and the first
+also held for the drawn varbank_lin. The sizing code and the junction bench
+now carry the rule of the first case, the sizing carries the rule of the
+second, and the third stays open under a narrowed row of signoff/pending. The table below gives each case with the
 severity judged here and the rule it sets.
 
 .. list-table:: Cases of the second review
@@ -406,16 +408,26 @@ severity judged here and the rule it sets.
        sine of amplitude Va on SD. The figure is the largest instantaneous
        forward voltage at each unit's internal source-drain and body nodes,
        in the sizing and in the junction bench.
-     - Covered, in the sizing, which is the only place where arrangement O
-       is judged on the junction row, because varbank_lin is in arrangement
-       A. tank/sizing.py runs each O finger with a 0.3 V sine on its tank
-       through the cmim and takes the most forward bias of the source-drain
-       to body and body to nBuLay junctions over the last nanosecond of
-       3 ns at tune voltages of 0.1, 0.6 and 1.1 V.
+     - Covered. The case also holds for the bodies of arrangement A, which
+       hang on ladder taps and follow the tank through the gate and wiring
+       capacitance. On the first drawn varbank_lin at ff_cold, a settled
+       1 GHz transient with a 0.3 V sine on the tank swung the top body
+       40 mV peak to peak and read 0.3164 V forward, where the DC sweep
+       read 0.2963 V. The junction bench now adds three such transients,
+       at tuning voltages of 0.1, 0.6 and 1.1 V, to its DC sweep and saves
+       the nets that cells/varbank_lin.probes.spice lists, every body and,
+       in arrangement O, every source-drain net. The sizing raises each
+       arrangement A body by 0.09 of the swing, and the resized
+       varbank_lin reads 0.2556, 0.2207 and 0.2902 V at tt, ss_hot and
+       ff_cold in the clean-clone run (doc/sizing.md, section 7). For
+       arrangement O, tank/sizing.py runs each O finger with a 0.3 V sine
+       on its tank through the cmim and takes the most forward bias of the
+       source-drain to body and body to nBuLay junctions over the last
+       nanosecond of 3 ns at tune voltages of 0.1, 0.6 and 1.1 V.
        tests/test_sizing.py::test_o_junction_under_swing_matches_the_small_signal_divider
        compares it with an AC run of the same finger within 5 %. The
-       chosen rival reaches 0.230 V in that run. A junction bench for an O
-       bank in varbank_lin would need the same transient.
+       chosen rival reaches 0.230 V in that run. No junction bench runs on
+       varbank_rival, since the junction row holds varbank_lin only.
    * - 2
      - Arrangement O puts the island's p-well to nBuLay and sidewall junction
        capacitance on the tank side when the body shares the source-drain
@@ -496,7 +508,7 @@ gives them with what was done.
        the middle, and in arrangements A and the conventional bank a
        source-drain trunk doubled on Metal5. Arrangement O's source-drain
        lines and coupler drops scale with each unit's coupler. The q bench
-       then reads 25.9 to 30.9 and qrival 17.4 to 20.1 over the corners in
+       then reads 24.8 to 29.6 and qrival 17.4 to 20.1 over the corners in
        the clean-clone run.
 
 6 Keeping the table

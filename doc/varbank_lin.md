@@ -13,11 +13,11 @@ The table below gives the units, U1 lowest.
 
 | Unit | Fingers | L (µm) | Body tap (V) | Body net |
 |---|---|---|---|---|
-| U1 | 22 | 0.15 | 0.024 | B1 |
-| U2 | 26 | 0.15 | 0.168 | B2 |
-| U3 | 16 | 0.18 | 0.168 | B2 |
-| U4 | 22 | 0.26 | 0.36 | B4 |
-| U5 | 22 | 0.30 | 0.36 | B4 |
+| U1 | 20 | 0.15 | 0.024 | B1 |
+| U2 | 30 | 0.15 | 0.168 | B2 |
+| U3 | 14 | 0.18 | 0.168 | B2 |
+| U4 | 16 | 0.26 | 0.336 | B4 |
+| U5 | 28 | 0.30 | 0.336 | B4 |
 
 Two reference banks share the benches. varbank_conv holds the same row with
 every body on VSS in the plain substrate. varbank_rival is the offset-biased
@@ -42,11 +42,12 @@ its own rail, vreg and temperature. C is taken with the tank pin at vreg and
 the tuning line on the 21-point grid from 0.1 to 1.1 V. The typical value
 C_typ is the C at 0.6 V and 1 GHz at tt, held in doc/varbank_lin.typ, which
 the cv bench reads. The table below gives it from `make typical` of
-2026-12-23.
+2026-12-23 on the tree committed as "Junction bench swings the tank,
+varbank_lin resized for its bodies' share of the swing".
 
 | Quantity | Value |
 |---|---|
-| C_typ | 638.02 fF |
+| C_typ | 645.06 fF |
 
 ## 4 Capacitance
 
@@ -65,62 +66,63 @@ of the sign-off.
 
 The table below gives C at 1 GHz at both ends of the grid and at mid-tune
 for every bank, corner and model form. The run is `make datasheet` of
-2026-12-23 on the cells of the committed sizing record.
+2026-12-23 on the tree committed as "Junction bench swings the tank,
+varbank_lin resized for its bodies' share of the swing".
 
 | Bank | Corner | rfmode | C(0.1 V) fF | C(0.6 V) fF | C(1.1 V) fF |
 |---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 721.6 | 638.0 | 284.3 |
-| varbank_lin | ss_hot | 1 | 686.5 | 581.8 | 276.1 |
-| varbank_lin | ff_cold | 1 | 756.6 | 697.9 | 293.1 |
-| varbank_lin | tt | 0 | 620.5 | 566.0 | 328.4 |
-| varbank_lin | ss_hot | 0 | 596.0 | 528.0 | 321.9 |
-| varbank_lin | ff_cold | 0 | 644.8 | 606.3 | 335.5 |
+| varbank_lin | tt | 1 | 729.4 | 645.1 | 286.7 |
+| varbank_lin | ss_hot | 1 | 693.9 | 588.4 | 278.6 |
+| varbank_lin | ff_cold | 1 | 764.7 | 705.4 | 295.5 |
+| varbank_lin | tt | 0 | 627.1 | 572.1 | 330.9 |
+| varbank_lin | ss_hot | 0 | 602.5 | 533.8 | 324.3 |
+| varbank_lin | ff_cold | 0 | 651.8 | 612.8 | 337.9 |
 | varbank_rival | tt | 1 | 484.4 | 675.0 | 979.8 |
 | varbank_rival | ss_hot | 1 | 499.1 | 692.8 | 979.0 |
 | varbank_rival | ff_cold | 1 | 475.7 | 671.4 | 985.7 |
 | varbank_rival | tt | 0 | 536.3 | 675.1 | 885.7 |
 | varbank_rival | ss_hot | 0 | 551.7 | 692.0 | 889.2 |
 | varbank_rival | ff_cold | 0 | 526.5 | 669.5 | 887.2 |
-| varbank_conv | tt | 1 | 721.1 | 629.0 | 289.0 |
-| varbank_conv | ss_hot | 1 | 685.8 | 570.5 | 280.4 |
-| varbank_conv | ff_cold | 1 | 756.4 | 692.7 | 298.2 |
-| varbank_conv | tt | 0 | 620.0 | 559.8 | 331.0 |
-| varbank_conv | ss_hot | 0 | 595.4 | 520.2 | 324.1 |
-| varbank_conv | ff_cold | 0 | 644.6 | 602.7 | 338.4 |
+| varbank_conv | tt | 1 | 729.0 | 636.3 | 291.7 |
+| varbank_conv | ss_hot | 1 | 693.3 | 577.4 | 283.1 |
+| varbank_conv | ff_cold | 1 | 764.5 | 700.4 | 300.9 |
+| varbank_conv | tt | 0 | 626.8 | 566.1 | 333.6 |
+| varbank_conv | ss_hot | 0 | 601.8 | 526.2 | 326.7 |
+| varbank_conv | ff_cold | 0 | 651.5 | 609.4 | 340.9 |
 
 ### 4.3 Ratio and slope deviation
 
 The table below gives Cmax/Cmin over the grid and the slope deviation over
-0.2 to 1.0 V at both frequencies, from the same run.
+0.2 to 1.0 V at both frequencies, from the same run of `make datasheet`.
 
 | Bank | Corner | rfmode | ratio_1g | ratio_5g | slope_dev_1g % | slope_dev_5g % |
 |---|---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 2.538 | 2.539 | 139.4 | 138.9 |
-| varbank_lin | ss_hot | 1 | 2.486 | 2.486 | 109.5 | 110.4 |
-| varbank_lin | ff_cold | 1 | 2.582 | 2.583 | 191.0 | 189.8 |
-| varbank_lin | tt | 0 | 1.889 | 1.890 | 149.1 | 149.1 |
-| varbank_lin | ss_hot | 0 | 1.852 | 1.852 | 113.2 | 113.2 |
-| varbank_lin | ff_cold | 0 | 1.922 | 1.923 | 205.4 | 205.3 |
+| varbank_lin | tt | 1 | 2.544 | 2.544 | 140.8 | 140.2 |
+| varbank_lin | ss_hot | 1 | 2.491 | 2.491 | 109.8 | 110.8 |
+| varbank_lin | ff_cold | 1 | 2.588 | 2.589 | 193.0 | 191.3 |
+| varbank_lin | tt | 0 | 1.896 | 1.896 | 150.8 | 150.8 |
+| varbank_lin | ss_hot | 0 | 1.858 | 1.858 | 113.6 | 113.6 |
+| varbank_lin | ff_cold | 0 | 1.929 | 1.930 | 207.8 | 207.7 |
 | varbank_rival | tt | 1 | 2.023 | 2.043 | 72.3 | 72.9 |
 | varbank_rival | ss_hot | 1 | 1.962 | 1.979 | 49.5 | 52.5 |
 | varbank_rival | ff_cold | 1 | 2.072 | 2.095 | 93.4 | 94.5 |
 | varbank_rival | tt | 0 | 1.651 | 1.665 | 67.6 | 67.6 |
 | varbank_rival | ss_hot | 0 | 1.612 | 1.623 | 48.3 | 48.3 |
 | varbank_rival | ff_cold | 0 | 1.685 | 1.700 | 94.0 | 93.9 |
-| varbank_conv | tt | 1 | 2.495 | 2.494 | 158.2 | 158.8 |
-| varbank_conv | ss_hot | 1 | 2.446 | 2.444 | 114.3 | 115.9 |
-| varbank_conv | ff_cold | 1 | 2.536 | 2.535 | 214.8 | 214.9 |
-| varbank_conv | tt | 0 | 1.873 | 1.873 | 161.9 | 161.9 |
-| varbank_conv | ss_hot | 0 | 1.837 | 1.837 | 116.9 | 116.9 |
-| varbank_conv | ff_cold | 0 | 1.905 | 1.905 | 221.1 | 221.2 |
+| varbank_conv | tt | 1 | 2.499 | 2.498 | 157.0 | 157.7 |
+| varbank_conv | ss_hot | 1 | 2.449 | 2.447 | 112.3 | 114.1 |
+| varbank_conv | ff_cold | 1 | 2.541 | 2.539 | 214.2 | 214.4 |
+| varbank_conv | tt | 0 | 1.879 | 1.879 | 160.8 | 160.9 |
+| varbank_conv | ss_hot | 0 | 1.842 | 1.842 | 117.3 | 117.4 |
+| varbank_conv | ff_cold | 0 | 1.911 | 1.911 | 220.8 | 220.8 |
 
 The two model forms differ by more than the corners do. The RF model gives
-each bank 90 to 100 fF more in strong inversion and 40 to 50 fF less in
-depletion, so varbank_lin reads a ratio of 2.49 to 2.58 in the signed-off
-form and 1.85 to 1.92 with rfmode=0. The slope deviation of varbank_lin stays between 109 and
-205 % in both forms, close to the conventional bank's. The body steps of
-arrangement A move each unit's transition by a few millivolts only, as
-doc/sizing.md explains.
+each bank 90 to 113 fF more in strong inversion and 40 to 53 fF less in
+depletion, so varbank_lin reads a ratio of 2.49 to 2.59 in the signed-off
+form and 1.86 to 1.93 with rfmode=0. The slope deviation of varbank_lin
+stays between 110 and 208 % in both forms, close to the conventional bank's.
+The body steps of arrangement A move each unit's transition by a few
+millivolts only, as doc/sizing.md explains.
 
 ## 5 Quality factor
 
@@ -155,40 +157,45 @@ part of the project.
 ### 5.3 Results
 
 The table below gives Q at 5 GHz for every bank and corner in the signed-off
-form, from `make datasheet` of 2026-12-23.
+form, from the same run of `make datasheet` of 2026-12-23 on the tree
+committed as "Junction bench swings the tank, varbank_lin resized for its
+bodies' share of the swing".
 
 | Bank | Corner | q_mid_5g | lowest Q | at tuning voltage (V) |
 |---|---|---|---|---|
-| varbank_lin | tt | 29.10 | 20.57 | 0.80 |
-| varbank_lin | ss_hot | 25.92 | 19.77 | 0.75 |
-| varbank_lin | ff_cold | 30.92 | 19.25 | 0.85 |
+| varbank_lin | tt | 27.85 | 19.64 | 0.80 |
+| varbank_lin | ss_hot | 24.77 | 18.84 | 0.75 |
+| varbank_lin | ff_cold | 29.61 | 18.44 | 0.85 |
 | varbank_rival | tt | 19.18 | 17.40 | 0.90 |
 | varbank_rival | ss_hot | 17.43 | 16.30 | 0.85 |
 | varbank_rival | ff_cold | 20.12 | 17.60 | 0.95 |
-| varbank_conv | tt | 27.78 | 20.24 | 0.75 |
-| varbank_conv | ss_hot | 24.64 | 20.11 | 0.70 |
-| varbank_conv | ff_cold | 29.91 | 18.80 | 0.80 |
+| varbank_conv | tt | 26.70 | 19.40 | 0.75 |
+| varbank_conv | ss_hot | 23.65 | 19.20 | 0.75 |
+| varbank_conv | ff_cold | 28.73 | 18.07 | 0.80 |
 
 varbank_lin meets q_mid at every corner, and varbank_rival and
 varbank_conv meet their stretch Q rows. The lowest Q over the grid lies
-between 0.7 and 0.95 V, where the units pass through their transitions.
+between 0.75 and 0.95 V, where the units pass through their transitions.
 No row judges it.
 
 ## 6 Rows of the specification
 
-The table below gives the binding C and Q rows of varbank_lin from `signoff run
-signoff/varbank.toml` of 2026-12-23, worst corner first.
+The table below gives the binding C and Q rows of varbank_lin from `signoff
+run signoff/varbank.toml` of 2026-12-23 on the tree committed as "Junction
+bench swings the tank, varbank_lin resized for its bodies' share of the
+swing", worst corner first. The run ended SIGNOFF OPEN, with 10 of 12 spec
+items and 5 of 7 faults passed.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| ratio_1g | at least 2.0 | 2.486 | ss_hot | met |
-| ratio_5g | at least 2.0 | 2.486 | ss_hot | met |
-| slope_1g | at most 15 % | 191.03 % | ff_cold | missed |
-| slope_5g | at most 15 % | 189.79 % | ff_cold | missed |
-| cmid_corner | at most 12 % | 9.38 % | ff_cold | met |
-| q_mid | at least 15 | 25.92 | ss_hot | met |
-| cmid_typical | at most 0.5 % | 0.0002 % | tt | met |
-| charge_check | at most 5 % | 0.466 % | tt | met |
+| ratio_1g | at least 2.0 | 2.491 | ss_hot | met |
+| ratio_5g | at least 2.0 | 2.491 | ss_hot | met |
+| slope_1g | at most 15 % | 193.03 % | ff_cold | missed |
+| slope_5g | at most 15 % | 191.30 % | ff_cold | missed |
+| cmid_corner | at most 12 % | 9.36 % | ff_cold | met |
+| q_mid | at least 15 | 24.77 | ss_hot | met |
+| cmid_typical | at most 0.5 % | 0.00001 % | tt | met |
+| charge_check | at most 5 % | 0.448 % | tt | met |
 
 The slope rows stay open in signoff/pending. The tap_short and half_width
 faults target slope_1g and can catch nothing while it is missed, so their
@@ -201,11 +208,13 @@ cmid_typical, since each moves C(0.6 V) at tt off C_typ.
 The charge bench ramps the tank pin by 20 mV through its DC in 0.5 ns at
 each grid point and divides the integrated current by the step. It runs at
 tt with Gear integration, because under the trapezoidal rule the RF model's
-non-quasi-static nodes ring and the charge then follows the time step. Its
-largest difference from the .ac C at 1 GHz is the charge_check figure of
-section 6. In an earlier run of 2026-12-23, on the first wiring, the ramp C
-lay 0.08 % above the .ac C in strong inversion and 0.45 to 0.48 % above it
-from 0.9 V up, where the units deplete.
+non-quasi-static nodes ring and the charge then follows the time step. It
+steps at 1 ps, since at 2 ps one point of the resized bank stopped at its
+first step with the time step too small. Its largest difference from the .ac
+C at 1 GHz is the charge_check figure of section 6. In an earlier run of
+2026-12-23, on the first wiring, the ramp C lay 0.08 % above the .ac C in
+strong inversion and 0.45 to 0.48 % above it from 0.9 V up, where the units
+deplete.
 
 tests/test_benches.py runs the cv, cvrival, cvconv and charge decks on a
 stand-in capacitor of 0.5 pF + 0.4 pF/V and checks C at both ends and at
@@ -220,10 +229,10 @@ signoff's own figures from it.
 
 tests/test_measure.py checks the Q code on a series RC whose Q is worked by
 its formula, on Q of 14.9 and 15.1 at mid-tune and on the lowest Q at either
-end of the grid. tests/test_hand_q.py compares Q of one 26-finger unit of
-the extracted varpair at the strong-inversion end, 52.5 at tt, with the hand
+end of the grid. tests/test_hand_q.py compares Q of one 30-finger unit of
+the extracted varpair at the strong-inversion end, 50.4 at tt, with the hand
 value from the channel, the card's gate resistance and the extracted wiring,
-57.9, and allows 20 %.
+55.7, and allows 20 %.
 
 ## 8 Runs
 
@@ -231,6 +240,7 @@ value from the channel, the card's gate resistance and the extracted wiring,
 signoff/varbank.toml cv` at tt. `make datasheet` runs the cv, cvrival,
 cvconv, q, qrival and qconv benches at every corner through `signoff sim`,
 reruns each C deck with rfmode=0 under build/datasheet, and writes the
-tables of sections 4 and 5 to build/datasheet/tables.md. The figures above come from those two
-commands and one `signoff run signoff/varbank.toml`, all on 2026-12-23 with
-the cells drawn from the committed sizing record.
+tables of sections 4 and 5 to build/datasheet/tables.md. The tables above
+come from those two commands and one `signoff run signoff/varbank.toml`, all
+of 2026-12-23 on the tree committed as "Junction bench swings the tank,
+varbank_lin resized for its bodies' share of the swing".
