@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 CELLS  := varbank_lin varbank_rival varbank_conv varpair
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts guard sizing vth-shift typical datasheet test clean
+.PHONY: all layouts guard sizing bound vth-shift typical datasheet areas test clean
 
 all: layouts
 
@@ -29,6 +29,10 @@ sizing: $(VENV)/installed
 	$(PY) -m tank.sizing study
 	$(MAKE) layouts
 
+# Slope bound and the offset-biased bank to draw, into build/sizing/bound.md
+bound: $(VENV)/installed
+	$(PY) -m tank.sizing bound
+
 vth-shift: $(VENV)/installed
 	$(PY) -m tank.sizing vth-shift
 
@@ -39,6 +43,11 @@ typical: layouts
 # C-V tables of every bank in both model forms and Q tables, into build/datasheet
 datasheet: layouts
 	$(PY) -m tank.datasheet tables
+
+# Junction areas of the extracted banks against the drawn diffusion, and the
+# C and Q benches with each finger's areas as written and mirrored; not sign-off
+areas: layouts
+	$(PY) -m tank.areas
 
 test: layouts
 	$(PY) -m pytest -q tests

@@ -324,15 +324,18 @@ step 7 of the plan, further attempts on the slope rows.
        fractions of the rail, wells, feeds and wiring. The bound is reported
        at a ratio of exactly 2.0, and the drawn bank is sized with a stated
        margin.
-     - Not covered yet. The sizing has no linear program and reports no
-       bound. Its O families carry the cmim, both feeds, the island diode
-       and taps that follow the corner's rail. Their fingers carry no as or
+     - Partly covered. ``python -m tank.sizing bound`` bounds the slope by
+       a linear program over dictionaries in the families' form at a ratio
+       of exactly 2.0 (doc/sizing.md, section 11), with and without each
+       parasitic. tests/test_program.py recovers a known mix, refuses a
+       ratio of 1.99 and takes 2.01. The O families carry the cmim, both
+       feeds, the island diode and taps that follow the corner's rail. Their fingers carry no as or
        ad, so the model gives them the same default junction areas as the
        extracted fingers. Their well model drops most of each island's
        sidewall, pending row study:sizing:o_well_cap. varbank_rival was
        sized to a ratio_1g of 2.00 at ss_hot with no margin and reads 1.96
-       there in the clean-clone run. Step 7 builds the program and sizes
-       the drawn bank with a stated margin.
+       there in the clean-clone run. The drawn bank is not yet sized with
+       the stated margin of doc/sizing.md, section 11.
    * - 13
      - Slope and ratio do not change when every finger count is scaled, so
        the program sets no bank size. Q through the gate wiring goes with
@@ -344,11 +347,14 @@ step 7 of the plan, further attempts on the slope rows.
        layout of that size, so that Q becomes a linear bound. The drawn
        bank comes from a mixed-integer program with finger pairs and one
        binary for each unit used, and it is extracted and sized once more.
-     - Not covered yet. The sizing holds every candidate at the initial
-       bank's 108 fingers in even counts per unit, judges q_mid without
-       wiring resistance and estimates area from a fit to drawn records
-       (doc/sizing.md, sections 3 and 9). Step 7 sizes the drawn bank by the
-       mixed-integer program.
+     - Partly covered. tank/program.py holds a mixed-integer program with
+       C at tt and 0.6 V fixed, finger pairs, a unit count and the Q row as
+       a bound on summed conductance with the drawn rival's wiring, tested
+       in tests/test_program.py. Its banks are still far from the bound and
+       do not yet set the record (doc/sizing.md, section 12, pending row
+       study:sizing:drawn_bank). The search of the record holds every
+       candidate at the initial bank's 108 fingers and judges q_mid without
+       wiring resistance (doc/sizing.md, sections 3 and 9).
    * - 14
      - The junction, charge, ladder and area rows run on varbank_lin alone,
        so the other bank's eligibility under section 1.9 of the plan is only
@@ -488,13 +494,20 @@ gives them with what was done.
 
    * - Observation
      - Action
-   * - Magic writes each extracted finger with as=0 and ps=0, giving the
-       shared source and drain strips to one finger's ad and pd. The kit's
-       sg13_lv_nmos subcircuit takes as=0 as absent and recomputes both as
-       and ad as w·z1, 0.68 µm² a side, about 3.6 times the drawn junction
-       area per finger.
-     - Noted in the pending row stretch:rival, since arrangement O puts the
-       source and drain on the tank side. A scratch rerun on 2026-12-23 of
+   * - Magic writes each extracted finger with as=0 and ps=0, and only one
+       terminal's share of the strips beside it on ad and pd, half the
+       drawn diffusion. The kit's sg13_lv_nmos subcircuit takes as=0 as
+       absent and recomputes both as and ad as w·z1, 0.68 µm² a side, 1.67
+       times the drawn junction area of varbank_rival and 1.66 times that
+       of varbank_lin.
+     - Noted in the pending rows stretch:rival and tool:junction_areas,
+       since arrangement O puts the source and drain on the tank side.
+       ``make areas`` compares the extracted areas with the drawn
+       diffusion and runs the C and Q benches on a copy with each finger's
+       as and ps copied from its ad and pd, which matches the drawing. Its
+       run of doc/sizing.md, section 10, reads cvrival ratio_1g 2.095 at
+       ss_hot on the copy against 1.962 as extracted. These are not
+       sign-off figures. A scratch rerun on 2026-12-23 of
        signoff's cvrival and qrival decks at tt with as set to 1e-18 read a
        ratio_1g of 2.09 against 2.01 and Q 13.0 against 11.8 on the earlier
        rival wiring.

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, program, spice
 from .primitives import segment_ohms
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -279,6 +279,7 @@ class Family:
     taps: tuple             # V at the nominal rail
     coupling: float = 0.0   # F per finger, arrangement O only
     tied: bool = False      # arrangement O with each body on its source-drain net
+    without: str = ""       # parasitic left out: coupler, well or wiring
 
 
 def node_volts(node):
@@ -305,10 +306,14 @@ def finger_line(name, drain, gate, source, body, length):
 def family_circuit(family):
     """Netlist lines of every setting's finger, its tank source and its parasitics."""
     corner, lines, nodesets = family.corner, [], []
+    if family.without not in ("", "coupler", "well", "wiring"):
+        raise SizingError(f"no parasitic named {family.without!r} to leave out")
+    wired = family.without != "wiring"
     for index, tap in enumerate(family.taps):
         volts = corner.tap(tap)
         tank = f"tank{index}"
-        lines.append(f"c_wire{index} {tank} 0 {WIRING:g}")
+        if wired:
+            lines.append(f"c_wire{index} {tank} 0 {WIRING:g}")
         if family.arrangement == "A":
             lines += [f"v_tank{index} {tank} 0 dc {corner.vreg:g} ac 1",
                       f"v_body{index} body{index} 0 dc {volts:g}",
@@ -323,16 +328,20 @@ def family_circuit(family):
             side = cmim_side(family.coupling)
             width, height, part = well_finger()
             body = f"drain{index}" if family.tied else f"body{index}"
+            coupler = (f"c_coupling{index} {tank} drain{index} 1n" if family.without == "coupler"
+                       else f"x_coupling{index} {tank} drain{index} cap_cmim w={side:.4g}u l={side:.4g}u")
             lines += [f"v_tank{index} {tank} 0 dc {corner.vreg:g} ac 1",
-                      f"x_coupling{index} {tank} drain{index} cap_cmim w={side:.4g}u l={side:.4g}u",
+                      coupler,
                       f"v_tap{index} tap{index} 0 dc {volts:g}",
                       f"r_drain{index} drain{index} tap{index} {feed_ohms() * share:g}"]
             if not family.tied:
                 lines.append(f"r_body{index} body{index} tap{index} {feed_ohms() * share:g}")
-            lines += [f"x_well{index} {body} vdd dpwdnw w={width:g}u l={height:g}u mf={part:.6g}",
-                      f"c_source{index} drain{index} 0 {SOURCE_WIRING:g}",
-                      f"c_body{index} {body} 0 {BODY_WIRING:g}",
-                      finger_line(f"m{index}", f"drain{index}", "tune", f"drain{index}", body, family.length)]
+            if family.without != "well":
+                lines.append(f"x_well{index} {body} vdd dpwdnw w={width:g}u l={height:g}u mf={part:.6g}")
+            if wired:
+                lines += [f"c_source{index} drain{index} 0 {SOURCE_WIRING:g}",
+                          f"c_body{index} {body} 0 {BODY_WIRING:g}"]
+            lines.append(finger_line(f"m{index}", f"drain{index}", "tune", f"drain{index}", body, family.length))
             nodesets += [f"v(drain{index})={volts:g}"] + ([] if family.tied else [f"v(body{index})={volts:g}"])
         else:
             raise SizingError(f"unknown arrangement {family.arrangement!r}")
@@ -364,7 +373,7 @@ def family_deck(family):
     return "\n".join(lines) + "\n"
 
 
-def junction_deck(family, tunes=(0.1, 0.6, 1.1)):
+def junction_deck(family, tunes=(0.1, 0.6, 1.1), step="1p"):
     """Settled transient of arrangement O's fingers with the tank swinging by SWING.
 
     Prints the most forward instantaneous bias of each finger's source-drain to
@@ -383,7 +392,7 @@ def junction_deck(family, tunes=(0.1, 0.6, 1.1)):
     lines.append(".control")
     for point, volts in enumerate(tunes):
         # A 1 ps first step; at 4 ps some fingers stall at the start
-        lines += [f"alterparam tune = {volts:g}", "reset", "tran 1p 3n"]
+        lines += [f"alterparam tune = {volts:g}", "reset", f"tran {step} 3n"]
         for index in range(len(family.taps)):
             lines += [f"let sd_{index} = v(body{index}) - v(drain{index})",
                       f"let well_{index} = v(body{index}) - v(vdd)",
@@ -426,6 +435,7 @@ def cached_run(deck, folder, name, wants=()):
 def family_name(family):
     coupling = f"_{family.coupling * 1e15:g}f" if family.arrangement == "O" else ""
     coupling += "_tied" if family.tied else ""
+    coupling += f"_no_{family.without}" if family.without else ""
     digest = hashlib.sha256(repr(family.taps).encode()).hexdigest()[:8]
     return f"{family.arrangement}_{family.corner.name}_{family.length:g}{coupling}_{digest}"
 
@@ -449,7 +459,15 @@ def run_junctions(family, folder):
     deck, count = junction_deck(family)
     wants = [f"{kind}_{index}_{point}" for index in range(len(family.taps))
              for point in range(count) for kind in ("sd", "well")]
-    found = cached_run(deck, Path(folder) / family_name(family), "junction", wants)
+    try:
+        found = cached_run(deck, Path(folder) / family_name(family), "junction", wants)
+    except spice.SpiceError as error:
+        # Rerun at 0.5 ps where ngspice stalls at the first step, as it does on
+        # a few long fingers at 1 ps; any other failure stands.
+        if "timestep too small" not in str(error).lower():
+            raise
+        deck, count = junction_deck(family, step="0.5p")
+        found = cached_run(deck, Path(folder) / family_name(family), "junction_fine", wants)
     return {tap: max(found[f"{kind}_{index}_{point}"] for point in range(count) for kind in ("sd", "well"))
             for index, tap in enumerate(family.taps)}
 
@@ -769,7 +787,13 @@ def simulate_tables(corner_list, folder, extra=()):
              + [(run_junctions, family, folder) for family in junctions]
              + [(run_ladder, corner, folder) for corner in corner_list])
     results = run_all(tasks)
-    tables = Tables()
+    tables = fill(Tables(), families, junctions, results)
+    ladder = {corner.name: value for corner, value in zip(corner_list, results[len(families) + len(junctions):])}
+    return tables, ladder
+
+
+def fill(tables, families, junctions, results):
+    """Tables of the family and junction results, which come in that order."""
     grid = np.array(measure.GRID)
     for family, table in zip(families, results[:len(families)]):
         for curves in table.values():
@@ -780,8 +804,7 @@ def simulate_tables(corner_list, folder, extra=()):
     for family, table in zip(junctions, results[len(families):len(families) + len(junctions)]):
         key = (family.corner.name, family.length, family.coupling)
         tables.junctions.setdefault(key, {}).update({round(tap, 6): value for tap, value in table.items()})
-    ladder = {corner.name: value for corner, value in zip(corner_list, results[len(families) + len(junctions):])}
-    return tables, ladder
+    return tables
 
 
 def usable_top(arrangement, corner_list, tables, coupling=0.0):
@@ -944,6 +967,225 @@ class Study:
 
 
 # ----------------------------------------------------------------------------
+# Slope bound
+# ----------------------------------------------------------------------------
+
+BOUND_LENGTHS = (0.13, 0.15, 0.18, 0.22, 0.26, 0.30, 0.40, 0.50, 1.00)
+BOUND_NODES   = {"A": TAP_NODES["A"], "C": TAP_NODES["C"], "O": range(0, 46)}
+SIGNS         = {"A": -1, "C": 1, "O": 1}
+
+# Each parasitic is left out in turn at one coupling, on top of the full form
+LEFT_OUT = {"A": ("wiring",), "C": (), "O": ("coupler", "well", "wiring")}
+
+
+def bound_families(corner_list, without=""):
+    """Families of every unit that the bound may use, or of those that leave one parasitic out."""
+    families = []
+    for corner in corner_list:
+        for arrangement in "ACO":
+            if without and without not in LEFT_OUT[arrangement]:
+                continue
+            taps = tuple(node_volts(node) for node in BOUND_NODES[arrangement])
+            couplings = COUPLINGS if arrangement == "O" else (0.0,)
+            if without and arrangement == "O":
+                couplings = couplings[-1:]
+            for length in BOUND_LENGTHS:
+                for coupling in couplings:
+                    families.append(Family(arrangement, corner, length, taps, coupling, without=without))
+    return families
+
+
+def bound_tables(corner_list, folder):
+    """{left-out parasitic or "": Tables} of the full dictionary and of each reduced one."""
+    full = bound_families(corner_list)
+    junctions = [family for family in full if family.arrangement == "O"]
+    reduced = {name: bound_families(corner_list, name) for name in ("coupler", "well", "wiring")}
+    tasks = ([(run_family, family, folder) for family in full]
+             + [(run_junctions, family, folder) for family in junctions])
+    for families in reduced.values():
+        tasks += [(run_family, family, folder) for family in families]
+    results = run_all(tasks)
+    tables = {"": fill(Tables(), full, junctions, results)}
+    start = len(full) + len(junctions)
+    for name, families in reduced.items():
+        tables[name] = fill(Tables(), families, [], results[start:start + len(families)])
+        start += len(families)
+    return tables
+
+
+def dictionary(arrangement, corner_list, tables, legal, couplings):
+    """Units whose junctions stay within FORWARD at every corner, and their C at 1 and 5 GHz per finger.
+
+    The curves come as an (entry, corner and frequency, grid point) array."""
+    entries, curves = [], []
+    for length in BOUND_LENGTHS:
+        for coupling in couplings:
+            for node in BOUND_NODES[arrangement]:
+                unit = Unit(1, length, node_volts(node))
+                probe = Candidate(arrangement, (unit,), coupling)
+                if any(bank_junction(probe, corner, legal) > FORWARD + 1e-9 for corner in corner_list):
+                    continue
+                entries.append((length, unit.tap, coupling))
+                curves.append([tables.curve(arrangement, corner, unit, coupling)[frequency]
+                               for corner in corner_list for frequency in (0, 1)])
+    if not entries:
+        raise SizingError(f"no unit of arrangement {arrangement} keeps its junctions within {FORWARD} V")
+    return entries, np.array(curves)
+
+
+@dataclasses.dataclass
+class Bound:
+    arrangement: str
+    without: str
+    couplings: tuple
+    settings: str
+    entries: list
+    percent: float
+    weights: np.ndarray
+
+
+# Corner and frequency sets of the bound, as indices of (corner, frequency)
+# settings in study_corners() order, whose first three are the locked corners
+SETTINGS = {"all":    lambda count: [2 * corner + frequency for corner in range(count) for frequency in (0, 1)],
+            "locked": lambda count: [2 * corner + frequency for corner in range(3) for frequency in (0, 1)],
+            "1g":     lambda count: [2 * corner for corner in range(3)]}
+
+
+def slope_bounds(corner_list, tables, rows=None):
+    """Least worst-corner slope deviation of each arrangement, with and without each parasitic.
+
+    Every case is bounded over all corners and crossings at both frequencies
+    and over the locked corners alone; the full dictionaries also at 1 GHz on
+    the locked corners."""
+    rows = rows or limits()
+    ratio = max(rows["ratio_1g"][0], rows["ratio_5g"][0])
+    found = []
+    for arrangement in "ACO":
+        couplings = COUPLINGS if arrangement == "O" else (0.0,)
+        cases = [("", couplings)]
+        if arrangement == "O":
+            cases.append(("", couplings[-1:]))
+        cases += [(name, couplings[-1:]) for name in LEFT_OUT[arrangement]]
+        for without, chosen in cases:
+            entries, curves = dictionary(arrangement, corner_list, tables[without], tables[""], chosen)
+            sets = ["all", "locked"] + (["1g"] if not without and chosen == couplings else [])
+            for name in sets:
+                picked = curves[:, SETTINGS[name](len(corner_list)), :]
+                try:
+                    percent, weights = program.bound(picked, SIGNS[arrangement], ratio)
+                except program.ProgramError as error:
+                    raise SizingError(f"slope bound of arrangement {arrangement}: {error}") from None
+                found.append(Bound(arrangement, without, chosen, name, entries, percent, weights))
+    return found
+
+
+# The drawn offset-biased bank holds varbank_lin's C at tt and 0.6 V, so that
+# either bank fits one tank. The series resistance is the wiring of the drawn
+# varbank_rival, whose q bench reads 19.2 at tt where its families give 35.1.
+BANK_C      = 645e-15     # F at tt, 1 GHz and 0.6 V
+BANK_BAND   = 0.02        # share off BANK_C
+RATIO_SPARE = 0.1         # above the ratio row, for what extraction takes off
+Q_SPARE     = 1.1         # times the q_mid row
+SERIES      = 1.14        # ohm of gate and source-drain wiring
+UNIT_PAIRS  = 16          # most finger pairs in one unit
+BANK_UNITS  = 8           # most units in one bank
+NEIGHBOURS  = 2           # tap nodes either side of a unit of the bound's mix
+
+
+@dataclasses.dataclass
+class Drawn:
+    settings: str
+    entries: list
+    pairs: np.ndarray
+    percent: float
+    ratio: np.ndarray       # least of 1 and 5 GHz at each corner
+    slope: np.ndarray       # worst of 1 and 5 GHz at each corner
+    q_mid: np.ndarray
+    cmid: float
+
+
+def near_mix(item):
+    """Entries of the bound's dictionary within NEIGHBOURS tap nodes of a unit that its mix uses."""
+    used = [entry for entry, weight in zip(item.entries, item.weights) if weight > 1e-3 * item.weights.max()]
+    step = RAIL / SEGMENTS
+    return [index for index, (length, tap, coupling) in enumerate(item.entries)
+            if any(length == other[0] and coupling == other[2] and abs(tap - other[1]) <= NEIGHBOURS * step + 1e-9
+                   for other in used)]
+
+
+def drawn_bank(item, corner_list, tables, rows=None):
+    """The offset-biased bank to draw, sized by the mixed-integer program around the bound's mix."""
+    rows = rows or limits()
+    chosen = near_mix(item)
+    entries = [item.entries[index] for index in chosen]
+    units = [Unit(1, length, tap) for length, tap, _ in entries]
+    stack = np.array([[tables.curve("O", corner, unit, coupling) for corner in corner_list]
+                      for unit, (_, _, coupling) in zip(units, entries)])
+    curves = stack[:, :, :2, :].reshape(len(entries), 2 * len(corner_list), -1)
+    middle = len(measure.GRID) // 2
+    omega = 2 * math.pi * FREQUENCIES[1]
+    weights = item.weights[chosen]
+    share = (weights @ stack[:, :, 1, middle]) / (weights @ stack[:, 0, 1, middle])
+    capacitance = BANK_C * share
+    budget = omega * capacitance / (Q_SPARE * rows["q_mid"][0]) - omega ** 2 * capacitance ** 2 * SERIES
+    bounds = program.Limits(ratio=max(rows["ratio_1g"][0], rows["ratio_5g"][0]) + RATIO_SPARE,
+                            target=BANK_C, band=BANK_BAND, pairs=UNIT_PAIRS, units=BANK_UNITS,
+                            conductance=stack[:, :, 2, middle].T, budget=budget)
+    picked = SETTINGS[item.settings](len(corner_list))
+    try:
+        percent, pairs = program.size(curves[:, picked, :], SIGNS["O"], bounds)
+    except program.ProgramError as error:
+        raise SizingError(f"drawn offset-biased bank: {error}") from None
+    fingers = 2 * pairs
+    total = np.einsum("e,ecfp->cfp", fingers, stack)
+    grid = np.array(measure.GRID)
+    ratio = np.minimum(measure.ratios(total[:, 0]), measure.ratios(total[:, 1]))
+    slope = np.maximum(measure.slope_deviations(grid, total[:, 0]), measure.slope_deviations(grid, total[:, 1]))
+    conductance = total[:, 2, middle] + omega ** 2 * total[:, 1, middle] ** 2 * SERIES
+    q_mid = omega * total[:, 1, middle] / conductance
+    return Drawn(item.settings, entries, pairs, percent, ratio, slope, q_mid, float(total[0, 0, middle]))
+
+
+def drawn_text(bank, corner_list):
+    lines = ["", f"# Offset-biased bank to draw, {SETTING_NAMES[bank.settings]}", "",
+             f"C at tt and 0.6 V {bank.cmid * 1e15:.1f} fF, program deviation {bank.percent:.1f} %.", "",
+             "| L (um) | Tap (V) | Coupling (fF per finger) | Fingers | Units |", "|---|---|---|---|---|"]
+    for (length, tap, coupling), pairs in zip(bank.entries, bank.pairs):
+        if pairs:
+            lines.append(f"| {length:g} | {tap:g} | {coupling * 1e15:g} | {2 * pairs} | {-(-pairs // UNIT_PAIRS)} |")
+    lines += ["", "| Corner | ratio | slope (%) | q_mid with wiring |", "|---|---|---|---|"]
+    for corner, ratio, slope, q_mid in zip(corner_list, bank.ratio, bank.slope, bank.q_mid):
+        lines.append(f"| {corner.name} | {ratio:.3f} | {slope:.1f} | {q_mid:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+SETTING_NAMES = {"all": "corners and crossings, 1 and 5 GHz", "locked": "locked corners, 1 and 5 GHz",
+                 "1g": "locked corners, 1 GHz"}
+
+
+def bound_text(found):
+    lines = ["# Slope bound", "",
+             "| Arrangement | Left out | Couplings (fF per finger) | Settings | Units | Bound (%) | Units used |",
+             "|---|---|---|---|---|---|---|"]
+    for item in found:
+        used = [entry for entry, weight in zip(item.entries, item.weights) if weight > 1e-3 * item.weights.max()]
+        couplings = ", ".join(f"{coupling * 1e15:g}" for coupling in item.couplings) if item.arrangement == "O" else "none"
+        lines.append(f"| {item.arrangement} | {item.without or 'nothing'} | {couplings} | {SETTING_NAMES[item.settings]} | "
+                     f"{len(item.entries)} | {item.percent:.1f} | {len(used)} |")
+    for item in found:
+        full = COUPLINGS if item.arrangement == "O" else (0.0,)
+        if item.without or item.couplings != full:
+            continue
+        total = item.weights.sum()
+        lines += ["", f"## Mix of arrangement {item.arrangement}, {SETTING_NAMES[item.settings]}", "",
+                  "| L (um) | Tap (V) | Coupling (fF) | Share of fingers (%) |", "|---|---|---|---|"]
+        for (length, tap, coupling), weight in zip(item.entries, item.weights):
+            if weight > 1e-3 * item.weights.max():
+                lines.append(f"| {length:g} | {tap:g} | {coupling * 1e15:g} | {100 * weight / total:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
 # Record and report
 # ----------------------------------------------------------------------------
 
@@ -1092,7 +1334,7 @@ def report_text(study):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tank.sizing", description="Sizing study of the varactor banks.")
-    parser.add_argument("action", choices=["vth-shift", "study"])
+    parser.add_argument("action", choices=["vth-shift", "study", "bound"])
     parser.add_argument("--record", default=str(RECORD))
     parser.add_argument("--folder", default=str(BUILD))
     options = parser.parse_args(argv)
@@ -1105,6 +1347,19 @@ def main(argv=None):
                       f"worst shift error {1e3 * fit.worst:.2f} mV")
             print("Vth-shift test passed")
             return 0
+        if options.action == "bound":
+            corner_list = study_corners()
+            tables = bound_tables(corner_list, folder / "families")
+            found = slope_bounds(corner_list, tables)
+            text = bound_text(found)
+            for settings in ("all", "locked"):
+                offset = next(item for item in found if item.arrangement == "O" and not item.without
+                              and item.couplings == COUPLINGS and item.settings == settings)
+                text += drawn_text(drawn_bank(offset, corner_list, tables[""]), corner_list)
+            (folder / "bound.md").write_text(text)
+            print(text)
+            print(f"wrote {folder / 'bound.md'}")
+            return 0
         study = run_study(folder)
         Path(options.record).write_text(record_text(study))
         (folder / "report.md").write_text(report_text(study))
@@ -1114,7 +1369,7 @@ def main(argv=None):
     except VthShiftError as error:
         print(error)
         return 1
-    except (SizingError, spice.SpiceError, measure.MeasureError) as error:
+    except (SizingError, spice.SpiceError, measure.MeasureError, program.ProgramError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -77,9 +77,10 @@ def run(deck, folder, name, wants=()):
         raise SpiceError(f"deck {name}: ngspice ran past {TIMEOUT} s") from None
     text = result.stdout + "\n" + result.stderr
     log.write_text(text)
-    if result.returncode != 0:
-        raise SpiceError(f"deck {name}: ngspice exited with {result.returncode}; see {log}")
     error = ERRORS.search(text)
+    if result.returncode != 0:
+        reported = f" after reporting '{error.group(0).strip()}'" if error else ""
+        raise SpiceError(f"deck {name}: ngspice exited with {result.returncode}{reported}; see {log}")
     if error:
         raise SpiceError(f"deck {name}: ngspice reported '{error.group(0).strip()}'; see {log}")
     found = values(text)

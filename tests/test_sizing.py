@@ -217,6 +217,34 @@ def test_o_junction_under_swing_matches_the_small_signal_divider(tmp_path):
     assert forward == pytest.approx(hand, rel=0.05)
 
 
+def stalled_run(message, calls):
+    """A stand-in for cached_run whose 1 ps junction deck fails with message."""
+    def run(deck, folder, name, wants=()):
+        calls.append(name)
+        if name == "junction":
+            raise spice.SpiceError(f"deck junction: ngspice reported '{message}'")
+        return {want: 0.1 for want in wants}
+    return run
+
+
+def test_junction_deck_that_stalls_at_its_first_step_reruns_finer(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(sizing, "cached_run", stalled_run("Timestep too small", calls))
+    family = sizing.Family("O", sizing.corners()[0], 0.5, (0.24,), 30e-15)
+    assert sizing.run_junctions(family, tmp_path) == {0.24: 0.1}
+    assert calls == ["junction", "junction_fine"]
+    assert "tran 0.5p 3n" in sizing.junction_deck(family, step="0.5p")[0]
+
+
+def test_junction_deck_with_another_error_fails(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(sizing, "cached_run", stalled_run("singular matrix", calls))
+    family = sizing.Family("O", sizing.corners()[0], 0.5, (0.24,), 30e-15)
+    with pytest.raises(spice.SpiceError, match="singular matrix"):
+        sizing.run_junctions(family, tmp_path)
+    assert calls == ["junction"]
+
+
 # ----------------------------------------------------------------------------
 # Binding rows of a candidate
 # ----------------------------------------------------------------------------
@@ -292,3 +320,26 @@ def test_area_estimate_holds_the_drawn_bank_within_ten_percent(record, banks, na
     drawn = box.width() * box.height()
     estimate = sizing.area_estimate(candidate_of(getattr(record, role)))
     assert estimate == pytest.approx(drawn, rel=0.10)
+
+
+# ----------------------------------------------------------------------------
+# Dictionary of the slope bound
+# ----------------------------------------------------------------------------
+
+def test_dictionary_leaves_out_units_past_the_junction_limit(monkeypatch):
+    monkeypatch.setattr(sizing, "BOUND_LENGTHS", (0.15,))
+    corner_list = sizing.corners()
+    tables = sizing.Tables()
+    curve = np.ones((3, len(measure.GRID)))
+    for corner in corner_list:
+        taps = {round(sizing.node_volts(node), 6): curve for node in sizing.BOUND_NODES["A"]}
+        tables.families[("A", corner.name, 0.15, 0.0)] = taps
+    entries, curves = sizing.dictionary("A", corner_list, tables, tables, (0.0,))
+    legal = [tap for _, tap, _ in entries]
+
+    # ff_cold sets the top: its tap plus the body's share of the swing, less 0.1 V
+    ff_cold = next(corner for corner in corner_list if corner.name == "ff_cold")
+    top = max(sizing.node_volts(node) for node in sizing.BOUND_NODES["A"]
+              if ff_cold.tap(sizing.node_volts(node)) + sizing.BODY_SHARE * sizing.SWING - 0.1 <= sizing.FORWARD)
+    assert max(legal) == top
+    assert curves.shape == (len(entries), 2 * len(corner_list), len(measure.GRID))

@@ -28,7 +28,7 @@ def test_deck_values_are_read(tmp_path):
 
 def test_deck_that_errors_fails_with_its_name(tmp_path):
     deck = GOOD.replace("r2 mid 0 3k", "x2 mid 0 nosuchcell")
-    with pytest.raises(spice.SpiceError, match="deck broken"):
+    with pytest.raises(spice.SpiceError, match="deck broken: ngspice exited with 1 after reporting 'Error'"):
         spice.run(deck, tmp_path, "broken", ["half"])
 
 

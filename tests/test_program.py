@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------------
+# test_program.py : slope bound over unit curves
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from tank import measure, program
+
+GRID = np.array(measure.GRID)
+
+
+def settings(curve, count=2):
+    """One curve repeated over count settings, as an entry of a dictionary."""
+    return np.tile(curve, (count, 1))
+
+
+def synthetic():
+    """Two bent curves whose equal mix is a straight line, and a cubic that no partner straightens."""
+    base = 0.2 + GRID
+    bend = 0.15 * (GRID - 0.6) ** 2
+    return np.array([settings(base + bend), settings(base - bend), settings(base + 0.4 * (GRID - 0.6) ** 3)])
+
+
+# ----------------------------------------------------------------------------
+# Bound
+# ----------------------------------------------------------------------------
+
+def test_program_recovers_a_known_mix():
+    found, weights = program.bound(synthetic(), sign=1)
+    assert found < 0.01
+    assert weights[0] == pytest.approx(weights[1], rel=1e-3)
+    assert weights[2] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_straight_curve_has_no_deviation():
+    found, _ = program.bound(np.array([settings(0.2 + GRID)]), sign=1)
+    assert found < 1e-6
+
+
+def test_bound_of_one_bent_curve_matches_its_measured_deviation():
+    curve = 0.2 + GRID + 0.15 * (GRID - 0.6) ** 2
+    found, _ = program.bound(np.array([settings(curve)]), sign=1)
+    expected = measure.slope_deviation(GRID, curve)
+    assert found == pytest.approx(expected, abs=0.01)
+
+
+def test_falling_curves_take_the_negative_sign():
+    curves = synthetic()[:, :, ::-1]
+    found, weights = program.bound(curves, sign=-1)
+    assert found < 0.01
+    assert weights[0] == pytest.approx(weights[1], rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Ratio
+# ----------------------------------------------------------------------------
+
+def line_of_ratio(ratio):
+    """A straight rising curve whose end points stand in the given ratio."""
+    low = 1.0
+    return low + (ratio - 1) * low * (GRID - GRID[0]) / (GRID[-1] - GRID[0])
+
+
+def test_ratio_just_over_the_limit_is_taken():
+    found, _ = program.bound(np.array([settings(line_of_ratio(2.01))]), sign=1)
+    assert found < 1e-6
+
+
+def test_ratio_just_under_the_limit_is_refused():
+    with pytest.raises(program.ProgramError, match="no mix holds the ratio"):
+        program.bound(np.array([settings(line_of_ratio(1.99))]), sign=1)
+
+
+# ----------------------------------------------------------------------------
+# Choice between dictionaries
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_flatter_dictionary_is_picked_in_either_order(order):
+    flat = synthetic()
+    bent = synthetic()[[0, 2]]
+    dictionaries = [[flat, bent][index] for index in order]
+    best, found = program.flattest(dictionaries, sign=1)
+    assert best == order.index(0)
+    assert found < 0.01
+
+
+# ----------------------------------------------------------------------------
+# Garbled input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda curves: curves[:, :, :20], "grid points"),
+    (lambda curves: np.where(np.arange(21) == 4, np.nan, curves), "not a positive number"),
+    (lambda curves: -curves, "not a positive number"),
+    (lambda curves: curves[:0], "grid points"),
+])
+def test_garbled_curves_fail(damage, message):
+    with pytest.raises(program.ProgramError, match=message):
+        program.bound(damage(synthetic()), sign=1)
+
+
+# ----------------------------------------------------------------------------
+# Drawn bank
+# ----------------------------------------------------------------------------
+
+def limits(**changes):
+    base = dict(ratio=2.0, target=10.0, band=0.02, pairs=8, units=3)
+    return program.Limits(**(base | changes))
+
+
+def test_drawn_bank_takes_the_known_mix_in_pairs():
+    # Each bent curve gives 0.8 at mid-tune, so 9.6 needs three pairs of each
+    found, pairs = program.size(synthetic(), sign=1, limits=limits(target=9.6))
+    assert found < 1.0
+    assert list(pairs) == [3, 3, 0]
+
+
+def test_drawn_bank_keeps_to_the_unit_count():
+    curves = np.array([settings(0.2 + GRID + 0.01 * index) for index in range(6)])
+    _, pairs = program.size(curves, sign=1, limits=limits(units=1, pairs=20))
+    assert np.count_nonzero(pairs) == 1
+
+
+@pytest.mark.parametrize("ratio, feasible", [(2.01, True), (1.99, False)])
+def test_drawn_bank_ratio_just_either_side_of_the_limit(ratio, feasible):
+    curves = np.array([settings(line_of_ratio(ratio))])
+    target = 2 * 4 * curves[0, 0, 10]
+    if feasible:
+        _, pairs = program.size(curves, sign=1, limits=limits(target=target))
+        assert pairs[0] == 4
+    else:
+        with pytest.raises(program.ProgramError, match="no drawn bank"):
+            program.size(curves, sign=1, limits=limits(target=target))
+
+
+def test_loss_budget_is_held():
+    curves = synthetic()
+    loss = np.array([[1.0, 1.0, 0.0]])
+    with pytest.raises(program.ProgramError, match="no drawn bank"):
+        program.size(curves, sign=1, limits=limits(conductance=loss * curves.max(), budget=[1.0 * curves.max()]))

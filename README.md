@@ -36,9 +36,11 @@ These commands serve the project.
 | `make` | creates .venv on first use, draws every layout into build/gds and writes every schematic into cells/ |
 | `make test` | runs the pytest suites, the guard-ring check and the Vth-shift test, then `signoff run signoff/varbank.toml` |
 | `make sizing` | reruns the sizing study, rewrites design/varbank.toml and redraws the cells |
+| `make bound` | bounds the slope deviation of each arrangement by a linear program over unit curves and sizes an offset-biased bank by a mixed-integer program, into build/sizing/bound.md |
 | `make vth-shift` | runs the sizing code's Vth-shift test alone |
 | `make typical` | rewrites C_typ in doc/varbank_lin.typ from the cv bench at tt |
 | `make datasheet` | writes the datasheet's C-V tables of every bank in both model forms and its Q tables to build/datasheet/tables.md |
+| `make areas` | compares the junction areas of the extracted varbank_rival and varbank_lin with the drawn diffusion, and runs their C and Q benches with the areas as extracted and with each finger's as and ps copied from its ad and pd, into build/areas |
 
 `bash .ci/run` installs what the run needs, prints the open items of
 signoff/pending and calls `make test`. The sizing study runs ngspice decks
@@ -78,7 +80,7 @@ Every package that the specification names was served. klayout is pinned to
 
 | Path | Content |
 |---|---|
-| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the ngspice runner, the sizing study and the measurement code |
+| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the junction-area check, the ngspice runner, the sizing study and the measurement code |
 | design/varbank.toml | the sizing record, written by tank.sizing |
 | benches/ | the ngspice decks of the sign-off's benches and their post scripts |
 | cells/ | SPICE schematics generated from the record, one device per finger, the island well diodes that the benches add to the extracted banks, and the nets that the junction bench saves |

@@ -309,3 +309,138 @@ one ninth of an island through mf, and the kit's diode then subtracts its
 The cvrival bench of the bench run of section 8 reads a ratio_1g of 2.02 at
 tt where the study predicted 2.07, and the cv bench reads 2.54 for
 varbank_lin where it predicted 2.51.
+
+## 10 Junction areas of the extracted netlists
+
+The netlists that signoff extracts carry as=0 and ps=0 on every sg13_lv_nmos
+finger. Each finger's source and drain lie on one net, and Magic then writes
+one terminal's share of the strips beside the finger on ad and pd, which
+over an island is half of the drawn junction. The kit's sg13_lv_nmos
+subcircuit takes an as at or below 1e-50 as absent. It then computes both
+sides from its own defaults, w·z1 = 0.68 µm² a side for a 2 µm finger, and
+drops Magic's ad and pd. In arrangement O these junctions load the tank
+through the source-drain nets, and in arrangement A they sit on the tuning
+line. The sign-off keeps the netlists as signoff extracts them, and the
+pending row tool:junction_areas holds the difference.
+
+`make areas` runs tank/areas.py, the project's own check that stands in
+while that row is open. It extracts varbank_rival and varbank_lin with
+`signoff extract`, writes a copy of each netlist in which every finger's as
+and ps equal its ad and pd, and compares the sum of ad and as with the drawn
+diffusion, the Activ beside the gates in build/gds. The check fails when the
+copy differs from the drawing by more than 1 %, the size tolerance of
+signoff's LVS. It then runs the cvrival and qrival benches on varbank_rival
+and the cv and q benches on varbank_lin, at tt, ss_hot and ff_cold, on both
+netlists. Each run assembles the bench's deck, the corner's model libraries
+and parameters and the netlist in the order of the run.sp that signoff
+writes, runs the bench's post script, and uses one ngspice thread and a
+folder of its own under build/areas.
+
+Copying ad and pd to the source side restores the drawn area. A tiny nonzero
+as would keep Magic's half alone. An even split of ad and pd between the two
+sides keeps that half as well, and it also drops the STI edge of the inner
+strips, since the kit's PSP junction model takes each side's ps less the
+finger width as that edge. In the copy the two end fingers of an island
+trade their end and inner shares, which leaves the total of each net as
+drawn.
+
+The table below gives the junction areas of both banks, dummy fingers
+included.
+
+| Cell | Fingers | Drawn (µm²) | ad as extracted (µm²) | Kit defaults as extracted (µm²) | Copy (µm²) | Copy against drawn |
+|---|---|---|---|---|---|---|
+| varbank_rival | 136 | 110.80 | 55.40 | 184.96 | 110.80 | 0.00 % |
+| varbank_lin | 128 | 104.72 | 52.36 | 174.08 | 104.72 | 0.00 % |
+
+The kit's defaults put 1.66 to 1.67 times the drawn area on each bank. The
+table below gives the bench figures on the netlists as extracted and on the
+copies.
+
+| Bank | Corner | ratio_1g as extracted | ratio_1g copy | slope_dev_1g as extracted (%) | slope_dev_1g copy (%) | q_mid_5g as extracted | q_mid_5g copy |
+|---|---|---|---|---|---|---|---|
+| varbank_rival | tt | 2.023 | 2.148 | 72.3 | 72.3 | 19.18 | 20.47 |
+| varbank_rival | ss_hot | 1.962 | 2.095 | 49.5 | 48.9 | 17.43 | 18.81 |
+| varbank_rival | ff_cold | 2.072 | 2.190 | 93.4 | 93.5 | 20.12 | 21.23 |
+| varbank_lin | tt | 2.544 | 2.550 | 140.8 | 140.9 | 27.85 | 27.82 |
+| varbank_lin | ss_hot | 2.491 | 2.497 | 109.8 | 109.8 | 24.77 | 24.74 |
+| varbank_lin | ff_cold | 2.588 | 2.594 | 193.0 | 193.1 | 29.61 | 29.59 |
+
+With the drawn areas, varbank_rival gains 0.12 to 0.13 in ratio_1g and 1.1
+to 1.4 in q_mid_5g, and cvrival reads 2.095 at ss_hot, above the 2.0 of
+rival_ratio_1g. Its slope deviation moves by 0.6 points at most.
+varbank_lin gains 0.006 in ratio_1g and loses 0.03 at most in q_mid_5g,
+since its junctions sit on the tuning line.
+
+These are not sign-off figures. They come from one run of `make areas` on
+2026-12-23 on the tree of the commit "Datasheet, crossings, design review
+and pending rows on the resized varbank_lin" with uncommitted changes, among
+them tank/areas.py. On the netlists as extracted the run repeats the
+signed-off figures of doc/varbank_lin.md.
+
+## 11 The slope bound
+
+The slope bound is the least worst-corner slope deviation that any
+non-negative mix of unit curves reaches with the ratio at 2.0 at both
+frequencies. Since the summed C-V is linear in the finger counts, tank/program.py
+finds it by 40 bisection steps on a linear program solved by HiGHS, and
+the last infeasible step proves it to far below 0.1 point. `make bound`
+builds the dictionaries and writes the bounds to build/sizing/bound.md.
+
+Each dictionary holds every legal unit of one finger in the form of the
+study's families. L runs over 0.13, 0.15, 0.18, 0.22, 0.26, 0.30, 0.40, 0.50
+and 1.00 µm. Taps run over the ladder's nodes, up to 1.08 V in arrangement O,
+and follow each corner's rail. Arrangement O takes the cmim at 30, 60 and
+120 fF per finger with both feeds, the island diode and the wiring. A unit is
+legal when its junction figure of section 3 stays within 0.3 V at every
+corner and crossing. The reduced dictionaries leave out one parasitic at a
+time at 120 fF per finger, with the coupler replaced by 1 nF.
+
+The table below gives the bounds.
+
+| Arrangement | Left out | Couplings (fF) | Corners and crossings, 1 and 5 GHz (%) | Locked corners, 1 and 5 GHz (%) | Locked corners, 1 GHz (%) |
+|---|---|---|---|---|---|
+| A | nothing | | 113.8 | 113.8 | 109.8 |
+| A | wiring | | 113.8 | 113.8 | |
+| C | nothing | | 1455.2 | 594.2 | 451.1 |
+| O | nothing | 30, 60, 120 | 91.7 | 43.8 | 14.3 |
+| O | nothing | 120 | 92.8 | 51.5 | |
+| O | coupler | 120 | 93.0 | 53.6 | |
+| O | well | 120 | 94.3 | 51.9 | |
+| O | wiring | 120 | 89.3 | 49.7 | |
+
+No arrangement reaches the 15 % of the slope rows at both frequencies. The
+offset-biased bank comes closest, at 43.8 % over the locked corners, where
+the slope rows are judged. The crossings of the study take it to 91.7 %.
+The 5 GHz curves cost most of the rest, since at 1 GHz alone the same
+dictionary reaches 14.3 % on the locked corners with units of L = 0.13 to
+0.22 µm spread over taps from 0.26 to 0.53 V. With both frequencies the mix
+of the locked corners puts 71 % of the fingers on L = 0.13 µm units at 0.648
+and 0.672 V and most of the rest on L = 0.50 and 1.00 µm units.
+Leaving out any one parasitic moves the bound by less than 3 points. The
+body-biased bank cannot come under 109.8 %, since its body steps move each
+transition by a few millivolts only.
+
+The bounds come from one run of `python -m tank.sizing bound` on 2026-12-23
+on the tree of the commit "Slope bound by linear program, junction-area
+check", with the families of the study's cache and the new ones that it
+simulated.
+
+## 12 The bank to draw
+
+A mixed-integer program of tank/program.py sizes the offset-biased bank to
+draw from the units within two tap nodes of the bound's mix. It counts
+fingers in pairs for the two halves of each unit, at most 32 fingers in a
+unit and 8 units in the bank, and fixes C at tt, 1 GHz and 0.6 V to
+645 fF ± 2 %, the C of varbank_lin. It holds the ratio at 2.1, a margin of
+0.1 over the row for what extraction takes off, and q_mid at 16.5, 1.1 times
+the row, with 1.14 Ω of series wiring. That resistance is what the drawn
+varbank_rival adds, whose q bench reads 19.2 at tt where its families give
+35.1. The program then bisects on the slope deviation as the bound does.
+
+The banks that it finds are far from the bound. Sized over the corners and
+crossings, the bank reads 358 % at slow_cold against the bound's 91.7 %.
+Sized over the locked corners it reads 935 % at ff_cold against 43.8 %. In
+both, q_mid stands at 16.6 at fast_hot, on the program's Q limit, so the Q
+row with the drawn wiring binds where the bound has no Q row. The record is
+therefore not rewritten from the program, and varbank_rival stays the bank
+of attempt 3. These figures come from the run of section 11.

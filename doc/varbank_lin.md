@@ -203,6 +203,25 @@ rows stay open too. The lvs entry of tap_short catches the shorted taps,
 and the tap_short_cmid and half_width_cmid entries catch both faults on
 cmid_typical, since each moves C(0.6 V) at tt off C_typ.
 
+The extracted netlists leave each finger's junction areas to the kit's
+defaults, 1.66 times the drawn ones on varbank_lin, as doc/sizing.md
+section 10 explains. The table below gives the C and Q figures of
+varbank_lin on the netlist as extracted and on a copy whose fingers carry
+their drawn areas. They come from `make areas` of 2026-12-23 on the tree
+committed as "Datasheet, crossings, design review and pending rows on the
+resized varbank_lin" with uncommitted changes, and they are not sign-off
+figures.
+
+| Corner | ratio_1g as extracted | ratio_1g drawn areas | slope_dev_1g as extracted % | slope_dev_1g drawn areas % | q_mid_5g as extracted | q_mid_5g drawn areas |
+|---|---|---|---|---|---|---|
+| tt | 2.544 | 2.550 | 140.8 | 140.9 | 27.85 | 27.82 |
+| ss_hot | 2.491 | 2.497 | 109.8 | 109.8 | 24.77 | 24.74 |
+| ff_cold | 2.588 | 2.594 | 193.0 | 193.1 | 29.61 | 29.59 |
+
+The drawn areas move ratio_1g by 0.006 and q_mid_5g by 0.03 at most, since
+the junctions of varbank_lin sit on the tuning line. The rows above stand as
+signed off.
+
 ## 7 Checks of the measurement
 
 The charge bench ramps the tank pin by 20 mV through its DC in 0.5 ns at
@@ -244,3 +263,7 @@ tables of sections 4 and 5 to build/datasheet/tables.md. The tables above
 come from those two commands and one `signoff run signoff/varbank.toml`, all
 of 2026-12-23 on the tree committed as "Junction bench swings the tank,
 varbank_lin resized for its bodies' share of the swing".
+
+`make areas` reruns the C and Q benches of varbank_lin and varbank_rival on
+the extracted netlists and on copies with the drawn junction areas, outside
+the sign-off, for the last table of section 6.
