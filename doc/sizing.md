@@ -372,10 +372,10 @@ varbank_lin gains 0.006 in ratio_1g and loses 0.03 at most in q_mid_5g,
 since its junctions sit on the tuning line.
 
 These are not sign-off figures. They come from one run of `make areas` on
-2026-12-23 on the tree of the commit "Datasheet, crossings, design review
-and pending rows on the resized varbank_lin" with uncommitted changes, among
-them tank/areas.py. On the netlists as extracted the run repeats the
-signed-off figures of doc/varbank_lin.md.
+2026-12-23 on a working tree whose tank/areas.py, cells and benches are
+those of the commit "Slope bound by linear program, junction-area check".
+On the netlists as extracted the run repeats the signed-off figures of
+doc/varbank_lin.md.
 
 ## 11 The slope bound
 

@@ -207,9 +207,9 @@ The extracted netlists leave each finger's junction areas to the kit's
 defaults, 1.66 times the drawn ones on varbank_lin, as doc/sizing.md
 section 10 explains. The table below gives the C and Q figures of
 varbank_lin on the netlist as extracted and on a copy whose fingers carry
-their drawn areas. They come from `make areas` of 2026-12-23 on the tree
-committed as "Datasheet, crossings, design review and pending rows on the
-resized varbank_lin" with uncommitted changes, and they are not sign-off
+their drawn areas. They come from `make areas` of 2026-12-23 on a working
+tree whose tank/areas.py, cells and benches are those of the commit "Slope
+bound by linear program, junction-area check", and they are not sign-off
 figures.
 
 | Corner | ratio_1g as extracted | ratio_1g drawn areas | slope_dev_1g as extracted % | slope_dev_1g drawn areas % | q_mid_5g as extracted | q_mid_5g drawn areas |
