@@ -12,9 +12,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import klayout.db as db
-
-from . import pdk, spice
+from . import guard, pdk, spice
 
 ROOT      = Path(__file__).resolve().parent.parent
 CONFIG    = "signoff/varbank.toml"
@@ -154,23 +152,12 @@ def card_area(text, source, defaults):
 
 def drawn_area(path):
     """Activ less GatPoly over the Activ that GatPoly crosses, in um2."""
-    path = Path(path)
-    if not path.is_file():
-        raise AreaError(f"{path}: no such file; run make layouts")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AreaError(f"{path}: not a readable layout: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise AreaError(f"{path}: {len(tops)} top cells, where one is expected")
-
-    def flat(name):
-        return db.Region(tops[0].begin_shapes_rec(layout.layer(*pdk.LAYERS[name]))).merged()
-
-    poly = flat("GatPoly")
-    strips = flat("Activ").interacting(poly) - poly
+        layout, top = guard.read(path)
+    except guard.CheckError as error:
+        raise AreaError(str(error)) from None
+    poly = guard.flat(layout, top, "GatPoly").merged()
+    strips = guard.flat(layout, top, "Activ").merged().interacting(poly) - poly
     area = strips.area() * layout.dbu ** 2
     if area <= 0:
         raise AreaError(f"{path}: no Activ beside a gate")

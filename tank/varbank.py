@@ -1396,24 +1396,22 @@ def probes(record, name):
     return "\n".join(lines) + "\n"
 
 
-def write_probes(record, name, folder):
-    text = probes(record, name)
+def write_include(text, folder, name):
+    """Writes a bench include as folder/name, or nothing when text is None."""
     if text is None:
         return None
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.probes.spice"
+    path = folder / name
     path.write_text(text)
     return path
+
+
+def write_probes(record, name, folder):
+    return write_include(probes(record, name), folder, f"{name}.probes.spice")
 
 
 def write_wells(record, name, folder, drawn=None):
-    text = wells(record, name, drawn)
-    if text is None:
-        return None
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.wells.spice"
-    path.write_text(text)
-    return path
+    return write_include(wells(record, name, drawn), folder, f"{name}.wells.spice")
 
 
 # ----------------------------------------------------------------------------
