@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 CELLS  := varbank_lin varbank_rival varbank_conv varpair
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts guard sizing bound vth-shift typical datasheet areas test clean
+.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas test clean
 
 all: layouts
 
@@ -24,14 +24,21 @@ layouts: $(VENV)/installed
 guard: layouts
 	$(PY) -m tank.guard $(GDS)
 
-# Sizing study; rewrites design/varbank.toml, then the cells
+# Sizing study, slope bound and the offset-biased bank of the mixed-integer
+# program; rewrites design/varbank.toml, then the cells
 sizing: $(VENV)/installed
 	$(PY) -m tank.sizing study
 	$(MAKE) layouts
 
-# Slope bound and the offset-biased bank to draw, into build/sizing/bound.md
+# Slope bound of every arrangement, with and without each parasitic, and the
+# offset-biased bank to draw, into build/sizing/bound.md
 bound: $(VENV)/installed
 	$(PY) -m tank.sizing bound
+
+# Extracted against predicted C of varbank_rival and of the record's offset
+# bank drawn in its place; rewrites design/offset_extraction.toml
+extraction: layouts
+	$(PY) -m tank.extraction
 
 vth-shift: $(VENV)/installed
 	$(PY) -m tank.sizing vth-shift

@@ -116,7 +116,8 @@ def flattest(dictionaries, sign, ratio=2.0):
 # Drawn bank
 # ----------------------------------------------------------------------------
 
-NODES = 20000      # branch-and-bound nodes of each mixed-integer program
+NODES  = 20000     # branch-and-bound nodes of each mixed-integer program
+ROUNDS = 8         # mixed-integer programs of one drawn bank
 
 
 @dataclasses.dataclass
@@ -127,97 +128,185 @@ class Limits:
     band: float            # allowed share off the target
     pairs: int             # most finger pairs in one unit
     units: int             # most units in the bank
-    conductance: np.ndarray = None   # (setting, entry) loss per finger, in the curves' units
-    budget: np.ndarray = None        # most summed loss at each of those settings
+    conductance: np.ndarray = None   # (loss setting, entry) loss per finger, in the curves' units
+    budget: np.ndarray = None        # most summed loss at each loss setting
+    fixed: np.ndarray = None         # (setting, point) C that each unit adds whatever its size
+    fixed_loss: np.ndarray = None    # loss that each unit adds at each loss setting
+    fixed_normal: float = 0.0        # each unit's share of the normal sum
 
 
-def drawn(curves, sign, deviation, limits, normal):
-    """Finger pairs of each entry that hold every limit within deviation of the slope, or None.
+def blocks(curves, limits):
+    """Each setting's C over the grid as a matrix on (pairs, units)."""
+    entries, settings, points = curves.shape
+    fixed = np.zeros((settings, points)) if limits.fixed is None else np.asarray(limits.fixed, dtype=float)
+    return [np.hstack([2 * curves[:, setting, :].T, np.outer(fixed[setting], np.ones(entries))])
+            for setting in range(settings)]
 
-    An entry may fill several units of at most limits.pairs each, and the
-    units of all entries count against limits.units. None also stands for a program that ran out of nodes, so a bisection
-    over it returns a deviation that a drawn bank does reach."""
-    entries, settings, _ = curves.shape
+
+def rows_of(curves, sign, limits, normal, deviation=None, reference=None):
+    """Rows of the drawn bank over (pairs, units, excess variable), with their lower and upper sides.
+
+    With a deviation, each setting's central differences stay within that
+    share of the setting's own least-squares slope. With a reference slope as
+    well, they may pass that by the excess variable times the reference."""
+    entries = curves.shape[0]
     difference, slope = operators()
     rows, lower, upper = [], [], []
 
     def add(row, least=-np.inf, most=np.inf):
-        rows.append(row)
+        rows.append(np.append(row, 0.0) if row.size == 2 * entries else row)
         lower.append(least)
         upper.append(most)
 
-    zeros = np.zeros(entries)
-    for setting in range(settings):
-        matrix = 2 * curves[:, setting, :].T
-        local = difference @ matrix
-        mean = slope @ matrix
-        allowed = deviation * sign * mean
+    for setting, matrix in enumerate(blocks(curves, limits)):
+        local, mean = difference @ matrix, slope @ matrix
+        allowed = (deviation or 0.0) * sign * mean
         for row in np.vstack([local - mean - allowed, mean - local - allowed]):
-            add(np.concatenate([row, zeros]), most=0.0)
+            if reference is not None:
+                add(np.append(row, -reference[setting]), most=0.0)
+            elif deviation is not None:
+                add(row, most=0.0)
         low, high = (matrix[0], matrix[-1]) if sign > 0 else (matrix[-1], matrix[0])
-        add(np.concatenate([limits.ratio * low - high, zeros]), most=0.0)
-    add(np.concatenate([2 * np.asarray(normal, dtype=float), zeros]),
+        add(limits.ratio * low - high, most=0.0)
+    add(np.concatenate([2 * np.asarray(normal, dtype=float), np.full(entries, limits.fixed_normal)]),
         (1 - limits.band) * limits.target, (1 + limits.band) * limits.target)
     for entry in range(entries):
         row = np.zeros(2 * entries)
         row[entry], row[entries + entry] = 1.0, -limits.pairs
         add(row, most=0.0)
-    add(np.concatenate([zeros, np.ones(entries)]), most=limits.units)
+        row = np.zeros(2 * entries)
+        row[entry], row[entries + entry] = -1.0, 1.0
+        add(row, most=0.0)
+    add(np.concatenate([np.zeros(entries), np.ones(entries)]), most=limits.units)
     if limits.conductance is not None:
-        for loss, most in zip(np.asarray(limits.conductance, dtype=float), limits.budget):
-            add(np.concatenate([2 * loss, zeros]), most=most)
+        extra = np.zeros(len(limits.budget)) if limits.fixed_loss is None else np.asarray(limits.fixed_loss, dtype=float)
+        for loss, each, most in zip(np.asarray(limits.conductance, dtype=float), extra, limits.budget):
+            add(np.concatenate([2 * loss, np.full(entries, each)]), most=most)
 
     # Scale each row to a largest coefficient of 1, which HiGHS needs here
     matrix = np.vstack(rows)
     scale = np.abs(matrix).max(axis=1)
     scale[scale == 0] = 1.0
-    result = milp(np.concatenate([zeros, np.ones(entries)]),
-                  constraints=LinearConstraint(matrix / scale[:, np.newaxis], np.array(lower) / scale,
-                                               np.array(upper) / scale),
-                  integrality=np.ones(2 * entries),
-                  bounds=Bounds(0, np.concatenate([np.full(entries, limits.pairs * limits.units),
-                                                   np.full(entries, limits.units)])),
-                  options={"node_limit": NODES, "presolve": True})
-    # HiGHS may stop at its node limit with or without a solution in hand;
-    # take one only after checking it against every row
-    if result.status in (0, 1, 4) and result.x is not None:
-        found = np.round(result.x)
-        held = matrix @ found
-        slack = 1e-6 * np.maximum(1.0, np.abs(held))
-        if np.all(held >= np.array(lower) - slack) and np.all(held <= np.array(upper) + slack):
-            return found[:entries].astype(int)
-        if result.status == 0:
-            raise ProgramError("HiGHS returned a bank that breaks its own rows")
-        return None
-    if result.status in (1, 2, 4):
-        return None
-    raise ProgramError(f"HiGHS stopped with status {result.status}: {result.message}")
+    return matrix / scale[:, np.newaxis], np.array(lower) / scale, np.array(upper) / scale
 
 
-def size(curves, sign, limits, normal=None, ceiling=CEILING):
-    """Least slope deviation in percent of a drawn bank, and its finger pairs per entry."""
+def relaxed(curves, sign, limits, normal=None):
+    """Least slope deviation in percent of the drawn bank's linear relaxation, and its pairs and units.
+
+    Pairs and units are continuous, so no drawn bank can come under this
+    figure. Bisects as bound does."""
+    return continuous(*scaled(curves, limits, normal), sign)
+
+
+def continuous(curves, limits, normal, sign):
+    entries = curves.shape[0]
+    top = np.concatenate([np.full(entries, limits.pairs * limits.units), np.full(entries, limits.units)])
+
+    def feasible(deviation):
+        matrix, lower, upper = rows_of(curves, sign, limits, normal, deviation=deviation)
+        matrix = matrix[:, :-1]
+        below, above = np.isfinite(lower), np.isfinite(upper)
+        result = linprog(np.zeros(2 * entries), A_ub=np.vstack([-matrix[below], matrix[above]]),
+                         b_ub=np.concatenate([-lower[below], upper[above]]),
+                         bounds=list(zip(np.zeros(2 * entries), top)), method="highs")
+        if result.status == 2:
+            return None
+        if result.status != 0:
+            raise ProgramError(f"HiGHS stopped with status {result.status}: {result.message}")
+        return result.x
+
+    high = 1.0
+    found = feasible(high)
+    while found is None:
+        high *= 2
+        if high > CEILING:
+            raise ProgramError(f"no drawn bank holds its limits with any slope deviation up to {100 * CEILING:g} %")
+        found = feasible(high)
+    low = 0.0
+    for _ in range(STEPS):
+        middle = (low + high) / 2
+        trial = feasible(middle)
+        if trial is None:
+            low = middle
+        else:
+            high, found = middle, trial
+    return 100 * high, found
+
+
+def deviation(curves, limits, pairs, units):
+    """Worst slope deviation in percent over the settings of a bank of the given pairs and units."""
+    total = np.array([matrix @ np.concatenate([pairs, units]) for matrix in blocks(curves, limits)])
+    return float(measure.slope_deviations(measure.GRID, total).max())
+
+
+def scaled(curves, limits, normal):
+    """Curves, limits and normal sum in units of the largest value of any curve."""
     checked(curves)
     curves = np.asarray(curves, dtype=float)
     scale = curves.max()
     curves = curves / scale
-    if normal is None:
-        normal = curves[:, 0, len(measure.GRID) // 2]
-    limits = dataclasses.replace(limits, target=limits.target / scale,
-                                 conductance=None if limits.conductance is None else np.asarray(limits.conductance) / scale,
-                                 budget=None if limits.budget is None else np.asarray(limits.budget) / scale)
-    high = 1.0
-    pairs = drawn(curves, sign, high, limits, normal)
-    while pairs is None:
-        high *= 2
-        if high > ceiling:
-            raise ProgramError(f"no drawn bank holds its limits with any slope deviation up to {100 * ceiling:g} %")
-        pairs = drawn(curves, sign, high, limits, normal)
-    low = 0.0
-    for _ in range(STEPS // 2):
-        middle = (low + high) / 2
-        found = drawn(curves, sign, middle, limits, normal)
-        if found is None:
-            low = middle
-        else:
-            high, pairs = middle, found
-    return 100 * high, pairs
+    normal = curves[:, 0, len(measure.GRID) // 2] if normal is None else np.asarray(normal, dtype=float) / scale
+    def divided(value):
+        return None if value is None else np.asarray(value, dtype=float) / scale
+
+    limits = dataclasses.replace(limits, target=limits.target / scale, conductance=divided(limits.conductance),
+                                 budget=divided(limits.budget), fixed=divided(limits.fixed),
+                                 fixed_loss=divided(limits.fixed_loss), fixed_normal=limits.fixed_normal / scale)
+    return curves, limits, normal
+
+
+def size(curves, sign, limits, normal=None):
+    """Slope deviation in percent of the drawn bank, its finger pairs and units per entry, and the relaxed figure.
+
+    The least worst-setting deviation is a ratio of linear forms, so each
+    round solves one mixed-integer program for the largest excess of any
+    central difference over the last round's deviation times its setting's
+    slope, counted in the last bank's slopes. A bank with a negative excess
+    beats the last one, and the rounds stop when none does."""
+    curves, limits, normal = scaled(curves, limits, normal)
+    entries = curves.shape[0]
+    least, mix = continuous(curves, limits, normal, sign)
+    _, slope = operators()
+    matrices = blocks(curves, limits)
+    best, chosen, deviation_now, last = None, None, least / 100, mix
+    for _ in range(ROUNDS):
+        reference = np.array([sign * slope @ (matrix @ last) for matrix in matrices])
+        if np.any(reference <= 0):
+            raise ProgramError("a bank of the program has a setting without slope")
+        found, excess = integer(curves, sign, limits, normal, deviation_now, reference)
+        figure = deviation(curves, limits, found[:entries], found[entries:])
+        if best is None or figure < best:
+            best, chosen = figure, found
+        if excess > -1e-6 and best < 100 * deviation_now + 1e-6:
+            break
+        deviation_now, last = best / 100, chosen
+    return best, chosen[:entries].astype(int), chosen[entries:].astype(int), least
+
+
+def integer(curves, sign, limits, normal, deviation_now, reference):
+    """Pairs and units of the bank with the least excess over the given deviation, and that excess."""
+    entries = curves.shape[0]
+    matrix, lower, upper = rows_of(curves, sign, limits, normal, deviation=deviation_now, reference=reference)
+    cost = np.zeros(2 * entries + 1)
+    cost[-1] = 1.0
+    result = milp(cost, constraints=LinearConstraint(matrix, lower, upper),
+                  integrality=np.concatenate([np.ones(2 * entries), [0]]),
+                  bounds=Bounds(np.concatenate([np.zeros(2 * entries), [-np.inf]]),
+                                np.concatenate([np.full(entries, limits.pairs * limits.units),
+                                                np.full(entries, limits.units), [np.inf]])),
+                  options={"node_limit": NODES, "presolve": True})
+
+    # HiGHS reports its node limit as status 1 or 4, with or without a bank in
+    # hand; take one only after checking it against every row
+    if result.status == 2:
+        raise ProgramError("no drawn bank holds its limits")
+    if result.status not in (0, 1, 4):
+        raise ProgramError(f"HiGHS stopped with status {result.status}: {result.message}")
+    if result.x is None:
+        raise ProgramError(f"HiGHS found no drawn bank within {NODES} nodes")
+    found = np.round(result.x[:-1])
+    held = matrix[:, :-1] @ found + matrix[:, -1] * result.x[-1]
+    slack = 1e-6 * np.maximum(1.0, np.abs(held))
+    if np.any(held < lower - slack) or np.any(held > upper + slack):
+        raise ProgramError("HiGHS returned a bank that breaks its own rows")
+    return found, float(result.x[-1])

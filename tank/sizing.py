@@ -20,6 +20,7 @@ from .primitives import segment_ohms
 
 ROOT   = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "design" / "varbank.toml"
+EXTRACTION = ROOT / "design" / "offset_extraction.toml"
 LIMITS = ROOT / "signoff" / "varbank.limits.toml"
 BUILD  = ROOT / "build" / "sizing"
 
@@ -628,7 +629,7 @@ def score(candidate, found, rows):
     return max(worst["slope_1g"], worst["slope_5g"]) + penalty
 
 
-def area_estimate(candidate):
+def area_estimate(candidate, couplings=None):
     """Cell area from a fit to drawn banks of 4 to 10 units, within about 10 %.
 
     The tallest half-unit, the distinct body lines of A and C, and in O the
@@ -641,7 +642,9 @@ def area_estimate(candidate):
         lines = len({unit.tap for unit in candidate.units})
         return width * (20.85 + tallest + 1.10 * lines)
     shelf = 12.6 * count + 13.8
-    sides = sorted((cmim_side(candidate.coupling * unit.fingers) for unit in candidate.units), reverse=True)
+    couplings = couplings or [candidate.coupling] * count
+    sides = sorted((cmim_side(coupling * unit.fingers) for unit, coupling in zip(candidate.units, couplings)),
+                   reverse=True)
     shelves = []
     for side in sides:
         for row in shelves:
@@ -949,7 +952,9 @@ def run_study(folder=BUILD):
         tables.junctions.update({key: {**tables.junctions.get(key, {}), **value} for key, value in more.junctions.items()})
         faults[role] = {name: worsts(figures(case, tables, corner_list, rows), case)
                         for name, case in cases.items()}
-    return Study(fits, sweeps, corner_list, attempts, chosen, rival, faults, ladder, rows, well)
+
+    bounds, banks = offset_bank(corner_list, folder / "families", rows)
+    return Study(fits, sweeps, corner_list, attempts, chosen, rival, faults, ladder, rows, well, bounds, banks)
 
 
 @dataclasses.dataclass
@@ -964,6 +969,8 @@ class Study:
     ladder: dict
     rows: dict
     well: dict
+    bounds: list
+    banks: list
 
 
 # ----------------------------------------------------------------------------
@@ -1089,74 +1096,227 @@ Q_SPARE     = 1.1         # times the q_mid row
 SERIES      = 1.14        # ohm of gate and source-drain wiring
 UNIT_PAIRS  = 16          # most finger pairs in one unit
 BANK_UNITS  = 8           # most units in one bank
-NEIGHBOURS  = 2           # tap nodes either side of a unit of the bound's mix
+NEIGHBOURS  = 2           # tap nodes either side of a unit of the relaxed mix
+SIZES       = (4, 8, 12, 16, 24, 32)   # fingers of one drawn unit
+NEIGHBOURHOODS = ("locked", "all")     # settings of the relaxed mixes that pick the units
+
+
+def unit_curves(finger, coupling, fingers, inner):
+    """C at 1 and 5 GHz and G at 5 GHz of a unit of the given fingers with a fixed C on its inner node.
+
+    Each finger of a family is its coupler in series with the inner node, so
+    the inner node's C follows from the finger's, and the unit's wiring adds
+    inner, whatever its size, beside the fingers' own. The loss of the inner
+    node is kept and seen through the coupler's new divider. A negative inner
+    takes off wiring that the families give each finger."""
+    c1, c5, g5 = np.asarray(finger, dtype=float)
+    if np.any(c1 >= coupling) or np.any(c5 >= coupling):
+        raise SizingError(f"a finger of C at or above its {coupling * 1e15:g} fF coupler")
+    curves = []
+    for c in (c1, c5):
+        own = coupling * c / (coupling - c)
+        loaded = own + inner / fingers
+        if np.any(loaded <= 0):
+            raise SizingError(f"an inner C of {inner * 1e15:.1f} fF leaves a unit of {fingers} fingers no C")
+        curves.append(fingers * coupling * loaded / (coupling + loaded))
+    own = coupling * c5 / (coupling - c5)
+    loss = g5 * ((coupling + own) / coupling) ** 2
+    curves.append(fingers * loss * (coupling / (coupling + own + inner / fingers)) ** 2)
+    return np.array(curves)
 
 
 @dataclasses.dataclass
 class Drawn:
     settings: str
-    entries: list
-    pairs: np.ndarray
-    percent: float
+    entries: list           # (L, tap, coupling, fingers) of each kind of unit
+    counts: np.ndarray      # units of each kind
+    percent: float          # worst slope deviation of the drawn bank
+    near: int               # single-finger entries near the relaxed mix
+    relaxed: float          # relaxed program over the whole units
     ratio: np.ndarray       # least of 1 and 5 GHz at each corner
     slope: np.ndarray       # worst of 1 and 5 GHz at each corner
     q_mid: np.ndarray
     cmid: float
+    junction: np.ndarray
+    area: float
 
 
-def near_mix(item):
-    """Entries of the bound's dictionary within NEIGHBOURS tap nodes of a unit that its mix uses."""
-    used = [entry for entry, weight in zip(item.entries, item.weights) if weight > 1e-3 * item.weights.max()]
+def near_mix(entries, weights):
+    """Entries within NEIGHBOURS tap nodes of a unit of the mix, at its L and any coupling."""
+    used = [entry for entry, weight in zip(entries, weights) if weight > 1e-3 * weights.max()]
     step = RAIL / SEGMENTS
-    return [index for index, (length, tap, coupling) in enumerate(item.entries)
-            if any(length == other[0] and coupling == other[2] and abs(tap - other[1]) <= NEIGHBOURS * step + 1e-9
-                   for other in used)]
+    return [index for index, (length, tap, _) in enumerate(entries)
+            if any(length == other[0] and abs(tap - other[1]) <= NEIGHBOURS * step + 1e-9 for other in used)]
 
 
-def drawn_bank(item, corner_list, tables, rows=None):
-    """The offset-biased bank to draw, sized by the mixed-integer program around the bound's mix."""
+def split(entries, counts):
+    """Units of the drawn bank and their couplings, from the count of each kind."""
+    units, couplings = [], []
+    for (length, tap, coupling, fingers), count in zip(entries, counts):
+        if fingers < 2 or fingers % 2 or fingers > 2 * UNIT_PAIRS:
+            raise SizingError(f"a unit of {fingers} fingers is not an even count up to {2 * UNIT_PAIRS}")
+        units += [Unit(int(fingers), length, tap)] * int(count)
+        couplings += [coupling] * int(count)
+    return units, couplings
+
+
+def drawn_bank(item, corner_list, tables, rows=None, parasitics=None):
+    """The offset-biased bank to draw, sized by the mixed-integer program over whole units.
+
+    The relaxed programs over the single fingers, on the locked corners and on
+    the corners and crossings, pick the taps and lengths whose neighbourhoods
+    the units come from, since the bound's own mix leans on long units that
+    the Q row forbids. Each unit carries the fixed inner
+    C less a share per finger, and the rest of what extraction added to the
+    extracted banks."""
     rows = rows or limits()
-    chosen = near_mix(item)
-    entries = [item.entries[index] for index in chosen]
-    units = [Unit(1, length, tap) for length, tap, _ in entries]
-    stack = np.array([[tables.curve("O", corner, unit, coupling) for corner in corner_list]
-                      for unit, (_, _, coupling) in zip(units, entries)])
-    curves = stack[:, :, :2, :].reshape(len(entries), 2 * len(corner_list), -1)
+    parasitics = parasitics or unit_parasitics()
     middle = len(measure.GRID) // 2
     omega = 2 * math.pi * FREQUENCIES[1]
-    weights = item.weights[chosen]
-    share = (weights @ stack[:, :, 1, middle]) / (weights @ stack[:, 0, 1, middle])
+    picked = SETTINGS[item.settings](len(corner_list))
+
+    # Each unit's extracted rest, per corner and frequency
+    names = [EXTRACTED_AS.get(corner.name, corner.name) for corner in corner_list]
+    fixed = np.array([[parasitics.c1[name], parasitics.c5[name]] for name in names])
+    fixed_loss = np.array([parasitics.g5[name][middle] for name in names])
+
+    # Single fingers for the neighbourhood, under the drawn bank's rows
+    fingers = [Unit(1, length, tap) for length, tap, _ in item.entries]
+    stack = np.array([[tables.curve("O", corner, unit, coupling) for corner in corner_list]
+                      for unit, (_, _, coupling) in zip(fingers, item.entries)])
+    share = (item.weights @ stack[:, :, 1, middle]) / (item.weights @ stack[:, 0, 1, middle])
     capacitance = BANK_C * share
     budget = omega * capacitance / (Q_SPARE * rows["q_mid"][0]) - omega ** 2 * capacitance ** 2 * SERIES
-    bounds = program.Limits(ratio=max(rows["ratio_1g"][0], rows["ratio_5g"][0]) + RATIO_SPARE,
-                            target=BANK_C, band=BANK_BAND, pairs=UNIT_PAIRS, units=BANK_UNITS,
+    ratio = max(rows["ratio_1g"][0], rows["ratio_5g"][0]) + RATIO_SPARE
+    single = program.Limits(ratio=ratio, target=BANK_C, band=BANK_BAND, pairs=UNIT_PAIRS, units=BANK_UNITS,
                             conductance=stack[:, :, 2, middle].T, budget=budget)
-    picked = SETTINGS[item.settings](len(corner_list))
+    curves = stack[:, :, :2, :].reshape(len(fingers), 2 * len(corner_list), -1)
+    near = set()
+    for settings in NEIGHBOURHOODS:
+        try:
+            _, mix = program.relaxed(curves[:, SETTINGS[settings](len(corner_list)), :], SIGNS["O"], single)
+        except program.ProgramError as error:
+            raise SizingError(f"drawn offset-biased bank: {error}") from None
+        near.update(near_mix(item.entries, mix[:len(fingers)]))
+    near = [item.entries[index] for index in sorted(near)]
+
+    # Whole units of every size; a unit is one pair of half-curves, so that
+    # the program's pairs count units
+    entries = [(length, tap, coupling, size) for length, tap, coupling in near for size in SIZES]
+    whole = np.array([[unit_curves(tables.curve("O", corner, Unit(1, length, tap), coupling), coupling, size,
+                                   parasitics.fixed - parasitics.finger * size) for corner in corner_list]
+                      for length, tap, coupling, size in entries])
+    limits_of_units = program.Limits(ratio=ratio, target=BANK_C, band=BANK_BAND, pairs=1, units=BANK_UNITS,
+                                     conductance=whole[:, :, 2, middle].T / 2, budget=budget,
+                                     fixed=fixed.reshape(2 * len(corner_list), -1)[picked], fixed_loss=fixed_loss,
+                                     fixed_normal=float(fixed[0, 0, middle]))
+    halves = whole[:, :, :2, :].reshape(len(entries), 2 * len(corner_list), -1)[:, picked, :] / 2
     try:
-        percent, pairs = program.size(curves[:, picked, :], SIGNS["O"], bounds)
+        relaxed, _ = program.relaxed(halves, SIGNS["O"], limits_of_units, normal=whole[:, 0, 0, middle] / 2)
+        percent, counts, _, _ = program.size(halves, SIGNS["O"], limits_of_units, normal=whole[:, 0, 0, middle] / 2)
     except program.ProgramError as error:
         raise SizingError(f"drawn offset-biased bank: {error}") from None
-    fingers = 2 * pairs
-    total = np.einsum("e,ecfp->cfp", fingers, stack)
+
+    total = np.einsum("e,ecfp->cfp", counts, whole)
+    total[:, :2, :] += counts.sum() * fixed
+    total[:, 2, middle] += counts.sum() * fixed_loss
     grid = np.array(measure.GRID)
     ratio = np.minimum(measure.ratios(total[:, 0]), measure.ratios(total[:, 1]))
     slope = np.maximum(measure.slope_deviations(grid, total[:, 0]), measure.slope_deviations(grid, total[:, 1]))
     conductance = total[:, 2, middle] + omega ** 2 * total[:, 1, middle] ** 2 * SERIES
     q_mid = omega * total[:, 1, middle] / conductance
-    return Drawn(item.settings, entries, pairs, percent, ratio, slope, q_mid, float(total[0, 0, middle]))
+    bank, couplings = split(entries, counts)
+    junction = np.array([max(max(tables.junction(corner, Unit(1, unit.length, unit.tap), coupling)
+                                 for unit, coupling in zip(bank, couplings)),
+                             max(corner.tap(unit.tap) for unit in bank) - corner.vdd)
+                         for corner in corner_list])
+    return Drawn(item.settings, entries, counts, percent, len(near), relaxed, ratio, slope, q_mid,
+                 float(total[0, 0, middle]), junction, area_estimate(Candidate("O", tuple(bank)), couplings))
 
 
 def drawn_text(bank, corner_list):
-    lines = ["", f"# Offset-biased bank to draw, {SETTING_NAMES[bank.settings]}", "",
-             f"C at tt and 0.6 V {bank.cmid * 1e15:.1f} fF, program deviation {bank.percent:.1f} %.", "",
-             "| L (um) | Tap (V) | Coupling (fF per finger) | Fingers | Units |", "|---|---|---|---|---|"]
-    for (length, tap, coupling), pairs in zip(bank.entries, bank.pairs):
-        if pairs:
-            lines.append(f"| {length:g} | {tap:g} | {coupling * 1e15:g} | {2 * pairs} | {-(-pairs // UNIT_PAIRS)} |")
-    lines += ["", "| Corner | ratio | slope (%) | q_mid with wiring |", "|---|---|---|---|"]
-    for corner, ratio, slope, q_mid in zip(corner_list, bank.ratio, bank.slope, bank.q_mid):
-        lines.append(f"| {corner.name} | {ratio:.3f} | {slope:.1f} | {q_mid:.1f} |")
+    lines = ["", f"## Offset-biased bank to draw, {SETTING_NAMES[bank.settings]}", "",
+             f"C at tt and 0.6 V {bank.cmid * 1e15:.1f} fF, estimated area {bank.area:.0f} um2.",
+             f"Relaxed program {bank.relaxed:.1f} % over units near {bank.near} single-finger entries, "
+             f"drawn bank {bank.percent:.1f} %.", "",
+             "| L (um) | Tap (V) | Coupling (fF per finger) | Fingers per unit | Units |", "|---|---|---|---|---|"]
+    for (length, tap, coupling, fingers), count in zip(bank.entries, bank.counts):
+        if count:
+            lines.append(f"| {length:g} | {tap:g} | {coupling * 1e15:g} | {fingers} | {count} |")
+    lines += ["", "| Corner | ratio | slope (%) | q_mid with wiring | Junction (V) |", "|---|---|---|---|---|"]
+    for corner, ratio, slope, q_mid, junction in zip(corner_list, bank.ratio, bank.slope, bank.q_mid, bank.junction):
+        lines.append(f"| {corner.name} | {ratio:.3f} | {slope:.1f} | {q_mid:.1f} | {junction:.3f} |")
     return "\n".join(lines) + "\n"
+
+
+def offset_tables(corner_list, folder):
+    """Tables of every unit of arrangement O that the bound may use, with their junctions."""
+    families = [family for family in bound_families(corner_list) if family.arrangement == "O"]
+    results = run_all([(run_family, family, folder) for family in families]
+                      + [(run_junctions, family, folder) for family in families])
+    return fill(Tables(), families, families, results)
+
+
+# The three locked corners are extracted; each crossing takes the locked
+# corner of its process
+EXTRACTED_AS = {"slow_cold": "ss_hot", "fast_hot": "ff_cold"}
+
+
+@dataclasses.dataclass
+class Parasitics:
+    """What each drawn unit adds beyond its families, from one extracted bank."""
+    fixed: float            # F on each unit's inner node
+    finger: float           # F taken off that per finger
+    c1: dict                # corner: rest of the tank-side C at 1 GHz over the grid, F
+    c5: dict
+    g5: dict                # corner: rest of the G at 5 GHz over the grid, S
+    bank: str
+
+
+def unit_parasitics(path=EXTRACTION):
+    """Each unit's share of the extracted less predicted C and G of the last extracted bank."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path} is missing; make extraction writes it from the extracted [offset] bank")
+    try:
+        data = tomllib.loads(path.read_text())
+        units = int(data["units"])
+        fixed = float(data["fixed_ff"]) * 1e-15
+        finger = float(data["finger_ff"]) * 1e-15
+        found = {key: {} for key in ("c_1g_ff", "c_5g_ff", "g_5g_us")}
+        for corner in ("tt", "ss_hot", "ff_cold"):
+            for key, table in found.items():
+                values = np.array(data[corner][key], dtype=float)
+                if values.shape != (len(measure.GRID),) or not np.all(np.isfinite(values)):
+                    raise ValueError(f"[{corner}] {key} needs {len(measure.GRID)} numbers")
+                table[corner] = values
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    if units < 1 or not 0 <= fixed < 1e-12 or not 0 <= finger < 1e-13:
+        raise SizingError(f"{path}: needs at least 1 unit, a fixed inner C of 0 to 1000 fF and 0 to 100 fF per finger")
+    bank = f"{units} units"
+    return Parasitics(fixed, finger, {name: value * 1e-15 for name, value in found["c_1g_ff"].items()},
+                      {name: value * 1e-15 for name, value in found["c_5g_ff"].items()},
+                      {name: value * 1e-6 for name, value in found["g_5g_us"].items()}, bank)
+
+
+def offset_bank(corner_list, folder, rows=None, parasitics=None):
+    """Slope bounds of arrangement O over both sets of corners, and the bank to draw.
+
+    The bank is sized over the locked corners, where the slope rows are
+    judged."""
+    tables = offset_tables(corner_list, folder)
+    parasitics = parasitics or unit_parasitics()
+    entries, curves = dictionary("O", corner_list, tables, tables, COUPLINGS)
+    ratio = max((rows or limits())["ratio_1g"][0], (rows or limits())["ratio_5g"][0])
+    bounds = []
+    for settings in ("locked", "all"):
+        try:
+            percent, weights = program.bound(curves[:, SETTINGS[settings](len(corner_list)), :], SIGNS["O"], ratio)
+        except program.ProgramError as error:
+            raise SizingError(f"slope bound of arrangement O: {error}") from None
+        bounds.append(Bound("O", "", COUPLINGS, settings, entries, percent, weights))
+    return bounds, [drawn_bank(bounds[0], corner_list, tables, rows, parasitics)]
 
 
 SETTING_NAMES = {"all": "corners and crossings, 1 and 5 GHz", "locked": "locked corners, 1 and 5 GHz",
@@ -1225,6 +1385,25 @@ def bank_table(role, candidate):
     return lines
 
 
+def offset_table(bank):
+    """Record table of the drawn offset-biased bank, units by rising tap."""
+    units, couplings = split(bank.entries, bank.counts)
+    order = sorted(range(len(units)), key=lambda index: (units[index].tap, units[index].length,
+                                                         units[index].fingers, couplings[index]))
+    units, couplings = [units[index] for index in order], [couplings[index] for index in order]
+    sides = [round(cmim_side(coupling * unit.fingers), 2) for unit, coupling in zip(units, couplings)]
+    segments, width, length = FEED
+    return ["[offset]",
+            'arrangement = "O"',
+            "units       = " + toml_list([f"U{index + 1}" for index in range(len(units))], '"{}"'),
+            "fingers     = " + toml_list([unit.fingers for unit in units]),
+            "lengths     = " + toml_list([unit.length for unit in units]),
+            "taps        = " + toml_list([unit.tap for unit in units]),
+            "bodies      = " + toml_list([unit.tap for unit in units]),
+            "coupling    = [" + ", ".join(f"[{side:g}, {side:g}]" for side in sides) + "]",
+            f"feed        = {{segments = {segments}, width = {width:g}, length = {length:g}}}"]
+
+
 def predicted_tables(role, item, corner_list):
     lines = []
     for index, corner in enumerate(corner_list):
@@ -1253,6 +1432,8 @@ def record_text(study):
              ""]
     lines += bank_table("lin", study.chosen.candidate) + [""]
     lines += bank_table("rival", study.rival.candidate) + [""]
+    lines += ["# Offset-biased bank of the mixed-integer program, not drawn yet"]
+    lines += offset_table(study.banks[0]) + [""]
     lines += ["[ladder]",
               f"rail           = {RAIL:g}",
               f"segments       = {SEGMENTS}",
@@ -1269,6 +1450,19 @@ def record_text(study):
               f"area_lin_um2  = {area_estimate(study.chosen.candidate):.0f}"]
     lines += predicted_tables("lin", study.chosen, study.corners)
     lines += predicted_tables("rival", study.rival, study.corners)
+    bank = study.banks[0]
+    lines += ["", "[predicted.offset]",
+              f"bound_locked_pct     = {study.bounds[0].percent:.4g}",
+              f"bound_all_pct        = {study.bounds[1].percent:.4g}",
+              f"relaxed_pct          = {bank.relaxed:.4g}",
+              f"area_um2             = {bank.area:.0f}",
+              f"cmid_ff              = {bank.cmid * 1e15:.4g}"]
+    for index, corner in enumerate(study.corners):
+        lines += ["", f"[predicted.offset.{corner.name}]",
+                  f"{'ratio':<20} = {bank.ratio[index]:.4g}",
+                  f"{'slope_dev':<20} = {bank.slope[index]:.4g}",
+                  f"{'q_mid_5g':<20} = {bank.q_mid[index]:.4g}",
+                  f"{'junction':<20} = {bank.junction[index]:.4g}"]
     lines += ["", "[predicted.ladder_ua]"]
     lines += [f"{name:<8} = {value:.4g}" for name, value in study.ladder.items()]
     for role in ("lin", "rival"):
@@ -1314,6 +1508,11 @@ def report_text(study):
                 value = float(item.found[name][index])
                 values.append(f"{value * 1e15:.1f} fF" if name in ("cmid", "wiring_headroom") else f"{value:.3g}")
             lines.append(f"| {corner.name} | " + " | ".join(values) + " |")
+    lines += ["", "## Slope bound and drawn bank of arrangement O", "",
+              "| Settings | Bound (%) |", "|---|---|"]
+    lines += [f"| {SETTING_NAMES[item.settings]} | {item.percent:.1f} |" for item in study.bounds]
+    for bank in study.banks:
+        lines += drawn_text(bank, study.corners).splitlines()
     lines += ["", "## Island well in arrangement O", "",
               f"Six units of {UNIT_FINGERS} fingers at L = {UNIT_LENGTH} um, taps 0 to 0.6 V, "
               f"{COUPLINGS[1] * 1e15:g} fF of cmim per finger, at {study.corners[0].name}: ratio_1g "
@@ -1352,7 +1551,7 @@ def main(argv=None):
             tables = bound_tables(corner_list, folder / "families")
             found = slope_bounds(corner_list, tables)
             text = bound_text(found)
-            for settings in ("all", "locked"):
+            for settings in ("locked", "all"):
                 offset = next(item for item in found if item.arrangement == "O" and not item.without
                               and item.couplings == COUPLINGS and item.settings == settings)
                 text += drawn_text(drawn_bank(offset, corner_list, tables[""]), corner_list)

@@ -112,15 +112,30 @@ def limits(**changes):
 
 def test_drawn_bank_takes_the_known_mix_in_pairs():
     # Each bent curve gives 0.8 at mid-tune, so 9.6 needs three pairs of each
-    found, pairs = program.size(synthetic(), sign=1, limits=limits(target=9.6))
+    found, pairs, _, least = program.size(synthetic(), sign=1, limits=limits(target=9.6))
+    assert found < 1.0
+    assert least <= found + 1e-6
+    assert list(pairs) == [3, 3, 0]
+
+
+def test_drawn_bank_of_falling_curves_takes_the_known_mix():
+    found, pairs, _, _ = program.size(synthetic()[:, :, ::-1], sign=-1, limits=limits(target=9.6))
     assert found < 1.0
     assert list(pairs) == [3, 3, 0]
 
 
+def test_drawn_figure_is_the_measured_deviation_of_its_bank():
+    curves = synthetic()
+    found, pairs, _, least = program.size(curves, sign=1, limits=limits(target=9.6, units=1))
+    total = 2 * np.einsum("e,esp->sp", pairs, curves)
+    assert found == pytest.approx(max(measure.slope_deviation(GRID, row) for row in total), abs=1e-9)
+    assert least <= found
+
+
 def test_drawn_bank_keeps_to_the_unit_count():
     curves = np.array([settings(0.2 + GRID + 0.01 * index) for index in range(6)])
-    _, pairs = program.size(curves, sign=1, limits=limits(units=1, pairs=20))
-    assert np.count_nonzero(pairs) == 1
+    _, pairs, units, _ = program.size(curves, sign=1, limits=limits(units=1, pairs=20))
+    assert np.count_nonzero(pairs) == 1 and units.sum() == 1
 
 
 @pytest.mark.parametrize("ratio, feasible", [(2.01, True), (1.99, False)])
@@ -128,7 +143,7 @@ def test_drawn_bank_ratio_just_either_side_of_the_limit(ratio, feasible):
     curves = np.array([settings(line_of_ratio(ratio))])
     target = 2 * 4 * curves[0, 0, 10]
     if feasible:
-        _, pairs = program.size(curves, sign=1, limits=limits(target=target))
+        _, pairs, _, _ = program.size(curves, sign=1, limits=limits(target=target))
         assert pairs[0] == 4
     else:
         with pytest.raises(program.ProgramError, match="no drawn bank"):
@@ -140,3 +155,53 @@ def test_loss_budget_is_held():
     loss = np.array([[1.0, 1.0, 0.0]])
     with pytest.raises(program.ProgramError, match="no drawn bank"):
         program.size(curves, sign=1, limits=limits(conductance=loss * curves.max(), budget=[1.0 * curves.max()]))
+
+
+@pytest.mark.parametrize("fingers, feasible", [(12, True), (20, False)])
+def test_fixed_c_of_each_unit_counts_once_per_unit(fingers, feasible):
+    # A straight line of ratio 2.3 and a flat 3.3 on every unit: 12 fingers
+    # in one unit read 2.02, and 20 fingers need two units and read 1.97
+    curves = np.array([settings(line_of_ratio(2.3))])
+    fixed = np.full((2, len(GRID)), 3.3)
+    target = fingers * curves[0, 0, 10] + (1 if fingers <= 16 else 2) * 3.3
+    bounds = limits(target=target, fixed=fixed, fixed_normal=3.3)
+    if feasible:
+        _, pairs, units, _ = program.size(curves, sign=1, limits=bounds)
+        assert 2 * pairs[0] == fingers and units[0] == 1
+    else:
+        with pytest.raises(program.ProgramError, match="no drawn bank"):
+            program.size(curves, sign=1, limits=bounds)
+
+
+def test_fixed_loss_of_each_unit_is_held():
+    curves = synthetic()
+    bounds = limits(target=9.6, conductance=np.zeros((1, 3)), budget=[2.5], fixed_loss=[1.0])
+    _, _, units, _ = program.size(curves, sign=1, limits=bounds)
+    assert units.sum() <= 2
+
+
+class Stopped:
+    """What scipy's milp returns when HiGHS stops at its node limit."""
+    def __init__(self, x):
+        self.status, self.message, self.x = 1, "node limit", x
+
+
+def test_node_limit_without_a_bank_fails(monkeypatch):
+    monkeypatch.setattr(program, "milp", lambda *args, **kwargs: Stopped(None))
+    with pytest.raises(program.ProgramError, match="no drawn bank within"):
+        program.size(synthetic(), sign=1, limits=limits(target=9.6))
+
+
+def test_bank_that_breaks_its_rows_fails(monkeypatch):
+    monkeypatch.setattr(program, "milp", lambda *args, **kwargs: Stopped(np.zeros(7)))
+    with pytest.raises(program.ProgramError, match="breaks its own rows"):
+        program.size(synthetic(), sign=1, limits=limits(target=9.6))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda curves: curves[:, :, :20], "grid points"),
+    (lambda curves: np.where(np.arange(21) == 4, np.nan, curves), "not a positive number"),
+])
+def test_drawn_bank_of_garbled_curves_fails(damage, message):
+    with pytest.raises(program.ProgramError, match=message):
+        program.size(damage(synthetic()), sign=1, limits=limits(target=9.6))

@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tank import measure, sizing, spice
+from tank import measure, sizing, spice, varbank
 
 VSB   = np.array(sizing.VSB)
 KNOWN = dict(vth0=0.34, gamma=0.25, phi=0.80)
@@ -343,3 +344,47 @@ def test_dictionary_leaves_out_units_past_the_junction_limit(monkeypatch):
               if ff_cold.tap(sizing.node_volts(node)) + sizing.BODY_SHARE * sizing.SWING - 0.1 <= sizing.FORWARD)
     assert max(legal) == top
     assert curves.shape == (len(entries), 2 * len(corner_list), len(measure.GRID))
+
+
+# ----------------------------------------------------------------------------
+# Offset-biased bank to draw
+# ----------------------------------------------------------------------------
+
+STEP = sizing.RAIL / sizing.SEGMENTS
+
+
+def test_split_repeats_each_kind_of_unit_by_its_count():
+    entries = [(0.18, 0.072, 30e-15, 8), (0.5, 0.0, 120e-15, 16), (0.13, 0.24, 60e-15, 32)]
+    units, couplings = sizing.split(entries, [2, 1, 0])
+    assert [unit.fingers for unit in units] == [8, 8, 16]
+    assert couplings == [30e-15, 30e-15, 120e-15]
+
+
+@pytest.mark.parametrize("fingers", [7, 34])
+def test_split_of_a_unit_that_cannot_be_drawn_fails(fingers):
+    with pytest.raises(sizing.SizingError, match="not an even count"):
+        sizing.split([(0.18, 0.072, 30e-15, fingers)], [1])
+
+
+def test_near_mix_keeps_two_nodes_either_side_at_the_mix_length():
+    entries = [(0.18, node * STEP, coupling) for node in range(8) for coupling in (30e-15, 120e-15)]
+    entries.append((0.5, 3 * STEP, 30e-15))
+    weights = np.zeros(len(entries))
+    weights[2 * 3] = 1.0
+    picked = {(entries[index][1], entries[index][0]) for index in sizing.near_mix(entries, weights)}
+    assert picked == {(node * STEP, 0.18) for node in range(1, 6)}
+
+
+def test_offset_table_rises_and_reads_back(tmp_path, record):
+    entries = [(0.5, 0.0, 30e-15, 16), (0.18, 3 * STEP, 120e-15, 20), (0.18, STEP, 30e-15, 12)]
+    bank = sizing.Drawn("locked", entries, np.array([1, 2, 1]), 50.0, 3, 47.0, None, None, None, 0.0, None, 0.0)
+    text = "\n".join(sizing.offset_table(bank))
+    original = Path(sizing.RECORD).read_text()
+    start = original.index("[offset]")
+    end = original.index("[ladder]")
+    path = tmp_path / "varbank.toml"
+    path.write_text(original[:start] + text + "\n\n" + original[end:])
+    offset = varbank.read_record(path).offset
+    assert offset.taps == sorted(offset.taps)
+    assert offset.fingers == [16, 12, 20, 20]
+    assert offset.lengths == [0.5, 0.18, 0.18, 0.18]

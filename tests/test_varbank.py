@@ -490,3 +490,39 @@ def test_offset_probes_save_each_unit_s_source_drain_and_body(initial):
 @pytest.mark.parametrize("name", ["varbank_conv", "varpair"])
 def test_cells_without_biased_bodies_need_no_probes(record, name):
     assert varbank.probes(record, name) is None
+
+
+# ----------------------------------------------------------------------------
+# Offset-biased bank of the sizing
+# ----------------------------------------------------------------------------
+
+def test_sized_offset_bank_is_read_unit_by_unit(record):
+    offset = record.offset
+    assert offset.arrangement == "O"
+    assert len(offset.names) == len(offset.fingers) == len(offset.coupling) == len(offset.bodies)
+    assert offset.taps == sorted(offset.taps)
+
+
+def test_offset_table_in_arrangement_a_fails(tmp_path):
+    text = varbank.RECORD.read_text()
+    offset = text[text.index("[offset]"):text.index("[ladder]")]
+    body = "\n".join(line for line in offset.splitlines()
+                     if not line.startswith(("bodies", "coupling", "feed")))
+    path = tmp_path / "varbank.toml"
+    path.write_text(text.replace(offset, body.replace('arrangement = "O"', 'arrangement = "A"') + "\n\n", 1))
+    with pytest.raises(varbank.RecordError, match=r"\[offset\] must be arrangement O"):
+        varbank.read_record(path)
+
+
+def test_sized_offset_bank_draws_in_the_rival_s_place(tmp_path):
+    text = varbank.RECORD.read_text()
+    rival = text[text.index("[rival]"):text.index("[offset]")]
+    offset = text[text.index("[offset]"):text.index("[ladder]")]
+    path = tmp_path / "varbank.toml"
+    path.write_text(text.replace(rival, offset.replace("[offset]", "[rival]") + "\n", 1)
+                        .replace(offset, "", 1))
+    record = varbank.read_record(path)
+    layout, bank = varbank.layout_cell(record, "varbank_rival")
+    assert len(instances(layout, bank.sheet.cell, "cmim")) == len(record.rival.names)
+    found = devices(varbank.schematic(record, "varbank_rival"))
+    assert len([line for line in found if "sg13_lv_nmos" in line]) >= sum(record.rival.fingers)

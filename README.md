@@ -35,8 +35,9 @@ These commands serve the project.
 |---|---|
 | `make` | creates .venv on first use, draws every layout into build/gds and writes every schematic into cells/ |
 | `make test` | runs the pytest suites, the guard-ring check and the Vth-shift test, then `signoff run signoff/varbank.toml` |
-| `make sizing` | reruns the sizing study, rewrites design/varbank.toml and redraws the cells |
-| `make bound` | bounds the slope deviation of each arrangement by a linear program over unit curves and sizes an offset-biased bank by a mixed-integer program, into build/sizing/bound.md |
+| `make sizing` | reruns the sizing study and sizes the offset-biased bank by a mixed-integer program over whole units, rewrites design/varbank.toml and redraws the cells |
+| `make bound` | bounds the slope deviation of each arrangement by a linear program over unit curves, with and without each parasitic, and sizes an offset-biased bank over both sets of corners, into build/sizing/bound.md |
+| `make extraction` | fits the unit model of the offset-biased banks to the extraction of varbank_rival and the banks of design/calibration.toml, rewrites design/offset_extraction.toml, and checks the model on the record's offset-biased bank |
 | `make vth-shift` | runs the sizing code's Vth-shift test alone |
 | `make typical` | rewrites C_typ in doc/varbank_lin.typ from the cv bench at tt |
 | `make datasheet` | writes the datasheet's C-V tables of every bank in both model forms and its Q tables to build/datasheet/tables.md |
@@ -56,7 +57,7 @@ under `$PDK_ROOT`.
 |---|---|
 | signoff | the project's sign-off: kit DRC, LVS with Magic and netgen, extraction, benches and faults |
 | ngspice, magic, netgen, klayout, openvaf | run by signoff and by later benches and views |
-| Python 3.11 or newer | the `tank` package, with klayout 0.30.12, numpy, psutil and pytest from pyproject.toml |
+| Python 3.11 or newer | the `tank` package, with klayout 0.30.12, numpy, scipy, psutil and pytest from pyproject.toml |
 | python3 with numpy | the benches' post scripts, which signoff starts as `python3` |
 
 Only a run of `signoff run signoff/varbank.toml` whose last line reads

@@ -428,19 +428,129 @@ simulated.
 ## 12 The bank to draw
 
 A mixed-integer program of tank/program.py sizes the offset-biased bank to
-draw from the units within two tap nodes of the bound's mix. It counts
-fingers in pairs for the two halves of each unit, at most 32 fingers in a
-unit and 8 units in the bank, and fixes C at tt, 1 GHz and 0.6 V to
-645 fF ± 2 %, the C of varbank_lin. It holds the ratio at 2.1, a margin of
-0.1 over the row for what extraction takes off, and q_mid at 16.5, 1.1 times
-the row, with 1.14 Ω of series wiring. That resistance is what the drawn
-varbank_rival adds, whose q bench reads 19.2 at tt where its families give
-35.1. The program then bisects on the slope deviation as the bound does.
+draw from whole units. Each kind of unit has one L, one tap, one coupling per
+finger and 4, 8, 12, 16, 24 or 32 fingers, and the program counts the units
+of each kind, at most 8 in the bank. The C-V of a unit comes from its
+finger's family through the unit model of section 13, so each unit carries
+its fixed inner wiring and its share of what extraction adds. The kinds come
+from two relaxed programs over single fingers, one on the locked corners and
+one on the corners and crossings. Each unit that either uses gives its L and
+every tap within two ladder nodes, with any coupling.
 
-The banks that it finds are far from the bound. Sized over the corners and
-crossings, the bank reads 358 % at slow_cold against the bound's 91.7 %.
-Sized over the locked corners it reads 935 % at ff_cold against 43.8 %. In
-both, q_mid stands at 16.6 at fast_hot, on the program's Q limit, so the Q
-row with the drawn wiring binds where the bound has no Q row. The record is
-therefore not rewritten from the program, and varbank_rival stays the bank
-of attempt 3. These figures come from the run of section 11.
+The program fixes C at tt, 1 GHz and 0.6 V to 645 fF ± 2 %, the C of
+varbank_lin, so that either bank fits one tank. It holds the ratio at 2.1 at
+both frequencies, a margin of 0.1 over the row for what the unit model may
+miss, and q_mid at 16.5, 1.1 times the row, at every corner and crossing. The
+Q row is a bound on the summed conductance. It takes 1.14 Ω of series wiring,
+what the drawn varbank_rival adds, whose q bench reads 19.2 at tt where its
+families give 35.1.
+
+The worst slope deviation over the settings is a ratio of linear forms in
+the unit counts. Each round therefore solves one mixed-integer program for
+the least excess of any central difference over the last round's deviation
+times its setting's slope, counted in the last bank's slopes. A bank with a
+negative excess beats the last one, and the rounds stop when none does, or
+after 8 rounds. Each program stops after 20000 branch-and-bound nodes, and
+its bank is checked against every row before it is taken. The first round
+starts from the relaxed program, whose unit counts may be fractions, so no
+drawn bank can come under the relaxed figure.
+
+`make sizing` runs the bound of arrangement O and this program on the locked
+corners, where the slope rows are judged, and writes the bank to the
+[offset] table of design/varbank.toml with its predicted figures. The table
+below gives the bank.
+
+| Unit | Fingers | L (µm) | Tap (V) | Coupling per finger (fF) |
+|---|---|---|---|---|
+| U1 | 16 | 0.40 | 0 | 30 |
+| U2 | 24 | 0.22 | 0.048 | 120 |
+| U3 | 32 | 0.18 | 0.144 | 120 |
+| U4 | 16 | 0.50 | 0.696 | 120 |
+
+The program predicts the figures of the table below. The relaxed program
+reaches 53.7 % on the same kinds, and the area estimate is 12539 µm².
+
+| Corner | ratio | Slope deviation (%) | q_mid with wiring | Junction (V) |
+|---|---|---|---|---|
+| tt | 2.165 | 82.2 | 17.7 | 0.241 |
+| ss_hot | 2.118 | 48.7 | 16.3 | 0.235 |
+| ff_cold | 2.167 | 80.9 | 18.4 | 0.244 |
+| slow_cold | 2.129 | 102.4 | 17.3 | 0.235 |
+| fast_hot | 2.167 | 54.1 | 16.8 | 0.241 |
+
+The bank is not drawn as a cell yet. It stands 39 points above the bound of
+section 11 on the locked corners, and the fixed parasitics of its units cost
+most of that. The relaxed program spreads them over fractions of units, and
+with them it reaches 53.7 % against the bound's 43.8 %. The drawn
+varbank_rival reads 49.5 to 94.5 % over the locked corners in the cvrival
+bench, so the bank gains 12 points at its worst corner.
+
+The first form of the program counted finger pairs of single-finger curves
+near the bound's mix and bisected on feasibility programs. It found 358 % and
+935 %, since the bound's mix leans on L = 0.5 and 1.0 µm units that the Q row
+forbids, and a program that ran out of nodes counted as infeasible. Searched
+near the relaxed mix with a single program, it found 48.8 % on the locked
+corners. That bank of 94 fingers in eight units read a ratio_1g of 1.90 to
+1.92 after extraction against 2.10 to 2.13 predicted, which led to the unit
+model of section 13. It is kept in design/calibration.toml.
+
+The bank and its figures come from one run of `python -m tank.sizing study`
+on 2026-12-23 on the tree of the commit "Offset bank sized over whole units
+from a unit model fitted to extraction", with the unit model of section 13.
+The same run rewrote the lin and rival tables unchanged.
+
+## 13 Unit model from extraction
+
+The families give each finger one eighteenth of a unit's island, feeds and
+inner wiring. The extracted netlists show about 30 fF of wiring on each
+unit's inner node whatever its size, so the families read low on small
+units. The unit model puts a fixed C on the inner node of each unit, less a
+share per finger, behind the unit's coupler. A finger of the families is its
+coupler in series with its inner node, so the model finds the inner node's C
+from the finger's C and the coupler, adds the fixed part, and puts the
+coupler back in series. The loss of the inner node is kept and seen through
+the new divider.
+
+`make extraction` fits the model. It draws each bank of
+design/calibration.toml in the place of varbank_rival in a copy of the
+project under build/sizing/extraction, and runs signoff's extraction and
+cvrival bench on it and on the committed varbank_rival with `signoff sim`.
+It then picks the fixed C and the share per finger that leave the least
+squared C at 1 GHz over the grid and the locked corners. The C that the fit
+leaves is shared over every unit of both banks. The G is taken from the bank
+that left more of it per unit, so that the Q row errs on the safe side. The
+result goes to design/offset_extraction.toml. These runs are not sign-off
+runs.
+
+The fit gives 26 fF less 1.05 fF per finger. The share per finger matches the
+1.0 fF of source wiring that the families give each finger. The fit leaves
+both banks within 7 fF of their extracted C over the grid and corners. The
+G that it leaves is 220 to 235 µS on the bank of design/calibration.toml and
+within 40 µS on varbank_rival.
+
+`make extraction` then draws the [offset] bank of the record in the same way
+and compares it with the model, which never saw it. The table below gives
+both sets of figures.
+
+| Corner | ratio_1g | slope_dev_1g (%) | slope_dev_5g (%) | C at 0.6 V (fF) | q_mid_5g |
+|---|---|---|---|---|---|
+| tt, predicted | 2.165 | 76.2 | 82.2 | 633.8 | 17.5 |
+| tt, extracted | 2.176 | 77.5 | 82.6 | 628.8 | 18.1 |
+| ss_hot, predicted | 2.118 | 46.1 | 48.7 | 634.6 | 16.2 |
+| ss_hot, extracted | 2.129 | 46.3 | 48.7 | 629.7 | 16.7 |
+| ff_cold, predicted | 2.167 | 80.9 | 79.8 | 645.6 | 18.2 |
+| ff_cold, extracted | 2.178 | 81.6 | 79.2 | 640.3 | 18.7 |
+
+The model predicts the extracted bank within 0.011 in ratio, 1.3 points in
+slope deviation and 5 fF in C. Its Q reads 0.5 to 0.6 under the extracted
+one, as the safe-side G intends.
+
+The model rests on two banks. It is not yet checked on units longer than
+1.00 µm, on couplings other than 30 and 120 fF per finger, or at the
+crossings, which take the locked corner of their process. The loss that it
+leaves is not explained. The bank of design/calibration.toml, with L = 0.50
+and 1.00 µm units and 30 fF couplers, carries it, and varbank_rival does not.
+
+These figures come from one run of `make extraction` on 2026-12-23 on the
+tree of the commit "Offset bank sized over whole units from a unit model
+fitted to extraction".
