@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# extraction.py : extracted against predicted C of the offset bank
+# extraction.py : unit model of the offset banks from extraction
 # ----------------------------------------------------------------------------
 
 import argparse

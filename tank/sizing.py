@@ -1131,7 +1131,7 @@ class Drawn:
     entries: list           # (L, tap, coupling, fingers) of each kind of unit
     counts: np.ndarray      # units of each kind
     percent: float          # worst slope deviation of the drawn bank
-    near: int               # single-finger entries near the relaxed mix
+    near: int               # single-finger entries near the relaxed mixes
     relaxed: float          # relaxed program over the whole units
     ratio: np.ndarray       # least of 1 and 5 GHz at each corner
     slope: np.ndarray       # worst of 1 and 5 GHz at each corner
@@ -1166,9 +1166,8 @@ def drawn_bank(item, corner_list, tables, rows=None, parasitics=None):
     The relaxed programs over the single fingers, on the locked corners and on
     the corners and crossings, pick the taps and lengths whose neighbourhoods
     the units come from, since the bound's own mix leans on long units that
-    the Q row forbids. Each unit carries the fixed inner
-    C less a share per finger, and the rest of what extraction added to the
-    extracted banks."""
+    the Q row forbids. Each unit carries the fixed inner C less a share per
+    finger, and its share of what extraction added to the extracted banks."""
     rows = rows or limits()
     parasitics = parasitics or unit_parasitics()
     middle = len(measure.GRID) // 2
@@ -1264,20 +1263,19 @@ EXTRACTED_AS = {"slow_cold": "ss_hot", "fast_hot": "ff_cold"}
 
 @dataclasses.dataclass
 class Parasitics:
-    """What each drawn unit adds beyond its families, from one extracted bank."""
+    """What each drawn unit adds beyond its families, from the extracted banks."""
     fixed: float            # F on each unit's inner node
     finger: float           # F taken off that per finger
     c1: dict                # corner: rest of the tank-side C at 1 GHz over the grid, F
     c5: dict
     g5: dict                # corner: rest of the G at 5 GHz over the grid, S
-    bank: str
 
 
 def unit_parasitics(path=EXTRACTION):
-    """Each unit's share of the extracted less predicted C and G of the last extracted bank."""
+    """The unit model that make extraction fitted, and each unit's share of what it leaves."""
     path = Path(path)
     if not path.is_file():
-        raise SizingError(f"{path} is missing; make extraction writes it from the extracted [offset] bank")
+        raise SizingError(f"{path} is missing; make extraction writes it from the extracted calibration banks")
     try:
         data = tomllib.loads(path.read_text())
         units = int(data["units"])
@@ -1294,10 +1292,9 @@ def unit_parasitics(path=EXTRACTION):
         raise SizingError(f"{path}: {error}") from None
     if units < 1 or not 0 <= fixed < 1e-12 or not 0 <= finger < 1e-13:
         raise SizingError(f"{path}: needs at least 1 unit, a fixed inner C of 0 to 1000 fF and 0 to 100 fF per finger")
-    bank = f"{units} units"
     return Parasitics(fixed, finger, {name: value * 1e-15 for name, value in found["c_1g_ff"].items()},
                       {name: value * 1e-15 for name, value in found["c_5g_ff"].items()},
-                      {name: value * 1e-6 for name, value in found["g_5g_us"].items()}, bank)
+                      {name: value * 1e-6 for name, value in found["g_5g_us"].items()})
 
 
 def offset_bank(corner_list, folder, rows=None, parasitics=None):
@@ -1305,10 +1302,11 @@ def offset_bank(corner_list, folder, rows=None, parasitics=None):
 
     The bank is sized over the locked corners, where the slope rows are
     judged."""
+    rows = rows or limits()
     tables = offset_tables(corner_list, folder)
     parasitics = parasitics or unit_parasitics()
     entries, curves = dictionary("O", corner_list, tables, tables, COUPLINGS)
-    ratio = max((rows or limits())["ratio_1g"][0], (rows or limits())["ratio_5g"][0])
+    ratio = max(rows["ratio_1g"][0], rows["ratio_5g"][0])
     bounds = []
     for settings in ("locked", "all"):
         try:

@@ -478,7 +478,7 @@ reaches 53.7 % on the same kinds, and the area estimate is 12539 µm².
 | slow_cold | 2.129 | 102.4 | 17.3 | 0.235 |
 | fast_hot | 2.167 | 54.1 | 16.8 | 0.241 |
 
-The bank is not drawn as a cell yet. It stands 39 points above the bound of
+The bank is not drawn as a cell yet. It stands 38 points above the bound of
 section 11 on the locked corners, and the fixed parasitics of its units cost
 most of that. The relaxed program spreads them over fractions of units, and
 with them it reaches 53.7 % against the bound's 43.8 %. The drawn
@@ -524,9 +524,9 @@ runs.
 
 The fit gives 26 fF less 1.05 fF per finger. The share per finger matches the
 1.0 fF of source wiring that the families give each finger. The fit leaves
-both banks within 7 fF of their extracted C over the grid and corners. The
+both banks within 7.3 fF of their extracted C over the grid and corners. The
 G that it leaves is 220 to 235 µS on the bank of design/calibration.toml and
-within 40 µS on varbank_rival.
+within 41 µS on varbank_rival.
 
 `make extraction` then draws the [offset] bank of the record in the same way
 and compares it with the model, which never saw it. The table below gives
@@ -542,7 +542,7 @@ both sets of figures.
 | ff_cold, extracted | 2.178 | 81.6 | 79.2 | 640.3 | 18.7 |
 
 The model predicts the extracted bank within 0.011 in ratio, 1.3 points in
-slope deviation and 5 fF in C. Its Q reads 0.5 to 0.6 under the extracted
+slope deviation and 5.3 fF in C. Its Q reads 0.5 to 0.6 under the extracted
 one, as the safe-side G intends.
 
 The model rests on two banks. It is not yet checked on units longer than
