@@ -151,7 +151,7 @@ def per_finger(unit_fingers, side):
 def bank_of(units):
     """Units and per-finger couplings of a record's offset-biased bank."""
     if units is None or units.arrangement != "O":
-        raise ExtractionError("the record holds no [offset] bank in arrangement O")
+        raise ExtractionError("no offset-biased bank in arrangement O to compare")
     bank = [sizing.Unit(fingers, length, tap) for fingers, length, tap in zip(units.fingers, units.lengths, units.taps)]
     couplings = [per_finger(fingers, side) for fingers, (side, _) in zip(units.fingers, units.coupling)]
     return bank, couplings

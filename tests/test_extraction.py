@@ -42,6 +42,34 @@ def test_missing_raw_file_fails(tmp_path):
         extraction.read_raw(tmp_path / "cv.raw")
 
 
+class Finished:
+    def __init__(self, returncode):
+        self.returncode, self.stdout, self.stderr = returncode, "row rival_ratio_1g, not measured\n", ""
+
+
+def test_signoff_run_that_fails_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(extraction.subprocess, "run", lambda *args, **kwargs: Finished(1))
+    with pytest.raises(extraction.ExtractionError, match="exited with 1"):
+        extraction.simulate(tmp_path, tmp_path / "out")
+
+
+def test_missing_signoff_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(extraction.ExtractionError, match="not on PATH"):
+        extraction.simulate(tmp_path, tmp_path / "out")
+
+
+def test_signoff_run_without_its_raw_files_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(extraction.subprocess, "run", lambda *args, **kwargs: Finished(0))
+    with pytest.raises(extraction.ExtractionError, match="cv.raw"):
+        extraction.simulate(tmp_path, tmp_path / "out")
+
+
+def test_bank_of_a_body_biased_table_fails(record):
+    with pytest.raises(extraction.ExtractionError, match="arrangement O"):
+        extraction.bank_of(record.lin)
+
+
 # ----------------------------------------------------------------------------
 # Record
 # ----------------------------------------------------------------------------
