@@ -494,6 +494,12 @@ corners. That bank of 94 fingers in eight units read a ratio_1g of 1.90 to
 1.92 after extraction against 2.10 to 2.13 predicted, which led to the unit
 model of section 13. It is kept in design/calibration.toml.
 
+`make bound` also sizes the bank over the corners and crossings. That run
+moves U4 to 0.72 V and reads 97.3 % at its worst setting, slow_cold, where
+the record's bank reads 102.4 %, and 88.9 % at tt against 82.2 %. The record
+keeps the bank of the locked corners. The `make bound` run was made on
+2026-12-23 on the same tree and took 39 min beside other runs.
+
 The bank and its figures come from one run of `python -m tank.sizing study`
 on 2026-12-23 on the tree of the commit "Offset bank sized over whole units
 from a unit model fitted to extraction", with the unit model of section 13.
