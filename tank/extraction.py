@@ -109,32 +109,17 @@ def simulate(root, output):
 # ----------------------------------------------------------------------------
 
 def read_raw(path, names=("tune", "c_1g", "c_5g", "g_5g")):
-    """{name: values} of an ASCII raw file of one plot; a missing or short vector fails."""
-    path = Path(path)
+    """{name: values} of the cv bench's raw file on the tuning grid; a missing vector or grid fails."""
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ExtractionError(f"{path}: {error}") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        order = [lines[start + index].split()[1] for index in range(count)]
-        numbers = [float(item) for line in lines[lines.index("Values:") + 1:] for item in line.split()]
-    except (StopIteration, ValueError, IndexError):
-        raise ExtractionError(f"{path} is not an ASCII raw file") from None
-
-    # Each point is its index followed by one value per variable
-    if len(numbers) != points * (count + 1):
-        raise ExtractionError(f"{path} holds {len(numbers)} numbers, not {points} points of {count} variables")
-    table = np.array(numbers).reshape(points, count + 1)[:, 1:]
-    missing = [name for name in names if name not in order]
+        found = measure.read_raw(path)
+    except measure.MeasureError as error:
+        raise ExtractionError(str(error)) from None
+    missing = [name for name in names if name not in found]
     if missing:
         raise ExtractionError(f"{path} has no {', '.join(missing)}")
-    found = {name: table[:, order.index(name)] for name in names}
-    if points != len(measure.GRID) or not np.allclose(found["tune"], measure.GRID, atol=1e-9):
+    if found["tune"].size != len(measure.GRID) or not np.allclose(found["tune"], measure.GRID, atol=1e-9):
         raise ExtractionError(f"{path} is not on the {len(measure.GRID)}-point tuning grid")
-    return found
+    return {name: found[name] for name in names}
 
 
 def per_finger(unit_fingers, side):

@@ -87,22 +87,33 @@ def bound(curves, sign, ratio=2.0, normal=None):
     if np.any(normal <= 0):
         raise ProgramError("every entry needs a positive share of the normal sum")
     curves = curves / normal[:, np.newaxis, np.newaxis]
+    percent, weights = bisect(lambda deviation: feasible(curves, deviation, ratio, sign, np.ones(len(normal))),
+                              f"no mix holds the ratio at {ratio:g}")
+    return percent, weights / normal
+
+
+def bisect(solve, refusal):
+    """Least deviation in percent at which solve finds a mix, and that mix, by STEPS bisection steps.
+
+    solve takes a deviation as a fraction of the slope and returns a mix or
+    None. Doubles from 1 up to CEILING first; refusal starts the error when
+    no deviation there is feasible."""
     high = 1.0
-    weights = feasible(curves, high, ratio, sign, np.ones(len(normal)))
-    while weights is None:
+    found = solve(high)
+    while found is None:
         high *= 2
         if high > CEILING:
-            raise ProgramError(f"no mix holds the ratio at {ratio:g} with any slope deviation up to {100 * CEILING:g} %")
-        weights = feasible(curves, high, ratio, sign, np.ones(len(normal)))
+            raise ProgramError(f"{refusal} with any slope deviation up to {100 * CEILING:g} %")
+        found = solve(high)
     low = 0.0
     for _ in range(STEPS):
         middle = (low + high) / 2
-        found = feasible(curves, middle, ratio, sign, np.ones(len(normal)))
-        if found is None:
+        trial = solve(middle)
+        if trial is None:
             low = middle
         else:
-            high, weights = middle, found
-    return 100 * high, weights / normal
+            high, found = middle, trial
+    return 100 * high, found
 
 
 def flattest(dictionaries, sign, ratio=2.0):
@@ -215,22 +226,7 @@ def continuous(curves, limits, normal, sign):
             raise ProgramError(f"HiGHS stopped with status {result.status}: {result.message}")
         return result.x
 
-    high = 1.0
-    found = feasible(high)
-    while found is None:
-        high *= 2
-        if high > CEILING:
-            raise ProgramError(f"no drawn bank holds its limits with any slope deviation up to {100 * CEILING:g} %")
-        found = feasible(high)
-    low = 0.0
-    for _ in range(STEPS):
-        middle = (low + high) / 2
-        trial = feasible(middle)
-        if trial is None:
-            low = middle
-        else:
-            high, found = middle, trial
-    return 100 * high, found
+    return bisect(feasible, "no drawn bank holds its limits")
 
 
 def deviation(curves, limits, pairs, units):

@@ -2,37 +2,55 @@
 # test_extraction.py : extracted against predicted offset banks
 # ----------------------------------------------------------------------------
 
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from tank import extraction, measure, sizing, varbank
 
-FIXTURE = Path(__file__).resolve().parent / "fixtures" / "cvrival.tt.raw"
-GRID    = np.array(measure.GRID)
+GRID = np.array(measure.GRID)
+
+
+def raw_text():
+    """An ASCII raw file as the cv bench writes it, of a rising C and a flat G."""
+    lines = ["Title: Constant values", "Plotname: constants", "Flags: real", "No. Variables: 5",
+             f"No. Points: {GRID.size}", "Variables:", "\t0\tyes\tnotype dims=1", "\t1\ttune\tnotype",
+             "\t2\tc_1g\tnotype", "\t3\tc_5g\tnotype", "\t4\tg_5g\tnotype", "Values:"]
+    for point, volts in enumerate(GRID):
+        c = 5e-13 * (1 + volts)
+        lines += [f" {point}\t{1.0 if point == 0 else 0.0:.15e}"]
+        lines += [f"\t{value:.15e}" for value in (volts, c, 0.96 * c, 7e-4)]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def raw(tmp_path):
+    path = tmp_path / "cv.raw"
+    path.write_text(raw_text())
+    return path
 
 
 # ----------------------------------------------------------------------------
 # Raw files
 # ----------------------------------------------------------------------------
 
-def test_raw_file_of_the_cv_bench_is_read():
-    found = extraction.read_raw(FIXTURE)
+def test_raw_file_of_the_cv_bench_is_read(raw):
+    found = extraction.read_raw(raw)
     assert np.allclose(found["tune"], GRID)
-    assert 4e-13 < found["c_1g"][0] < found["c_1g"][-1] < 2e-12
-    assert np.all(found["g_5g"] > 0)
+    assert found["c_1g"][0] == pytest.approx(5.5e-13) and found["c_1g"][-1] == pytest.approx(1.05e-12)
+    assert np.allclose(found["g_5g"], 7e-4)
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda text: text.rsplit("\n", 6)[0] + "\n", "holds"),
+    (lambda text: text.rsplit("\n", 6)[0] + "\n", "fields where"),
     (lambda text: text.replace("g_5g", "q_5g"), "has no g_5g"),
-    (lambda text: text.replace("No. Points:", "Points:"), "not an ASCII raw file"),
+    (lambda text: text.replace("No. Points:", "Points:"), "not an ngspice ASCII raw file"),
     (lambda text: text.replace("1.000000000000000e-01", "1.200000000000000e-01", 1), "tuning grid"),
 ])
 def test_garbled_raw_file_fails(tmp_path, damage, message):
     path = tmp_path / "cv.raw"
-    path.write_text(damage(FIXTURE.read_text()))
+    path.write_text(damage(raw_text()))
     with pytest.raises(extraction.ExtractionError, match=message):
         extraction.read_raw(path)
 

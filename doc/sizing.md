@@ -442,8 +442,9 @@ varbank_lin, so that either bank fits one tank. It holds the ratio at 2.1 at
 both frequencies, a margin of 0.1 over the row for what the unit model may
 miss, and q_mid at 16.5, 1.1 times the row, at every corner and crossing. The
 Q row is a bound on the summed conductance. It takes 1.14 Ω of series wiring,
-what the drawn varbank_rival adds, whose q bench reads 19.2 at tt where its
-families give 35.1.
+what the drawn varbank_rival adds. Its qrival bench reads 19.2 at tt, in the
+clean-clone run that gives its cvrival figures below, where its families
+give 35.1 (section 5).
 
 The worst slope deviation over the settings is a ratio of linear forms in
 the unit counts. Each round therefore solves one mixed-integer program for
@@ -483,16 +484,21 @@ section 11 on the locked corners, and the fixed parasitics of its units cost
 most of that. The relaxed program spreads them over fractions of units, and
 with them it reaches 53.7 % against the bound's 43.8 %. The drawn
 varbank_rival reads 49.5 to 94.5 % over the locked corners in the cvrival
-bench, so the bank gains 12 points at its worst corner.
+bench of `bash .ci/run` on a fresh clone of the commit "Sizing
+study names the bank that make bound sizes over corners and crossings", so
+the bank gains 12 points at its worst corner.
 
 The first form of the program counted finger pairs of single-finger curves
 near the bound's mix and bisected on feasibility programs. It found 358 % and
-935 %, since the bound's mix leans on L = 0.5 and 1.0 µm units that the Q row
-forbids, and a program that ran out of nodes counted as infeasible. Searched
-near the relaxed mix with a single program, it found 48.8 % on the locked
-corners. That bank of 94 fingers in eight units read a ratio_1g of 1.90 to
-1.92 after extraction against 2.10 to 2.13 predicted, which led to the unit
-model of section 13. It is kept in design/calibration.toml.
+935 % in the run of section 11, since the bound's mix leans on L = 0.5 and
+1.0 µm units that the Q row forbids, and a program that ran out of nodes
+counted as infeasible. Searched near the relaxed mix with a single program,
+it found 48.8 % on the locked corners in a run of 2026-12-23 on an
+uncommitted working tree. That bank of 94 fingers in eight units read a
+ratio_1g of 1.90 to 1.92 against 2.10 to 2.13 predicted, in `signoff sim
+signoff/varbank.toml cvrival qrival` on the same day on a copy of the
+project with that bank in the place of varbank_rival. This led to the unit
+model of section 13. The bank is kept in design/calibration.toml.
 
 `make bound` also sizes the bank over the corners and crossings. That run
 moves U4 to 0.72 V and reads 97.3 % at its worst setting, slow_cold, where
@@ -508,9 +514,10 @@ The same run rewrote the lin and rival tables unchanged.
 ## 13 Unit model from extraction
 
 The families give each finger one eighteenth of a unit's island, feeds and
-inner wiring. The extracted netlists show about 30 fF of wiring on each
-unit's inner node whatever its size, so the families read low on small
-units. The unit model puts a fixed C on the inner node of each unit, less a
+inner wiring. A scratch script, not kept, summed the capacitance on each
+inner net of the extracted netlists of both banks of the `make extraction`
+run below. It found 31 to 74 fF per inner node, about 30 fF of it whatever
+the unit's size, so the families read low on small units. The unit model puts a fixed C on the inner node of each unit, less a
 share per finger, behind the unit's coupler. A finger of the families is its
 coupler in series with its inner node, so the model finds the inner node's C
 from the finger's C and the coupler, adds the fixed part, and puts the
