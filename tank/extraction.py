@@ -17,7 +17,7 @@ from . import measure, sizing, varbank
 ROOT    = sizing.ROOT
 FOLDER  = sizing.BUILD / "extraction"
 CONFIG  = "signoff/varbank.toml"
-BENCH   = "cvrival"
+BENCHES = {"lin": "cv", "rival": "cvrival"}
 CORNERS = ("tt", "ss_hot", "ff_cold")
 SNAP    = 0.01          # largest share off a study coupling
 FIXED   = np.arange(0.0, 100.5, 0.5) * 1e-15   # fixed inner C of a unit tried in the fit, F
@@ -46,11 +46,19 @@ def block(text, name):
     return text[start:min(following) + 1]
 
 
-def swapped(text, table=None):
-    """Record text with the given table, or the [offset] bank, in the place of [rival], and no [offset] table."""
-    offset = block(text, "offset")
-    table = table or offset.replace("[offset]", "[rival]", 1)
-    return text.replace(offset, "", 1).replace(block(text, "rival"), table.rstrip("\n") + "\n\n", 1)
+def offset_role(record):
+    """The role, lin or rival, of the record's offset-biased bank."""
+    roles = [role for role in BENCHES if getattr(record, role).arrangement == "O"]
+    if len(roles) != 1:
+        raise ExtractionError(f"the record holds {len(roles)} offset-biased banks in arrangement O, not one")
+    return roles[0]
+
+
+def swapped(text, role, table):
+    """Record text with the given table in the place of the [lin] or [rival] table."""
+    if role not in BENCHES:
+        raise ExtractionError(f"a calibration bank takes the place of lin or rival, not {role!r}")
+    return text.replace(block(text, role), table.replace("[rival]", f"[{role}]", 1).rstrip("\n") + "\n\n", 1)
 
 
 def calibration_tables(path=CALIBRATION):
@@ -72,8 +80,8 @@ def calibration_tables(path=CALIBRATION):
     return tables
 
 
-def stage(folder, table=None):
-    """A copy of the project whose varbank_rival is the given table or the [offset] bank, drawn."""
+def stage(folder, role, table):
+    """A copy of the project whose bank of the given role is the given table, drawn."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     for name in COPIED:
@@ -83,16 +91,16 @@ def stage(folder, table=None):
         else:
             shutil.copy2(source, folder / name)
     record = folder / "design" / "varbank.toml"
-    record.write_text(swapped(record.read_text(), table))
+    record.write_text(swapped(record.read_text(), role, table))
     if varbank.main(["--record", str(record), "--gds", str(folder / "build" / "gds"),
                      "--cells", str(folder / "cells"), *varbank.CELLS]) != 0:
         raise ExtractionError(f"the bank of {record} could not be drawn")
-    return varbank.read_record(record).rival
+    return getattr(varbank.read_record(record), role)
 
 
-def simulate(root, output):
-    """Runs signoff's extraction and cv bench of varbank_rival in a project tree whose layouts are drawn."""
-    command = ["signoff", "sim", CONFIG, BENCH, "--out", str(output), "-j", str(sizing.jobs())]
+def simulate(root, output, bench):
+    """Runs signoff's extraction and a cv bench in a project tree whose layouts are drawn."""
+    command = ["signoff", "sim", CONFIG, bench, "--out", str(output), "-j", str(sizing.jobs())]
     try:
         run = subprocess.run(command, cwd=root, capture_output=True, text=True)
     except FileNotFoundError:
@@ -101,7 +109,7 @@ def simulate(root, output):
     (Path(output) / "simulated.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise ExtractionError(f"{' '.join(command)} exited with {run.returncode}:\n{run.stdout}{run.stderr}")
-    return {corner: read_raw(Path(output) / "spec" / BENCH / corner / "cv.raw") for corner in CORNERS}
+    return {corner: read_raw(Path(output) / "spec" / bench / corner / "cv.raw") for corner in CORNERS}
 
 
 # ----------------------------------------------------------------------------
@@ -251,39 +259,45 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         record = varbank.read_record()
+        role = offset_role(record)
+        bench = BENCHES[role]
         corner_list = [corner for corner in sizing.study_corners() if corner.name in CORNERS]
         tables = sizing.offset_tables(corner_list, sizing.BUILD / "families")
 
-        # Fit on varbank_rival and the calibration banks
-        banks = [(*bank_of(record.rival), simulate(ROOT, FOLDER / "rival"))]
+        # Fit on the calibration banks, each drawn in the offset-biased bank's place
+        banks, seen = [], []
         for name, table in calibration_tables().items():
-            units = stage(FOLDER / name, table)
-            banks.append((*bank_of(units), simulate(FOLDER / name, FOLDER / name / "build" / "simulated")))
+            units = stage(FOLDER / name, role, table)
+            seen.append((name, units))
+            banks.append((*bank_of(units), simulate(FOLDER / name, FOLDER / name / "build" / "simulated", bench)))
         fixed, finger, found = fit(banks, corner_list, tables)
         rest, count = shares(banks, found)
         Path(options.out).write_text(extraction_text(fixed, finger, rest, count))
 
-        # Check on the record's offset bank
-        stage(FOLDER / "offset")
-        held = check(*bank_of(record.offset), corner_list, sizing.unit_parasitics(options.out),
-                     simulate(FOLDER / "offset", FOLDER / "offset" / "build" / "simulated"), tables)
+        # Check on the record's own offset-biased bank, drawn in the project
+        own = getattr(record, role)
+        held = check(*bank_of(own), corner_list, sizing.unit_parasitics(options.out),
+                     simulate(ROOT, FOLDER / "record", bench), tables)
     except (ExtractionError, sizing.SizingError, varbank.RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     middle = len(measure.GRID) // 2
     print(f"inner C {fixed * 1e15:g} fF per unit less {finger * 1e15:g} fF per finger, wrote {options.out}")
-    for (bank, _, _), item in zip(banks, found):
+    for (name, _), item in zip(seen, found):
         for corner in CORNERS:
             c1, _, g5 = item[corner]
-            print(f"fitted, {len(bank)} units, {corner:<8} rest of C at 0.1, 0.6 and 1.1 V {1e15 * c1[0]:+.1f} "
+            print(f"fitted, {name:<6} {corner:<8} rest of C at 0.1, 0.6 and 1.1 V {1e15 * c1[0]:+.1f} "
                   f"{1e15 * c1[middle]:+.1f} {1e15 * c1[-1]:+.1f} fF, G at 0.6 V {1e6 * g5[middle]:+.1f} uS")
-    print("offset bank    corner   ratio_1g      slope_dev_1g  slope_dev_5g  C at 0.6 V (fF)  q_mid_5g")
-    for corner, (made, seen) in held.items():
+    twins = [name for name, units in seen if units == own]
+    if twins:
+        print(f"the record's bank is calibration bank [{twins[0]}], so the fit has seen it")
+    print(f"varbank_{role:<6} corner   ratio_1g      slope_dev_1g  slope_dev_5g  C at 0.6 V (fF)  q_mid_5g")
+    for corner, (made, found_here) in held.items():
         print(f"predicted      {corner:<8} {made[0]:<13.3f} {made[1]:<13.1f} {made[2]:<13.1f} "
               f"{1e15 * made[3]:<16.1f} {made[4]:.1f}")
-        print(f"extracted      {corner:<8} {seen[0]:<13.3f} {seen[1]:<13.1f} {seen[2]:<13.1f} "
-              f"{1e15 * seen[3]:<16.1f} {seen[4]:.1f}")
+        print(f"extracted      {corner:<8} {found_here[0]:<13.3f} {found_here[1]:<13.1f} {found_here[2]:<13.1f} "
+              f"{1e15 * found_here[3]:<16.1f} {found_here[4]:.1f}")
     return 0
 
 

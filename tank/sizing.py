@@ -935,26 +935,22 @@ def run_study(folder=BUILD):
     best, _ = search(space, judge_with(space))
     attempts.append(attempt("3O", best, tables, corner_list, rows))
 
+    # The body-biased bank is the best attempt in A or C
     body = min((item for item in attempts if item.candidate.arrangement in "AC"), key=lambda item: item.value)
-    offset = attempts[-1]
-    slopes = {"slope_1g", "slope_5g"}
-    if slopes & body.missed.keys() and not offset.missed:
-        chosen, rival = offset, body
-    else:
-        chosen, rival = body, offset
+    cases = fault_candidates(body.candidate)
+    extra = fault_families(cases.values(), corner_list)
+    more, _ = simulate_tables([], folder / "families", extra)
+    tables.families.update({key: {**tables.families.get(key, {}), **value} for key, value in more.families.items()})
+    tables.junctions.update({key: {**tables.junctions.get(key, {}), **value} for key, value in more.junctions.items()})
+    faults = {"body": {name: worsts(figures(case, tables, corner_list, rows), case) for name, case in cases.items()}}
 
-    faults = {}
-    for role, item in (("lin", chosen), ("rival", rival)):
-        cases = fault_candidates(item.candidate)
-        extra = fault_families(cases.values(), corner_list)
-        more, _ = simulate_tables([], folder / "families", extra)
-        tables.families.update({key: {**tables.families.get(key, {}), **value} for key, value in more.families.items()})
-        tables.junctions.update({key: {**tables.junctions.get(key, {}), **value} for key, value in more.junctions.items()})
-        faults[role] = {name: worsts(figures(case, tables, corner_list, rows), case)
-                        for name, case in cases.items()}
-
-    bounds, banks = offset_bank(corner_list, folder / "families", rows)
-    return Study(fits, sweeps, corner_list, attempts, chosen, rival, faults, ladder, rows, well, bounds, banks)
+    # The offset-biased bank is the one that the mixed-integer program draws
+    parasitics = unit_parasitics()
+    bounds, banks = offset_bank(corner_list, folder / "families", rows, parasitics)
+    units, couplings = drawn_units(banks[0])
+    offset_families = offset_tables(corner_list, folder / "families")
+    faults["offset"] = offset_faults(units, couplings, corner_list, folder / "families", offset_families, parasitics)
+    return Study(fits, sweeps, corner_list, attempts, body, faults, ladder, rows, well, bounds, banks)
 
 
 @dataclasses.dataclass
@@ -963,8 +959,7 @@ class Study:
     sweeps: dict
     corners: list
     attempts: list
-    chosen: Attempt
-    rival: Attempt
+    body: Attempt
     faults: dict
     ladder: dict
     rows: dict
@@ -1101,14 +1096,17 @@ SIZES       = (4, 8, 12, 16, 24, 32)   # fingers of one drawn unit
 NEIGHBOURHOODS = ("locked", "all")     # settings of the relaxed mixes that pick the units
 
 
-def unit_curves(finger, coupling, fingers, inner):
+def unit_curves(finger, coupling, fingers, inner, drawn=None):
     """C at 1 and 5 GHz and G at 5 GHz of a unit of the given fingers with a fixed C on its inner node.
 
     Each finger of a family is its coupler in series with the inner node, so
     the inner node's C follows from the finger's, and the unit's wiring adds
     inner, whatever its size, beside the fingers' own. The loss of the inner
     node is kept and seen through the coupler's new divider. A negative inner
-    takes off wiring that the families give each finger."""
+    takes off wiring that the families give each finger. drawn is the
+    coupler per finger of the unit where it differs from the family's, as on
+    a unit that keeps its cmim with fewer fingers."""
+    drawn = coupling if drawn is None else drawn
     c1, c5, g5 = np.asarray(finger, dtype=float)
     if np.any(c1 >= coupling) or np.any(c5 >= coupling):
         raise SizingError(f"a finger of C at or above its {coupling * 1e15:g} fF coupler")
@@ -1118,10 +1116,10 @@ def unit_curves(finger, coupling, fingers, inner):
         loaded = own + inner / fingers
         if np.any(loaded <= 0):
             raise SizingError(f"an inner C of {inner * 1e15:.1f} fF leaves a unit of {fingers} fingers no C")
-        curves.append(fingers * coupling * loaded / (coupling + loaded))
+        curves.append(fingers * drawn * loaded / (drawn + loaded))
     own = coupling * c5 / (coupling - c5)
     loss = g5 * ((coupling + own) / coupling) ** 2
-    curves.append(fingers * loss * (coupling / (coupling + own + inner / fingers)) ** 2)
+    curves.append(fingers * loss * (drawn / (drawn + own + inner / fingers)) ** 2)
     return np.array(curves)
 
 
@@ -1317,6 +1315,90 @@ def offset_bank(corner_list, folder, rows=None, parasitics=None):
     return bounds, [drawn_bank(bounds[0], corner_list, tables, rows, parasitics)]
 
 
+def offset_curves(units, couplings, corner_list, tables, parasitics, drawn=None):
+    """{corner: (C at 1 GHz, C at 5 GHz, G at 5 GHz)} of an offset-biased bank through the unit model.
+
+    Each unit carries its fixed inner C and its share of what extraction
+    adds, and G holds the series wiring. drawn gives each unit's coupler per
+    finger where it is not its family's."""
+    omega = 2 * math.pi * FREQUENCIES[1]
+    drawn = drawn or [None] * len(units)
+    found = {}
+    for corner in corner_list:
+        name = EXTRACTED_AS.get(corner.name, corner.name)
+        total = sum(unit_curves(tables.curve("O", corner, Unit(1, unit.length, unit.tap), coupling), coupling,
+                                unit.fingers, parasitics.fixed - parasitics.finger * unit.fingers, own)
+                    for unit, coupling, own in zip(units, couplings, drawn))
+        c1 = total[0] + len(units) * parasitics.c1[name]
+        c5 = total[1] + len(units) * parasitics.c5[name]
+        g5 = total[2] + len(units) * parasitics.g5[name] + omega ** 2 * c5 ** 2 * SERIES
+        found[corner.name] = (c1, c5, g5)
+    return found
+
+
+def offset_figures(curves):
+    """{figure: array over the corners} of offset_curves, C_typ at the first corner."""
+    grid = np.array(measure.GRID)
+    middle = len(measure.GRID) // 2
+    omega = 2 * math.pi * FREQUENCIES[1]
+    c1 = np.array([value[0] for value in curves.values()])
+    c5 = np.array([value[1] for value in curves.values()])
+    g5 = np.array([value[2] for value in curves.values()])
+    return dict(ratio_1g     = measure.ratios(c1),
+                ratio_5g     = measure.ratios(c5),
+                slope_dev_1g = measure.slope_deviations(grid, c1),
+                slope_dev_5g = measure.slope_deviations(grid, c5),
+                cmid         = c1[:, middle],
+                cmid_dev     = 100 * np.abs(c1[:, middle] / c1[0, middle] - 1),
+                q_mid_5g     = omega * c5[:, middle] / g5[:, middle])
+
+
+def offset_fault_cases(units, couplings):
+    """{fault: (units, drawn couplers)} of the drawn offset-biased bank with each slope fault.
+
+    A tap short joins two neighbouring taps of the ladder and stretches its
+    other steps. A halved unit keeps its cmim, so its coupler per finger
+    doubles."""
+    taps = [unit.tap for unit in units]
+    first = {}
+    for index, tap in enumerate(taps):
+        first.setdefault(tap, index)
+    distinct = sorted(first)
+    cases = {}
+    for low, high in zip(distinct, distinct[1:]):
+        moved = shorted_taps(taps, first[low], first[high])
+        cases[f"tap_short U{first[low] + 1}-U{first[high] + 1}"] = (
+            [dataclasses.replace(unit, tap=tap) for unit, tap in zip(units, moved)], None)
+    for index, unit in enumerate(units):
+        halved = max(2, 2 * round(unit.fingers / 4))
+        changed = list(units)
+        changed[index] = dataclasses.replace(unit, fingers=halved)
+        drawn = [None] * len(units)
+        drawn[index] = couplings[index] * unit.fingers / halved
+        cases[f"half_width U{index + 1}"] = (changed, drawn)
+    return cases
+
+
+def offset_faults(units, couplings, corner_list, folder, tables, parasitics):
+    """{fault: {figure: worst over the corners}} of the drawn offset-biased bank, with cmid_dev at tt."""
+    cases = offset_fault_cases(units, couplings)
+    wanted = {}
+    for moved, _ in cases.values():
+        for unit, coupling in zip(moved, couplings):
+            wanted.setdefault((unit.length, coupling), set()).add(round(unit.tap, 6))
+    families = [Family("O", corner, length, tuple(sorted(taps)), coupling)
+                for corner in corner_list for (length, coupling), taps in sorted(wanted.items())]
+    fill(tables, families, [], run_all([(run_family, family, folder) for family in families]))
+    clean = offset_figures(offset_curves(units, couplings, corner_list, tables, parasitics))
+    found = {}
+    for name, (moved, drawn) in cases.items():
+        figures_of = offset_figures(offset_curves(moved, couplings, corner_list, tables, parasitics, drawn))
+        found[name] = {"slope_1g": float(figures_of["slope_dev_1g"].max()),
+                       "slope_5g": float(figures_of["slope_dev_5g"].max()),
+                       "cmid_typical": float(100 * abs(figures_of["cmid"][0] / clean["cmid"][0] - 1))}
+    return found
+
+
 SETTING_NAMES = {"all": "corners and crossings, 1 and 5 GHz", "locked": "locked corners, 1 and 5 GHz",
                  "1g": "locked corners, 1 GHz"}
 
@@ -1356,9 +1438,9 @@ def ordered(candidate):
     return sorted(candidate.units, key=lambda unit: (unit.tap, unit.length, unit.fingers))
 
 
-def pair_unit(candidate):
-    """The commonest unit size of the bank, the larger on a tie."""
-    sizes = [(unit.fingers, unit.length) for unit in candidate.units]
+def pair_unit(sizes):
+    """The commonest (fingers, L) of a bank's units, the larger on a tie."""
+    sizes = list(sizes)
     return max(set(sizes), key=lambda size: (sizes.count(size), size))
 
 
@@ -1383,15 +1465,20 @@ def bank_table(role, candidate):
     return lines
 
 
-def offset_table(bank):
-    """Record table of the drawn offset-biased bank, units by rising tap."""
+def drawn_units(bank):
+    """Units of the drawn offset-biased bank and their couplings per finger, by rising tap."""
     units, couplings = split(bank.entries, bank.counts)
     order = sorted(range(len(units)), key=lambda index: (units[index].tap, units[index].length,
                                                          units[index].fingers, couplings[index]))
-    units, couplings = [units[index] for index in order], [couplings[index] for index in order]
+    return [units[index] for index in order], [couplings[index] for index in order]
+
+
+def offset_table(role, bank):
+    """Record table of the drawn offset-biased bank, units by rising tap."""
+    units, couplings = drawn_units(bank)
     sides = [round(cmim_side(coupling * unit.fingers), 2) for unit, coupling in zip(units, couplings)]
     segments, width, length = FEED
-    return ["[offset]",
+    return [f"[{role}]",
             'arrangement = "O"',
             "units       = " + toml_list([f"U{index + 1}" for index in range(len(units))], '"{}"'),
             "fingers     = " + toml_list([unit.fingers for unit in units]),
@@ -1415,9 +1502,48 @@ def predicted_tables(role, item, corner_list):
     return lines
 
 
-def record_text(study):
+def offset_predicted(role, bank, corner_list):
+    lines = []
+    for index, corner in enumerate(corner_list):
+        lines += ["", f"[predicted.{role}.{corner.name}]",
+                  f"{'ratio':<20} = {bank.ratio[index]:.4g}",
+                  f"{'slope_dev':<20} = {bank.slope[index]:.4g}",
+                  f"{'q_mid_5g':<20} = {bank.q_mid[index]:.4g}",
+                  f"{'junction':<20} = {bank.junction[index]:.4g}"]
+    return lines
+
+
+def fault_table(role, faults):
+    lines = ["", f"[predicted.faults.{role}]"]
+    for name, worst in faults.items():
+        key = name.replace(" ", "_").replace("-", "_")
+        lines.append(f"{key:<20} = {max(worst['slope_1g'], worst['slope_5g']):.4g}")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Choice of varbank_lin
+# ----------------------------------------------------------------------------
+
+# The bank that varbank_lin holds, "body" or "offset". make compare measures
+# both linearized banks on every row of varbank_lin; the flatter of those
+# that meet the other binding rows takes the place, and the other becomes
+# varbank_rival.
+CHOSEN = "body"
+
+
+def record_text(study, chosen=CHOSEN):
+    if chosen not in ("body", "offset"):
+        raise SizingError(f"varbank_lin is the body-biased or the offset-biased bank, not {chosen!r}")
     segments_width, segments_length = SEGMENT
-    fingers, length = pair_unit(study.chosen.candidate)
+    bank = study.banks[0]
+    units, _ = drawn_units(bank)
+    roles = {"body": "lin", "offset": "rival"} if chosen == "body" else {"body": "rival", "offset": "lin"}
+    if chosen == "body":
+        fingers, length = pair_unit((unit.fingers, unit.length) for unit in study.body.candidate.units)
+    else:
+        fingers, length = pair_unit((unit.fingers, unit.length) for unit in units)
+    tables = {"body": bank_table(roles["body"], study.body.candidate), "offset": offset_table(roles["offset"], bank)}
     lines = ["# Generated by tank.sizing from ngspice runs of sg13_lv_nmos (make sizing); edit the code, not this record.",
              "# ----------------------------------------------------------------------------",
              "# varbank.toml : sizing record of the varactor banks",
@@ -1428,10 +1554,8 @@ def record_text(study):
              "[unit]",
              f"finger_width = {FINGER_WIDTH:g}",
              ""]
-    lines += bank_table("lin", study.chosen.candidate) + [""]
-    lines += bank_table("rival", study.rival.candidate) + [""]
-    lines += ["# Offset-biased bank of the mixed-integer program, not drawn yet"]
-    lines += offset_table(study.banks[0]) + [""]
+    lines += tables["body" if chosen == "body" else "offset"] + [""]
+    lines += tables["offset" if chosen == "body" else "body"] + [""]
     lines += ["[ladder]",
               f"rail           = {RAIL:g}",
               f"segments       = {SEGMENTS}",
@@ -1443,31 +1567,22 @@ def record_text(study):
               f"fingers = {fingers}",
               f"length  = {length:g}"]
     lines += ["", "# Predicted figures, C_typ at tt", "", "[predicted]",
-              f'lin_attempt   = "{study.chosen.name}"',
-              f'rival_attempt = "{study.rival.name}"',
-              f"area_lin_um2  = {area_estimate(study.chosen.candidate):.0f}"]
-    lines += predicted_tables("lin", study.chosen, study.corners)
-    lines += predicted_tables("rival", study.rival, study.corners)
-    bank = study.banks[0]
-    lines += ["", "[predicted.offset]",
-              f"bound_locked_pct     = {study.bounds[0].percent:.4g}",
-              f"bound_all_pct        = {study.bounds[1].percent:.4g}",
-              f"relaxed_pct          = {bank.relaxed:.4g}",
-              f"area_um2             = {bank.area:.0f}",
-              f"cmid_ff              = {bank.cmid * 1e15:.4g}"]
-    for index, corner in enumerate(study.corners):
-        lines += ["", f"[predicted.offset.{corner.name}]",
-                  f"{'ratio':<20} = {bank.ratio[index]:.4g}",
-                  f"{'slope_dev':<20} = {bank.slope[index]:.4g}",
-                  f"{'q_mid_5g':<20} = {bank.q_mid[index]:.4g}",
-                  f"{'junction':<20} = {bank.junction[index]:.4g}"]
+              f'{roles["body"]}_attempt = "{study.body.name}"',
+              f'{roles["offset"]}_attempt = "4O"',
+              f"area_body_um2   = {area_estimate(study.body.candidate):.0f}",
+              f"area_offset_um2 = {bank.area:.0f}",
+              f"bound_locked_pct = {study.bounds[0].percent:.4g}",
+              f"bound_all_pct    = {study.bounds[1].percent:.4g}",
+              f"relaxed_pct      = {bank.relaxed:.4g}",
+              f"cmid_offset_ff   = {bank.cmid * 1e15:.4g}"]
+    predicted = {"body": predicted_tables(roles["body"], study.body, study.corners),
+                 "offset": offset_predicted(roles["offset"], bank, study.corners)}
+    lines += predicted["body" if chosen == "body" else "offset"]
+    lines += predicted["offset" if chosen == "body" else "body"]
     lines += ["", "[predicted.ladder_ua]"]
-    lines += [f"{name:<8} = {value:.4g}" for name, value in study.ladder.items()]
-    for role in ("lin", "rival"):
-        lines += ["", f"[predicted.faults.{role}]"]
-        for name, worst in study.faults[role].items():
-            key = name.replace(" ", "_").replace("-", "_")
-            lines.append(f"{key:<20} = {max(worst['slope_1g'], worst['slope_5g']):.4g}")
+    lines += [f"{name:<9} = {value:.4g}" for name, value in study.ladder.items()]
+    lines += fault_table(roles["body"], study.faults["body"])
+    lines += fault_table(roles["offset"], study.faults["offset"])
     return "\n".join(lines) + "\n"
 
 
@@ -1497,15 +1612,15 @@ def report_text(study):
                      f"{worst['slope_1g']:.0f} | {worst['slope_5g']:.0f} | {worst['cmid_corner']:.1f} | "
                      f"{worst['junction']:+.3f} | {worst['q_mid']:.1f} | {worst['area']:.0f} | "
                      f"{', '.join(sorted(item.missed)) or 'none'} |")
-    for role, item in (("varbank_lin", study.chosen), ("varbank_rival", study.rival)):
-        lines += ["", f"## {role}, attempt {item.name}", "", describe(item.candidate), "",
-                  "| Corner | " + " | ".join(FIGURES) + " |", "|---" * (len(FIGURES) + 1) + "|"]
-        for index, corner in enumerate(study.corners):
-            values = []
-            for name in FIGURES:
-                value = float(item.found[name][index])
-                values.append(f"{value * 1e15:.1f} fF" if name in ("cmid", "wiring_headroom") else f"{value:.3g}")
-            lines.append(f"| {corner.name} | " + " | ".join(values) + " |")
+    item = study.body
+    lines += ["", f"## Body-biased bank, attempt {item.name}", "", describe(item.candidate), "",
+              "| Corner | " + " | ".join(FIGURES) + " |", "|---" * (len(FIGURES) + 1) + "|"]
+    for index, corner in enumerate(study.corners):
+        values = []
+        for name in FIGURES:
+            value = float(item.found[name][index])
+            values.append(f"{value * 1e15:.1f} fF" if name in ("cmid", "wiring_headroom") else f"{value:.3g}")
+        lines.append(f"| {corner.name} | " + " | ".join(values) + " |")
     lines += ["", "## Slope bound and drawn bank of arrangement O", "",
               "| Settings | Bound (%) |", "|---|---|"]
     lines += [f"| {SETTING_NAMES[item.settings]} | {item.percent:.1f} |" for item in study.bounds]
@@ -1518,10 +1633,12 @@ def report_text(study):
               f"{study.well['fed']:.2f} with each body on its own feed."]
     lines += ["", "## Ladder current", "", "| Corner | i_ladder (uA) |", "|---|---|"]
     lines += [f"| {name} | {value:.2f} |" for name, value in study.ladder.items()]
-    for role in ("lin", "rival"):
-        lines += ["", f"## Faults on {role}", "", "| Fault | slope_1g % | slope_5g % |", "|---|---|---|"]
+    for role in ("body", "offset"):
+        lines += ["", f"## Faults on the {role}-biased bank", "",
+                  "| Fault | slope_1g % | slope_5g % | cmid at tt % |", "|---|---|---|---|"]
         for name, worst in study.faults[role].items():
-            lines.append(f"| {name} | {worst['slope_1g']:.1f} | {worst['slope_5g']:.1f} |")
+            cmid = f"{worst['cmid_typical']:.2f}" if "cmid_typical" in worst else ""
+            lines.append(f"| {name} | {worst['slope_1g']:.1f} | {worst['slope_5g']:.1f} | {cmid} |")
     return "\n".join(lines) + "\n"
 
 

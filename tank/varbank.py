@@ -96,7 +96,6 @@ class Record:
     rival: Units
     ladder: Ladder
     pair: Pair
-    offset: Units = None
 
     def nodes(self, volts):
         return [self.ladder.node(value) for value in volts]
@@ -236,10 +235,7 @@ def read_record(path=RECORD):
     if pair.length <= 0:
         raise RecordError(f"{path}: [pair] length must be positive, not {pair.length}")
 
-    offset = units_of("offset") if "offset" in data else None
-    if offset is not None and offset.arrangement != "O":
-        raise RecordError(f"{path}: [offset] must be arrangement O, not {offset.arrangement}")
-    return Record(status, finger_width, units_of("lin"), units_of("rival"), ladder, pair, offset)
+    return Record(status, finger_width, units_of("lin"), units_of("rival"), ladder, pair)
 
 
 # ----------------------------------------------------------------------------

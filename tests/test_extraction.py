@@ -2,6 +2,7 @@
 # test_extraction.py : extracted against predicted offset banks
 # ----------------------------------------------------------------------------
 
+import dataclasses
 
 import numpy as np
 import pytest
@@ -68,19 +69,19 @@ class Finished:
 def test_signoff_run_that_fails_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(extraction.subprocess, "run", lambda *args, **kwargs: Finished(1))
     with pytest.raises(extraction.ExtractionError, match="exited with 1"):
-        extraction.simulate(tmp_path, tmp_path / "out")
+        extraction.simulate(tmp_path, tmp_path / "out", "cvrival")
 
 
 def test_missing_signoff_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(extraction.ExtractionError, match="not on PATH"):
-        extraction.simulate(tmp_path, tmp_path / "out")
+        extraction.simulate(tmp_path, tmp_path / "out", "cvrival")
 
 
 def test_signoff_run_without_its_raw_files_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(extraction.subprocess, "run", lambda *args, **kwargs: Finished(0))
     with pytest.raises(extraction.ExtractionError, match="cv.raw"):
-        extraction.simulate(tmp_path, tmp_path / "out")
+        extraction.simulate(tmp_path, tmp_path / "out", "cvrival")
 
 
 def test_bank_of_a_body_biased_table_fails(record):
@@ -92,33 +93,33 @@ def test_bank_of_a_body_biased_table_fails(record):
 # Record
 # ----------------------------------------------------------------------------
 
-def test_offset_bank_takes_the_rival_s_place(tmp_path):
-    text = varbank.RECORD.read_text()
-    path = tmp_path / "varbank.toml"
-    path.write_text(extraction.swapped(text))
-    record = varbank.read_record(path)
-    original = varbank.read_record()
-    assert record.offset is None
-    assert record.rival.fingers == original.offset.fingers
-    assert record.rival.coupling == original.offset.coupling
-    assert record.lin == original.lin
+def test_offset_role_is_the_bank_in_arrangement_o(record):
+    role = extraction.offset_role(record)
+    assert getattr(record, role).arrangement == "O"
+    other = "lin" if role == "rival" else "rival"
+    assert getattr(record, other).arrangement == "A"
 
 
-def test_record_without_an_offset_bank_cannot_be_swapped():
-    text = varbank.RECORD.read_text()
-    start, end = text.index("[offset]"), text.index("[ladder]")
-    with pytest.raises(extraction.ExtractionError, match=r"no \[offset\] table"):
-        extraction.swapped(text[:start] + text[end:])
+def test_record_without_an_offset_bank_has_no_role(record):
+    with pytest.raises(extraction.ExtractionError, match="0 offset-biased banks"):
+        extraction.offset_role(dataclasses.replace(record, rival=record.lin))
 
 
-def test_calibration_bank_takes_the_rival_s_place(tmp_path):
+@pytest.mark.parametrize("role", ["lin", "rival"])
+def test_calibration_bank_takes_either_place(tmp_path, role):
     tables = extraction.calibration_tables()
-    assert list(tables) == ["pairs"]
+    assert list(tables) == ["pairs", "local", "first"]
     path = tmp_path / "varbank.toml"
-    path.write_text(extraction.swapped(varbank.RECORD.read_text(), tables["pairs"]))
+    path.write_text(extraction.swapped(varbank.RECORD.read_text(), role, tables["pairs"]))
     record = varbank.read_record(path)
-    assert record.rival.fingers == [16, 12, 24, 20, 8, 4, 6, 4]
-    assert record.offset is None
+    assert getattr(record, role).fingers == [16, 12, 24, 20, 8, 4, 6, 4]
+    other = "lin" if role == "rival" else "rival"
+    assert getattr(record, other) == getattr(varbank.read_record(), other)
+
+
+def test_calibration_bank_in_no_role_fails():
+    with pytest.raises(extraction.ExtractionError, match="lin or rival"):
+        extraction.swapped(varbank.RECORD.read_text(), "pair", extraction.calibration_tables()["pairs"])
 
 
 @pytest.mark.parametrize("text, message", [
@@ -132,9 +133,9 @@ def test_garbled_calibration_fails(tmp_path, text, message):
         extraction.calibration_tables(path)
 
 
-def test_cmim_of_the_rival_snaps_to_its_study_coupling(record):
-    fingers, (side, _) = record.rival.fingers[0], record.rival.coupling[0]
-    assert extraction.per_finger(fingers, side) == 120e-15
+@pytest.mark.parametrize("fingers, side, coupling", [(16, 17.84, 30e-15), (32, 50.54, 120e-15)])
+def test_cmim_snaps_to_its_study_coupling(fingers, side, coupling):
+    assert extraction.per_finger(fingers, side) == coupling
 
 
 def test_cmim_of_no_study_coupling_fails():

@@ -378,13 +378,13 @@ def test_near_mix_keeps_two_nodes_either_side_at_the_mix_length():
 def test_offset_table_rises_and_reads_back(tmp_path, record):
     entries = [(0.5, 0.0, 30e-15, 16), (0.18, 3 * STEP, 120e-15, 20), (0.18, STEP, 30e-15, 12)]
     bank = sizing.Drawn("locked", entries, np.array([1, 2, 1]), 50.0, 3, 47.0, None, None, None, 0.0, None, 0.0)
-    text = "\n".join(sizing.offset_table(bank))
+    text = "\n".join(sizing.offset_table("rival", bank))
     original = Path(sizing.RECORD).read_text()
-    start = original.index("[offset]")
+    start = original.index("[rival]")
     end = original.index("[ladder]")
     path = tmp_path / "varbank.toml"
     path.write_text(original[:start] + text + "\n\n" + original[end:])
-    offset = varbank.read_record(path).offset
+    offset = varbank.read_record(path).rival
     assert offset.taps == sorted(offset.taps)
     assert offset.fingers == [16, 12, 20, 20]
     assert offset.lengths == [0.5, 0.18, 0.18, 0.18]

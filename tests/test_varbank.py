@@ -435,10 +435,11 @@ def test_committed_well_include_is_the_record_s(record, banks, name):
 
 
 @pytest.mark.parametrize("name", ISOLATED)
-def test_one_diode_per_drawn_island(banks, name):
+def test_one_diode_per_drawn_island(record, banks, name):
     layout, bank = banks[name]
     found = diodes(name)
-    assert len(found) == len(island_areas(layout, bank.sheet.cell)) == 12
+    units = record.rival if name == "varbank_rival" else record.lin
+    assert len(found) == len(island_areas(layout, bank.sheet.cell)) == 2 * len(units.names) + 2
     assert all(words[2:4] == ["vdd", "dpwdnw"] for words in found)
 
     # Dummy islands sit on VSS, every other body starts at its tap
@@ -497,32 +498,15 @@ def test_cells_without_biased_bodies_need_no_probes(record, name):
 # ----------------------------------------------------------------------------
 
 def test_sized_offset_bank_is_read_unit_by_unit(record):
-    offset = record.offset
-    assert offset.arrangement == "O"
+    offset = record.rival if record.rival.arrangement == "O" else record.lin
     assert len(offset.names) == len(offset.fingers) == len(offset.coupling) == len(offset.bodies)
     assert offset.taps == sorted(offset.taps)
 
 
-def test_offset_table_in_arrangement_a_fails(tmp_path):
-    text = varbank.RECORD.read_text()
-    offset = text[text.index("[offset]"):text.index("[ladder]")]
-    body = "\n".join(line for line in offset.splitlines()
-                     if not line.startswith(("bodies", "coupling", "feed")))
-    path = tmp_path / "varbank.toml"
-    path.write_text(text.replace(offset, body.replace('arrangement = "O"', 'arrangement = "A"') + "\n\n", 1))
-    with pytest.raises(varbank.RecordError, match=r"\[offset\] must be arrangement O"):
-        varbank.read_record(path)
-
-
-def test_sized_offset_bank_draws_in_the_rival_s_place(tmp_path):
-    text = varbank.RECORD.read_text()
-    rival = text[text.index("[rival]"):text.index("[offset]")]
-    offset = text[text.index("[offset]"):text.index("[ladder]")]
-    path = tmp_path / "varbank.toml"
-    path.write_text(text.replace(rival, offset.replace("[offset]", "[rival]") + "\n", 1)
-                        .replace(offset, "", 1))
-    record = varbank.read_record(path)
-    layout, bank = varbank.layout_cell(record, "varbank_rival")
-    assert len(instances(layout, bank.sheet.cell, "cmim")) == len(record.rival.names)
-    found = devices(varbank.schematic(record, "varbank_rival"))
-    assert len([line for line in found if "sg13_lv_nmos" in line]) >= sum(record.rival.fingers)
+def test_sized_offset_bank_draws_one_cmim_per_unit(record):
+    name = "varbank_rival" if record.rival.arrangement == "O" else "varbank_lin"
+    offset = record.rival if name == "varbank_rival" else record.lin
+    layout, bank = varbank.layout_cell(record, name)
+    assert len(instances(layout, bank.sheet.cell, "cmim")) == len(offset.names)
+    found = devices(varbank.schematic(record, name))
+    assert len([line for line in found if "sg13_lv_nmos" in line]) >= sum(offset.fingers)
