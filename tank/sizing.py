@@ -1567,14 +1567,14 @@ def record_text(study, chosen=CHOSEN):
               f"fingers = {fingers}",
               f"length  = {length:g}"]
     lines += ["", "# Predicted figures, C_typ at tt", "", "[predicted]",
-              f'{roles["body"]}_attempt = "{study.body.name}"',
-              f'{roles["offset"]}_attempt = "4O"',
-              f"area_body_um2   = {area_estimate(study.body.candidate):.0f}",
-              f"area_offset_um2 = {bank.area:.0f}",
-              f"bound_locked_pct = {study.bounds[0].percent:.4g}",
-              f"bound_all_pct    = {study.bounds[1].percent:.4g}",
-              f"relaxed_pct      = {bank.relaxed:.4g}",
-              f"cmid_offset_ff   = {bank.cmid * 1e15:.4g}"]
+              f'{roles["body"] + "_attempt":<16} = "{study.body.name}"',
+              f'{roles["offset"] + "_attempt":<16} = "4O"',
+              f"{'area_body_um2':<16} = {area_estimate(study.body.candidate):.0f}",
+              f"{'area_offset_um2':<16} = {bank.area:.0f}",
+              f"{'bound_locked_pct':<16} = {study.bounds[0].percent:.4g}",
+              f"{'bound_all_pct':<16} = {study.bounds[1].percent:.4g}",
+              f"{'relaxed_pct':<16} = {bank.relaxed:.4g}",
+              f"{'cmid_offset_ff':<16} = {bank.cmid * 1e15:.4g}"]
     predicted = {"body": predicted_tables(roles["body"], study.body, study.corners),
                  "offset": offset_predicted(roles["offset"], bank, study.corners)}
     lines += predicted["body" if chosen == "body" else "offset"]
