@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# pushing.py : supply pushing figures of a linearized bank
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tank import bias  # noqa: E402
+
+if __name__ == "__main__":
+    sys.exit(bias.post("pushing", sys.argv[1:]))

@@ -1,0 +1,76 @@
+* pushing : supply pushing of varbank_lin at 0.6 V and 1 GHz
+* ----------------------------------------------------------------------------
+
+* Written by tank.compare from design/varbank.toml; edit tank/bias.py, not this deck.
+
+* Extraction leaves out the island wells
+.include $ROOT/cells/varbank_lin.wells.spice
+
+.csparam rail = {vdd}
+
+xdut   tank tune vdd 0 varbank_lin
+v_rail vdd  0    dc {vdd}
+v_tank tank 0    dc {vreg} ac 1
+v_tune tune 0    dc 0.6
+
+.control
+set filetype = ascii
+let step = 0.01
+
+* Vectors of the raw file
+let c_mid = 0
+let c_rail_low = 0
+let c_rail_high = 0
+let c_tune_low = 0
+let c_tune_high = 0
+let v_b1_low = 0
+let v_b1_high = 0
+let v_b2_low = 0
+let v_b2_high = 0
+let v_b4_low = 0
+let v_b4_high = 0
+
+ac lin 1 1e9 1e9
+let const.c_mid = -imag(i(v_tank)) / (2 * pi * 1e9)
+destroy all
+
+let volts = rail - step
+alter v_rail dc = $&volts
+op
+let const.v_b1_low = v(xdut.b1)
+let const.v_b2_low = v(xdut.b2)
+let const.v_b4_low = v(xdut.b4)
+destroy all
+ac lin 1 1e9 1e9
+let const.c_rail_low = -imag(i(v_tank)) / (2 * pi * 1e9)
+destroy all
+
+let volts = rail + step
+alter v_rail dc = $&volts
+op
+let const.v_b1_high = v(xdut.b1)
+let const.v_b2_high = v(xdut.b2)
+let const.v_b4_high = v(xdut.b4)
+destroy all
+ac lin 1 1e9 1e9
+let const.c_rail_high = -imag(i(v_tank)) / (2 * pi * 1e9)
+destroy all
+
+alter v_rail dc = $&rail
+
+let volts = 0.6 - step
+alter v_tune dc = $&volts
+ac lin 1 1e9 1e9
+let const.c_tune_low = -imag(i(v_tank)) / (2 * pi * 1e9)
+destroy all
+
+let volts = 0.6 + step
+alter v_tune dc = $&volts
+ac lin 1 1e9 1e9
+let const.c_tune_high = -imag(i(v_tank)) / (2 * pi * 1e9)
+destroy all
+
+setplot const
+write pushing.raw step c_mid c_rail_low c_rail_high c_tune_low c_tune_high v_b1_low v_b1_high v_b2_low v_b2_high v_b4_low v_b4_high
+.endc
+.end
