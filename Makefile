@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 CELLS  := varbank_lin varbank_rival varbank_conv varpair
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas test clean
+.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas compare test clean
 
 all: layouts
 
@@ -55,6 +55,11 @@ datasheet: layouts
 # C and Q benches with each finger's areas as written and mirrored; not sign-off
 areas: layouts
 	$(PY) -m tank.areas
+
+# Every bench of varbank_lin on both linearized banks, with supply pushing and
+# ladder noise, into build/compare/report.md; gates nothing
+compare: layouts
+	$(PY) -m tank.compare
 
 test: layouts
 	$(PY) -m pytest -q tests
