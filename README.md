@@ -42,6 +42,14 @@ These commands serve the project.
 | `make typical` | rewrites C_typ in doc/varbank_lin.typ from the cv bench at tt |
 | `make datasheet` | writes the datasheet's C-V tables of every bank in both model forms and its Q tables to build/datasheet/tables.md |
 | `make areas` | compares the junction areas of the extracted varbank_rival and varbank_lin with the drawn diffusion, and runs their C and Q benches with the areas as extracted and with each finger's as and ps copied from its ad and pd, into build/areas |
+| `make compare` | runs every bench of varbank_lin on both linearized banks, each in its own hookup, with each bank's supply pushing and ladder noise, and writes the figures, their limits and the bank that section 1.9 of the architecture picks to build/compare/report.md. It gates nothing, and fails when a bench is missing or a run fails |
+
+`make compare` first rewrites the pushing and ladder-noise decks from the
+record, so that each follows its bank's arrangement. At 0.6 V and 1 GHz,
+with vreg fixed, the pushing bench gives 100 (dC/dVDD)/C in %/V and
+(dC/dVDD)/(dC/dVtune) in V/V. The ladder-noise bench gives the density on
+the tuning line at 1 MHz that moves C as much as the thermal noise of the
+bank's resistors does.
 
 `bash .ci/run` installs what the run needs, prints the open items of
 signoff/pending and calls `make test`. The sizing study runs ngspice decks
@@ -81,10 +89,10 @@ Every package that the specification names was served. klayout is pinned to
 
 | Path | Content |
 |---|---|
-| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the junction-area check, the ngspice runner, the sizing study and the measurement code |
+| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the junction-area check, the ngspice runner, the sizing study, the measurement code and the comparison of the linearized banks |
 | design/varbank.toml | the sizing record, written by tank.sizing |
-| benches/ | the ngspice decks of the sign-off's benches and their post scripts |
+| benches/ | the ngspice decks of the sign-off's benches and their post scripts, and the pushing and ladder-noise decks that tank.compare writes from the record |
 | cells/ | SPICE schematics generated from the record, one device per finger, the island well diodes that the benches add to the extracted banks, and the nets that the junction bench saves |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configuration, the locked limits, the open items and compare.toml, which adds the comparison's benches to the sign-off's |
 | doc/ | the datasheet of varbank_lin with its typical C, the sizing study and the design review table |
 | tests/ | pytest suites, and planted faults in tests/faults |
