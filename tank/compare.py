@@ -239,14 +239,16 @@ def choose(judged, worst, rows, labels):
         return None, "No bank is chosen, since a figure is missing."
     eligible = [cell for cell in BANKS if all(judged[name, cell] for name in others)]
     slopes = ", ".join(f"{labels[cell]} {worst[cell]:.1f} %" for cell in BANKS)
+    misses = " ".join(f"{labels[cell]} misses {', '.join(name for name in others if not judged[name, cell])}."
+                      for cell in BANKS if cell not in eligible)
     if not eligible:
         flatter = min(BANKS, key=lambda cell: worst[cell])
-        return None, (f"Neither bank meets every other binding row at every corner, so the rule picks none. "
+        return None, (f"Neither bank meets every other binding row at every corner, so the rule picks none. {misses} "
                       f"The flatter is {labels[flatter]}, with worst-corner slope deviations of {slopes}.")
     # varbank_lin keeps its place on a tie, since the other bank is not better
     chosen = min(eligible, key=lambda cell: (worst[cell], cell != "varbank_lin"))
     if len(eligible) == 1:
-        reason = (f"{labels[chosen]} alone meets every other binding row at every corner. "
+        reason = (f"{labels[chosen]} alone meets every other binding row at every corner. {misses} "
                   f"The worst-corner slope deviations are {slopes}.")
     else:
         reason = f"Both banks meet every other binding row at every corner, and the worst-corner slope deviations are {slopes}."

@@ -190,6 +190,7 @@ def test_equal_slopes_keep_varbank_lin():
 def test_an_eligible_bank_wins_over_a_flatter_one_that_misses_a_row(failing, lin, rival, chosen):
     found, reason = pick(results(lin, rival, edits={(failing, "junction", "forward", "ff_cold"): 0.31}))
     assert found == chosen and "alone meets" in reason
+    assert f"{LABELS[failing]} misses junction." in reason
 
 
 @pytest.mark.parametrize("lin, rival, flatter", [(150.0, 80.0, "varbank_rival (O)"), (80.0, 150.0, "varbank_lin (A)")])
@@ -197,6 +198,7 @@ def test_without_an_eligible_bank_none_is_chosen_and_the_flatter_named(lin, riva
     edits = {("varbank_lin", "charge", "dev", "tt"): 5.1, ("varbank_rival", "area", "area_um2", None): 20001.0}
     found, reason = pick(results(lin, rival, edits=edits))
     assert found is None and "Neither bank" in reason and f"The flatter is {flatter}" in reason
+    assert "varbank_lin (A) misses charge_check. varbank_rival (O) misses area." in reason
 
 
 def test_missing_run_chooses_nothing():
