@@ -235,8 +235,10 @@ def worst_slope(results, cell, rows):
 def choose(judged, worst, rows, labels):
     """The bank that section 1.9 picks, or None, and the sentence that says why."""
     others = [row.name for row in rows if row.figure not in SLOPES]
-    if any(judged[name, cell] is None for name in others for cell in BANKS) or None in worst.values():
-        return None, "No bank is chosen, since a figure is missing."
+    lacking = [f"{row.name} of {labels[cell]}" for row in rows for cell in BANKS
+               if (row.name in others and judged[row.name, cell] is None) or (row.figure in SLOPES and worst[cell] is None)]
+    if lacking:
+        return None, f"No bank is chosen, since these rows lack figures: {', '.join(dict.fromkeys(lacking))}."
     eligible = [cell for cell in BANKS if all(judged[name, cell] for name in others)]
     slopes = ", ".join(f"{labels[cell]} {worst[cell]:.1f} %" for cell in BANKS)
     misses = " ".join(f"{labels[cell]} misses {', '.join(name for name in others if not judged[name, cell])}."
@@ -263,7 +265,7 @@ def choose(judged, worst, rows, labels):
 def shown(number):
     if number is None:
         return "—"
-    return f"{number:.4g}"
+    return f"{number:.0f}" if abs(number) >= 1000 else f"{number:.4g}"
 
 
 def table(results, rows, judged, labels):
@@ -316,7 +318,7 @@ def report(results, rows, arrangements, runs, failures, choice, stamp):
               "Each bench ran through `signoff sim " + CONFIG + f"` with -j {CORES}. Its log is in build/compare/runs.", "",
               "| Bench | Corners | Wall time (s) | Result |", "|---|---|---|---|"]
     for bench, (corners, seconds, result) in runs.items():
-        lines.append(f"| {bench} | {', '.join(corners)} | {shown(seconds) if seconds is not None else '—'} | {result} |")
+        lines.append(f"| {bench} | {', '.join(corners)} | {'—' if seconds is None else f'{seconds:.0f}'} | {result} |")
     if failures:
         lines += ["", "These runs failed or are missing, so the comparison is incomplete.", ""]
         lines += [f"- {failure}" for failure in failures]

@@ -206,7 +206,14 @@ def test_missing_run_chooses_nothing():
     del found["varbank_rival", "junction"]
     judged = compare.verdicts(found, ROWS)
     assert judged["junction", "varbank_rival"] is None
-    assert pick(found) == (None, "No bank is chosen, since a figure is missing.")
+    assert pick(found) == (None, "No bank is chosen, since these rows lack figures: junction of varbank_rival (O).")
+
+
+def test_missing_slope_figures_choose_nothing():
+    found = results()
+    del found["varbank_lin", "cv"]
+    reason = pick(found)[1]
+    assert reason.startswith("No bank is chosen") and "slope_1g of varbank_lin (A), slope_5g of varbank_lin (A)" in reason
 
 
 # ----------------------------------------------------------------------------
@@ -258,6 +265,7 @@ def test_whole_run_reports_every_row_and_the_choice(offline, monkeypatch, capsys
     for row in ROWS:
         assert f"| {row.name} |" in text
     assert "| chargerival.dev | charge_check | ≤ 5 % | varbank_rival (O) | 1 |  |  | yes |" in text
+    assert "| varbank_rival.area_um2 | area | ≤ 20000 um2 | varbank_rival (O) | 3000 | 3000 | 3000 | yes |" in text
     assert "The rule picks varbank_rival (O), which becomes varbank_lin by a swap." in text
 
 
@@ -269,7 +277,7 @@ def test_whole_run_fails_and_names_a_missing_bench(offline, monkeypatch, capsys)
     assert "bench junctionrival is missing from signoff/compare.toml" in error
     text = (offline / "report.md").read_text()
     assert "| junctionrival | tt, ss_hot, ff_cold | — | missing |" in text
-    assert "No bank is chosen, since a figure is missing." in text
+    assert "No bank is chosen, since these rows lack figures: junction of varbank_rival (O)." in text
 
 
 def test_whole_run_fails_when_a_run_fails(offline, monkeypatch, capsys):
@@ -284,3 +292,4 @@ def test_whole_run_fails_when_a_run_fails(offline, monkeypatch, capsys):
     monkeypatch.setattr(compare, "simulate", simulate)
     assert compare.main() == 1
     assert "qrival printed no figures at ss_hot" in capsys.readouterr().err
+
