@@ -292,4 +292,3 @@ def test_whole_run_fails_when_a_run_fails(offline, monkeypatch, capsys):
     monkeypatch.setattr(compare, "simulate", simulate)
     assert compare.main() == 1
     assert "qrival printed no figures at ss_hot" in capsys.readouterr().err
-
