@@ -27,7 +27,7 @@ OPEN      = 1e15
 SHUT      = 1e-3
 BOLTZMANN = 1.380649e-23
 
-# Pins of the bank instance, G SD VDD VSS, in each arrangement
+# Bench nodes on the pins G SD VDD VSS in each arrangement
 HOOKUP = {"A": "tank tune vdd 0", "O": "tune tank vdd 0"}
 
 
@@ -192,15 +192,6 @@ def decks(record=RECORD):
             name = bench_name(kind, cell)
             found[name] = deck(name, cell, arrangement, nets)
     return found
-
-
-def write_decks(folder, record=RECORD):
-    paths = []
-    for name, text in decks(record).items():
-        path = Path(folder) / f"{name}.sp"
-        path.write_text(text)
-        paths.append(path)
-    return paths
 
 
 # ----------------------------------------------------------------------------
