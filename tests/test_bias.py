@@ -66,7 +66,7 @@ def test_biased_nets_are_the_labelled_nets_of_the_schematic(path, cell):
 
 def test_committed_decks_are_written_from_the_record():
     for name, text in bias.decks().items():
-        assert (ROOT / "benches" / f"{name}.sp").read_text() == text, f"benches/{name}.sp is stale"
+        assert (ROOT / "benches" / f"{name}.sp").read_text() == text, f"benches/{name}.sp is stale; run make compare"
 
 
 def swapped_record(tmp_path):
