@@ -28,10 +28,11 @@ SLOPES   = ("slope_dev_1g", "slope_dev_5g")
 CORES    = 2
 
 # Figures that no row judges, printed after the rows
-EXTRAS = (("cv", "cmid_ff", "fF", "C at 0.6 V and 1 GHz"),
-          ("pushing", "pushing_pct", "%/V", "supply pushing, 100 (dC/dVDD) / C"),
-          ("pushing", "pushing_ratio", "V/V", "supply pushing over the tuning slope"),
-          ("laddernoise", "ladder_noise_nv", "nV/√Hz", "ladder and feed noise on the tuning line at 1 MHz"))
+EXTRAS = (("cv", "cmid_ff", "fF", "C at 1 GHz"),
+          ("pushing", "pushing_pct", "%/V", "100 (dC/dVDD) / C with vreg fixed, by central differences over ±10 mV"),
+          ("pushing", "pushing_ratio", "V/V", "(dC/dVDD) / (dC/dVtune), each by central differences over ±10 mV"),
+          ("laddernoise", "ladder_noise_nv", "nV/√Hz", "density on the tuning line at 1 MHz that moves C as much "
+           "as the thermal noise of the bank's resistors, ladder, feeds and wiring, with the correlations kept"))
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIELD  = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER})$")
@@ -309,6 +310,9 @@ def report(results, rows, arrangements, runs, failures, choice, stamp):
               "Area is the drawn cell's bounding box and does not change with the corner. "
               "The last four figures are judged by no row.", ""]
     lines += table(results, rows, judged, labels)
+    lines += ["", "The figures that no row judges are defined below. Each is taken at 0.6 V, the pushing and "
+              "the noise gains with the C of 1 GHz.", "", "| Figure | Unit | Definition |", "|---|---|---|"]
+    lines += [f"| {figure} | {unit} | {meaning} |" for _, figure, unit, meaning in EXTRAS]
 
     lines += ["", "## 3 Choice", "",
               "Section 1.9 of the architecture takes the bank with the lower worst-corner slope deviation over "
