@@ -1295,7 +1295,7 @@ def write_schematic(record, name, folder):
 # Nodes of the benches' instance and rail
 BENCH_CELL     = "xdut"
 BENCH_RAIL     = "vdd"
-JUNCTION_CELLS = ("varbank_lin",)
+JUNCTION_CELLS = ("varbank_lin", "varbank_rival")
 
 
 @dataclasses.dataclass
