@@ -13,26 +13,29 @@ sys.path.insert(0, str(ROOT))
 
 from tank import measure  # noqa: E402
 
-STEP  = 0.02
-START = 0.2e-9
+STEP = 0.02
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         ac = measure.read_raw(folder / "charge.raw")
-        for name in ("tune", "c_1g"):
+        for name in ("tune", "c_1g", "onset"):
             if name not in ac:
                 raise measure.MeasureError(f"charge.raw holds no vector {name}")
+        onsets = np.real(ac["onset"])
+        if not (np.all(onsets > 0) and np.allclose(onsets, onsets[0], rtol=1e-9, atol=0)):
+            raise measure.MeasureError("charge.raw holds no single positive ramp onset")
+        onset = float(onsets[0])
         ramp = []
         for point in range(len(measure.GRID)):
             vectors = measure.read_raw(folder / f"ramp_{point}.raw")
             # ngspice names a vector derived from i() as a current
             if "time" not in vectors or "i(current)" not in vectors:
                 raise measure.MeasureError(f"ramp_{point}.raw holds no time and current")
-            if vectors["time"][0] >= START:
+            if vectors["time"][0] >= onset:
                 raise measure.MeasureError(f"ramp_{point}.raw starts at {vectors['time'][0]:.3g} s, not before "
-                                           f"the ramp at {START:g} s, so its DC current is unknown")
+                                           f"the ramp at {onset:g} s, so its DC current is unknown")
             ramp.append(measure.ramp_capacitance(vectors["time"], vectors["i(current)"], STEP))
         deviation = measure.charge_deviation(ac["tune"], ac["c_1g"], np.array(ramp))
     except measure.MeasureError as error:

@@ -4,9 +4,10 @@
 * Ramp the tank pin 20 mV through its DC in 0.5 ns. The body nets settle
 * through the ladder in tens of ns, so the charge is taken 0.3 ns after the
 * ramp, on the time scale that a 1 GHz .ac sees.
-.param low = {vreg - 0.01} high = {vreg + 0.01}
-.csparam centre = {vreg}
-.csparam start  = {vreg - 0.01}
+.param low = {vreg - 0.01} high = {vreg + 0.01} onset = 0.2n rise = 0.5n
+.csparam centre     = {vreg}
+.csparam start      = {vreg - 0.01}
+.csparam ramp_onset = {onset}
 
 * Integrate with Gear. The trapezoidal rule leaves the RF model's
 * non-quasi-static nodes ringing, and the charge then follows the time step.
@@ -19,13 +20,14 @@
 
 xdut   tank tune vdd 0 varbank_lin
 v_rail vdd  0    dc {vdd}
-v_tank tank 0    dc {low} ac 1 pwl(0 {low} 0.2n {low} 0.7n {high} 1n {high})
+v_tank tank 0    dc {low} ac 1 pwl(0 {low} {onset} {low} {onset + rise} {high} 1n {high})
 v_tune tune 0    dc 0.1
 
 .control
 set filetype = ascii
-let tune = vector(21) * 0
-let c_1g = vector(21) * 0
+let tune  = vector(21) * 0
+let c_1g  = vector(21) * 0
+let onset = vector(21) * 0 + ramp_onset
 
 foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   let volts = 0.1 + 0.05 * $point
@@ -45,6 +47,6 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
 end
 
 setplot const
-write charge.raw tune c_1g
+write charge.raw tune c_1g onset
 .endc
 .end

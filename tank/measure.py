@@ -251,25 +251,93 @@ def post(raw, figures_of):
 # Junctions
 # ----------------------------------------------------------------------------
 
+def fed_nets(vectors, prefix, letter):
+    """{k: values} of the vectors named <prefix><letter><k>."""
+    start = len(prefix) + 1
+    return {name[start:]: values for name, values in vectors.items()
+            if name.startswith(prefix + letter) and name[start:].isdigit()}
+
+
 def junction_forward(vectors, drain, rail, prefix="xdut.", expected=None):
     """Most forward bias of any junction over a sweep, signed.
 
     Bodies are the vectors named <prefix>b<k>. A unit's source and drain is
-    <prefix>s<k> where that exists, and the net drain otherwise. Each body is
-    checked against its source and drain and against nBuLay on the rail, and
-    the substrate against the NWell on the rail. Where expected is given, the
-    sweep must hold that many bodies."""
-    bodies = {name[len(prefix) + 1:]: values for name, values in vectors.items()
-              if name.startswith(prefix + "b") and name[len(prefix) + 1:].isdigit()}
+    <prefix>s<k> where that exists, and the net drain otherwise; with drain
+    None every body needs its own. Each body is checked against its source
+    and drain and against nBuLay on the rail, and the substrate against the
+    NWell on the rail. Where expected is given, the sweep must hold that many
+    bodies."""
+    bodies = fed_nets(vectors, prefix, "b")
     if not bodies:
         raise MeasureError(f"no body vectors {prefix}b<k> in the sweep")
     if expected is not None and len(bodies) != expected:
         raise MeasureError(f"{len(bodies)} body vectors {prefix}b<k> in the sweep, where the bank has {expected}")
-    for name in (drain, rail):
+    for name in (rail,) if drain is None else (drain, rail):
         if name not in vectors:
             raise MeasureError(f"no vector {name} in the sweep")
     worst = float(np.max(-vectors[rail]))
     for number, body in bodies.items():
-        source = vectors.get(f"{prefix}s{number}", vectors[drain])
+        source = vectors.get(f"{prefix}s{number}")
+        if source is None:
+            if drain is None:
+                raise MeasureError(f"no source-drain vector {prefix}s{number} beside the body {prefix}b{number}")
+            source = vectors[drain]
         worst = max(worst, float(np.max(body - source)), float(np.max(body - vectors[rail])))
     return worst
+
+
+def last_cycle(time, values, period):
+    """Times and values of a waveform over its last period, the first sample interpolated at its start."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
+        raise MeasureError(f"a waveform needs one value per time point, three or more, not {time.shape} and {values.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("the waveform holds a value that is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform's time points do not rise")
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"a cycle needs a positive period, not {period}")
+    start = time[-1] - period
+    if time[0] > start + 1e-6 * period:
+        raise MeasureError(f"the waveform spans {time[-1] - time[0]:.4g} s, less than its period of {period:.4g} s")
+    inside = time > start
+    return (np.concatenate(([start], time[inside])),
+            np.concatenate(([np.interp(start, time, values)], values[inside])))
+
+
+def cycle_mean(time, values, period):
+    """Mean of a waveform over its last period."""
+    time, values = last_cycle(time, values, period)
+    return float(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2) / (time[-1] - time[0]))
+
+
+def recentred(time, values, period, level):
+    """The last period of a waveform, moved so that its mean over that period equals level.
+
+    A net fed through a resistor carries no DC once the swing has settled, so
+    its mean over a cycle is its DC operating point. Moving an unsettled
+    cycle onto that point stands in for a run of many feed time constants."""
+    return last_cycle(time, values, period)[1] - cycle_mean(time, values, period) + level
+
+
+def swing_forward(swing, level, period, rail, prefix="xdut.", expected=None):
+    """Most forward bias of any junction over the last period of a swing, signed.
+
+    Every body <prefix>b<k> and source-drain <prefix>s<k> of the swing is
+    recentred on its value in level, the operating point, and each body needs
+    its own source-drain net."""
+    if "time" not in swing:
+        raise MeasureError("the swing holds no time vector")
+    time = np.real(swing["time"])
+    vectors = {}
+    for letter in ("b", "s"):
+        for number, values in fed_nets(swing, prefix, letter).items():
+            name = f"{prefix}{letter}{number}"
+            if name not in level or np.size(level[name]) != 1:
+                raise MeasureError(f"no single operating point of {name}")
+            vectors[name] = recentred(time, np.real(values), period, float(np.real(level[name][0])))
+    if rail not in swing:
+        raise MeasureError(f"no vector {rail} in the swing")
+    vectors[rail] = last_cycle(time, np.real(swing[rail]), period)[1]
+    return junction_forward(vectors, None, rail, prefix, expected)

@@ -210,6 +210,224 @@ def test_post_script_counts_the_body_nets_of_the_committed_schematic():
 
 
 # ----------------------------------------------------------------------------
+# Junctions of the offset-biased bank under the swing
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", ["junctionrival", "chargerival", "ladderrival"])
+def test_offset_deck_names_its_cell_only_in_its_instance_and_includes(bench):
+    # A swap of the two banks' names then changes no other line
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    named = [line for line in lines if "varbank" in line]
+    assert named and all(line.startswith((".include $ROOT/cells/varbank_rival.", "xdut ")) for line in named), named
+
+
+
+PERIOD = 0.2e-9
+
+
+def cycles(level, amplitude, offset=0.0):
+    """Times and values from 0.9 to 2 periods of a sine about level moved by offset, 400 samples a period."""
+    time = np.linspace(0.9 * PERIOD, 2 * PERIOD, 441)
+    return time, level + offset + amplitude * np.sin(2 * np.pi * time / PERIOD)
+
+
+def test_recentred_cycle_takes_the_operating_point_as_its_mean():
+    time, values = cycles(0.3, 0.25, offset=0.004)
+    assert measure.cycle_mean(time, values, PERIOD) == pytest.approx(0.304, abs=1e-9)
+    moved = measure.recentred(time, values, PERIOD, 0.3)
+    assert moved.max() == pytest.approx(0.55, abs=1e-9) and moved.min() == pytest.approx(0.05, abs=1e-9)
+
+
+def test_last_cycle_starts_one_period_before_the_end():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    start, values = measure.last_cycle(time, time * 10, 1.5)
+    assert start.tolist() == [1.5, 2.0, 3.0] and values.tolist() == pytest.approx([15.0, 20.0, 30.0])
+
+
+@pytest.mark.parametrize("time, values, period, message", [
+    ([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], 2.5, "less than its period"),
+    ([0.0, 2.0, 1.0], [0.0, 0.0, 0.0], 0.5, "do not rise"),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 0.0], 0.5, "not a finite number"),
+    ([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], 0.0, "positive period"),
+    ([0.0, 1.0], [0.0, 0.0], 0.5, "three or more"),
+])
+def test_unusable_waveform_fails(time, values, period, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.recentred(np.array(time), np.array(values), period, 0.0)
+
+
+# Two units: U1 on a 0.1 V tap with its source-drain swinging 0.27 V and
+# its body 0.05 V in phase, U2 with its body 50 mV under its source-drain,
+# both off their operating points by a few mV as after two cycles.
+UNITS = {1: (0.10, 0.10, 0.27, 0.05), 2: (0.30, 0.25, 0.25, 0.02)}
+
+
+def swing_of(units=UNITS, rail=1.2, offsets=(0.003, -0.002)):
+    """{name: values} of a swing and {name: one value} of its operating point."""
+    time, _ = cycles(0.0, 0.0)
+    swing, level = {"time": time, "vdd": np.full_like(time, rail)}, {"vdd": np.array([rail])}
+    for number, (source, body, source_swing, body_swing) in units.items():
+        swing[f"xdut.s{number}"] = cycles(source, source_swing, offsets[0])[1]
+        swing[f"xdut.b{number}"] = cycles(body, body_swing, offsets[1])[1]
+        level[f"xdut.s{number}"], level[f"xdut.b{number}"] = np.array([source]), np.array([body])
+    return swing, level
+
+
+def test_swing_gives_the_recentred_hand_forward_bias():
+    # U1: 0.27 - 0.05 = 0.22 V; U2: -0.05 + 0.25 - 0.02 = 0.18 V
+    swing, level = swing_of()
+    assert measure.swing_forward(swing, level, PERIOD, "vdd", expected=2) == pytest.approx(0.22, abs=1e-6)
+
+
+@pytest.mark.parametrize("units", [{1: UNITS[1], 2: (0.3, 0.3, 0.28, 0.02)}, {1: (0.3, 0.3, 0.28, 0.02), 2: UNITS[1]}])
+def test_worst_unit_of_the_swing_is_found_in_either_order(units):
+    swing, level = swing_of(units)
+    assert measure.swing_forward(swing, level, PERIOD, "vdd", expected=2) == pytest.approx(0.26, abs=1e-6)
+
+
+def test_well_junction_of_the_swing_counts_when_the_rail_is_low():
+    # U2's body peaks at 0.25 + 0.02 V over a rail at 0 V
+    swing, level = swing_of(rail=0.0)
+    assert measure.swing_forward(swing, level, PERIOD, "vdd") == pytest.approx(0.27, abs=1e-6)
+
+
+@pytest.mark.parametrize("drop, message", [("xdut.s2", "no source-drain vector xdut.s2"),
+                                           ("xdut.b2", "1 body vectors"), ("vdd", "no vector vdd")])
+def test_swing_without_a_net_fails(drop, message):
+    swing, level = swing_of()
+    del swing[drop]
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.swing_forward(swing, level, PERIOD, "vdd", expected=2)
+
+
+def test_swing_without_an_operating_point_fails():
+    swing, level = swing_of()
+    del level["xdut.b1"]
+    with pytest.raises(measure.MeasureError, match="operating point of xdut.b1"):
+        measure.swing_forward(swing, level, PERIOD, "vdd", expected=2)
+
+
+def write_raw(path, vectors, plot):
+    """An ngspice ASCII raw file of real vectors, each name as ngspice writes a node voltage."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", f"Plotname: {plot}", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name if name in ('time', 'tune', 'cycle') else f'v({name})'}\tvoltage"
+              for index, name in enumerate(names)]
+    lines.append("Values:")
+    for row in range(points):
+        lines.append(f" {row}\t{vectors[names[0]][row]:.15e}")
+        lines += [f"\t{vectors[name][row]:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def offset_output(folder, raised=None):
+    """The offset-biased junction bench's files in folder, with U1 swinging 30 mV more at the raised point.
+
+    U1's source-drain swings 1 mV less at each grid point, so that 0.1 V is the worst one otherwise."""
+    write_raw(folder / "cycle.raw", {"tune": measure.GRID, "cycle": [PERIOD] * len(measure.GRID)}, "constants")
+    for point, volts in enumerate(measure.GRID):
+        source, body, source_swing, body_swing = UNITS[1]
+        extra = 0.03 if point == raised else 0.0
+        units = {1: (source, body, source_swing - 0.001 * point + extra, body_swing), 2: UNITS[2]}
+        swing, level = swing_of(units)
+        write_raw(folder / f"swing_{point}.raw", swing, "Transient Analysis")
+        write_raw(folder / f"level_{point}.raw", {"tune": [volts]} | {name: values for name, values in level.items()},
+                  "Operating Point")
+
+
+def offset_record(folder, units=2):
+    record = folder / "varbank.toml"
+    names = ", ".join(f'"U{number}"' for number in range(1, units + 1))
+    record.write_text(f'[lin]\narrangement = "A"\nunits = ["U1"]\ntaps = [0.1]\n\n'
+                      f'[rival]\narrangement = "O"\nunits = [{names}]\n')
+    return record
+
+
+def offset_post(folder, record):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "junction.py"), str(record),
+                           "--cell", "varbank_rival"], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+def test_offset_post_script_prints_the_recentred_hand_value(tmp_path):
+    offset_output(tmp_path)
+    run = offset_post(tmp_path, offset_record(tmp_path))
+    assert run.returncode == 0 and run.stdout == "forward = 0.2200\nforward_tune = 0.10\n", run.stderr
+
+
+@pytest.mark.parametrize("raised", [3, 17])
+def test_offset_post_script_finds_the_worst_point_in_either_half(tmp_path, raised):
+    offset_output(tmp_path, raised)
+    run = offset_post(tmp_path, offset_record(tmp_path))
+    forward = 0.22 - 0.001 * raised + 0.03
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == f"forward = {forward:.4f}\nforward_tune = {measure.GRID[raised]:.2f}\n"
+
+
+@pytest.mark.parametrize("name", ["cycle.raw", "level_0.raw", "swing_7.raw", "swing_20.raw"])
+def test_offset_post_script_fails_without_each_raw_file(tmp_path, name):
+    offset_output(tmp_path)
+    (tmp_path / name).unlink()
+    run = offset_post(tmp_path, offset_record(tmp_path))
+    assert run.returncode == 1 and "cannot read" in run.stderr and name in run.stderr
+
+
+def test_offset_post_script_fails_on_a_garbled_swing(tmp_path):
+    offset_output(tmp_path)
+    path = tmp_path / "swing_4.raw"
+    path.write_text(path.read_text().replace("e-01", "e-0x", 1))
+    run = offset_post(tmp_path, offset_record(tmp_path))
+    assert run.returncode == 1 and "is not a number" in run.stderr
+
+
+@pytest.mark.parametrize("name, message", [("xdut.s2", "no source-drain vector xdut.s2"), ("xdut.b1", "1 body vectors")])
+def test_offset_post_script_fails_without_a_net(tmp_path, name, message):
+    offset_output(tmp_path)
+    swing, _ = swing_of()
+    del swing[name]
+    write_raw(tmp_path / "swing_9.raw", swing, "Transient Analysis")
+    run = offset_post(tmp_path, offset_record(tmp_path))
+    assert run.returncode == 1 and message in run.stderr
+
+
+def test_offset_post_script_fails_on_a_wrong_body_count(tmp_path):
+    offset_output(tmp_path)
+    run = offset_post(tmp_path, offset_record(tmp_path, units=3))
+    assert run.returncode == 1 and "2 body vectors" in run.stderr and "has 3" in run.stderr
+
+
+def test_offset_post_script_fails_on_an_operating_point_off_its_grid_point(tmp_path):
+    offset_output(tmp_path)
+    _, level = swing_of()
+    write_raw(tmp_path / "level_5.raw", {"tune": [0.3]} | level, "Operating Point")
+    run = offset_post(tmp_path, offset_record(tmp_path))
+    assert run.returncode == 1 and "level_5.raw is not the operating point at 0.35 V" in run.stderr
+
+
+@pytest.mark.parametrize("cycle, message", [
+    ({"tune": measure.GRID[:-1], "cycle": [PERIOD] * 20}, "not on the tuning grid"),
+    ({"tune": measure.GRID, "cycle": [PERIOD] * 20 + [2 * PERIOD]}, "no single positive period"),
+    ({"tune": measure.GRID}, "no vector cycle"),
+])
+def test_offset_post_script_fails_on_a_wrong_cycle_file(tmp_path, cycle, message):
+    offset_output(tmp_path)
+    write_raw(tmp_path / "cycle.raw", cycle, "constants")
+    run = offset_post(tmp_path, offset_record(tmp_path))
+    assert run.returncode == 1 and message in run.stderr
+
+
+def test_post_script_reads_the_rival_s_table_of_the_committed_record():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import junction
+    record = ROOT / "design" / "varbank.toml"
+    saved = re.findall(r"v\(xdut\.b\d+\)", (ROOT / "cells" / "varbank_rival.probes.spice").read_text())
+    assert junction.bank(record, "varbank_rival")["arrangement"] == "O"
+    assert junction.body_nets(record, "varbank_rival") == len(saved)
+
+
+# ----------------------------------------------------------------------------
 # C-V and charge benches on a stand-in bank
 # ----------------------------------------------------------------------------
 
@@ -222,17 +440,17 @@ STAND_IN = {
 }
 
 
-def run_stand_in(bench, cell, folder, script, edit=lambda deck: deck):
+def run_stand_in(bench, cell, folder, script, edit=lambda deck: deck, stand_in=None, arguments=()):
     deck = edit((ROOT / "benches" / f"{bench}.sp").read_text())
     title, rest = deck.split("\n", 1)
     rest = re.sub(r"^\.include \$ROOT/cells/\w+\.wells\.spice\n", "", rest, flags=re.M)
-    header = [".param vdd = 1.2 vreg = 1.2", *STAND_IN[cell], ".ends"]
+    header = [".param vdd = 1.2 vreg = 1.2", *(stand_in or STAND_IN[cell]), ".ends"]
     (folder / "run.sp").write_text("\n".join([title, *header, rest.replace("$ROOT", str(ROOT))]))
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
                          env=os.environ | {"OMP_NUM_THREADS": "1"})
     assert run.returncode == 0, run.stdout + run.stderr
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], capture_output=True, text=True,
-                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], capture_output=True,
+                          text=True, env=os.environ | {"SIGNOFF_DIR": str(folder)})
 
 
 def printed(text):
@@ -266,18 +484,74 @@ def test_cv_bench_reads_the_stand_in_capacitor(bench, cell, tmp_path):
         assert "cmid_dev" not in figures
 
 
-def test_charge_bench_matches_the_stand_in_capacitor(tmp_path):
-    run = run_stand_in("charge", "varbank_lin", tmp_path, "charge.py")
+CHARGE = [("charge", "varbank_lin", "tran 1p 1n 0.1n", "tran 1p 1n 0.3n"),
+          ("chargerival", "varbank_rival", "tran 0.5p 0.2n 90p", "tran 0.5p 0.2n 0.15n")]
+
+
+@pytest.mark.parametrize("bench, cell, tran, late", CHARGE)
+def test_charge_bench_matches_the_stand_in_capacitor(tmp_path, bench, cell, tran, late):
+    run = run_stand_in(bench, cell, tmp_path, "charge.py")
     assert run.returncode == 0, run.stderr
     assert printed(run.stdout)["dev"] < 0.1
 
 
-def test_charge_post_script_fails_when_the_ramps_start_after_the_ramp(tmp_path):
-    def late(deck):
-        assert "tran 1p 1n 0.1n" in deck
-        return deck.replace("tran 1p 1n 0.1n", "tran 1p 1n 0.3n")
-    run = run_stand_in("charge", "varbank_lin", tmp_path, "charge.py", late)
+@pytest.mark.parametrize("bench, cell, tran, late", CHARGE)
+def test_charge_post_script_fails_when_the_ramps_start_after_the_ramp(tmp_path, bench, cell, tran, late):
+    def later(deck):
+        assert tran in deck
+        return deck.replace(tran, late)
+    run = run_stand_in(bench, cell, tmp_path, "charge.py", later)
     assert run.returncode == 1 and "DC current is unknown" in run.stderr
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("write charge.raw tune c_1g onset", "write charge.raw tune c_1g", "holds no vector onset"),
+    ("let onset = vector(21) * 0 + ramp_onset", "let onset = vector(21) + ramp_onset", "no single positive ramp onset"),
+])
+def test_charge_post_script_fails_without_one_ramp_onset(tmp_path, old, new, message):
+    def edit(deck):
+        assert old in deck
+        return deck.replace(old, new)
+    run = run_stand_in("chargerival", "varbank_rival", tmp_path, "charge.py", edit)
+    assert run.returncode == 1 and message in run.stderr
+
+
+# Two linear offset-biased units: coupler, gate, source-drain junction and
+# well C, each net fed from its own ideal tap through 100 kohm.
+LINEAR = {1: (1.0e-12, 0.2e-12, 20e-15, 100e-15, 0.10, 0.10), 2: (2.0e-12, 0.1e-12, 30e-15, 150e-15, 0.30, 0.25)}
+
+
+def linear_bank():
+    lines = [".subckt varbank_rival g sd vdd vss"]
+    for number, (coupler, gate, junction, well, source, body) in LINEAR.items():
+        lines += [f"c_coupler{number} sd s{number} {coupler:g}", f"c_gate{number} s{number} g {gate:g}",
+                  f"c_junction{number} s{number} b{number} {junction:g}", f"c_well{number} b{number} vdd {well:g}",
+                  f"v_source{number} tap_s{number} 0 {source:g}", f"r_source{number} s{number} tap_s{number} 100k",
+                  f"v_body{number} tap_b{number} 0 {body:g}", f"r_body{number} b{number} tap_b{number} 100k"]
+    return lines
+
+
+def linear_forward(swing=0.3):
+    """Hand value: each net follows the tank by its capacitive share, about its tap."""
+    worst = -1.2
+    for coupler, gate, junction, well, source, body in LINEAR.values():
+        body_share = junction / (junction + well)
+        source_share = coupler / (coupler + gate + junction * (1 - body_share))
+        worst = max(worst, body - source + (source_share - source_share * body_share) * swing)
+    return worst
+
+
+def test_junction_bench_reads_the_hand_value_of_a_linear_offset_bank(tmp_path):
+    def probes(deck):
+        include = ".include $ROOT/cells/varbank_rival.probes.spice"
+        assert include in deck
+        return deck.replace(include, ".save " + " ".join(f"v(xdut.{net}{number})" for number in LINEAR
+                                                         for net in ("s", "b")))
+    record = offset_record(tmp_path)
+    run = run_stand_in("junctionrival", "varbank_rival", tmp_path, "junction.py", probes, linear_bank(),
+                       [str(record), "--cell", "varbank_rival"])
+    assert run.returncode == 0, run.stderr
+    assert printed(run.stdout)["forward"] == pytest.approx(linear_forward(), abs=0.5e-3)
 
 
 def test_cv_post_script_fails_without_its_data(tmp_path):

@@ -1,0 +1,62 @@
+* junctionrival : forward bias of every junction of the offset-biased bank under the tank swing
+* ----------------------------------------------------------------------------
+
+* Extraction leaves out the island wells. Save only the bodies, their
+* source-drains, the tuning line and the rail.
+.include $ROOT/cells/varbank_rival.wells.spice
+.include $ROOT/cells/varbank_rival.probes.spice
+.save v(tune) v(vdd)
+
+* Swing the tank pin by 0.3 V single-ended about vreg. That amplitude holds
+* until the test VCO measures Va.
+*
+* Run the sine at 5 GHz, the tank's band. Far above the feed corners, which
+* lie under 10 MHz, the couplers divide the swing by capacitance alone, so
+* the figure moves with frequency only through the units' own dispersion.
+* At tt it reads 0.3 mV lower at 1 GHz with the tuning line at 0.1 V and
+* 1.7 mV lower at 1.1 V.
+.param swing = 0.3 frequency = 5e9
+.csparam period = {1 / frequency}
+
+* Each source-drain and body net sits on its tap through a feed string of
+* 103 kohm, with time constants from 17 ns (B1) to 425 ns (S3), far longer
+* than a run at each grid point can last. No feed carries DC once the swing
+* has settled, so each net's mean over a cycle equals its operating point.
+* Each point therefore runs two cycles from its operating point, and the
+* post script moves the last cycle of every fed net onto that point.
+
+* The tank drives the source-drain pin, whose couplers block its DC;
+* the tuning line drives the gates.
+xdut   tune tank vdd 0 varbank_rival
+v_rail vdd  0    dc {vdd}
+v_tank tank 0    dc {vreg} sin({vreg} {swing} {frequency})
+v_tune tune 0    dc 0.1
+
+* Gear, since the RF model's non-quasi-static nodes ring under the
+* trapezoidal rule. Steps of 1 ps read the figure within 0.02 mV of 0.5 ps.
+* KLU reads the same waveforms as the default solver within 1 uV and runs
+* five times faster.
+.option method = gear klu
+
+.control
+set filetype = ascii
+let tune  = vector(21) * 0
+let cycle = vector(21) * 0 + period
+let stop  = 2 * period
+let start = 0.9 * period
+
+foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let volts = 0.1 + 0.05 * $point
+  alter v_tune dc = $&volts
+  op
+  write level_{$point}.raw
+  tran 1p $&stop $&start 1p
+  write swing_{$point}.raw
+  let const.tune[$point] = const.volts
+  destroy all
+end
+
+setplot const
+write cycle.raw tune cycle
+.endc
+.end
