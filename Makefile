@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 CELLS  := varbank_lin varbank_rival varbank_conv varpair
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas test clean
+.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas settling test clean
 
 all: layouts
 
@@ -55,6 +55,11 @@ datasheet: layouts
 # C and Q benches with each finger's areas as written and mirrored; not sign-off
 areas: layouts
 	$(PY) -m tank.areas
+
+# Feed time constants of varbank_rival and its junction bench's recentred
+# cycle against a run of 2 us at tt, into build/settling; hours, not CI
+settling: layouts
+	$(PY) -m tank.settling
 
 test: layouts
 	$(PY) -m pytest -q tests

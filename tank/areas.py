@@ -222,14 +222,20 @@ def deck(source, corner, models):
     """A bench's deck at a corner on cells.spice, with its title and .end replaced."""
     source = ROOT / source
     try:
-        body = source.read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
+        text = source.read_text()
     except OSError as error:
         raise AreaError(f"cannot read the deck {source}: {error}") from None
+    return assembled(text, source.stem, corner, models)
+
+
+def assembled(text, name, corner, models):
+    """Deck text at a corner on cells.spice, as signoff runs it, ending on the line that spice.run awaits."""
+    body = text.replace("$ROOT", str(ROOT)).splitlines()[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
     if sum(line.strip().lower() == ".endc" for line in body) != 1:
-        raise AreaError(f"{source} has no single control block")
+        raise AreaError(f"{name} has no single control block")
     body = [f"echo {spice.FINISHED} = 1\n.endc" if line.strip().lower() == ".endc" else line for line in body]
-    lines = [f"* {source.stem} at {corner['name']}", *header(corner, models), ".include cells.spice", *body, ".end"]
+    lines = [f"* {name} at {corner['name']}", *header(corner, models), ".include cells.spice", *body, ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -272,18 +278,18 @@ def simulate(job):
 # Run
 # ----------------------------------------------------------------------------
 
-def extract():
-    """{cell: netlist text} from signoff's extraction of each bank."""
-    for cell in BANKS:
+def extract(cells=tuple(BANKS), config=CONFIG):
+    """{cell: netlist text} from signoff's extraction of each cell."""
+    for cell in cells:
         (EXTRACTED / f"{cell}.spice").unlink(missing_ok=True)
     try:
-        run = subprocess.run(["signoff", "extract", CONFIG, *BANKS], cwd=ROOT, capture_output=True, text=True)
+        run = subprocess.run(["signoff", "extract", config, *cells], cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError:
         raise AreaError("signoff is not on PATH") from None
     if run.returncode != 0:
         raise AreaError(f"signoff extract exited with {run.returncode}:\n{run.stdout}{run.stderr}")
     netlists = {}
-    for cell in BANKS:
+    for cell in cells:
         path = EXTRACTED / f"{cell}.spice"
         try:
             netlists[cell] = path.read_text()

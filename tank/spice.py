@@ -52,7 +52,7 @@ def corner_libraries(process, res="typ", cap="typ"):
                       ".lib cornerDIO.lib dio_tt"])
 
 
-def run(deck, folder, name, wants=()):
+def run(deck, folder, name, wants=(), timeout=TIMEOUT):
     """Runs one deck in folder with one thread and a fixed seed; returns its values.
 
     The deck's control block ends with `echo finished = 1`. A SpiceError names
@@ -70,11 +70,11 @@ def run(deck, folder, name, wants=()):
     command = ["ngspice", "-b", "-D", f"rndseed={SEED}", "-D", "num_threads=1", path.name]
     try:
         result = subprocess.run(command, cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT)
+                                text=True, timeout=timeout)
     except FileNotFoundError:
         raise SpiceError(f"deck {name}: ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"deck {name}: ngspice ran past {TIMEOUT} s") from None
+        raise SpiceError(f"deck {name}: ngspice ran past {timeout} s") from None
     text = result.stdout + "\n" + result.stderr
     log.write_text(text)
     error = ERRORS.search(text)

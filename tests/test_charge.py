@@ -17,6 +17,9 @@ BENCH = ROOT / "benches" / "chargerival.sp"
 # Unit of tests/cases/offset_unit.spice: eight fingers of L = 0.22 um behind
 # a 25.3 um cmim, source-drain and body each fed from one ideal tap through
 # ten rppd segments, and two island wells of varbank_rival's U1 to the rail.
+# Its body net holds 114 fF and its source-drain net 1.0 pF at 100 MHz, so
+# its feeds' time constants are 11.7 and 103 ns, and the bench's 20 ps ramp
+# and 110 ps window stay under a hundredth of both, as on the bank.
 TUNES  = (0.1, 0.6, 1.1)
 TAP    = 0.144
 VREG   = 1.2

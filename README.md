@@ -42,6 +42,7 @@ These commands serve the project.
 | `make typical` | rewrites C_typ in doc/varbank_lin.typ from the cv bench at tt |
 | `make datasheet` | writes the datasheet's C-V tables of every bank in both model forms and its Q tables to build/datasheet/tables.md |
 | `make areas` | compares the junction areas of the extracted varbank_rival and varbank_lin with the drawn diffusion, and runs their C and Q benches with the areas as extracted and with each finger's as and ps copied from its ad and pd, into build/areas |
+| `make settling` | measures the time constant of every feed of varbank_rival and compares its junction bench's recentred cycle with a run of 2 µs at tt, which settles every feed, into build/settling |
 
 `bash .ci/run` installs what the run needs, prints the open items of
 signoff/pending and calls `make test`. The sizing study runs ngspice decks
@@ -81,7 +82,7 @@ Every package that the specification names was served. klayout is pinned to
 
 | Path | Content |
 |---|---|
-| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the junction-area check, the ngspice runner, the sizing study and the measurement code |
+| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the junction-area check, the ngspice runner, the sizing study, the measurement code and the settling check of the offset-biased junction bench |
 | design/varbank.toml | the sizing record, written by tank.sizing |
 | benches/ | the ngspice decks of the sign-off's benches and their post scripts |
 | cells/ | SPICE schematics generated from the record, one device per finger, the island well diodes that the benches add to the extracted banks, and the nets that the junction bench saves |
