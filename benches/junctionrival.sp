@@ -2,7 +2,9 @@
 * ----------------------------------------------------------------------------
 
 * Extraction leaves out the island wells. Save only the bodies, their
-* source-drains, the tuning line and the rail.
+* source-drains, the tuning line and the rail. At tt and 0.1, 0.5 and 1.1 V
+* the labelled nets read at most 0.8 mV more forward bias than the fingers'
+* own terminals.
 .include $ROOT/cells/varbank_rival.wells.spice
 .include $ROOT/cells/varbank_rival.probes.spice
 .save v(tune) v(vdd)
