@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from . import pdk
 SEED     = 12345
 TIMEOUT  = 600
 FINISHED = "finished"
+THREADS  = "set num_threads=1"
 
 # "name = value", as meas, print and echo write it; meas adds "at= time" after a max
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -61,13 +61,17 @@ def run(deck, folder, name, wants=(), timeout=TIMEOUT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit = pdk.kit_root()
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+
+    # Set the thread count in .spiceinit. Given with -D it leaves ngspice on
+    # two OpenMP threads, each busy for the whole run.
+    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(f"{THREADS}\n{init}")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
     environment = dict(os.environ, PDK=pdk.KIT, PDK_ROOT=str(kit.parent),
                        OMP_NUM_THREADS="1", SPICE_ASYNCLIB="0")
-    command = ["ngspice", "-b", "-D", f"rndseed={SEED}", "-D", "num_threads=1", path.name]
+    command = ["ngspice", "-b", "-D", f"rndseed={SEED}", path.name]
     try:
         result = subprocess.run(command, cwd=folder, env=environment, capture_output=True,
                                 text=True, timeout=timeout)

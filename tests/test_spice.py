@@ -26,6 +26,13 @@ def test_deck_values_are_read(tmp_path):
     assert (tmp_path / "divider.log").is_file()
 
 
+def test_run_holds_ngspice_to_one_thread_ahead_of_the_kit_s_init(tmp_path):
+    spice.run(GOOD, tmp_path, "divider", ["half"])
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[0] == "set num_threads=1"
+    assert any(line.startswith("osdi") and "psp103.osdi" in line for line in lines)
+
+
 def test_deck_that_errors_fails_with_its_name(tmp_path):
     deck = GOOD.replace("r2 mid 0 3k", "x2 mid 0 nosuchcell")
     with pytest.raises(spice.SpiceError, match="deck broken: ngspice exited with 1 after reporting 'Error'"):
