@@ -262,8 +262,8 @@ def junction_forward(vectors, drain, rail, prefix="xdut.", expected=None):
     """Most forward bias of any junction over a sweep, signed.
 
     Bodies are the vectors named <prefix>b<k>. A unit's source and drain is
-    <prefix>s<k> where that exists, and the net drain otherwise; with drain
-    None every body needs its own. Each body is checked against its source
+    <prefix>s<k> where that exists, and the net drain otherwise. With drain
+    None, every body needs its own. Each body is checked against its source
     and drain and against nBuLay on the rail, and the substrate against the
     NWell on the rail. Where expected is given, the sweep must hold that many
     bodies."""
