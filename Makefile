@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 CELLS  := varbank_lin varbank_rival varbank_conv varpair
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas compare test clean
+.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas compare settling test clean
 
 all: layouts
 
@@ -60,6 +60,11 @@ areas: layouts
 # ladder noise, into build/compare/report.md; gates nothing
 compare: layouts
 	$(PY) -m tank.compare
+
+# Feed time constants of varbank_rival and its junction bench's recentred
+# cycle against a run of 2 us at tt, into build/settling; hours, not CI
+settling: layouts
+	$(PY) -m tank.settling
 
 test: layouts
 	$(PY) -m pytest -q tests

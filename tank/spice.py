@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from . import pdk
 SEED     = 12345
 TIMEOUT  = 600
 FINISHED = "finished"
+THREADS  = "set num_threads=1"
 
 # "name = value", as meas, print and echo write it; meas adds "at= time" after a max
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -52,7 +52,7 @@ def corner_libraries(process, res="typ", cap="typ"):
                       ".lib cornerDIO.lib dio_tt"])
 
 
-def run(deck, folder, name, wants=()):
+def run(deck, folder, name, wants=(), timeout=TIMEOUT):
     """Runs one deck in folder with one thread and a fixed seed; returns its values.
 
     The deck's control block ends with `echo finished = 1`. A SpiceError names
@@ -61,20 +61,24 @@ def run(deck, folder, name, wants=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit = pdk.kit_root()
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+
+    # Set the thread count in .spiceinit. Given with -D it leaves ngspice on
+    # two OpenMP threads, each busy for the whole run.
+    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(f"{THREADS}\n{init}")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
     environment = dict(os.environ, PDK=pdk.KIT, PDK_ROOT=str(kit.parent),
                        OMP_NUM_THREADS="1", SPICE_ASYNCLIB="0")
-    command = ["ngspice", "-b", "-D", f"rndseed={SEED}", "-D", "num_threads=1", path.name]
+    command = ["ngspice", "-b", "-D", f"rndseed={SEED}", path.name]
     try:
         result = subprocess.run(command, cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT)
+                                text=True, timeout=timeout)
     except FileNotFoundError:
         raise SpiceError(f"deck {name}: ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"deck {name}: ngspice ran past {TIMEOUT} s") from None
+        raise SpiceError(f"deck {name}: ngspice ran past {timeout} s") from None
     text = result.stdout + "\n" + result.stderr
     log.write_text(text)
     error = ERRORS.search(text)
