@@ -66,13 +66,13 @@ def test_mid_tune_deviation():
 
 
 def test_capacitance_from_a_current():
-    assert measure.capacitance(2 * math.pi * 1e9 * 1e-13, 1e9) == pytest.approx(1e-13)
+    assert measure.capacitance(2 * math.pi * 1e9 * 1e-13, 1e9) == pytest.approx(1e-13, rel=1e-9, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.capacitance(1e-4, 0.0)
 
 
 def test_value_at_the_middle_of_the_grid():
-    assert measure.at(GRID, 1e-15 * (1 + GRID)) == pytest.approx(1.6e-15)
+    assert measure.at(GRID, 1e-15 * (1 + GRID)) == pytest.approx(1.6e-15, rel=1e-9, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -121,12 +121,12 @@ def ramp(farads=1e-12, step=0.02, rise=0.5e-9, leak=1e-9):
 def test_ramp_capacitance_of_a_linear_capacitor():
     # 40 uA for 0.5 ns is 20 fC over 20 mV; the 1 nA leak is taken off
     time, current = ramp()
-    assert measure.ramp_capacitance(time, current, 0.02) == pytest.approx(1e-12, rel=1e-3)
+    assert measure.ramp_capacitance(time, current, 0.02) == pytest.approx(1e-12, rel=1e-3, abs=0)
 
 
 def test_falling_ramp_gives_the_same_capacitance():
     time, current = ramp(step=-0.02)
-    assert measure.ramp_capacitance(time, current, -0.02) == pytest.approx(1e-12, rel=1e-3)
+    assert measure.ramp_capacitance(time, current, -0.02) == pytest.approx(1e-12, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("time, current, step, message", [
