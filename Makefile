@@ -47,7 +47,8 @@ vth-shift: $(VENV)/installed
 typical: layouts
 	$(PY) -m tank.datasheet typical
 
-# C-V tables of every bank in both model forms and Q tables, into build/datasheet
+# C-V tables of every bank in both model forms, slope spreads and Q tables,
+# into build/datasheet
 datasheet: layouts
 	$(PY) -m tank.datasheet tables
 
@@ -61,7 +62,7 @@ areas: layouts
 compare: layouts
 	$(PY) -m tank.compare
 
-# Feed time constants of varbank_rival and its junction bench's recentred
+# Feed time constants of varbank_lin and its junction bench's recentred
 # cycle against a run of 2 us at tt, into build/settling; hours, not CI
 settling: layouts
 	$(PY) -m tank.settling

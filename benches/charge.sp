@@ -1,24 +1,38 @@
 * charge : transient-ramp C of varbank_lin against its .ac C at 1 GHz
 * ----------------------------------------------------------------------------
 
-* Ramp the tank pin 20 mV through its DC in 0.5 ns. The body nets settle
-* through the ladder in tens of ns, so the charge is taken 0.3 ns after the
-* ramp, on the time scale that a 1 GHz .ac sees.
-.param low = {vreg - 0.01} high = {vreg + 0.01} onset = 0.2n rise = 0.5n
+* Each source-drain and body net hangs on its ladder tap through a feed
+* string of 102.96 kohm, the record's feed at 260 ohm/sq with its heads.
+* With every other fed net held at AC ground, the nets read at tt
+*
+*   Nets        C (fF)         Time constant (ns)
+*   S1 to S4    427 to 4175    44.0 to 429.9, slowest S2
+*   B1 to B4    141 to 232     14.5 to 23.9,  fastest B1
+*
+* over the tuning range (python -m tank.settling prints the table). A ramp
+* that is not far shorter lets the taps hold the nets, and the ramp then
+* charges the couplers alone. Keep the ramp (20 ps) and the integration
+* window (110 ps) under a hundredth of B1's time constant, 145 ps.
+
+* Start the ramp at 0.1 ns. The RF model's non-quasi-static charges start
+* off their operating point and draw over 0.1 % of the ramp's current from
+* the tank for up to 100 ps. Their tail adds up to 0.64 % to the ramp C, at
+* 0.95 V, but leaves the figure within 0.01 % of a ramp started at 0.5 ns.
+.param low = {vreg - 0.01} high = {vreg + 0.01} onset = 0.1n rise = 20p
 .csparam centre     = {vreg}
 .csparam start      = {vreg - 0.01}
 .csparam ramp_onset = {onset}
 
-* Integrate with Gear. The trapezoidal rule leaves the RF model's
-* non-quasi-static nodes ringing, and the charge then follows the time step.
-* Step at 1 ps, since at 2 ps one point of the bank sized for the swept
-* junction stopped at its first step with the time step too small.
-.option method = gear
+* Integrate with Gear, as the junction bench does. KLU reads the ramp C
+* within 2 ppm of the default solver here, in a sixth of the time.
+.option method = gear klu
 
 * Extraction leaves out the island wells
 .include $ROOT/cells/varbank_lin.wells.spice
 
-xdut   tank tune vdd 0 varbank_lin
+* The tank drives the source-drain pin, whose couplers block its DC;
+* the tuning line drives the gates.
+xdut   tune tank vdd 0 varbank_lin
 v_rail vdd  0    dc {vdd}
 v_tank tank 0    dc {low} ac 1 pwl(0 {low} {onset} {low} {onset + rise} {high} 1n {high})
 v_tune tune 0    dc 0.1
@@ -40,7 +54,7 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
 
   * The tran's operating point must sit at the ramp's start
   alter v_tank dc = $&start
-  tran 1p 1n 0.1n
+  tran 0.5p 0.2n 90p
   let current = -i(v_tank)
   write ramp_{$point}.raw current
   destroy all

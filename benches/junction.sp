@@ -1,35 +1,64 @@
-* junction : forward bias of every junction of varbank_lin over the tuning range
+* junction : forward bias of every junction of varbank_lin under the tank swing
 * ----------------------------------------------------------------------------
 
-* Extraction leaves out the island wells
+* Extraction leaves out the island wells. Save only the bodies, their
+* source-drains, the tuning line and the rail. At tt and 0.1, 0.5 and 1.1 V
+* the labelled nets read at most 0.74 mV more forward bias than the fingers'
+* own terminals.
 .include $ROOT/cells/varbank_lin.wells.spice
 .include $ROOT/cells/varbank_lin.probes.spice
 .save v(tune) v(vdd)
 
-* The DC sweep holds the tank at its trough. The bodies hang on ladder taps
-* of about 20 kohm and follow the tank through gate and wiring capacitance,
-* which no DC sweep shows, so each transient swings the tank by the same
-* amount around vreg and reads the settled last 2 ns.
-.param swing = 0.3
+* Swing the tank pin by 0.3 V single-ended about vreg. That amplitude holds
+* until the test VCO measures Va.
+*
+* Run the sine at 5 GHz, the tank's band. Far above the feed corners, which
+* lie at 11 MHz and below, the couplers divide the swing by capacitance
+* alone, so the figure moves with frequency only through the units' own
+* dispersion. At tt it reads 0.3 mV lower at 1 GHz with the tuning line at
+* 0.1 V, 1.8 mV lower at 1.1 V and at most 4.0 mV lower, at 0.8 V.
+.param swing = 0.3 frequency = 5e9
+.csparam period = {1 / frequency}
 
-xdut   tank tune vdd 0 varbank_lin
+* Each source-drain and body net sits on its tap through a feed string of
+* 103 kohm, with time constants from 14 ns (B1) to 430 ns (S2), far longer
+* than a run at each grid point can last. No feed carries DC once the swing
+* has settled, so each net's mean over a cycle equals its operating point.
+* Each point therefore runs two cycles from its operating point, and the
+* post script moves the last cycle of every fed net onto that point.
+
+* The tank drives the source-drain pin, whose couplers block its DC;
+* the tuning line drives the gates.
+xdut   tune tank vdd 0 varbank_lin
 v_rail vdd  0    dc {vdd}
-v_tank tank 0    dc {vreg - swing} sin({vreg} {swing} 1e9)
+v_tank tank 0    dc {vreg} sin({vreg} {swing} {frequency})
 v_tune tune 0    dc 0.1
 
-* Gear, since the RF model's non-quasi-static nodes ring under the trapezoidal rule
-.option method = gear
+* Gear, since the RF model's non-quasi-static nodes ring under the
+* trapezoidal rule. Steps of 1 ps read each point's figure within 0.033 mV
+* of 0.5 ps. KLU reads the same waveforms as the default solver within
+* 0.2 uV and runs six times faster.
+.option method = gear klu
 
 .control
 set filetype = ascii
-dc v_tune 0.1 1.1 0.05
-write junction.raw
+let tune  = vector(21) * 0
+let cycle = vector(21) * 0 + period
+let stop  = 2 * period
+let start = 0.9 * period
 
-foreach point 0 1 2
-  let volts = 0.1 + 0.5 * $point
+foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let volts = 0.1 + 0.05 * $point
   alter v_tune dc = $&volts
-  tran 10p 24n 22n
+  op
+  write level_{$point}.raw
+  tran 1p $&stop $&start 1p
   write swing_{$point}.raw
+  let const.tune[$point] = const.volts
+  destroy all
 end
+
+setplot const
+write cycle.raw tune cycle
 .endc
 .end

@@ -1,64 +1,35 @@
-* junctionrival : forward bias of every junction of the offset-biased bank under the tank swing
+* junctionrival : forward bias of every junction of varbank_rival over the tuning range
 * ----------------------------------------------------------------------------
 
-* Extraction leaves out the island wells. Save only the bodies, their
-* source-drains, the tuning line and the rail. At tt and 0.1, 0.5 and 1.1 V
-* the labelled nets read at most 0.8 mV more forward bias than the fingers'
-* own terminals.
+* Extraction leaves out the island wells
 .include $ROOT/cells/varbank_rival.wells.spice
 .include $ROOT/cells/varbank_rival.probes.spice
 .save v(tune) v(vdd)
 
-* Swing the tank pin by 0.3 V single-ended about vreg. That amplitude holds
-* until the test VCO measures Va.
-*
-* Run the sine at 5 GHz, the tank's band. Far above the feed corners, which
-* lie under 10 MHz, the couplers divide the swing by capacitance alone, so
-* the figure moves with frequency only through the units' own dispersion.
-* At tt it reads 0.3 mV lower at 1 GHz with the tuning line at 0.1 V and
-* 1.7 mV lower at 1.1 V.
-.param swing = 0.3 frequency = 5e9
-.csparam period = {1 / frequency}
+* The DC sweep holds the tank at its trough. The bodies hang on ladder taps
+* of about 20 kohm and follow the tank through gate and wiring capacitance,
+* which no DC sweep shows, so each transient swings the tank by the same
+* amount around vreg and reads the settled last 2 ns.
+.param swing = 0.3
 
-* Each source-drain and body net sits on its tap through a feed string of
-* 103 kohm, with time constants from 17 ns (B1) to 425 ns (S3), far longer
-* than a run at each grid point can last. No feed carries DC once the swing
-* has settled, so each net's mean over a cycle equals its operating point.
-* Each point therefore runs two cycles from its operating point, and the
-* post script moves the last cycle of every fed net onto that point.
-
-* The tank drives the source-drain pin, whose couplers block its DC;
-* the tuning line drives the gates.
-xdut   tune tank vdd 0 varbank_rival
+xdut   tank tune vdd 0 varbank_rival
 v_rail vdd  0    dc {vdd}
-v_tank tank 0    dc {vreg} sin({vreg} {swing} {frequency})
+v_tank tank 0    dc {vreg - swing} sin({vreg} {swing} 1e9)
 v_tune tune 0    dc 0.1
 
-* Gear, since the RF model's non-quasi-static nodes ring under the
-* trapezoidal rule. Steps of 1 ps read the figure within 0.02 mV of 0.5 ps.
-* KLU reads the same waveforms as the default solver within 1 uV and runs
-* five times faster.
-.option method = gear klu
+* Gear, since the RF model's non-quasi-static nodes ring under the trapezoidal rule
+.option method = gear
 
 .control
 set filetype = ascii
-let tune  = vector(21) * 0
-let cycle = vector(21) * 0 + period
-let stop  = 2 * period
-let start = 0.9 * period
+dc v_tune 0.1 1.1 0.05
+write junction.raw
 
-foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  let volts = 0.1 + 0.05 * $point
+foreach point 0 1 2
+  let volts = 0.1 + 0.5 * $point
   alter v_tune dc = $&volts
-  op
-  write level_{$point}.raw
-  tran 1p $&stop $&start 1p
+  tran 10p 24n 22n
   write swing_{$point}.raw
-  let const.tune[$point] = const.volts
-  destroy all
 end
-
-setplot const
-write cycle.raw tune cycle
 .endc
 .end

@@ -1,7 +1,9 @@
-* ladder : DC current from the rail into the body-bias ladder of varbank_lin
+* ladder : DC current from the rail into the ladder of varbank_lin
 * ----------------------------------------------------------------------------
 
-xdut   tank tune vdd 0 varbank_lin
+* The tank drives the source-drain pin, whose couplers block its DC;
+* the tuning line drives the gates.
+xdut   tune tank vdd 0 varbank_lin
 v_rail vdd  0    dc {vdd}
 v_tank tank 0    dc {vreg}
 v_tune tune 0    dc 0.6

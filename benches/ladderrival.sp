@@ -1,9 +1,7 @@
-* ladderrival : DC current from the rail into the ladder of the offset-biased bank
+* ladderrival : DC current from the rail into the body-bias ladder of varbank_rival
 * ----------------------------------------------------------------------------
 
-* The tank drives the source-drain pin, whose couplers block its DC;
-* the tuning line drives the gates.
-xdut   tune tank vdd 0 varbank_rival
+xdut   tank tune vdd 0 varbank_rival
 v_rail vdd  0    dc {vdd}
 v_tank tank 0    dc {vreg}
 v_tune tune 0    dc 0.6

@@ -4,9 +4,7 @@
 * Extraction leaves out the island wells
 .include $ROOT/cells/varbank_rival.wells.spice
 
-* The tank drives the source-drain pin, whose couplers block its DC;
-* the tuning line drives the gates.
-xdut   tune tank vdd 0 varbank_rival
+xdut   tank tune vdd 0 varbank_rival
 v_rail vdd  0    dc {vdd}
 v_tank tank 0    dc {vreg} ac 1
 v_tune tune 0    dc 0.1

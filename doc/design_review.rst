@@ -5,19 +5,26 @@ yarrow-tank Design Review Table
 1 Scope
 =======
 
-This table holds every finding of the plan's review, *Design review of the
+This table holds every finding of the design review, *Design review of the
 varactor bank plan*, together with its third turn, *Review of the change to
-global sizing*, and every case of the plan's second review, *Cases from a
-second review of the plan*. Each row gives the failing case, its severity, the
-fix, and the test or run that covers it, or "not covered yet" with the step of
-work that will cover it. Steps are named after the order of work in section 9
-of *Linearized MOS Varactor Bank for IHP SG13G2*, the plan. The first layout
-step, the sizing study step, the C-V benches step and the Q bench step are
-done. Step 7, further attempts on the slope rows, has the slope bound and a
-sized offset-biased bank, which is not drawn as a cell yet.
+global sizing*, and every case of the second review, *Cases from a second
+review of the plan*. Each row gives the failing case, its severity, the fix,
+and the test or run that covers it, or "not covered yet" with the step of
+work that will cover it. Steps are named after the order of work of the
+architecture, *Linearized MOS Varactor Bank for IHP SG13G2*, section 9. The
+first layout step, the sizing study step, the C-V benches step and the Q
+bench step are done. Step 7, further attempts on the slope rows, has the
+slope bound, the offset-biased bank of the mixed-integer program, drawn and
+measured, the benches that run on both linearized banks, and the choice of
+the architecture, section 1.9. That choice moved the offset-biased bank into
+varbank_lin and the body-biased bank into varbank_rival. The swap is a change
+of the working tree, to be committed as "varbank_lin becomes the
+offset-biased bank, the body-biased bank becomes varbank_rival".
 
 The figures of this table come from the runs below, unless a row names
-another run.
+another run. The clean-clone, fault and datasheet runs were made before the
+swap, when varbank_lin was the body-biased bank, and a row that quotes them
+says so.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -40,12 +47,28 @@ another run.
        section 8. Its rfmode=1 ratio_1g of each bank at each corner equals
        that of the clean-clone run to the four digits that the datasheet
        gives.
+   * - comparison run
+     - ``make compare`` of 2026-12-24 03:24 on the tree of commit 197504a,
+       "Merge branch 'benches'", before the swap, whose figures
+       doc/varbank_lin.md, section 7, gives. In it varbank_lin is the
+       body-biased bank and varbank_rival the offset-biased one.
+   * - swap sign-off run
+     - ``signoff run signoff/varbank.toml`` of 2026-12-24 03:57 on the
+       working tree of the swap, with C_typ at 637.29 fF. It ended in
+       SIGNOFF OPEN. doc/varbank_lin.md, section 6, gives its figures.
+   * - crossing run
+     - ``signoff run signoff/varbank_crossings.toml -j 2`` of 2026-12-24
+       04:12 on the working tree of the swap, recorded in doc/crossings.md.
+   * - swap datasheet run
+     - ``make -o layouts datasheet`` of 2026-12-24 04:15 on the working
+       tree of the swap, named in doc/varbank_lin.md, section 4, which
+       wrote build/datasheet/tables.md.
 
-2 Findings of the plan review
-=============================
+2 Findings of the design review
+===============================
 
-The table below gives findings 1 to 8 of *Design review of the varactor bank
-plan*, sections 1 to 8, with the severity that review assigned.
+The table below gives findings 1 to 8 of the design review, *Design review of
+the varactor bank plan*, with the severity that review assigned.
 
 .. list-table:: Findings 1 to 8
    :header-rows: 1
@@ -68,41 +91,51 @@ plan*, sections 1 to 8, with the severity that review assigned.
        before it chooses an arrangement.
      - Partly covered. ``make sizing`` simulates every family with the tank
        DC from vreg at the three corners and at the crossings slow_cold and
-       fast_hot, and judges cmid_corner on each candidate before the choice
-       (doc/sizing.md, section 4). The cv bench holds the tank pin of the
-       extracted varbank_lin at vreg, and in the clean-clone run its
-       cmid_dev reads 8.78 % at ss_hot and 9.36 % at ff_cold against
-       C_typ. The extracted bank at the crossings ss_cold and ff_hot is run
-       once outside CI from signoff/varbank_crossings.toml
-       (doc/crossings.md). There cmid_dev
-       misses at ss_cold with 12.03 %, so the row stays open under
-       study:crossings.
+       fast_hot. Its local search judges cmid_corner on each candidate of
+       attempts 1 to 3 (doc/sizing.md, section 4). The mixed-integer program
+       that sized varbank_lin fixes C at tt only and does not judge
+       cmid_corner, and the choice of the comparison run judged it on the
+       extracted banks at the three locked corners only. The cv bench holds
+       the tank pin of the extracted varbank_lin at vreg. In the swap
+       sign-off run its cmid_dev reads 0.48 % at ss_hot and 1.96 % at
+       ff_cold against C_typ, and in the crossing run 8.42 % at ss_cold and
+       7.97 % at ff_hot, all within the 12 % of cmid_corner
+       (doc/crossings.md). The body-biased bank missed the row at ss_cold
+       with 12.03 % in the crossing run of 2026-12-23, as varbank_lin, and no
+       bench now reads its cmid_dev. Step 7 is left to judge cmid_corner in
+       the program.
    * - 2
      - Signoff extracts and simulates one device per finger with
-       pre_layout=0, while the plan sized one multi-finger device and set
-       rfmode=1 only in the q bench. At L = 0.18 µm the ratio read 2.31 in
-       the sizing form and 1.96 in the extracted form, which fails ratio_1g
-       before wiring, and Q read 12 on one 18-finger device against 45 per
-       finger.
+       pre_layout=0, while the architecture sized one multi-finger device
+       and set rfmode=1 only in the q bench. At L = 0.18 µm the ratio read
+       2.31 in the sizing form and 1.96 in the extracted form, which fails
+       ratio_1g before wiring, and Q read 12 on one 18-finger device
+       against 45 per finger.
      - High
      - Every stage simulates the extracted form (ng = 1, repeated instances,
        pre_layout=0) with rfmode=1 in every bench, and units are drawn with
        the kit's rfnmos PCell. The initial L is 0.22 µm, and the datasheet
        reports the ratio in both model forms.
-     - Covered. The units are drawn
-       with the kit's rfnmos PCell, and cells/varbank_lin.spice,
+     - Covered. The units are drawn with the kit's rfnmos PCell,
+       and cells/varbank_lin.spice, cells/varbank_rival.spice,
        cells/varbank_conv.spice and cells/varpair.spice write one
        sg13_lv_nmos instance per finger (ng=1, rfmode=1, no m). The LVS of
-       ``signoff run signoff/varbank.toml`` matches them finger by finger.
-       The sizing simulates the same per-finger form (doc/sizing.md). The
-       cv, cvrival, cvconv and charge benches run on the extracted netlist,
-       whose every finger carries rfmode=1 and pre_layout=0, and
+       the swap sign-off run matches them finger by finger. The sizing
+       simulates the same per-finger form (doc/sizing.md). The cv, cvrival,
+       cvconv and charge benches run on the extracted netlist, whose every
+       finger carries rfmode=1 and pre_layout=0, as all 104 fingers of the
+       extracted varbank_lin of the crossing run do. The q, qrival and qconv
+       benches take Q from .ac at 5 GHz on the same per-finger netlists,
+       extracted with wiring resistance (parasitics = "rc" on every cell).
        doc/varbank_lin.md, section 4, gives ratio and slope of every bank
-       at every corner in both model forms from the datasheet run.
-       varbank_lin reads a ratio_1g of 2.49 to 2.59 with rfmode=1 and 1.86
-       to 1.93 with rfmode=0. The q, qrival and qconv benches take Q from
-       .ac at 5 GHz on the same per-finger netlists, extracted with wiring
-       resistance (parasitics = "rc" on every cell).
+       at every corner in both model forms from the swap datasheet run.
+       There the offset-biased varbank_lin reads a ratio_1g of 2.105 to
+       2.159 with rfmode=1 and 1.716 to 1.748 with rfmode=0, so it meets
+       the ratio rows only in the RF model's reading. The body-biased bank,
+       now varbank_rival, reads 2.491 to 2.588 and 1.858 to 1.929. That
+       section was read in the working tree on 2026-12-24, before it was
+       committed, and its figures were checked against the run's
+       build/datasheet/tables.md.
    * - 3
      - In arrangement A the body steps are compressed by n′/(1 + n′), so
        adjacent transitions fell 6.5 to 7 mV apart and the slope deviation
@@ -115,26 +148,34 @@ plan*, sections 1 to 8, with the severity that review assigned.
        The locked pending list holds varbank:faults:tap_short and
        varbank:faults:half_width until a slope row is met.
      - Covered as far as the missed slope row allows. Arrangement O is the
-       third attempt of ``make sizing``, and the study predicts the slope
-       deviation of both linearized banks with every tap short and every
-       halved unit (doc/sizing.md, section 6). signoff/varbank.toml plants
-       tap_short twice, failing lvs and spec:slope_1g, and half_width once,
-       failing spec:slope_1g, from tests/faults/tap_short.patch and
-       tests/faults/half_width.patch. In the clean-clone run the lvs entry
-       catches the short. The clean varbank_lin reads a slope_dev_1g of
-       140.9, 109.8 and 193.0 % at tt, ss_hot and ff_cold there, and the
-       fault runs read 141.5, 108.9 and 195.0 % with the tap short and
-       143.9, 109.6 and 198.2 % with the halved U3. The two slope entries
-       can catch nothing while the row is missed, so
-       varbank:faults:tap_short and varbank:faults:half_width stay in
-       signoff/pending. The same fault runs move cmid_dev to 0.76 % at tt
-       with the tap short, and to 4.32 % at tt and 12.67 % at ss_hot with
-       the halved U3, past the limits of cmid_typical and cmid_corner. The
+       third and fourth attempt of the sizing, and the study predicts the
+       slope deviation of both linearized banks with every tap short and
+       every halved unit, and for the offset-biased bank the shift of C at
+       tt (doc/sizing.md, section 6). signoff/varbank.toml plants tap_short
+       twice, failing lvs and spec:slope_1g, and half_width once, failing
+       spec:slope_1g, from tests/faults/tap_short.patch and
+       tests/faults/half_width.patch. Since the swap the patches short U2's
+       tap of varbank_lin to U1's at the ladder's 0 V end and halve U3 from
+       32 to 16 fingers with its cmim kept. In the swap sign-off run the lvs
+       entry catches the short, and the clean varbank_lin reads a slope_1g
+       of 71.4, 58.9 and 77.2 % at tt, ss_hot and ff_cold. The study
+       predicts 120.6 and 122.8 % at 1 and 5 GHz with the tap short and
+       127.4 and 123.8 % with the halved U3, worst over its five corners,
+       against 97.3 % clean. No fault run has measured the slope of the
+       offset-biased bank under either patch. The two slope entries can
+       catch nothing while the row is missed, so varbank:faults:tap_short
+       and varbank:faults:half_width stay in signoff/pending. The
        tap_short_cmid and half_width_cmid entries of signoff/varbank.toml
-       plant the same patches and fail spec:cmid_typical, and both catch
-       their fault in the clean-clone run. tests/test_faults.py
-       checks that every patch applies without fuzz or offset and starts by
-       saying it is a deliberate test bug.
+       plant the same patches and fail spec:cmid_typical. In the swap
+       sign-off run they catch their faults at 4.44 % and 10.53 % at tt,
+       where the study predicts 4.49 % and 12.23 %. Before the swap the
+       fault runs measured the body-biased bank, then varbank_lin, under the
+       patches of that time. They read a slope_dev_1g of 141.5, 108.9 and
+       195.0 % with the tap short and 143.9, 109.6 and 198.2 % with the
+       halved U3, against 140.9, 109.8 and 193.0 % clean in the clean-clone
+       run. tests/test_faults.py checks that every patch applies without
+       fuzz or offset and starts by saying it is a deliberate test bug, and
+       it passed on the working tree of the swap on 2026-12-24.
    * - 4
      - The nMOS-pair core holds the tank at VDD, where a unit in arrangement
        C never inverts (ratio 1.08). With the tank at 0.3 V, the body at
@@ -145,13 +186,17 @@ plan*, sections 1 to 8, with the severity that review assigned.
        is checked at the trough, so the body is at most (tank DC − Va) +
        0.3 V, and the junction bench sets the tank node to its DC minus Va.
      - Covered. The sizing checks arrangement C's source and drain at the
-       trough, vreg/2 less the 0.3 V swing, and the junction bench of
-       signoff/varbank.toml holds the tank node at vreg less the swing in
-       its DC sweep and swings it by 0.3 V around vreg in three transients.
-       tests/test_benches.py checks the bench's post script against hand
-       values. In arrangement A the bodies follow the swing (case 1 of the
-       second review, section 4), and the bench reads 7 to 8 mV under the
-       sizing's prediction at each corner (doc/sizing.md, section 7).
+       trough, vreg/2 less the 0.3 V swing. The junction bench of the
+       body-biased bank, benches/junctionrival.sp since the swap, holds the
+       tank node at vreg less the swing in its DC sweep and swings it by
+       0.3 V around vreg in three transients. It runs in ``make compare``,
+       not in the sign-off. The junction bench of the offset-biased
+       varbank_lin swings the tank pin by 0.3 V at every grid point
+       (finding 10). tests/test_benches.py checks both post scripts against
+       hand values. In arrangement A the bodies follow the swing (case 1 of
+       the second review, section 4), and the comparison run reads the
+       body-biased bank 7 to 8 mV under the sizing's prediction at each
+       corner (doc/sizing.md, section 7).
    * - 5
      - A test VCO with 216 varactor fingers ran at about 1 to 1.8 s of wall
        time per simulated ns. A direct 1 MHz spectrum needs 5 to 10 µs per
@@ -170,22 +215,28 @@ plan*, sections 1 to 8, with the severity that review assigned.
      - Medium
      - Q is compared at the strong-inversion end of the grid with R = Rch/12
        + RGO + RSHG·W/(12·L) per finger, never on the multi-finger form.
-     - Covered. tests/test_hand_q.py drives one 30-finger unit of the
-       extracted varpair (tests/fixtures/varpair.rc.spice, with wiring
-       resistance) at 5 GHz with its gate at 1.20 V and its source-drain at
-       0.1 V, the strong-inversion end of the grid at tt. The simulation
-       reads Q 50.4 and C 128.2 fF. The hand value takes Vth 0.438 V and
-       the channel conductance from one finger's operating point, RGO
-       40 Ω and RSHG 3 Ω/sq from the card of sg13g2_lv_nmos_psp_rf, and
-       1.87 Ω of gate and source-drain wiring read from the fixture's
-       resistors. It gives 77.5 Ω per finger and Q 55.7, 10.5 % above the
-       simulation, and the test allows 20 %. A factor of 2 in R, RGO
-       counted once per unit or the wiring left out each fail it. The
-       agreement is partly a cancellation. The card adds RINT/(W·L),
-       43.4 Ω per finger, which the formula leaves out, while the channel
-       term loads only the intrinsic part of C and counts for less than
-       Rch/12. test_card_gate_resistance_holds_a_contact_term_the_hand_formula_leaves_out
-       holds the card's 87.75 Ω per finger against the operating point.
+     - Covered. tests/test_hand_q.py drives one unit of the extracted
+       varpair (tests/fixtures/varpair.rc.spice, with wiring resistance),
+       32 fingers at L = 0.22 µm, the size of varbank_lin's U2, at 5 GHz
+       on its source-drain, the tank pin of arrangement O. Its gate sits
+       1.028 V over source-drain and body, as U2 sees the strong-inversion
+       end of the grid at tt on its 0.072 V tap. In the test's worked
+       numbers the simulation reads Q 33.19 and C 204.94 fF. The hand value
+       takes Vth 0.3640 V and the channel conductance from one finger's
+       operating point, RGO 40 Ω and RSHG 3 Ω/sq from the card of
+       sg13g2_lv_nmos_psp_rf, and 1.805 Ω of gate and source-drain wiring
+       read from the fixture's resistors. It gives 86.46 Ω per finger and
+       Q 34.46, 3.8 % above the simulation, and the test allows 20 %. A
+       factor of 2 in R, RGO counted once per unit or the wiring left out
+       each fail it. The agreement is partly a cancellation. The card's
+       gate resistance per finger is 72.56 Ω, with RINT/(W·L) of 29.60 Ω
+       that the formula leaves out, while the channel term counts for
+       23.35 Ω where Rch/12 gives 44.19 Ω.
+       test_card_gate_resistance_holds_a_contact_term_the_hand_formula_leaves_out
+       holds the card's figure against the operating point. The 14 tests of
+       tests/test_hand_q.py passed on the working tree of the swap on
+       2026-12-24. Before the swap the same check ran on a unit of 30
+       fingers at L = 0.15 µm.
    * - 7
      - With the sign of VSB inverted the sweep forward-biases source and
        drain by up to 1.3 V. The Vth measure fails from 0.8 to 1.0 V forward
@@ -218,13 +269,16 @@ plan*, sections 1 to 8, with the severity that review assigned.
        within 1 %. tests/test_benches.py::test_ladder_bench_matches_the_hand_value_at_ff_cold
        compares the ladder bench on the extracted varbank_lin at ff_cold
        with a hand value of 15.64 µA within 2 %, which leaves 22 % margin
-       under the 20 µA limit.
+       under the 20 µA limit. The ladder bench reads 15.53 µA at ff_cold on
+       the offset-biased varbank_lin in the swap sign-off run, as it read on
+       the body-biased bank before the swap.
 
 2.1 Items checked and holding
 -----------------------------
 
-Section 9 of *Design review of the varactor bank plan* lists six items that
-were worked and hold as planned. The table below gives how each is covered.
+Section 9 of the design review, *Design review of the varactor bank plan*,
+lists six items that were worked and hold as planned. The table below gives
+how each is covered.
 
 .. list-table:: Items checked and holding
    :header-rows: 1
@@ -233,25 +287,37 @@ were worked and hold as planned. The table below gives how each is covered.
    * - Item
      - Covered by
    * - The isolated p-well extracts as its own net in Magic.
-     - Covered. The LVS of varbank_lin under signoff extracts each unit's
-       body as its own net (B2 to B6, and B1 on VSS at the 0 V tap) and
-       matches the schematic.
+     - Covered. The LVS of varbank_lin in the swap sign-off run extracts
+       each unit's body as its own net, B1 to B4, each fed from its ladder
+       tap through its own rppd string, and matches the schematic. Before
+       the swap the body-biased bank matched with its bodies B2 to B6 and
+       B1 on VSS at the 0 V tap.
    * - alterparam with rfmode=1 takes effect.
      - No longer needed. No bench or sizing deck switches rfmode by
        alterparam. Every finger's instance carries rfmode=1, and ``make
        datasheet`` reruns the C benches with the instance parameter rewritten
-       to rfmode=0. The two forms differ by up to 100 fF at 0.1 V
-       (doc/varbank_lin.md, section 4), so the parameter takes effect.
+       to rfmode=0. In the swap datasheet run the two forms differ at
+       0.1 V by 41 to 43 fF on varbank_lin and by up to 137 fF on
+       varbank_conv (doc/varbank_lin.md, section 4), so the parameter takes
+       effect.
    * - The .ac C and a slow-ramp C agree within 2.5 %.
-     - Covered by the charge_check row. The charge bench of ``signoff run
-       signoff/varbank.toml`` reads a largest difference of 0.448 % at tt
-       on the extracted varbank_lin. It integrates with Gear, since the
-       trapezoidal rule let the RF model's non-quasi-static nodes ring and
-       put the ramp C up to 70 % high in strong inversion.
+     - Covered by the charge_check row. The charge bench of the swap
+       sign-off run reads a largest difference of 1.157 % at tt on the
+       extracted varbank_lin. Its ramp is 20 ps, not slow, since in
+       arrangement O the feeds hold the source-drain and body nets through
+       a slow ramp (finding 11). The body-biased bank, with no feed on its
+       tank pin, read 0.448 % in the clean-clone run and the comparison run.
+       Both benches integrate with Gear, since the trapezoidal rule let the
+       RF model's non-quasi-static nodes ring and put the ramp C up to 70 %
+       high in strong inversion.
    * - Six islands, walls, ladder and ring take about 1,000 to 2,000 µm².
      - Covered by the area row of signoff, which passes with
-       varbank_lin.area_um2 = 2972.6 µm² against at most 20000 µm² in the
-       clean-clone run. The drawn cell is larger than the estimate because
+       varbank_lin.area_um2 = 13458.6 µm² against at most 20000 µm² in the
+       swap sign-off run. The offset-biased bank is far larger than the
+       item's estimate for six islands. Each of its units also carries a
+       cmim of up to 50.54 µm side and two feed strings. The body-biased
+       bank, now
+       varbank_rival, measures 2972.6 µm², larger than the estimate because
        it also holds an NWell guard ring, a row of fourteen half-unit
        islands and the line routing.
    * - 40 seeds on a per-finger varpair gave σ = 0.32 %.
@@ -262,13 +328,14 @@ were worked and hold as planned. The table below gives how each is covered.
 3 Findings of the review of the change to global sizing
 =======================================================
 
-The table below gives findings 10 to 15 of *Review of the change to global
-sizing*, sections 10 to 15, with the severity that review assigned. The
-change puts a linear program over single-unit C-V curves in place of the
-sizing study's local search. The slope bound and the sized offset-biased
-bank of that change are done (doc/sizing.md, sections 11 to 13). Drawing
-that bank and the benches that run on both linearized banks belong to step
-7 of the plan, further attempts on the slope rows.
+The table below gives findings 10 to 15 of the design review, *Review of the
+change to global sizing*, with the severity that review assigned. The change
+puts a linear program over single-unit C-V curves in place of the sizing
+study's local search. The slope bound and the offset-biased bank of the
+mixed-integer program, drawn and measured, are done (doc/sizing.md, sections
+11 to 13). So are the benches that run on both linearized banks, ``make
+compare`` and the swap, under step 7 of the architecture, further attempts
+on the slope rows.
 
 .. list-table:: Findings 10 to 15
    :header-rows: 1
@@ -291,15 +358,27 @@ that bank and the benches that run on both linearized banks belong to step
        sine of amplitude Va on the tank pin, and it reads the peak forward
        bias of every junction. The sizing places each body by the fractions
        of the swing that its source-drain and body follow.
-     - Partly covered. The sizing judges every O candidate in a 3 ns
-       transient with a 0.3 V sine on the tank, as for case 1 of the second
-       review (section 4), and the chosen varbank_rival reaches 0.230 V
-       there (doc/sizing.md, section 5). It judges each body by that
-       transient but does not yet set it from the two fractions. The
-       junction bench of signoff/varbank.toml serves varbank_lin, whose tank
-       drives only gates, and stays a DC sweep. No junction bench runs on an
-       O bank. Step 7 writes the transient bench with the benches that run
-       on both linearized banks.
+     - Partly covered. benches/junction.sp, the junction bench of
+       signoff/varbank.toml, now serves the offset-biased varbank_lin in
+       arrangement O. At every point of the tuning grid it swings the tank
+       pin by a 0.3 V sine at 5 GHz around vreg and reads every
+       source-drain to body and body to nBuLay junction. The feeds hold the
+       nets for 14 to 430 ns, so each point runs two cycles from its
+       operating point and the post script recentres the last cycle of
+       every fed net on that point. The settling check, ``make settling``,
+       holds that recentred cycle against a run of 2 µs at tt. Its 2 µs run
+       is still running on this tree, so the recentring is not yet checked
+       against a settled run.
+       tests/test_benches.py::test_junction_bench_reads_the_hand_value_of_a_linear_offset_bank
+       runs the bench on a linear two-unit stand-in against its hand value
+       within 0.5 mV, and it passed on the working tree of the swap on
+       2026-12-24. In the swap sign-off run the junction row is met at
+       0.2457, 0.2421 and 0.2479 V at tt, ss_hot and ff_cold, and in the
+       crossing run at 0.2414 and 0.2476 V at ss_cold and ff_hot. The
+       sizing still judges each O unit's finger in a 3 ns transient at
+       tuning voltages of 0.1, 0.6 and 1.1 V only, and predicts 0.235 to
+       0.244 V for varbank_lin. It puts each body on its unit's
+       source-drain tap and does not set it from the two fractions.
    * - 11
      - A source-drain node fed from its tap through tens of kΩ has a time
        constant of several ns with its coupler and unit. A ramp that is not
@@ -311,10 +390,18 @@ that bank and the benches that run on both linearized banks belong to step
      - With couplers and feeds the ramp is shorter than a hundredth of the
        slowest feed's time constant, which the bench states, and the check
        is repeated on a one-unit case.
-     - Not covered yet. The charge bench runs on varbank_lin, which has no
-       coupler or feed on its tank pin, and reads 0.448 % at tt in the
-       clean-clone run. No charge bench runs on varbank_rival. Step 7
-       writes one with the stated ramp and its one-unit check.
+     - Covered. benches/charge.sp now runs on the offset-biased
+       varbank_lin. It ramps the tank by 20 mV in 20 ps and integrates over
+       a window of 110 ps, and it states both against the feeds' time
+       constants, 14.5 ns for B1, the fastest, to 429.9 ns for S2, the
+       slowest. Ramp and window stay under a hundredth of the fastest and so
+       of every feed. tests/test_charge.py repeats the check on one
+       offset-biased unit of eight fingers behind its cmim, with feeds of
+       11.7 and 103 ns. With the bench's ramp and window its ramp C is held
+       within the 5 % of charge_check of its .ac C, and a ramp a hundred
+       times slower must read more than 20 % high. Both passed on the
+       working tree of the swap on 2026-12-24. In the swap sign-off run
+       charge_check is met at 1.157 % at tt.
    * - 12
      - At the 15.2 % optimum of the linear program the ratio is exactly 2.00
        at ss_hot. A real cap_cmim in series with its bottom plate takes that
@@ -334,9 +421,11 @@ that bank and the benches that run on both linearized banks belong to step
        fingers carry no as or ad, so the model gives them the same default
        junction areas as the extracted fingers. The drawn bank of
        ``make sizing`` holds the ratio at 2.1, the margin of doc/sizing.md,
-       section 12, with a unit model fitted by ``make extraction`` to two
-       extracted banks (section 13). Its own extraction, which the fit never
-       saw, reads ratio_1g 2.129 to 2.178 against 2.118 to 2.167 predicted.
+       section 12, with a unit model fitted by ``make extraction`` to three
+       extracted banks (section 13). The bank that it sized on that model,
+       now varbank_lin, was never seen by the fit. In the swap sign-off run
+       it reads ratio_1g 2.105 to 2.159 and ratio_5g 2.113 to 2.161 against
+       2.109 to 2.164 predicted for the lower of the two.
        tests/test_program.py recovers a known mix, refuses a ratio of 1.99
        and takes 2.01 in the bound and in the drawn bank, and
        tests/test_extraction.py recovers a known inner C and checks the
@@ -358,28 +447,42 @@ that bank and the benches that run on both linearized banks belong to step
      - Partly covered. tank/program.py sizes the bank from integer counts
        of whole units of even finger counts, at most 8 units, with C at tt
        and 0.6 V fixed, each unit's fixed inner C, C and loss, and the Q row
-       as a bound on summed conductance with the drawn rival's 1.14 Ω of
-       wiring (doc/sizing.md, section 12). tests/test_program.py holds the
+       as a bound on summed conductance with the 1.14 Ω of wiring of the
+       bank then drawn as varbank_rival (doc/sizing.md, section 12). tests/test_program.py holds the
        unit count, a fixed C of each unit that counts once per unit, a
        fixed loss, and a known mix in pairs. The first bank of the program
-       was extracted and the model fitted to it (section 13), and the bank
-       sized once more. That bank is not drawn as a cell, its area enters
-       as an estimate only, and R_g comes from varbank_rival, not from a
-       layout of its own size. Step 7 draws it and measures it on every
-       row.
+       was drawn, extracted and added to the fit (section 13), and the bank
+       sized once more. That second bank is drawn as varbank_lin and
+       measured on every row in the swap sign-off run, with an area of
+       13458.6 µm² against 13064 µm² estimated. R_g is still the 1.14 Ω of
+       the offset-biased bank of attempt 3 as drawn, not taken from a
+       layout of the bank's own size. The drawn bank reads q_mid 18.13 to
+       20.22 against 16.4 to 18.1 predicted. Step 7 takes R_g from the
+       drawn bank.
    * - 14
      - The junction, charge, ladder and area rows run on varbank_lin alone,
-       so the other bank's eligibility under section 1.9 of the plan is only
-       known after it has been renamed. A swap would also leave C_typ, the
-       faults, varpair, the views and the model on the old bank.
+       so the other bank's eligibility under the architecture, section 1.9,
+       is only known after it has been renamed. A swap would also leave
+       C_typ, the faults, varpair, the views and the model on the old bank.
      - Serious
      - A make target runs every bench of varbank_lin on both linearized
        banks and prints the figures without gating. A swap lands as one
        change that moves C_typ, the faults, varpair, the symbol, the LEF and
        the model.
-     - Not covered yet. signoff/varbank.toml runs only the cvrival and
-       qrival benches on varbank_rival, and no make target runs the other
-       benches on it. Step 7 adds the target and makes the choice.
+     - Partly covered. ``make compare`` runs every bench of varbank_lin on
+       both linearized banks, each in its own hookup, through
+       signoff/compare.toml, and prints the figures without gating. In the
+       comparison run both banks met every other binding row at every
+       corner, and it took the offset-biased bank, at 77.8 % worst slope
+       deviation against 193.0 % (doc/varbank_lin.md, section 7). The swap
+       is one change of the working tree. It moves C_typ from 645.06 to
+       637.29 fF by ``make typical``, the tap_short and half_width patches
+       onto the offset-biased bank, varpair to two units of 32 fingers at
+       L = 0.22 µm, the record's [pair], and the benches. The symbol, the
+       LEF and the Verilog-A model do not exist yet, under the pending rows
+       views:symbol, views:lef and views:verilog_a, so the swap moved
+       nothing of them. The views step writes them for the offset-biased
+       bank.
    * - 15
      - In arrangement O the taps and the rail move the C-V one to one. The
        tap noise of about 14 to 19 nV/√Hz enters unfiltered at 1 MHz, 18 to
@@ -390,9 +493,23 @@ that bank and the benches that run on both linearized banks belong to step
      - The ladder-noise share and the supply pushing of both banks are
        reported and weighed in the choice of section 1.9 and in the
        datasheet.
-     - Not covered yet. Neither figure is measured for either bank. Step 7
-       reports both beside the figures of finding 14, and the mismatch and
-       vco bench step measures the ladder-noise share in the test VCO.
+     - Partly covered. The pushing and laddernoise benches of ``make
+       compare`` and their rival forms report both figures for both banks
+       beside the figures of finding 14. In the comparison run the
+       offset-biased bank's pushing against tuning reads −0.119 to −0.124
+       against −0.012 to −0.016 for the body-biased bank, and its ladder
+       noise 12.7 to 14.2 nV/√Hz against 0.75 to 1.36 nV/√Hz, 20 to 25 dB
+       more. tests/test_bias.py checks the noise bench against the hand
+       density of one unit and the pushing figure against the sum over the
+       biased nets of both banks at tt, and both passed on the working tree
+       of the swap on 2026-12-24. doc/sizing.md, section 5, and the
+       datasheet's section on the choice, doc/varbank_lin.md, section 7,
+       give both figures beside the choice. Neither weighs them, since the
+       rule of the architecture, section 1.9, chooses by the slope rows
+       alone. The datasheet section was read in the working tree on
+       2026-12-24, before it was committed. The mismatch and vco bench step
+       measures the ladder-noise share in the test VCO, and with it the
+       effect on the oscillator's phase noise.
 
 3.1 Slope bound and junction areas
 ----------------------------------
@@ -419,17 +536,20 @@ covers them. The table below gives both.
        check, which compares the written and drawn junction areas and runs
        the C and Q benches on a copy with the drawn areas. It is tested in
        tests/test_areas.py. Its figures stand beside the sign-off ones and
-       are not entered as sign-off figures.
+       are not entered as sign-off figures. Its run was made before the
+       swap, on the banks of that time, and no run on the swapped cells is
+       given here.
 
 4 Cases of the second review
 ============================
 
-A second review found three cases by reading the plan and the specification,
-with nothing simulated. Each case holds for the plan as read, and the first
-also held for the drawn varbank_lin. The sizing code and the junction bench
-now carry the rule of the first case, the sizing carries the rule of the
-second, and the third stays open under a narrowed row of signoff/pending. The table below gives each case with the
-severity judged here and the rule it sets.
+A second review found three cases by reading the architecture and the
+specification, with nothing simulated. Each case holds for the architecture
+as read, and the first also held for the body-biased bank as first drawn.
+The sizing code and the junction benches now carry the rule of the first
+case, the sizing carries the rule of the second, and the third stays open
+under a narrowed row of signoff/pending. The table below gives each case
+with the severity judged here and the rule it sets.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -453,31 +573,38 @@ severity judged here and the rule it sets.
        sine of amplitude Va on SD. The figure is the largest instantaneous
        forward voltage at each unit's internal source-drain and body nodes,
        in the sizing and in the junction bench.
-     - Covered. The case also holds for the bodies of arrangement A, which
-       hang on ladder taps and follow the tank through the gate and wiring
-       capacitance. On the first drawn varbank_lin at ff_cold, a settled
-       1 GHz transient with a 0.3 V sine on the tank swung the top body
-       40 mV peak to peak and read 0.3164 V forward, where the DC sweep
-       read 0.2963 V. The junction bench now adds three such transients,
-       at tuning voltages of 0.1, 0.6 and 1.1 V, to its DC sweep and saves
-       the nets that cells/varbank_lin.probes.spice lists, every body and,
-       in arrangement O, every source-drain net. The sizing raises each
-       arrangement A body by 0.09 of the swing, and the resized
-       varbank_lin reads 0.2556, 0.2207 and 0.2902 V at tt, ss_hot and
-       ff_cold in the clean-clone run (doc/sizing.md, section 7). For
-       arrangement O, tank/sizing.py runs each O finger with a 0.3 V sine
-       on its tank through the cmim and takes the most forward bias of the
-       source-drain to body and body to nBuLay junctions over the last
-       nanosecond of 3 ns at tune voltages of 0.1, 0.6 and 1.1 V.
+     - Partly covered. The case also holds for the bodies of arrangement
+       A, which hang on ladder taps and follow the tank through the gate
+       and wiring capacitance. On the first drawn body-biased bank, then
+       varbank_lin, at ff_cold, a settled 1 GHz transient with a 0.3 V sine
+       on the tank swung the top body 40 mV peak to peak and read 0.3164 V
+       forward, where the DC sweep read 0.2963 V. The body-biased bank's
+       junction bench, benches/junctionrival.sp since the swap, adds three
+       such transients, at tuning voltages of 0.1, 0.6 and 1.1 V, to its DC
+       sweep and saves every body that cells/varbank_rival.probes.spice
+       lists. The sizing raises each arrangement A body by 0.09 of the
+       swing, and the resized bank read 0.2556, 0.2207 and 0.2902 V at tt,
+       ss_hot and ff_cold in the clean-clone run and in the comparison run
+       (doc/sizing.md, section 7). That bench now runs in ``make compare``
+       only. For arrangement O, tank/sizing.py runs each O finger with a
+       0.3 V sine on its tank through the cmim and takes the most forward
+       bias of the source-drain to body and body to nBuLay junctions over
+       the last nanosecond of 3 ns at tune voltages of 0.1, 0.6 and 1.1 V.
        tests/test_sizing.py::test_o_junction_under_swing_matches_the_small_signal_divider
-       compares it with an AC run of the same finger within 5 %. The
-       chosen rival reaches 0.230 V in that run. No junction bench runs on
-       varbank_rival, since the junction row holds varbank_lin only.
+       compares it with an AC run of the same finger within 5 %. It
+       predicts 0.235 to 0.244 V for varbank_lin. The junction bench of the
+       offset-biased varbank_lin swings the tank pin at every grid point and
+       saves every body and source-drain net that
+       cells/varbank_lin.probes.spice lists. It reads 0.2421 to 0.2479 V in
+       the swap sign-off run. Its two cycles per point are recentred rather
+       than settled, and the check of that against a settled run of 2 µs is
+       still running (finding 10).
    * - 2
      - Arrangement O puts the island's p-well to nBuLay and sidewall junction
        capacitance on the tank side when the body shares the source-drain
-       tap. The wiring budget of the plan's section 1.5 allows 33 fF at
-       L 0.21 µm or 93 fF at L 0.24 µm before the ratio falls under 2.0.
+       tap. The wiring budget of the architecture, section 1.5, allows
+       33 fF at L 0.21 µm or 93 fF at L 0.24 µm before the ratio falls
+       under 2.0.
        At an assumed 0.5 fF/µm² the larger budget is about 16 µm² per
        half-unit island, less than a 2 µm finger island with its body ring
        needs, and the sizing simulates only finger devices.
@@ -489,20 +616,25 @@ severity judged here and the rule it sets.
        the body is isolated from SD through a resistor.
      - Partly covered. Every arrangement O family of the sizing carries the
        kit's dpwdnw diode, with the body on its own feed resistor, and the
-       rival's layout feeds source-drain and body through separate rppd
-       strings. With the body on the source-drain net six equal units at tt
-       read a ratio_1g of 1.36, and on its own feed 1.90, in the run of
-       ``make sizing`` of doc/sizing.md. Extraction writes no p-well to
-       nBuLay diode, so tank.varbank writes one dpwdnw per drawn island,
-       sized to its p-well area and perimeter, into
+       layout of the offset-biased varbank_lin feeds source-drain and body
+       through separate rppd strings. With the body on the source-drain net
+       six equal units at tt read a ratio_1g of 1.36, and on its own feed
+       1.90, in the sizing run of doc/sizing.md, section 4. Extraction
+       writes no p-well to nBuLay diode, so tank.varbank writes one dpwdnw
+       per drawn island, sized to its p-well area and perimeter, into
        cells/varbank_lin.wells.spice and cells/varbank_rival.wells.spice,
-       and the cv, cvrival, charge, q and qrival benches include them. With
-       the wells cvrival reads a ratio_1g of 1.96 to 2.07 over the corners
-       in the clean-clone run, under the 2.0 of the stretch row at ss_hot,
-       where the sizing had predicted 2.00 to 2.12 (doc/sizing.md, section
-       5). The sizing's own well model loses most of each finger's sidewall
-       and leaves the well out of arrangement A, pending row
-       study:sizing:o_well_cap.
+       and the C, Q, junction and charge benches of both banks include
+       them. With the wells the offset-biased varbank_lin reads a ratio_1g
+       of 2.105 to 2.159 in the swap sign-off run and 2.113 to 2.182 at the
+       crossings, where the sizing predicts 2.109 to 2.181 for the lower of
+       its two frequencies (doc/sizing.md, sections 5 and 13). Before the
+       swap the offset-biased bank of attempt 3 read 1.96 to 2.07 with the
+       wells in the clean-clone run, against 2.00 to 2.12 predicted. The
+       sizing's own well model loses most of each finger's sidewall and
+       leaves the well out of arrangement A, pending row
+       study:sizing:o_well_cap. The unit model of the mixed-integer program
+       takes up the difference for the three banks that it was fitted
+       to.
    * - 3
      - Va comes from the vco bench, which runs after the sizing that needs it
        and only at tt. A fast-cold core that swings wider than the typical
@@ -518,8 +650,10 @@ severity judged here and the rule it sets.
        junction bench use that bound, and the vco step rechecks it.
      - Not covered yet. The sizing and the junction bench take a 0.3 V
        swing, and the test core that bounds it is not built, pending row
-       study:sizing:amplitude. In arrangement A the tank drives only gates,
-       so the swing moves no junction of varbank_lin.
+       study:sizing:amplitude. Since the swap varbank_lin is in arrangement
+       O, where the swing reaches every source-drain and body through the
+       couplers, so its junction figures of 0.242 to 0.248 V in the swap
+       sign-off run rest on that bound.
 
 5 Observations from the Q bench step
 ====================================
@@ -537,8 +671,9 @@ gives them with what was done.
        terminal's share of the strips beside it on ad and pd, half the
        drawn diffusion. The kit's sg13_lv_nmos subcircuit takes as=0 as
        absent and recomputes both as and ad as w·z1, 0.68 µm² a side, 1.67
-       times the drawn junction area of varbank_rival and 1.66 times that
-       of varbank_lin.
+       times the drawn junction area of the offset-biased bank of attempt
+       3, then varbank_rival, and 1.66 times that of the body-biased bank,
+       then varbank_lin.
      - Noted in the pending rows stretch:rival and tool:junction_areas,
        since arrangement O puts the source and drain on the tank side.
        ``make areas`` compares the extracted areas with the drawn
@@ -549,9 +684,11 @@ gives them with what was done.
        sign-off figures. A scratch rerun on 2026-12-23 of
        signoff's cvrival and qrival decks at tt with as set to 1e-18 read a
        ratio_1g of 2.09 against 2.01 and Q 13.0 against 11.8 on the earlier
-       rival wiring.
-       varbank_lin, whose tank drives only gates, moved from 2.538 to 2.548.
-       The signed-off figures keep the netlist as signoff extracts it.
+       rival wiring. The body-biased bank, whose tank drives only gates,
+       moved from 2.538 to 2.548. The signed-off figures keep the netlist
+       as signoff extracts it. Since the swap the offset-biased bank, with
+       its source and drain on the tank side, is varbank_lin, and no run of
+       ``make areas`` on the swapped cells is given here.
    * - The wiring resistance held most of the loss. The first layout read
        q_mid_5g 11.3 at tt, against 39 with the extracted resistors of G and
        SD set to 1 mΩ.
@@ -559,9 +696,12 @@ gives them with what was done.
        its whole gate-ring bar, a 3 µm gate bus of Metal2 and Metal3 fed from
        the middle, and in arrangements A and the conventional bank a
        source-drain trunk doubled on Metal5. Arrangement O's source-drain
-       lines and coupler drops scale with each unit's coupler. The q bench
-       then reads 24.8 to 29.6 and qrival 17.4 to 20.1 over the corners in
-       the clean-clone run.
+       lines and coupler drops scale with each unit's coupler. In the
+       clean-clone run, before the swap, the q bench then read 24.8 to 29.6
+       on the body-biased bank and qrival 17.4 to 20.1 on the offset-biased
+       bank of attempt 3. In the swap sign-off run q_mid reads 18.13 to
+       20.22 on the offset-biased varbank_lin and rival_q_mid 24.77 to
+       29.61 on the body-biased varbank_rival.
 
 6 Keeping the table
 ===================

@@ -14,9 +14,9 @@ import numpy as np
 from . import areas, measure, pdk, spice, varbank
 
 ROOT    = areas.ROOT
-CONFIG  = "signoff/compare.toml"
-CELL    = "varbank_rival"
-BENCH   = ROOT / "benches" / "junctionrival.sp"
+CONFIG  = "signoff/varbank.toml"
+CELL    = "varbank_lin"
+BENCH   = ROOT / "benches" / "junction.sp"
 FOLDER  = ROOT / "build" / "settling"
 CORNER  = "tt"
 TUNES   = (0.1, 0.6, 1.1)

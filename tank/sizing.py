@@ -1529,7 +1529,7 @@ def fault_table(role, faults):
 # both linearized banks on every row of varbank_lin; the flatter of those
 # that meet the other binding rows takes the place, and the other becomes
 # varbank_rival.
-CHOSEN = "body"
+CHOSEN = "offset"
 
 
 def record_text(study, chosen=CHOSEN):
@@ -1567,8 +1567,8 @@ def record_text(study, chosen=CHOSEN):
               f"fingers = {fingers}",
               f"length  = {length:g}"]
     lines += ["", "# Predicted figures, C_typ at tt", "", "[predicted]",
-              f'{roles["body"] + "_attempt":<16} = "{study.body.name}"',
-              f'{roles["offset"] + "_attempt":<16} = "4O"',
+              f'{"lin_attempt":<16} = "{study.body.name if chosen == "body" else "4O"}"',
+              f'{"rival_attempt":<16} = "{"4O" if chosen == "body" else study.body.name}"',
               f"{'area_body_um2':<16} = {area_estimate(study.body.candidate):.0f}",
               f"{'area_offset_um2':<16} = {bank.area:.0f}",
               f"{'bound_locked_pct':<16} = {study.bounds[0].percent:.4g}",
@@ -1581,8 +1581,8 @@ def record_text(study, chosen=CHOSEN):
     lines += predicted["offset" if chosen == "body" else "body"]
     lines += ["", "[predicted.ladder_ua]"]
     lines += [f"{name:<9} = {value:.4g}" for name, value in study.ladder.items()]
-    lines += fault_table(roles["body"], study.faults["body"])
-    lines += fault_table(roles["offset"], study.faults["offset"])
+    for kind in sorted(roles, key=lambda kind: roles[kind] != "lin"):
+        lines += fault_table(roles[kind], study.faults[kind])
     return "\n".join(lines) + "\n"
 
 

@@ -213,13 +213,19 @@ def test_post_script_counts_the_body_nets_of_the_committed_schematic():
 # Junctions of the offset-biased bank under the swing
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", ["junctionrival", "chargerival", "ladderrival"])
-def test_offset_deck_names_its_cell_only_in_its_instance_and_includes(bench):
-    # A swap of the two banks' names then changes no other line
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    named = [line for line in lines if "varbank" in line]
-    assert named and all(line.startswith((".include $ROOT/cells/varbank_rival.", "xdut ")) for line in named), named
+BANK_BENCHES = [(kind + role, cell) for kind in ("cv", "q", "junction", "charge", "ladder")
+                for role, cell in (("", "varbank_lin"), ("rival", "varbank_rival"))]
 
+
+@pytest.mark.parametrize("bench, cell", BANK_BENCHES, ids=[bench for bench, _ in BANK_BENCHES])
+def test_bank_deck_names_its_cell_only_in_its_title_instance_and_includes(bench, cell):
+    # A swap of the two banks' names then changes only these lines and the hookup
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    assert lines[0].startswith(f"* {bench} : ") and cell in lines[0]
+    named = [line for line in lines[1:] if "varbank" in line]
+    allowed = (f".include $ROOT/cells/{cell}.", "xdut ", ".include $ROOT/doc/varbank_lin.typ")
+    assert named and all(line.startswith(allowed) for line in named), named
+    assert [line.split()[-1] for line in named if line.startswith("xdut ")] == [cell]
 
 
 PERIOD = 0.2e-9
@@ -340,14 +346,14 @@ def offset_output(folder, raised=None):
 def offset_record(folder, units=2):
     record = folder / "varbank.toml"
     names = ", ".join(f'"U{number}"' for number in range(1, units + 1))
-    record.write_text(f'[lin]\narrangement = "A"\nunits = ["U1"]\ntaps = [0.1]\n\n'
-                      f'[rival]\narrangement = "O"\nunits = [{names}]\n')
+    record.write_text(f'[lin]\narrangement = "O"\nunits = [{names}]\n\n'
+                      f'[rival]\narrangement = "A"\nunits = ["U1"]\ntaps = [0.1]\n')
     return record
 
 
 def offset_post(folder, record):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "junction.py"), str(record),
-                           "--cell", "varbank_rival"], capture_output=True, text=True,
+                           "--cell", "varbank_lin"], capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(folder)})
 
 
@@ -418,13 +424,14 @@ def test_offset_post_script_fails_on_a_wrong_cycle_file(tmp_path, cycle, message
     assert run.returncode == 1 and message in run.stderr
 
 
-def test_post_script_reads_the_rival_s_table_of_the_committed_record():
+@pytest.mark.parametrize("cell, arrangement", [("varbank_lin", "O"), ("varbank_rival", "A")])
+def test_post_script_reads_each_bank_s_table_of_the_committed_record(cell, arrangement):
     sys.path.insert(0, str(ROOT / "benches"))
     import junction
     record = ROOT / "design" / "varbank.toml"
-    saved = re.findall(r"v\(xdut\.b\d+\)", (ROOT / "cells" / "varbank_rival.probes.spice").read_text())
-    assert junction.bank(record, "varbank_rival")["arrangement"] == "O"
-    assert junction.body_nets(record, "varbank_rival") == len(saved)
+    saved = re.findall(r"v\(xdut\.b\d+\)", (ROOT / "cells" / f"{cell}.probes.spice").read_text())
+    assert junction.bank(record, cell)["arrangement"] == arrangement
+    assert junction.body_nets(record, cell) == len(saved)
 
 
 # ----------------------------------------------------------------------------
@@ -434,9 +441,9 @@ def test_post_script_reads_the_rival_s_table_of_the_committed_record():
 # A capacitor of 0.5 pF + 0.4 pF/V across tank and tuning pins stands in for
 # each bank, so that sign, scale and pin order of the decks show in the figures.
 STAND_IN = {
-    "varbank_lin":   (".subckt varbank_lin g sd vdd vss", "c_bank g sd c = '1p * (0.5 + 0.4 * v(g, sd))'"),
+    "varbank_lin":   (".subckt varbank_lin g sd vdd vss", "c_bank sd g c = '1p * (0.5 + 0.4 * v(sd, g))'"),
     "varbank_conv":  (".subckt varbank_conv g sd vdd vss", "c_bank g sd c = '1p * (0.5 + 0.4 * v(g, sd))'"),
-    "varbank_rival": (".subckt varbank_rival g sd vdd vss", "c_bank sd g c = '1p * (0.5 + 0.4 * v(sd, g))'"),
+    "varbank_rival": (".subckt varbank_rival g sd vdd vss", "c_bank g sd c = '1p * (0.5 + 0.4 * v(g, sd))'"),
 }
 
 
@@ -466,11 +473,11 @@ def typical_farads():
                                          ("cvrival", "varbank_rival")])
 def test_cv_bench_reads_the_stand_in_capacitor(bench, cell, tmp_path):
     # Tank at 1.2 V: the capacitor sees 1.1 V at the low end of the grid and
-    # 0.1 V at the high end in arrangement A, the reverse for the rival bank.
+    # 0.1 V at the high end in arrangement A, the reverse in arrangement O.
     run = run_stand_in(bench, cell, tmp_path, "cv.py")
     assert run.returncode == 0, run.stderr
     figures = printed(run.stdout)
-    low, high = (0.94, 0.54) if cell != "varbank_rival" else (0.5 + 0.4 * (1.2 - 0.1), 0.5 + 0.4 * 0.1)
+    low, high = (0.94, 0.54) if cell != "varbank_lin" else (0.5 + 0.4 * (1.2 - 0.1), 0.5 + 0.4 * 0.1)
     assert figures["ratio_1g"] == pytest.approx(max(low, high) / min(low, high), rel=1e-4)
     assert figures["ratio_5g"] == pytest.approx(figures["ratio_1g"], rel=1e-4)
     assert figures["slope_dev_1g"] == pytest.approx(0.0, abs=0.01)
@@ -484,8 +491,8 @@ def test_cv_bench_reads_the_stand_in_capacitor(bench, cell, tmp_path):
         assert "cmid_dev" not in figures
 
 
-CHARGE = [("charge", "varbank_lin", "tran 1p 1n 0.1n", "tran 1p 1n 0.3n"),
-          ("chargerival", "varbank_rival", "tran 0.5p 0.2n 90p", "tran 0.5p 0.2n 0.15n")]
+CHARGE = [("charge", "varbank_lin", "tran 0.5p 0.2n 90p", "tran 0.5p 0.2n 0.15n"),
+          ("chargerival", "varbank_rival", "tran 1p 1n 0.1n", "tran 1p 1n 0.3n")]
 
 
 @pytest.mark.parametrize("bench, cell, tran, late", CHARGE)
@@ -512,7 +519,7 @@ def test_charge_post_script_fails_without_one_ramp_onset(tmp_path, old, new, mes
     def edit(deck):
         assert old in deck
         return deck.replace(old, new)
-    run = run_stand_in("chargerival", "varbank_rival", tmp_path, "charge.py", edit)
+    run = run_stand_in("charge", "varbank_lin", tmp_path, "charge.py", edit)
     assert run.returncode == 1 and message in run.stderr
 
 
@@ -522,7 +529,7 @@ LINEAR = {1: (1.0e-12, 0.2e-12, 20e-15, 100e-15, 0.10, 0.10), 2: (2.0e-12, 0.1e-
 
 
 def linear_bank():
-    lines = [".subckt varbank_rival g sd vdd vss"]
+    lines = [".subckt varbank_lin g sd vdd vss"]
     for number, (coupler, gate, junction, well, source, body) in LINEAR.items():
         lines += [f"c_coupler{number} sd s{number} {coupler:g}", f"c_gate{number} s{number} g {gate:g}",
                   f"c_junction{number} s{number} b{number} {junction:g}", f"c_well{number} b{number} vdd {well:g}",
@@ -543,13 +550,13 @@ def linear_forward(swing=0.3):
 
 def test_junction_bench_reads_the_hand_value_of_a_linear_offset_bank(tmp_path):
     def probes(deck):
-        include = ".include $ROOT/cells/varbank_rival.probes.spice"
+        include = ".include $ROOT/cells/varbank_lin.probes.spice"
         assert include in deck
         return deck.replace(include, ".save " + " ".join(f"v(xdut.{net}{number})" for number in LINEAR
                                                          for net in ("s", "b")))
     record = offset_record(tmp_path)
-    run = run_stand_in("junctionrival", "varbank_rival", tmp_path, "junction.py", probes, linear_bank(),
-                       [str(record), "--cell", "varbank_rival"])
+    run = run_stand_in("junction", "varbank_lin", tmp_path, "junction.py", probes, linear_bank(),
+                       [str(record), "--cell", "varbank_lin"])
     assert run.returncode == 0, run.stderr
     assert printed(run.stdout)["forward"] == pytest.approx(linear_forward(), abs=0.5e-3)
 
@@ -574,14 +581,14 @@ def test_charge_post_script_fails_when_a_ramp_is_missing(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_island_diode_matches_the_model_card_at_its_bias():
-    # U2's first island from cells/varbank_lin.wells.spice, body at 0.168 V
+    # U2's first island from cells/varbank_rival.wells.spice, body at 0.168 V
     # under a 1.2 V rail, so 1.032 V reverse. dincaparea_mod gives
     # cj 0.9672 fF/um2, mj 0.3436, vj 0.7312 V on the area and cjsw
     # 0.436 fF/um, mjsw 0.3234, php 0.7036 V on the perimeter less 3 um:
-    # 0.9672 * 53.601 / (1 + 1.032 / 0.7312)^0.3436 = 38.31 fF, and
-    # 0.436 * 28.22 / (1 + 1.032 / 0.7036)^0.3234 = 9.19 fF.
-    hand = 38.31e-15 + 9.19e-15
-    line = next(line for line in (ROOT / "cells" / "varbank_lin.wells.spice").read_text().splitlines()
+    # 0.9672 * 59.007 / (1 + 1.032 / 0.7312)^0.3436 = 42.18 fF, and
+    # 0.436 * 30.34 / (1 + 1.032 / 0.7036)^0.3234 = 9.88 fF.
+    hand = 42.18e-15 + 9.88e-15
+    line = next(line for line in (ROOT / "cells" / "varbank_rival.wells.spice").read_text().splitlines()
                 if line.startswith("Xwell_U2_1 "))
     name, body, rail, *rest = line.split()
     assert (body, rail) == ("xdut.b2", "vdd")
@@ -592,4 +599,4 @@ def test_island_diode_matches_the_model_card_at_its_bias():
                       "let c_island = -imag(i(v_body)) / (2 * pi * 1e9)", "print c_island",
                       "echo finished = 1", ".endc", ".end"]) + "\n"
     found = spice.run(deck, ROOT / "build" / "tests" / "island", "island", ["c_island"])
-    assert found["c_island"] == pytest.approx(hand, rel=0.01)
+    assert found["c_island"] == pytest.approx(hand, rel=0.01, abs=0)

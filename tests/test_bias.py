@@ -79,17 +79,17 @@ def swapped_record(tmp_path):
 
 def test_decks_follow_the_arrangement_of_each_bank_after_a_swap(tmp_path):
     plain, swapped = bias.decks(), bias.decks(swapped_record(tmp_path))
-    assert "xdut   tank tune vdd 0 varbank_lin" in plain["pushing"]
-    assert "xdut   tune tank vdd 0 varbank_lin" in swapped["pushing"]
-    assert "xdut   tank tune vdd 0 varbank_rival" in swapped["laddernoiserival"]
-    assert "v(xdut.s1)" in swapped["laddernoise"] and "v(xdut.s1)" not in swapped["laddernoiserival"]
+    assert "xdut   tune tank vdd 0 varbank_lin" in plain["pushing"]
+    assert "xdut   tank tune vdd 0 varbank_lin" in swapped["pushing"]
+    assert "xdut   tune tank vdd 0 varbank_rival" in swapped["laddernoiserival"]
+    assert "v(xdut.s1)" in swapped["laddernoiserival"] and "v(xdut.s1)" not in swapped["laddernoise"]
 
 
 def test_unknown_arrangement_or_missing_record_fails(tmp_path):
     path = tmp_path / "varbank.toml"
     path.write_text((ROOT / "design" / "varbank.toml").read_text().replace('arrangement = "A"', 'arrangement = "C"'))
     with pytest.raises(bias.BiasError, match="no hookup"):
-        bias.biased_nets(path, "varbank_lin")
+        bias.biased_nets(path, "varbank_rival")
     with pytest.raises(bias.BiasError, match="cannot read"):
         bias.biased_nets(tmp_path / "absent.toml", "varbank_lin")
 

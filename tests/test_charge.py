@@ -12,11 +12,12 @@ from tank import areas, measure, spice
 
 ROOT  = Path(__file__).resolve().parent.parent
 UNIT  = ROOT / "tests" / "cases" / "offset_unit.spice"
-BENCH = ROOT / "benches" / "chargerival.sp"
+BENCH = ROOT / "benches" / "charge.sp"
 
 # Unit of tests/cases/offset_unit.spice: eight fingers of L = 0.22 um behind
 # a 25.3 um cmim, source-drain and body each fed from one ideal tap through
-# ten rppd segments, and two island wells of varbank_rival's U1 to the rail.
+# ten rppd segments, and two island wells to the rail, sized as U1 of the
+# offset-biased bank's first drawing.
 # Its body net holds 114 fF and its source-drain net 1.0 pF at 100 MHz, so
 # its feeds' time constants are 11.7 and 103 ns, and the bench's 20 ps ramp
 # and 110 ps window stay under a hundredth of both, as on the bank.
@@ -80,7 +81,7 @@ def deviations(folder, scale=1):
 
 def test_bench_ramp_and_window_are_read_from_the_deck():
     onset, rise, step, stop, start = timing(BENCH.read_text())
-    assert (onset, rise, step, stop, start) == pytest.approx((0.1e-9, 20e-12, 0.5e-12, 0.2e-9, 90e-12))
+    assert (onset, rise, step, stop, start) == pytest.approx((0.1e-9, 20e-12, 0.5e-12, 0.2e-9, 90e-12), rel=1e-9, abs=0)
     assert start < onset < onset + rise < stop
 
 

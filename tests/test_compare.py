@@ -264,9 +264,9 @@ def test_whole_run_reports_every_row_and_the_choice(offline, monkeypatch, capsys
     assert text in capsys.readouterr().out
     for row in ROWS:
         assert f"| {row.name} |" in text
-    assert "| chargerival.dev | charge_check | ≤ 5 % | varbank_rival (O) | 1 |  |  | yes |" in text
-    assert "| varbank_rival.area_um2 | area | ≤ 20000 um2 | varbank_rival (O) | 3000 | 3000 | 3000 | yes |" in text
-    assert "The rule picks varbank_rival (O), which becomes varbank_lin by a swap." in text
+    assert "| chargerival.dev | charge_check | ≤ 5 % | varbank_rival (A) | 1 |  |  | yes |" in text
+    assert "| varbank_rival.area_um2 | area | ≤ 20000 um2 | varbank_rival (A) | 3000 | 3000 | 3000 | yes |" in text
+    assert "The rule picks varbank_rival (A), which becomes varbank_lin by a swap." in text
 
 
 def test_whole_run_fails_and_names_a_missing_bench(offline, monkeypatch, capsys):
@@ -277,7 +277,7 @@ def test_whole_run_fails_and_names_a_missing_bench(offline, monkeypatch, capsys)
     assert "bench junctionrival is missing from signoff/compare.toml" in error
     text = (offline / "report.md").read_text()
     assert "| junctionrival | tt, ss_hot, ff_cold | — | missing |" in text
-    assert "No bank is chosen, since these rows lack figures: junction of varbank_rival (O)." in text
+    assert "No bank is chosen, since these rows lack figures: junction of varbank_rival (A)." in text
 
 
 def test_whole_run_fails_when_a_run_fails(offline, monkeypatch, capsys):

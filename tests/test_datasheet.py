@@ -4,9 +4,10 @@
 
 import re
 
+import numpy as np
 import pytest
 
-from tank import datasheet
+from tank import datasheet, measure
 
 POST = """ratio_1g = 2.7187
 slope_dev_1g = 140.96
@@ -57,32 +58,120 @@ def test_q_figures_are_read_and_a_missing_one_fails():
         datasheet.figures(Q_POST.replace("q_low_tune = 0.8\n", ""), "post.log", datasheet.Q_FIGURES)
 
 
+SPREAD = {"spread_1g": 1.6667, "spread_5g": 1.8, "smallest_slope_ff": 240.0, "smallest_at": 0.2,
+          "largest_slope_ff": 400.0, "largest_at": 1.0}
+
+
 def test_tables_list_every_bank_corner_and_model_form():
-    found = datasheet.figures(POST, "post.log")
+    found = datasheet.figures(POST, "post.log") | SPREAD
     table = {(cell, corner, rfmode): found for cell in datasheet.BENCHES for corner in datasheet.CORNERS
              for rfmode in (0, 1)}
     quality = datasheet.figures(Q_POST, "post.log", datasheet.Q_FIGURES)
     table |= {(cell, corner, "q"): quality for cell in datasheet.QUALITY for corner in datasheet.CORNERS}
     text = datasheet.tables(table)
     rows = [line for line in text.splitlines() if line.startswith("| varbank")]
-    assert len(rows) == 2 * 3 * 3 * 2 + 3 * 3
+    assert len(rows) == 3 * 3 * 3 * 2 + 3 * 3
     assert "| varbank_rival | ss_hot | 29.10 | 20.57 | 0.80 |" in text
     assert "| varbank_lin | tt | 1 | 707.0 | 622.0 | 260.0 |" in text
     assert "| varbank_conv | ff_cold | 0 | 2.719 | 2.756 | 141.0 | 140.3 |" in text
+    assert "| varbank_lin | ss_hot | 0 | 240 | 0.20 | 400 | 1.00 | 1.67 | 1.80 |" in text
 
 
-def test_rerun_without_signoff_run_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+# ----------------------------------------------------------------------------
+# Slope spread
+# ----------------------------------------------------------------------------
+
+VOLTS = np.array(measure.GRID)
+
+
+@pytest.mark.parametrize("farads, smallest, largest", [
+    # dC/dV = 200 + 200 V fF/V, which central differences take exactly
+    ((500 + 200 * VOLTS + 100 * VOLTS ** 2) * 1e-15, (240.0, 0.2), (400.0, 1.0)),
+    # dC/dV = -(400 - 200 V) fF/V, falling, with the largest slope first
+    ((900 - 400 * VOLTS + 100 * VOLTS ** 2) * 1e-15, (200.0, 1.0), (360.0, 0.2)),
+])
+def test_slope_spread_matches_the_hand_value(farads, smallest, largest):
+    found = datasheet.slope_spread(VOLTS, farads)
+    assert found["spread"] == pytest.approx(largest[0] / smallest[0], rel=1e-9)
+    assert (found["smallest_slope_ff"], found["smallest_at"]) == pytest.approx(smallest, rel=1e-9, abs=0)
+    assert (found["largest_slope_ff"], found["largest_at"]) == pytest.approx(largest, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("farads, message", [
+    # flat up to 0.5 V, so dC/dV is zero at 0.2 V
+    ((500 + 200 * np.maximum(VOLTS - 0.5, 0)) * 1e-15, "zero at 0.20 V"),
+    # minimum at 0.62 V, between two grid points, so no slope is zero
+    ((600 + 100 * (VOLTS - 0.62) ** 2) * 1e-15, "changes sign between 0.60 and 0.65 V"),
+])
+def test_slope_that_is_zero_or_changes_sign_fails(farads, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.slope_spread(VOLTS, farads)
+
+
+@pytest.mark.parametrize("volts, farads, message", [
+    (VOLTS, np.where(VOLTS > 0.5, np.nan, 600e-15), "not a finite number"),
+    (VOLTS[:-1], np.full(20, 600e-15), "not on the tuning grid"),
+])
+def test_slope_spread_of_a_garbled_curve_fails(volts, farads, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.slope_spread(volts, farads)
+
+
+def cv_raw(path, vectors):
+    """An ngspice ASCII raw file of real vectors on the tuning grid."""
+    names = list(vectors)
+    lines = ["Title: cv", "Plotname: const", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(VOLTS)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(VOLTS)):
+        lines += [f"{point if index == 0 else ''}\t{vectors[name][point]:.12e}" for index, name in enumerate(names)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_spread_figures_are_read_from_the_bench_raw_file(tmp_path):
+    rising = (500 + 200 * VOLTS + 100 * VOLTS ** 2) * 1e-15
+    falling = (900 - 400 * VOLTS + 100 * VOLTS ** 2) * 1e-15
+    cv_raw(tmp_path / "cv.raw", {"tune": VOLTS, "c_1g": rising, "c_5g": falling})
+    found = datasheet.spread_figures(tmp_path / "cv.raw")
+    assert found["spread_1g"] == pytest.approx(400 / 240, rel=1e-6)
+    assert found["spread_5g"] == pytest.approx(360 / 200, rel=1e-6)
+    assert found["smallest_slope_ff"] == pytest.approx(240, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.write_text(path.read_text().replace("c_5g", "c_9g")), "no vector c_5g"),
+    (lambda path: path.write_text(path.read_text().replace("e-13", "e-1x", 1)), "is not a number"),
+    (lambda path: path.unlink(), "cannot read"),
+])
+def test_garbled_or_missing_raw_file_fails(tmp_path, damage, message):
+    farads = (500 + 200 * VOLTS) * 1e-15
+    path = tmp_path / "cv.raw"
+    cv_raw(path, {"tune": VOLTS, "c_1g": farads, "c_5g": farads})
+    damage(path)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.spread_figures(path)
+
+
+# ----------------------------------------------------------------------------
+# Reruns
+# ----------------------------------------------------------------------------
+
+def test_rerun_without_signoff_run_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="cannot read signoff's run"):
-        datasheet.rerun("cv", "tt", 0)
+        datasheet.rerun("cv", "tt", 0, tmp_path)
 
 
 def test_rerun_in_the_signed_off_form_repeats_signoff_at_tt(tmp_path, monkeypatch):
     # The rfmode=0 tables come from this rerun path, which signoff never
     # simulates; in the rfmode=1 form it must give signoff's own figures.
-    datasheet.simulate("cv", "tt")
-    expected = datasheet.post_figures(datasheet.corner_folder("cv", "tt"))
+    runs = tmp_path / "signoff"
+    datasheet.simulate(["cv"], "tt", runs)
+    expected = datasheet.post_figures(datasheet.corner_folder("cv", "tt", runs))
     monkeypatch.setattr(datasheet, "FOLDER", tmp_path)
-    found = datasheet.rerun("cv", "tt", 1)
+    found = datasheet.rerun("cv", "tt", 1, runs)
     for name in datasheet.FIGURES:
         assert found[name] == pytest.approx(expected[name], rel=1e-4), name
+    spread = datasheet.spread_figures(datasheet.corner_folder("cv", "tt", runs) / "cv.raw")
+    for name in datasheet.SPREAD_FIGURES:
+        assert found[name] == pytest.approx(spread[name], rel=1e-3, abs=0), name

@@ -39,7 +39,7 @@ def raw(tmp_path):
 def test_raw_file_of_the_cv_bench_is_read(raw):
     found = extraction.read_raw(raw)
     assert np.allclose(found["tune"], GRID)
-    assert found["c_1g"][0] == pytest.approx(5.5e-13) and found["c_1g"][-1] == pytest.approx(1.05e-12)
+    assert found["c_1g"][0] == pytest.approx(5.5e-13, rel=1e-9, abs=0) and found["c_1g"][-1] == pytest.approx(1.05e-12, rel=1e-9, abs=0)
     assert np.allclose(found["g_5g"], 7e-4)
 
 
@@ -86,7 +86,7 @@ def test_signoff_run_without_its_raw_files_fails(monkeypatch, tmp_path):
 
 def test_bank_of_a_body_biased_table_fails(record):
     with pytest.raises(extraction.ExtractionError, match="arrangement O"):
-        extraction.bank_of(record.lin)
+        extraction.bank_of(record.rival)
 
 
 # ----------------------------------------------------------------------------
@@ -100,9 +100,11 @@ def test_offset_role_is_the_bank_in_arrangement_o(record):
     assert getattr(record, other).arrangement == "A"
 
 
-def test_record_without_an_offset_bank_has_no_role(record):
-    with pytest.raises(extraction.ExtractionError, match="0 offset-biased banks"):
-        extraction.offset_role(dataclasses.replace(record, rival=record.lin))
+@pytest.mark.parametrize("role, count", [("lin", 0), ("rival", 2)])
+def test_record_without_one_offset_bank_has_no_role(record, role, count):
+    other = "rival" if role == "lin" else "lin"
+    with pytest.raises(extraction.ExtractionError, match=f"{count} offset-biased banks"):
+        extraction.offset_role(dataclasses.replace(record, **{role: getattr(record, other)}))
 
 
 @pytest.mark.parametrize("role", ["lin", "rival"])
@@ -160,7 +162,7 @@ def test_unit_without_inner_c_is_its_fingers_summed():
 def test_inner_c_matches_a_hand_calculation():
     # 40 fF behind 120 fF leaves 60 fF inside; 20 fF over 4 fingers adds 5
     unit = sizing.unit_curves(finger(40e-15, 40e-15), 120e-15, 4, 20e-15)
-    assert unit[0, 0] == pytest.approx(4 * 120 * 65 / 185 * 1e-15, rel=1e-9)
+    assert unit[0, 0] == pytest.approx(4 * 120 * 65 / 185 * 1e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("c_high, inner, message", [
@@ -197,7 +199,7 @@ def test_fit_recovers_a_known_inner_c(monkeypatch):
     monkeypatch.setattr(extraction, "FIXED", np.array([0.0, 13.0, 26.0, 39.0, 52.0]) * 1e-15)
     monkeypatch.setattr(extraction, "FINGER", np.array([0.0, 0.5, 1.05, 2.1, 3.15]) * 1e-15)
     fixed, per_finger, found = extraction.fit(*synthetic(26e-15, 1.05e-15))
-    assert fixed == pytest.approx(26e-15, rel=1e-9) and per_finger == pytest.approx(1.05e-15, rel=1e-9)
+    assert fixed == pytest.approx(26e-15, rel=1e-9, abs=0) and per_finger == pytest.approx(1.05e-15, rel=1e-9, abs=0)
     assert all(np.allclose(found[0][corner][0], 0.0, atol=1e-21) for corner in extraction.CORNERS)
 
 
@@ -218,7 +220,7 @@ def test_rest_of_g_comes_from_the_lossier_bank_in_either_order(order):
     rest, count = extraction.shares([banks[index] for index in order], [found[index] for index in order])
     assert count == 12
     assert rest["tt"][2][0] == pytest.approx(10e-6)
-    assert rest["tt"][0][0] == pytest.approx((4e-15 - 2e-15) / 12)
+    assert rest["tt"][0][0] == pytest.approx((4e-15 - 2e-15) / 12, rel=1e-9, abs=0)
 
 
 # ----------------------------------------------------------------------------

@@ -2,8 +2,8 @@
 # test_hand_q.py : Q of one varpair unit against the hand value
 # ----------------------------------------------------------------------------
 #
-# Q is compared, at the grid point where every unit is in strong inversion,
-# with the hand value
+# Q is compared, at the strong-inversion end of the tuning grid, with the
+# hand value
 #
 #   R        = Rch/12 + RGO + RSHG*W/(12*L)        per finger
 #   Rch      = L / (mu*Cox * W * (VGS - Vth))
@@ -11,23 +11,27 @@
 #   Q_hand   = 1 / (omega * R_unit * C)             at 5 GHz
 #
 # on ONE unit of the extracted varpair (tests/fixtures/varpair.rc.spice, made
-# by `signoff extract` with parasitics = "rc"). Unit A is 30 fingers of
-# sg13_lv_nmos, w = 2 um, l = 0.15 um (design/varbank.toml [pair] and
-# [unit]), each finger its own instance with rfmode=1 and pre_layout=0; its
-# bodies are on VSS (cells/varpair.spice).
+# by `signoff extract` with parasitics = "rc"). Unit A is 32 fingers of
+# sg13_lv_nmos, w = 2 um, l = 0.22 um (design/varbank.toml [pair] and
+# [unit]), the size of varbank_lin's unit U2. Each finger is its own instance
+# with rfmode=1 and pre_layout=0, and the bodies are on VSS
+# (cells/varpair.spice).
 #
-# Bias, as varbank_lin sees the strong-inversion end of its grid at tt, 27 C:
-# G (the tank pin of arrangement A) at vreg = 1.20 V, SDA and SDB at the grid
-# end 0.10 V, VDD 1.20 V, VSS 0 V, so VGS = 1.10 V and VSB = 0.10 V.
+# Bias, as varbank_lin holds U2 at the strong-inversion end of its grid at
+# tt, 27 C. The tuning line on G is at the grid end, 1.10 V. The source-drain
+# and the body of U2 both sit on its ladder tap, 0.072 V, so VGS = 1.028 V,
+# VSB = 0 and VDS = 0. varpair ties its bodies to VSS, so the bench shifts
+# that bias down by the tap. G is at 1.028 V, SDA, SDB and VSS at 0 and VDD
+# at 1.20 V.
 #
-# Drive: 1 V AC on SDA with G, SDB, VDD and VSS at AC ground, and Y is the
-# current that leaves through the G pin's source, because that current passes
-# only through unit A (unit B has both ends at AC ground), while the shunts of
-# A's source-drain junctions and gates to the VSS body go to ground and are
-# left out, as they are no part of the varactor's series loss.
-# Q = Im(Y)/Re(Y) and C = Im(Y)/omega.
+# Drive: 1 V AC on SDA, the tank pin of arrangement O, with G, SDB, VDD and
+# VSS at AC ground. Y is the current that leaves through the G pin's source,
+# because that current passes only through unit A (unit B has both ends at AC
+# ground), while the shunts of A's source-drain junctions and gates to the VSS
+# body go to ground and are left out, as they are no part of the varactor's
+# series loss. Q = Im(Y)/Re(Y) and C = Im(Y)/omega.
 #
-# No island well diodes are added: varpair's islands have their bodies on VSS,
+# No island well diodes are added. varpair's islands have their bodies on VSS,
 # so tank.varbank writes no cells/varpair.wells.spice and no bench includes
 # one, and a VSS-to-VDD diode carries none of Y anyway.
 #
@@ -43,46 +47,57 @@
 #   rint = 1.3025e-11        RINT, ohm m^2, which the hand formula leaves out (see the last test)
 #
 # mu*Cox and Vth come from an ngspice operating point of one finger with the
-# fixture's instance parameters at VGS = 1.10 V, VSB = 0.10 V and VDS = 0:
-# Vth = 0.4384 V, and the channel conductance gds = 2.4378 mS gives the
-# effective mu*Cox = gds*L / (W*(VGS - Vth)) = 2.764e-4 A/V^2 with the drawn
-# L and W. That is 0.39 of the card's uo*Cox (0.045582 m^2/Vs times
-# 3.9*eps0/2.2404 nm = 7.03e-4 A/V^2), since it holds the mobility
-# reduction at 0.66 V overdrive and the series resistance that PSP puts
-# into the channel current (rsw1).
+# fixture's instance parameters at VGS = 1.028 V, VSB = 0 and VDS = 0.
+# Vth = 0.3640 V, and the channel conductance gds = 1.8858 mS gives the
+# effective mu*Cox = gds*L / (W*(VGS - Vth)) = 3.124e-4 A/V^2 with the drawn
+# L and W. That is 0.44 of the card's uo*Cox (0.045582 m^2/Vs times
+# 3.9*eps0/2.2404 nm = 7.03e-4 A/V^2). With the corner parameter
+# sg13g2_lv_nmos_rsw1 set to 0 the same point reads gds = 2.2774 mS, 0.54 of
+# uo*Cox, so the series resistance that PSP puts into the channel current
+# (rsw1) takes 17 % of gds. The rest of the gap, at 0.66 V overdrive, was
+# not split further.
 #
-# Worked numbers (L = 0.15 um, W = 2 um, 30 fingers, f = 5 GHz):
-#   VGS - Vth        = 1.10 - 0.4384                         = 0.6616 V
-#   Rch              = 0.15u / (2.764e-4 * 2u * 0.6616)      = 410.2 ohm
-#   Rch/12                                                   = 34.18 ohm
-#   RSHG*W/(12*L)    = 3 * 2 / (12 * 0.15)                   = 3.333 ohm
-#   R per finger     = 34.18 + 40 + 3.333                    = 77.52 ohm
-#   R / 30                                                   = 2.584 ohm
-#   R_wiring         = R_G 1.371 + R_SDA 0.503               = 1.874 ohm
+# Worked numbers (L = 0.22 um, W = 2 um, 32 fingers, f = 5 GHz):
+#   VGS - Vth        = 1.028 - 0.3640                        = 0.6640 V
+#   Rch              = 0.22u / (3.124e-4 * 2u * 0.6640)      = 530.3 ohm
+#   Rch/12                                                   = 44.19 ohm
+#   RSHG*W/(12*L)    = 3 * 2 / (12 * 0.22)                   = 2.273 ohm
+#   R per finger     = 44.19 + 40 + 2.273                    = 86.46 ohm
+#   R / 32                                                   = 2.702 ohm
+#   R_wiring         = R_G 1.358 + R_SDA 0.447               = 1.805 ohm
 #                      (each from its pin to all of unit A's terminals on
 #                      that net shorted together, over the fixture's R lines)
-#   R_unit           = 2.584 + 1.874                         = 4.458 ohm
-#   C (simulated)                                            = 128.24 fF
-#   Q_hand           = 1 / (2 pi 5e9 * 4.458 * 128.24f)      = 55.7
-#   Q (simulated)                                            = 50.4, hand/simulated = 1.105
+#   R_unit           = 2.702 + 1.805                         = 4.507 ohm
+#   C (simulated)                                            = 204.94 fF
+#   Q_hand           = 1 / (2 pi 5e9 * 4.507 * 204.94f)      = 34.46
+#   Q (simulated)                                            = 33.19, hand/simulated = 1.038
 #
-# Tolerance 20 %. The hand value is 10.5 % above the simulation. A factor of
-# 2 in R puts it 45 % below or 121 % above, RGO counted per unit instead of
-# per finger 55 % above, R_wiring left out 91 % above, and the channel term
-# left out 48 % above. 20 % is 1.9 times the present gap and under half the
-# smallest of those.
+# Tolerance 20 %. The hand value is 3.8 % above the simulation. A factor of
+# 2 in R puts it 48 % below or 108 % above, RGO taken once per unit (40/32
+# ohm per finger) 42 % above, R_wiring left out 73 % above, and the channel
+# term left out 50 % above. 20 % is five times the present gap and under half
+# the smallest of those (test_each_slip_in_the_hand_value_falls_outside_twice_the_tolerance).
 #
-# The 10.5 % is a near cancellation and not a match term by term. The card's
-# gate resistance per finger is 87.75 ohm, not the formula's 43.33 ohm,
-# because PSP adds RINT/(W*L) = 43.42 ohm and RSHG*XGW/(2*L) = 1.0 ohm
+# The 3.8 % is a near cancellation and not a match term by term. The card's
+# gate resistance per finger is 72.56 ohm, not the formula's 42.27 ohm,
+# because PSP adds RINT/(W*L) = 29.60 ohm and RSHG*XGW/(2*L) = 0.68 ohm
 # (test_card_gate_resistance_holds_a_contact_term_the_hand_formula_leaves_out).
-# That omission alone puts Q_hand 17 % low. It is offset by the channel term:
-# one finger simulated alone in the same drive reads 4.00 fF and 99.05 ohm in
-# series, so the NQS channel adds 11.3 ohm, not Rch/12 = 34.2 ohm, as its
-# loss reaches only the intrinsic part of C, about 60 % of it beside the
-# 1.53 fF of overlap (op cgsol + cgdol), which weights Rch/12 by about 0.38.
-# The unit's 8.1 fF of G-to-SDA wiring capacitance, which has no series R,
-# dilutes the device loss further, by (30 * 4.00 / 128.24)^2 = 0.88.
+# With the card's value in its place the hand value would read 28.5, 14 %
+# below the simulation. The channel term offsets that omission.
+# One finger simulated alone in the same drive reads 6.122 fF and 95.91 ohm
+# in series, so the NQS channel adds 23.35 ohm, not Rch/12 = 44.19 ohm, as its
+# loss reaches only the intrinsic part of C. That part is 75 % of C beside the
+# 1.53 fF of overlap (op cgsol + cgdol), and its square, 0.56, is near the
+# 0.53 by which the simulation weights Rch/12.
+#
+# The fixture puts 9.18 fF between the G and SDA nets in four C lines, and the
+# unit's C exceeds 32 lone fingers by 9.04 fF. A copy of the fixture without
+# those four lines reads 195.76 fF and a Re(Y) 1.1 % lower in the same drive,
+# so that capacitance carries little of the loss, while it dilutes the device
+# loss by (32 * 6.122 / 204.94)^2 = 0.914. The diluted device loss,
+# 95.91 / 32 * 0.914 = 2.738 ohm, and the wiring give 4.543 ohm, 2.9 % under
+# the 4.680 ohm of the simulated Q and C
+# (test_one_finger_alone_gives_the_diluted_device_loss).
 
 import math
 import re
@@ -100,29 +115,37 @@ RECORD  = ROOT / "design" / "varbank.toml"
 
 FREQUENCY = 5e9
 OMEGA     = 2 * math.pi * FREQUENCY
-VREG      = 1.20
-TUNE      = 0.10
+GRID_END  = 1.10
+TAP       = 0.072
 RAIL      = 1.20
 TOLERANCE = 0.20
 
 # The hand calculation's numbers, as worked above
-FINGERS  = 30
-LENGTH   = 0.15e-6
-WIDTH    = 2e-6
-VGS      = VREG - TUNE
-VTH      = 0.4384
-GDS      = 2.4378e-3
-MU_COX   = 2.764e-4
-RCH      = 410.2
-RGO      = 40.0
-RSHG     = 3.0
-R_FINGER = 77.52
-R_GATE   = 1.371
-R_SD     = 0.503
-R_WIRING = 1.874
-R_UNIT   = 4.458
-C_UNIT   = 128.24e-15
-Q_HAND   = 55.7
+FINGERS     = 32
+LENGTH      = 0.22e-6
+WIDTH       = 2e-6
+VGS         = GRID_END - TAP
+VTH         = 0.3640
+GDS         = 1.8858e-3
+MU_COX      = 3.124e-4
+RCH         = 530.3
+RGO         = 40.0
+RSHG        = 3.0
+R_FINGER    = 86.46
+R_GATE      = 1.358
+R_SD        = 0.447
+R_WIRING    = 1.805
+R_UNIT      = 4.507
+C_UNIT      = 204.94e-15
+Q_HAND      = 34.46
+Q_SIMULATED = 33.19
+
+# One finger alone, and the device loss diluted by the wiring capacitance
+C_FINGER       = 6.122e-15
+R_SERIES       = 95.91
+CHANNEL_WEIGHT = 0.528
+DILUTION       = 0.914
+R_DEVICE       = 4.543
 
 # PSP 103.6 gate resistance of one finger, PSP103_module.include line 1568 in
 # $PDK_ROOT/ihp-sg13g2/libs.tech/verilog-a/psp103:
@@ -130,7 +153,7 @@ Q_HAND   = 55.7
 NGCON    = 2
 XGW      = 1e-7        # PSP's default; the card does not set it
 RINT     = 1.3025e-11
-RG_CARD  = 87.75
+RG_CARD  = 72.557
 
 
 class WiringError(ValueError):
@@ -218,7 +241,7 @@ def test_two_parallel_paths_give_half():
 def test_terminals_are_shorted_together_and_dead_ends_do_not_count():
     # 3 ohm to one terminal, 1k and 1 ohm in series to the other, a 5 ohm stub off the pin
     net = "\n".join(["Rw0 P n1 1", "Rw1 n1 t1 2", "Rw2 P n2 1k", "Rw3 n2 t2 1", "Rw4 P stub 5", "C1 P 0 1f",
-                     "X1 t1 g t1 b sg13_lv_nmos w=2u l=0.15u"])
+                     "X1 t1 g t1 b sg13_lv_nmos w=2u l=0.22u"])
     assert wiring_resistance(net, "P", ["t1", "t2"]) == pytest.approx(1 / (1 / 3 + 1 / 1001), rel=1e-9)
     assert wiring_resistance(net, "P", ["t1"]) == pytest.approx(3.0, rel=1e-9)
 
@@ -290,14 +313,26 @@ def finger_line(name, drain, gate, source, body):
 
 
 def finger_operating_point(folder):
-    """Vth, gds and rg of one finger at VGS 1.10 V, VSB 0.10 V and VDS 0, tt, 27 C."""
+    """Vth, gds and rg of one finger at VGS 1.028 V, VSB 0 and VDS 0, tt, 27 C."""
+    names = ["vth", "vgs", "vds", "vsb", "gds", "rg"]
     deck = "\n".join(["* one finger of unit A at the strong-inversion end", spice.corner_libraries("tt"), ".temp 27",
                       finger_line("X1", "sd", "g", "sd", "0"),
-                      f"v_g g 0 dc {VREG}", f"v_sd sd 0 dc {TUNE}",
+                      f"v_g g 0 dc {VGS:.6g}", "v_sd sd 0 dc 0",
                       ".control", "op",
-                      *[f"let {name} = @n.x1.nsg13_lv_nmos[{name}]" for name in ("vth", "vgs", "vds", "gds", "rg")],
-                      "print vth vgs vds gds rg", "echo finished = 1", ".endc", ".end"]) + "\n"
-    return spice.run(deck, folder, "finger_op", ["vth", "vgs", "vds", "gds", "rg"])
+                      *[f"let {name} = @n.x1.nsg13_lv_nmos[{name}]" for name in names],
+                      "print " + " ".join(names), "echo finished = 1", ".endc", ".end"]) + "\n"
+    return spice.run(deck, folder, "finger_op", names)
+
+
+def finger_alone(folder):
+    """Y at 5 GHz of one finger in unit A's drive, its body at DC only."""
+    deck = "\n".join(["* one finger of unit A alone in the drive", spice.corner_libraries("tt"), ".temp 27",
+                      finger_line("X1", "sd", "g", "sd", "0"),
+                      f"v_g  g  0 dc {VGS:.6g}", "v_sd sd 0 dc 0 ac 1",
+                      ".control", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                      "let b_5g = imag(i(v_g))", "let g_5g = real(i(v_g))",
+                      "print b_5g g_5g", "echo finished = 1", ".endc", ".end"]) + "\n"
+    return spice.run(deck, folder, "finger_alone", ["b_5g", "g_5g"])
 
 
 # ----------------------------------------------------------------------------
@@ -305,12 +340,27 @@ def finger_operating_point(folder):
 # ----------------------------------------------------------------------------
 
 def test_worked_numbers_follow_from_each_other():
-    assert MU_COX == pytest.approx(GDS * LENGTH / (WIDTH * (VGS - VTH)), rel=1e-3)
-    assert RCH == pytest.approx(LENGTH / (MU_COX * WIDTH * (VGS - VTH)), rel=1e-3)
-    assert R_FINGER == pytest.approx(RCH / 12 + RGO + RSHG * WIDTH / (12 * LENGTH), rel=1e-3)
-    assert R_WIRING == pytest.approx(R_GATE + R_SD, rel=1e-3)
-    assert R_UNIT == pytest.approx(R_FINGER / FINGERS + R_WIRING, rel=1e-3)
-    assert Q_HAND == pytest.approx(1 / (OMEGA * R_UNIT * C_UNIT), rel=1e-3)
+    assert MU_COX == pytest.approx(GDS * LENGTH / (WIDTH * (VGS - VTH)), rel=1e-3, abs=0)
+    assert RCH == pytest.approx(LENGTH / (MU_COX * WIDTH * (VGS - VTH)), rel=1e-3, abs=0)
+    assert R_FINGER == pytest.approx(RCH / 12 + RGO + RSHG * WIDTH / (12 * LENGTH), rel=1e-3, abs=0)
+    assert R_WIRING == pytest.approx(R_GATE + R_SD, rel=1e-3, abs=0)
+    assert R_UNIT == pytest.approx(R_FINGER / FINGERS + R_WIRING, rel=1e-3, abs=0)
+    assert Q_HAND == pytest.approx(1 / (OMEGA * R_UNIT * C_UNIT), rel=1e-3, abs=0)
+
+
+def test_each_slip_in_the_hand_value_falls_outside_twice_the_tolerance():
+    def q(r_unit):
+        return 1 / (OMEGA * r_unit * C_UNIT)
+
+    gate = RGO + RSHG * WIDTH / (12 * LENGTH)
+    slips = {"R doubled":             q(2 * R_UNIT),
+             "R halved":              q(R_UNIT / 2),
+             "RGO once per unit":    q((RCH / 12 + RGO / FINGERS + RSHG * WIDTH / (12 * LENGTH)) / FINGERS + R_WIRING),
+             "wiring left out":       q(R_FINGER / FINGERS),
+             "channel left out":      q(gate / FINGERS + R_WIRING)}
+    assert Q_HAND == pytest.approx(Q_SIMULATED, rel=TOLERANCE, abs=0)
+    for slip, value in slips.items():
+        assert abs(value / Q_SIMULATED - 1) > 2 * TOLERANCE, slip
 
 
 def test_q_of_one_unit_at_strong_inversion_matches_the_hand_value(tmp_path):
@@ -322,8 +372,16 @@ def test_q_of_one_unit_at_strong_inversion_matches_the_hand_value(tmp_path):
     fingers, parameters, gates, source_drains = unit_a(netlist)
     assert len(fingers) == record["pair"]["fingers"] == FINGERS
     assert {p["w"] for p in parameters} == {f"{record['unit']['finger_width']:g}u"} == {"2u"}
-    assert {p["l"] for p in parameters} == {f"{record['pair']['length']:g}u"} == {"0.15u"}
+    assert {p["l"] for p in parameters} == {f"{record['pair']['length']:g}u"} == {"0.22u"}
     assert {(p["rfmode"], p["pre_layout"]) for p in parameters} == {("1", "0")}
+
+    # Bias of varbank_lin's unit of the same size
+    lin = record["lin"]
+    size = (record["pair"]["fingers"], record["pair"]["length"])
+    same = [index for index, unit in enumerate(zip(lin["fingers"], lin["lengths"])) if unit == size]
+    assert lin["arrangement"] == "O" and len(same) == 1, (lin["arrangement"], same)
+    assert lin["taps"][same[0]] == lin["bodies"][same[0]] == TAP
+    assert record["ladder"]["rail"] == RAIL
 
     # RGO and RSHG from the card of sg13g2_lv_nmos_psp_rf
     assert card_value("rgo") == f"'rfmode * {RGO:.1f}'"
@@ -331,9 +389,10 @@ def test_q_of_one_unit_at_strong_inversion_matches_the_hand_value(tmp_path):
 
     # Vth and mu*Cox from one finger's operating point
     point = finger_operating_point(tmp_path / "finger")
-    assert (point["vgs"], point["vds"]) == (pytest.approx(VGS, abs=1e-6), pytest.approx(0.0, abs=1e-9))
+    assert (point["vgs"], point["vds"], point["vsb"]) == (pytest.approx(VGS, abs=1e-6), pytest.approx(0.0, abs=1e-9),
+                                                          pytest.approx(0.0, abs=1e-9))
     assert point["vth"] == pytest.approx(VTH, abs=5e-4)
-    assert point["gds"] == pytest.approx(GDS, rel=1e-3)
+    assert point["gds"] == pytest.approx(GDS, rel=1e-3, abs=0)
     mu_cox = point["gds"] * LENGTH / (WIDTH * (VGS - point["vth"]))
     rch = LENGTH / (mu_cox * WIDTH * (VGS - point["vth"]))
     r_finger = rch / 12 + RGO + RSHG * WIDTH / (12 * LENGTH)
@@ -341,15 +400,15 @@ def test_q_of_one_unit_at_strong_inversion_matches_the_hand_value(tmp_path):
     # Wiring of unit A's gate and source-drain nets
     r_gate = wiring_resistance(netlist, "G", gates)
     r_sd = wiring_resistance(netlist, "SDA", source_drains)
-    assert r_gate == pytest.approx(R_GATE, rel=2e-3)
-    assert r_sd == pytest.approx(R_SD, rel=2e-3)
+    assert r_gate == pytest.approx(R_GATE, rel=2e-3, abs=0)
+    assert r_sd == pytest.approx(R_SD, rel=2e-3, abs=0)
     r_unit = r_finger / len(fingers) + r_gate + r_sd
 
     # Unit A alone: AC on SDA, Y the current that reaches the G pin
     deck = "\n".join(["* unit A of the extracted varpair at the strong-inversion end", spice.corner_libraries("tt"),
                       ".temp 27", f".include {FIXTURE}",
                       "xdut g sda sdb vdd 0 varpair",
-                      f"v_g   g   0 dc {VREG}", f"v_sda sda 0 dc {TUNE} ac 1", f"v_sdb sdb 0 dc {TUNE}",
+                      f"v_g   g   0 dc {VGS:.6g}", "v_sda sda 0 dc 0 ac 1", "v_sdb sdb 0 dc 0",
                       f"v_dd  vdd 0 dc {RAIL}",
                       ".control", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
                       "let b_5g = imag(i(v_g))", "let g_5g = real(i(v_g))",
@@ -359,21 +418,42 @@ def test_q_of_one_unit_at_strong_inversion_matches_the_hand_value(tmp_path):
     assert susceptance > 0 and conductance > 0, found
     c_unit = susceptance / OMEGA
     q_simulated = susceptance / conductance
-    assert c_unit == pytest.approx(C_UNIT, rel=2e-3)
+    assert c_unit == pytest.approx(C_UNIT, rel=2e-3, abs=0)
+    assert q_simulated == pytest.approx(Q_SIMULATED, rel=2e-3, abs=0)
 
     q_hand = 1 / (OMEGA * r_unit * c_unit)
     assert q_hand == pytest.approx(q_simulated, rel=TOLERANCE), \
         f"Q simulated {q_simulated:.2f}, hand {q_hand:.2f} (R_unit {r_unit:.3f} ohm, C {c_unit * 1e15:.2f} fF)"
-    assert (r_unit, q_hand) == (pytest.approx(R_UNIT, rel=2e-3), pytest.approx(Q_HAND, rel=2e-3))
+    assert (r_unit, q_hand) == (pytest.approx(R_UNIT, rel=2e-3, abs=0), pytest.approx(Q_HAND, rel=2e-3, abs=0))
+
+
+def test_one_finger_alone_gives_the_diluted_device_loss(tmp_path):
+    found = finger_alone(tmp_path / "finger")
+    assert found["b_5g"] > 0 and found["g_5g"] > 0, found
+    c_finger = found["b_5g"] / OMEGA
+    r_series = (1 / complex(found["g_5g"], found["b_5g"])).real
+    assert c_finger == pytest.approx(C_FINGER, rel=2e-3, abs=0)
+    assert r_series == pytest.approx(R_SERIES, rel=2e-3, abs=0)
+
+    # The channel's share of the loss against Rch/12
+    assert (r_series - RG_CARD) / (RCH / 12) == pytest.approx(CHANNEL_WEIGHT, abs=0.005)
+
+    # Diluted by the G-to-SDA wiring capacitance, then the wiring added
+    dilution = (FINGERS * c_finger / C_UNIT) ** 2
+    r_device = r_series / FINGERS * dilution + R_WIRING
+    assert (dilution, r_device) == (pytest.approx(DILUTION, rel=1e-3, abs=0), pytest.approx(R_DEVICE, rel=2e-3, abs=0))
+
+    # Within 5 % of the unit's simulated series R, where the gap is 2.9 %
+    assert r_device == pytest.approx(1 / (OMEGA * Q_SIMULATED * C_UNIT), rel=0.05, abs=0)
 
 
 def test_card_gate_resistance_holds_a_contact_term_the_hand_formula_leaves_out(tmp_path):
-    # Per finger: RSHG*(W/6 + XGW)/(2L) = 4.333, RINT/(W*L) = 43.42, RGO = 40,
-    # so 87.75 ohm, where the hand formula's RGO + RSHG*W/(12*L) is 43.33 ohm.
+    # Per finger: RSHG*(W/6 + XGW)/(2L) = 2.955, RINT/(W*L) = 29.60, RGO = 40,
+    # so 72.56 ohm, where the hand formula's RGO + RSHG*W/(12*L) is 42.27 ohm.
     assert card_value("rint") == f"{RINT:g}"
     card = RSHG * (WIDTH / (3 * NGCON) + XGW) / (NGCON * LENGTH) + RINT / (WIDTH * LENGTH) + RGO
-    assert card == pytest.approx(RG_CARD, rel=1e-4)
+    assert card == pytest.approx(RG_CARD, rel=1e-4, abs=0)
     point = finger_operating_point(tmp_path / "finger")
-    assert point["rg"] == pytest.approx(card, rel=1e-4)
+    assert point["rg"] == pytest.approx(card, rel=1e-4, abs=0)
     hand_gate = RGO + RSHG * WIDTH / (12 * LENGTH)
-    assert hand_gate / point["rg"] == pytest.approx(0.494, abs=0.002)
+    assert hand_gate / point["rg"] == pytest.approx(0.583, abs=0.002)

@@ -60,14 +60,14 @@ def test_bench_without_a_control_block_fails():
 
 def test_fed_nets_are_each_unit_s_source_drain_and_body(record):
     nets, ohms = settling.fed(record)
-    units = len(record.rival.names)
+    units = len(record.lin.names)
     assert nets == [f"S{k}" for k in range(1, units + 1)] + [f"B{k}" for k in range(1, units + 1)]
     assert ohms == pytest.approx(10 * (260 * 20 / 0.512 + 2 * 35 / 0.5))
 
 
 def test_body_biased_bank_has_no_feeds(record):
     with pytest.raises(settling.SettlingError, match="arrangement A"):
-        settling.fed(record, "varbank_lin")
+        settling.fed(record, "varbank_rival")
 
 
 @pytest.mark.parametrize("order", [("S1", "B1"), ("B1", "S1")])

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tank import measure, sizing, spice, varbank
+from tank import extraction, measure, sizing, spice, varbank
 
 VSB   = np.array(sizing.VSB)
 KNOWN = dict(vth0=0.34, gamma=0.25, phi=0.80)
@@ -298,29 +298,40 @@ def test_area_past_its_limit_is_missed():
 # Area estimate against the drawn banks
 # ----------------------------------------------------------------------------
 
-def candidate_of(units):
-    """The sizing candidate of one bank of the record."""
-    coupling = 0.0
-    if units.arrangement == "O":
-        side = units.coupling[0][0]
-        coupling = (sizing.CMIM_AREA * side ** 2 + 4 * sizing.CMIM_EDGE * side) / units.fingers[0]
+def estimate_of(units):
+    """The sizing's area estimate of one bank of a record, each O unit with its own coupling."""
     members = tuple(sizing.Unit(fingers, length, tap)
                     for fingers, length, tap in zip(units.fingers, units.lengths, units.taps))
-    return sizing.Candidate(units.arrangement, members, coupling)
+    couplings = None
+    if units.arrangement == "O":
+        couplings = [(sizing.CMIM_AREA * side ** 2 + 4 * sizing.CMIM_EDGE * side) / fingers
+                     for fingers, (side, _) in zip(units.fingers, units.coupling)]
+    return sizing.area_estimate(sizing.Candidate(units.arrangement, members), couplings)
 
 
-# The estimate was fitted before the rival's couplers were packed on two
-# shelves over folded feed strings, so the drawn rival sits well under it.
-@pytest.mark.parametrize("name, role", [
-    ("varbank_lin", "lin"),
-    pytest.param("varbank_rival", "rival", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the estimate is 19 % above the drawn varbank_rival")),
-])
+def drawn_area(record, name):
+    _, bank = varbank.layout_cell(record, name)
+    box = bank.sheet.cell.dbbox()
+    return box.width() * box.height()
+
+
+@pytest.mark.parametrize("name, role", [("varbank_lin", "lin"), ("varbank_rival", "rival")])
 def test_area_estimate_holds_the_drawn_bank_within_ten_percent(record, banks, name, role):
     box = banks[name][1].sheet.cell.dbbox()
-    drawn = box.width() * box.height()
-    estimate = sizing.area_estimate(candidate_of(getattr(record, role)))
-    assert estimate == pytest.approx(drawn, rel=0.10)
+    assert estimate_of(getattr(record, role)) == pytest.approx(box.width() * box.height(), rel=0.10)
+
+
+# The estimate was fitted before the couplers of the local search's offset
+# bank were packed on two shelves over folded feed strings, so that bank,
+# kept as [local] in design/calibration.toml, draws well under it.
+@pytest.mark.xfail(strict=True, reason="listed miss: the estimate is 19 % above the drawn bank of the local search")
+def test_area_estimate_holds_the_local_search_bank_within_ten_percent(tmp_path, record):
+    text = varbank.RECORD.read_text()
+    table = extraction.calibration_tables()["local"]
+    path = tmp_path / "varbank.toml"
+    path.write_text(extraction.swapped(text, "lin", table))
+    local = varbank.read_record(path)
+    assert estimate_of(local.lin) == pytest.approx(drawn_area(local, "varbank_lin"), rel=0.10)
 
 
 # ----------------------------------------------------------------------------

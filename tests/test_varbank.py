@@ -263,8 +263,8 @@ def test_offset_bank_feeds_each_unit_through_two_strings(initial):
 
 
 def test_offset_bank_never_ties_a_body_to_its_source_drain(record):
-    lines = varbank.schematic(record, "varbank_rival").splitlines()
-    numbers = {unit: index + 1 for index, unit in enumerate(record.rival.names)}
+    lines = varbank.schematic(record, "varbank_lin").splitlines()
+    numbers = {unit: index + 1 for index, unit in enumerate(record.lin.names)}
     for words in (line.split() for line in lines if "sg13_lv_nmos" in line and not line.startswith("Xdummy")):
         k = numbers[words[0][1:].rsplit("_", 2)[0]]
         assert words[1] == words[3] == f"S{k}"
@@ -308,8 +308,8 @@ def test_rival_has_one_cmim_per_unit(initial_banks, initial):
     assert all((p["w"], p["l"]) == ("27u", "27u") for p in found)
 
 
-def test_rival_sd_pin_sits_on_the_upper_plates(banks):
-    layout, bank = banks["varbank_rival"]
+def test_offset_bank_sd_pin_sits_on_the_upper_plates(banks):
+    layout, bank = banks["varbank_lin"]
     assert texts(layout, bank.sheet.cell, "TopMetal1", pdk.PIN) == {"SD"}
 
 
@@ -477,15 +477,15 @@ def test_committed_probe_list_is_the_record_s(record, name):
 
 
 def test_probes_save_every_biased_body_of_the_wells(record):
-    saved = set(re.findall(r"v\(([^)]+)\)", varbank.probes(record, "varbank_lin")))
-    wells = {words[1] for words in diodes("varbank_lin")} - {"0"}
+    saved = set(re.findall(r"v\(([^)]+)\)", varbank.probes(record, "varbank_rival")))
+    wells = {words[1] for words in diodes("varbank_rival")} - {"0"}
     assert saved == wells
 
 
 def test_offset_probes_save_the_bodies_of_the_wells_and_their_source_drains(record):
-    assert record.rival.arrangement == "O"
-    saved = set(re.findall(r"v\(([^)]+)\)", varbank.probes(record, "varbank_rival")))
-    wells = {words[1] for words in diodes("varbank_rival")} - {"0"}
+    assert record.lin.arrangement == "O"
+    saved = set(re.findall(r"v\(([^)]+)\)", varbank.probes(record, "varbank_lin")))
+    wells = {words[1] for words in diodes("varbank_lin")} - {"0"}
     assert saved == wells | {body.replace(".b", ".s") for body in wells}
 
 

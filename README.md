@@ -2,30 +2,36 @@
 
 LC-tank blocks on IHP SG13G2 for oscillators that tune with an inversion-mode
 MOS varactor. The first release is a linearized varactor bank. Its units are
-isolated-body sg13_lv_nmos devices, and an rppd ladder biases each unit's body
-so that the unit C-V curves step along the tuning axis. A conventional bank of
-equal width serves as the reference, and varpair holds two units for matching.
+isolated-body sg13_lv_nmos devices, each in its own p-well island, and an
+rppd ladder biases them so that the unit C-V curves step along the tuning
+axis. A conventional bank of equal width serves as the reference, and
+varpair holds two units for matching.
 
 ## 1 Cells
 
 The layout library draws four cells from the sizing record in
-design/varbank.toml, which the sizing study writes. The study and its choice
-are in doc/sizing.md. A bank's units may differ in fingers and L. The halves
-of one row then differ in height only, stand on one baseline and share their
-NWell walls, and the dummies take the first unit's size.
+design/varbank.toml, which the sizing study writes. The study is in
+doc/sizing.md, and the datasheet doc/varbank_lin.md gives the choice between
+the two linearized banks with the figures of both. A bank's units may differ
+in fingers and L. The halves of one row then differ in height only, stand on
+one baseline and share their NWell walls, and the dummies take the first
+unit's size.
 
 | Cell | Content | Pins |
 |---|---|---|
-| varbank_lin | the body-biased bank in arrangement A, five units of 16 to 26 fingers of 2 um at L from 0.15 to 0.30 um, each in two half-unit islands in common-centroid order, a dummy half at each end, an rppd ladder on the rail with body taps from 0.024 to 0.36 V, a ptap ring on VSS and an NWell ring on VDD | G, SD, VDD, VSS |
-| varbank_rival | the offset-biased bank in arrangement O in the same kind of row. Each unit has its own cap_cmim from SD to its source-drain net, and its source-drain and body are each fed from a ladder tap through a string of ten rppd segments under the cmims | G, SD, VDD, VSS |
-| varbank_conv | varbank_lin's row and rings with the units in the plain substrate and their bodies on VSS | G, SD, VDD, VSS |
+| varbank_lin | the offset-biased bank in arrangement O, four units of 12 to 32 fingers of 2 um at L from 0.18 to 0.50 um, each in two half-unit islands in common-centroid order with a dummy half at each end. Each unit has its own cap_cmim from SD to its source-drain net, and its source-drain and body are each fed from one tap of an rppd ladder on the rail through a string of ten rppd segments. A ptap ring on VSS and an NWell ring on VDD enclose the bank | G, SD, VDD, VSS |
+| varbank_rival | the body-biased bank in arrangement A in the same kind of row, five units of 14 to 30 fingers at L from 0.15 to 0.30 um with their bodies on ladder taps from 0.024 to 0.336 V | G, SD, VDD, VSS |
+| varbank_conv | varbank_lin's units in the plain substrate with their bodies on VSS, in one row with dummies and the same rings | G, SD, VDD, VSS |
 | varpair | two equal units of the record's pair size in the order A B B A, with separate source-drain pins | G, SDA, SDB, VDD, VSS |
 
-varbank_lin draws one body line per distinct tap and labels it in the top
-cell with the body net of the first unit on that tap, so units that share a
-tap share one net. A line on the ladder's 0 V end is the VSS net.
-varbank_rival labels its body nets B1 upwards and its source-drain nets S1
-upwards, none of them VSS, since even a 0 V unit is fed through its strings.
+In arrangement O the tank drives SD and the tuning line drives G. In
+arrangement A, and in varbank_conv and varpair, the tank drives G and the
+tuning line drives SD. varbank_lin labels its body nets B1 upwards and its
+source-drain nets S1 upwards, none of them VSS, since even a 0 V unit is fed
+through its strings. varbank_rival draws one body line per distinct tap and
+labels it in the top cell with the body net of the first unit on that tap,
+so units that share a tap share one net. A line on the ladder's 0 V end is
+the VSS net.
 
 ## 2 Use
 
@@ -37,13 +43,13 @@ These commands serve the project.
 | `make test` | runs the pytest suites, the guard-ring check and the Vth-shift test, then `signoff run signoff/varbank.toml` |
 | `make sizing` | reruns the sizing study and sizes the offset-biased bank by a mixed-integer program over whole units, rewrites design/varbank.toml and redraws the cells |
 | `make bound` | bounds the slope deviation of each arrangement by a linear program over unit curves, with and without each parasitic, and sizes an offset-biased bank over both sets of corners, into build/sizing/bound.md |
-| `make extraction` | fits the unit model of the offset-biased banks to the extraction of varbank_rival and the banks of design/calibration.toml, rewrites design/offset_extraction.toml, and checks the model on the record's offset-biased bank |
+| `make extraction` | fits the unit model of the offset-biased banks to the extraction of the banks of design/calibration.toml, each drawn in the place of the record's offset-biased bank, rewrites design/offset_extraction.toml, and compares the model with the extraction of the record's own offset-biased bank |
 | `make vth-shift` | runs the sizing code's Vth-shift test alone |
 | `make typical` | rewrites C_typ in doc/varbank_lin.typ from the cv bench at tt |
-| `make datasheet` | writes the datasheet's C-V tables of every bank in both model forms and its Q tables to build/datasheet/tables.md |
+| `make datasheet` | writes the datasheet's C-V tables of every bank in both model forms, the spread of \|dC/dV\| over 0.2 to 1.0 V and the Q tables to build/datasheet/tables.md |
 | `make areas` | compares the junction areas of the extracted varbank_rival and varbank_lin with the drawn diffusion, and runs their C and Q benches with the areas as extracted and with each finger's as and ps copied from its ad and pd, into build/areas |
 | `make compare` | runs every bench of varbank_lin on both linearized banks, each in its own hookup, with each bank's supply pushing and ladder noise, and writes the figures, their limits and the bank that section 1.9 of the architecture picks to build/compare/report.md. It gates nothing, and fails when a bench is missing or a run fails |
-| `make settling` | measures the time constant of every feed of varbank_rival and compares its junction bench's recentred cycle with a run of 2 µs at tt, which settles every feed, into build/settling |
+| `make settling` | measures the time constant of every feed of varbank_lin and compares its junction bench's recentred cycle with a run of 2 µs at tt, which settles every feed, into build/settling |
 
 `make compare` first rewrites the pushing and ladder-noise decks from the
 record, so that each follows its bank's arrangement. At 0.6 V and 1 GHz,
@@ -95,5 +101,5 @@ Every package that the specification names was served. klayout is pinned to
 | benches/ | the ngspice decks of the sign-off's benches and their post scripts, and the pushing and ladder-noise decks that tank.compare writes from the record |
 | cells/ | SPICE schematics generated from the record, one device per finger, the island well diodes that the benches add to the extracted banks, and the nets that the junction bench saves |
 | signoff/ | the sign-off configuration, the locked limits, the open items and compare.toml, which adds the comparison's benches to the sign-off's |
-| doc/ | the datasheet of varbank_lin with its typical C, the sizing study and the design review table |
+| doc/ | the datasheet of varbank_lin with its typical C, the sizing study, the crossing run, the records of the attempts on the slope rows under doc/attempts and the design review table |
 | tests/ | pytest suites, and planted faults in tests/faults |

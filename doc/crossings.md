@@ -11,6 +11,10 @@ signoff/varbank_crossings.toml. That file includes the locked limits and the
 cells and benches of signoff/varbank.cells.toml, which signoff/varbank.toml
 also includes, and it holds no fault.
 
+varbank_lin is the offset-biased bank of doc/sizing.md, section 5, and
+varbank_rival the body-biased bank. varbank_conv follows varbank_lin's units
+in the plain substrate.
+
 ## 2 Corners
 
 The table below gives the corners of the run. Both crossings take the slow
@@ -25,34 +29,40 @@ repeats tt, ss_hot and ff_cold.
 | ss_hot | ss | 1.08 V | 1.17 V | 125 °C | wcs |
 | ff_cold | ff | 1.32 V | 1.23 V | −40 °C | bcs |
 
+The sizing study's crossings slow_cold and fast_hot are defined as ss_cold and
+ff_hot are here.
+
 ## 3 Run
 
-The figures come from `signoff run signoff/varbank_crossings.toml` of
-2026-12-23 on the tree committed as "Junction bench swings the tank,
-varbank_lin resized for its bodies' share of the swing", with C_typ at
-645.06 fF. drc, lvs and pex passed. The spec check failed on the misses of
-section 6, and the last line read SIGNOFF FAIL, since the crossing file has
-no pending list of its own. The values are those of the run's
-spec/values.csv.
+The figures come from `signoff run signoff/varbank_crossings.toml -j 2` of
+2026-12-24, from 04:12 to 04:19, on the working tree of the change "varbank_lin
+becomes the offset-biased bank, the body-biased bank becomes varbank_rival",
+with C_typ at 637.29 fF. lock, drc, lvs and pex passed. The spec check
+failed on the misses of section 6, and the last line read SIGNOFF FAIL, since
+the crossing file has no pending list of its own. The values are those of the
+run's spec/values.csv in build/signoff/varbank_crossings.
 
 ## 4 Binding rows
 
 The table below gives every binding row at every corner. A dash marks a
 corner at which the row is not measured. The area is one figure for all
-corners, 2972.6 µm² against at most 20000 µm².
+corners, 13458.6 µm² against at most 20000 µm².
 
 | Row | Limit | ss_cold | ff_hot | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| ratio_1g | ≥ 2.0 | 2.530 | 2.550 | 2.544 | 2.491 | 2.588 |
-| ratio_5g | ≥ 2.0 | 2.531 | 2.551 | 2.544 | 2.491 | 2.589 |
-| slope_1g | ≤ 15 % | 153.99 missed | 145.04 missed | 140.85 missed | 109.75 missed | 193.03 missed |
-| slope_5g | ≤ 15 % | 156.87 missed | 145.04 missed | 140.24 missed | 110.79 missed | 191.30 missed |
-| q_mid | ≥ 15 | 22.42 | 26.90 | 27.85 | 24.77 | 29.61 |
-| cmid_corner | ≤ 12 % | 12.026 missed | 3.320 | 0.00001 | 8.784 | 9.356 |
-| cmid_typical | ≤ 0.5 %, tt | – | – | 0.00001 | – | – |
+| ratio_1g | ≥ 2.0 | 2.113 | 2.182 | 2.153 | 2.105 | 2.159 |
+| ratio_5g | ≥ 2.0 | 2.124 | 2.204 | 2.161 | 2.113 | 2.161 |
+| slope_1g | ≤ 15 % | 97.13 missed | 55.75 missed | 71.42 missed | 58.88 missed | 77.15 missed |
+| slope_5g | ≤ 15 % | 96.85 missed | 47.99 missed | 74.20 missed | 61.83 missed | 77.75 missed |
+| q_mid | ≥ 15 | 19.25 | 18.68 | 19.65 | 18.13 | 20.22 |
+| cmid_corner | ≤ 12 % | 8.416 | 7.969 | 0.00007 | 0.483 | 1.959 |
+| cmid_typical | ≤ 0.5 %, tt | – | – | 0.00007 | – | – |
 | ladder_current | ≤ 20 µA | 12.70 | 10.38 | 12.77 | 10.38 | 15.53 |
-| junction | ≤ 0.3 V | 0.2224 | 0.2214 | 0.2556 | 0.2207 | 0.2902 |
-| charge_check | ≤ 5 %, tt | – | – | 0.448 | – | – |
+| junction | ≤ 0.3 V | 0.2414 | 0.2476 | 0.2457 | 0.2421 | 0.2479 |
+| charge_check | ≤ 5 %, tt | – | – | 1.157 | – | – |
+
+The figures at tt, ss_hot and ff_cold equal those of `signoff run
+signoff/varbank.toml` of 2026-12-24 03:57 on the same tree.
 
 ## 5 Stretch rows
 
@@ -61,20 +71,46 @@ since the mc and vco benches are not written yet.
 
 | Row | Limit | ss_cold | ff_hot | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| conv_ratio_1g | ≥ 2.0 | 2.484 | 2.509 | 2.499 | 2.449 | 2.541 |
-| conv_slope_1g | ≤ 15 % | 186.04 missed | 139.80 missed | 156.98 missed | 112.34 missed | 214.18 missed |
-| conv_q_mid | ≥ 15 | 20.56 | 26.28 | 26.70 | 23.65 | 28.73 |
-| rival_ratio_1g | ≥ 2.0 | 1.991 missed | 2.039 | 2.023 | 1.962 missed | 2.072 |
-| rival_slope_1g | ≤ 15 % | 96.00 missed | 51.69 missed | 72.34 missed | 49.51 missed | 93.44 missed |
-| rival_q_mid | ≥ 15 | 19.85 | 17.45 | 19.18 | 17.43 | 20.12 |
+| conv_ratio_1g | ≥ 2.0 | 3.042 | 3.068 | 3.065 | 2.990 | 3.126 |
+| conv_slope_1g | ≤ 15 % | 168.05 missed | 170.48 missed | 160.62 missed | 125.84 missed | 221.54 missed |
+| conv_q_mid | ≥ 15 | 12.22 missed | 14.44 missed | 15.64 | 12.36 missed | 18.46 |
+| rival_ratio_1g | ≥ 2.0 | 2.530 | 2.550 | 2.544 | 2.491 | 2.588 |
+| rival_slope_1g | ≤ 15 % | 153.99 missed | 145.04 missed | 140.85 missed | 109.75 missed | 193.03 missed |
+| rival_q_mid | ≥ 15 | 22.42 | 26.90 | 27.85 | 24.77 | 29.61 |
+
+The rival rows measure the body-biased bank. They repeat to the printed
+digits the figures that the same bank read as varbank_lin in the crossing run
+of 2026-12-23 on the tree committed as "Junction bench swings the tank,
+varbank_lin resized for its bodies' share of the swing". In that run the
+body-biased bank also missed cmid_corner at ss_cold with 12.026 %. The new
+run prints no cmid figure of varbank_rival.
 
 ## 6 Misses
 
-Three binding rows are missed, and no other binding row is missed at any
-corner. slope_1g misses at every corner, from 109.75 % at ss_hot to
-193.03 % at ff_cold, and slope_5g from 110.79 % at ss_hot to 191.30 % at
-ff_cold. Both stay open in CI under their own pending rows. cmid_corner
-misses at ss_cold only, where C at 0.6 V and 1 GHz is 567.49 fF, 12.026 %
-under C_typ, against 9.356 % at ff_cold, the worst CI corner. The three
-misses stay listed under the pending row study:crossings with these
-figures.
+Two binding rows are missed, slope_1g and slope_5g, and each is missed at
+every corner. At the crossings slope_1g reads 97.13 % at ss_cold and
+55.75 % at ff_hot, and slope_5g 96.85 % and 47.99 %. ss_cold is the worst
+corner of the run for both rows, 19 to 20 points above ff_cold, the worst CI
+corner, at 77.15 % and 77.75 %. In CI both rows stay open under their own
+pending rows. The misses at the crossings, slope_1g and slope_5g at ss_cold
+and ff_hot, belong to the pending row study:crossings.
+
+No other binding row is missed at any corner. cmid_corner reads 8.416 % at
+ss_cold and 7.969 % at ff_hot against 12 %. The cmid_corner miss at ss_cold
+of the run of 2026-12-23 belonged to the body-biased bank (section 5).
+
+## 7 Sizing at the crossings
+
+The sizing study predicts varbank_lin at slow_cold and fast_hot, which match
+ss_cold and ff_hot (doc/sizing.md, section 5). The table below compares those
+predictions with the run. The ratio is the lower of ratio_1g and ratio_5g and
+the slope deviation the higher of slope_1g and slope_5g.
+
+| Corner | ratio predicted | ratio extracted | Slope deviation predicted (%) | Slope deviation extracted (%) | q_mid predicted | q_mid extracted | Junction predicted (V) | Junction extracted (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 2.123 | 2.113 | 97.3 | 97.13 | 17.3 | 19.25 | 0.235 | 0.2414 |
+| ff_hot | 2.181 | 2.182 | 56.1 | 55.75 | 16.9 | 18.68 | 0.241 | 0.2476 |
+
+The unit model carries the extracted parasitics of the locked corner of each
+crossing's process. It predicts the ratio within 0.010 and the slope
+deviation within 0.4 points at both crossings.

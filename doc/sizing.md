@@ -9,6 +9,11 @@ study, rewrites design/varbank.toml and redraws the cells. The figures of
 sections 2 to 6 come from the run named in section 8, and section 1 names
 the runs that set the study's parasitics.
 
+Until the swap of 2026-12-24, varbank_lin held the body-biased bank of
+attempt 2 and varbank_rival an offset-biased bank. Where a run of that time
+is given, the banks are named by their attempt, and the cell that held each
+is named beside it.
+
 The study runs at the three locked corners and at two crossings of its own.
 The crossings come before the crossings configuration of the sign-off and
 are defined in the sizing code as follows.
@@ -29,14 +34,14 @@ follows vreg. Each family carries the parasitics of its arrangement.
 | C | SD at vreg/2 | G | tank wiring, and the model's source-drain junctions on the tank |
 | O | SD pin at vreg, through a cap_cmim | G | tank wiring, the cmim, a feed of 103 kΩ to the source-drain net and another to the body, the kit's dpwdnw island diode, 1.0 fF per finger on the source-drain net and 0.8 fF on the body |
 
-The tank wiring per finger is the G net of the initial varbank_lin, 90.3 fF
-over 108 fingers, read from `signoff run signoff/varbank.toml` on the initial
-record at commit e63b3da on 2026-12-23. The source-drain and body wiring of
-arrangement O come from a later `signoff run` on the same day, which
-extracted the first drawn varbank_rival from the initial record in the sized
-format, about 18 fF and 15 fF per 18-finger unit to nets at AC ground. That
-run's tree was not committed, and its record is kept as
-tests/cases/record_initial.toml.
+The tank wiring per finger is the G net of the initial varbank_lin, a
+body-biased bank, 90.3 fF over 108 fingers, read from `signoff run
+signoff/varbank.toml` on the initial record at commit e63b3da on 2026-12-23.
+The source-drain and body wiring of arrangement O come from a later `signoff
+run` on the same day. It extracted the first offset-biased bank drawn as
+varbank_rival, from the initial record in the sized format, and read about
+18 fF and 15 fF per 18-finger unit to nets at AC ground. That run's tree was
+not committed, and its record is kept as tests/cases/record_initial.toml.
 The island diode takes each finger's share of a nine-finger half-unit island
 of 5.10 × 9.02 µm.
 
@@ -59,8 +64,8 @@ The fit at each locked corner is given below.
 | ss_hot | 0.3223 | 0.2607 | 0.679 | 0.17 | 197 |
 | ff_cold | 0.3351 | 0.2500 | 0.861 | 0.07 | 172 |
 
-γ lies at the upper end of the plan's scoping range, and the shift is slightly
-larger than the 0.15 to 0.17 V that the plan expected.
+γ lies at the upper end of the scoping range of the architecture, section
+1.2, and the shift is slightly larger than the 0.15 to 0.17 V given there.
 
 ## 3 Search
 
@@ -79,7 +84,7 @@ swing. In arrangement A the tank drives gates only, but each body hangs on a
 ladder tap of about 20 kΩ and follows the tank through the gate and wiring
 capacitance. The figure is therefore the highest body tap, raised by 0.09 of
 the swing, less the lowest tuning voltage. That share comes from the
-junction bench on the first drawn varbank_lin (section 7). In arrangement C
+junction bench on the first drawn body-biased bank (section 7). In arrangement C
 it is the highest body tap less vreg/2 less the swing. In arrangement O it
 is the most forward instantaneous bias of any finger's source-drain to body
 or body to nBuLay junction in a 3 ns transient with a 0.3 V sine on the
@@ -93,8 +98,9 @@ count and restarts four times from seeded random steps away.
 
 ## 4 Attempts
 
-The three attempts of the plan were run. Each line below gives the worst
-figure over the five corners.
+The first three attempts of the architecture, section 7, were run. Each line
+below gives the worst figure over the five corners. Attempt 4, the offset-biased
+bank sized over whole units, is given in section 12.
 
 | Attempt | Bank | ratio_1g | ratio_5g | slope_1g (%) | slope_5g (%) | cmid (%) | junction (V) | q_mid | Area (µm²) | Rows missed |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -102,7 +108,7 @@ figure over the five corners.
 | 1, thesis recipe, C | 6 × 18 fingers at 0.22 µm, taps 0 to 0.552 V | 1.73 | 1.72 | 3446 | 3415 | 3.4 | 0.292 | 34.3 | 3152 | ratio_1g, ratio_5g, slope_1g, slope_5g |
 | 2, optimised, A | see section 5 | 2.46 | 2.46 | 192 | 191 | 12.0 | 0.297 | 28.4 | 2807 | slope_1g, slope_5g |
 | 2, optimised, C | 8 units of 4 to 20 fingers, L 0.15 to 0.30 µm, taps 0 to 0.552 V | 2.01 | 2.00 | 2727 | 2807 | 3.6 | 0.292 | 31.9 | 4016 | ratio_5g, slope_1g, slope_5g |
-| 3, offset-biased, O | see section 5 | 2.00 | 2.00 | 96 | 96 | 11.3 | 0.230 | 29.1 | 19542 | slope_1g, slope_5g |
+| 3, offset-biased, O | 5 units of 4 to 32 fingers, L 0.18 to 0.30 µm, taps 0 to 0.600 V, 120 fF per finger | 2.00 | 2.00 | 96 | 96 | 11.3 | 0.230 | 29.1 | 19542 | slope_1g, slope_5g |
 
 No attempt reaches the 15 % slope rows. In arrangement A the body steps move
 each unit's transition by only a few millivolts, since the gates sit on the
@@ -116,18 +122,53 @@ a 0 V tap puts its transition. The grid from 0.2 V therefore begins on a
 flat stretch, and the best O bank still deviates by 96 %. Its cmim, feeds and
 island well hold its ratio at the 2.0 limit.
 
-The study isolated the island well of arrangement O as the plan's second
+The study isolated the island well of arrangement O as case 2 of the second
 review asked. Six equal O units at tt read a ratio_1g of 1.36 with each body
 on its own source-drain net and 1.90 with each body on its own feed.
 
 ## 5 Choice
 
-varbank_lin stays the body-biased bank, attempt 2 in arrangement A. The
-offset-biased bank misses the slope rows as well, so the condition for
-moving it into varbank_lin does not hold. It becomes varbank_rival, attempt 3.
+The sizing record carries the choice that `make compare` made under the
+architecture, section 1.9, and tank/sizing.py names it in CHOSEN. `make
+compare` of 2026-12-24 03:24, on the tree of the commit "Merge branch
+'benches'", ran every bench of varbank_lin on both linearized banks. At that
+time the offset-biased bank was still drawn as varbank_rival. Both banks met
+every other binding row at every corner, and the worst slope deviation over
+both frequencies and the three corners was 77.8 % for the offset-biased bank
+against 193.0 % for the body-biased bank. The rule of section 1.9 therefore
+takes the offset-biased bank.
 
-varbank_lin has the five units below, U1 lowest. U2 and U3 share a tap, as do
-U4 and U5, and units on one tap share one body net.
+The same run reports the supply pushing and the ladder-noise share of both
+banks at 0.6 V, figures that no row judges and that the rule does not weigh.
+The table below gives them at tt, ss_hot and ff_cold.
+
+| Figure | Offset-biased bank | Body-biased bank |
+|---|---|---|
+| Pushing, 100 (dC/dVDD)/C with vreg fixed (%/V) | −10.79, −8.963, −11.24 | 1.127, 1.729, 0.5535 |
+| Pushing against tuning, (dC/dVDD)/(dC/dVtune) | −0.1192, −0.1231, −0.1235 | −0.01384, −0.01554, −0.01193 |
+| Ladder noise at 1 MHz referred to the tuning line (nV/√Hz) | 12.78, 14.2, 12.7 | 1.01, 1.36, 0.7491 |
+
+Against the body-biased bank, the offset-biased bank's pushing against
+tuning is 8 to 10 times larger and its ladder noise 10 to 17 times larger.
+
+varbank_lin is the offset-biased bank of the mixed-integer program, attempt 4
+(section 12). varbank_rival is the optimised body-biased bank, attempt 2 in
+arrangement A.
+
+varbank_lin has the four units below, U1 lowest. Each unit has its own cmim
+between the tank pin and its source-drain net S1 to S4. Each source-drain net
+and each body B1 to B4 is fed from the unit's ladder tap through its own
+string of ten rppd segments of about 103 kΩ.
+
+| Unit | Fingers | L (µm) | Tap (V) | Coupling per finger (fF) | cmim side (µm) |
+|---|---|---|---|---|---|
+| U1 | 12 | 0.40 | 0 | 30 | 15.44 |
+| U2 | 32 | 0.22 | 0.072 | 120 | 50.54 |
+| U3 | 32 | 0.18 | 0.168 | 120 | 50.54 |
+| U4 | 16 | 0.50 | 0.696 | 120 | 35.72 |
+
+varbank_rival has the five units below, U1 lowest. U2 and U3 share a tap, as
+do U4 and U5, and units on one tap share one body net.
 
 | Unit | Fingers | L (µm) | Body tap (V) |
 |---|---|---|---|
@@ -137,22 +178,24 @@ U4 and U5, and units on one tap share one body net.
 | U4 | 16 | 0.26 | 0.336 |
 | U5 | 28 | 0.30 | 0.336 |
 
-varbank_rival has the five units below, each with its own cmim of 120 fF per
-finger and its body fed from its own source-drain tap.
-
-| Unit | Fingers | L (µm) | Tap (V) | cmim side (µm) |
-|---|---|---|---|---|
-| U1 | 28 | 0.30 | 0 | 47.28 |
-| U2 | 16 | 0.26 | 0.288 | 35.72 |
-| U3 | 4 | 0.18 | 0.408 | 17.84 |
-| U4 | 28 | 0.26 | 0.528 | 47.28 |
-| U5 | 32 | 0.18 | 0.600 | 50.54 |
-
 The predicted figures of varbank_lin at each corner are given below. The
+ratio is the lower of the two frequencies and the slope deviation the higher.
+q_mid includes 1.14 Ω of series wiring (section 12). The bank's C at tt,
+1 GHz and 0.6 V is 637.1 fF, and the area estimate is 13064 µm².
+
+| Corner | ratio | Slope deviation (%) | q_mid with wiring | Junction (V) |
+|---|---|---|---|---|
+| tt | 2.157 | 75.1 | 17.6 | 0.241 |
+| ss_hot | 2.109 | 63.2 | 16.4 | 0.235 |
+| ff_cold | 2.164 | 78.3 | 18.1 | 0.244 |
+| slow_cold | 2.123 | 97.3 | 17.3 | 0.235 |
+| fast_hot | 2.181 | 56.1 | 16.9 | 0.241 |
+
+The predicted figures of varbank_rival at each corner are given below. The
 wiring headroom is the tank wiring that may still be added before a ratio
 falls to 2.0, and the series budget is the wiring resistance that takes
-q_mid to 15. Both restate the plan's wiring budget in the form that every
-bench uses.
+q_mid to 15. Both restate the wiring budget of the architecture, section
+1.5, in the form that every bench uses.
 
 | Corner | ratio_1g | slope_1g (%) | C(0.6 V) (fF) | cmid (%) | junction (V) | q_mid | Wiring headroom (fF) | Series budget (Ω) |
 |---|---|---|---|---|---|---|---|---|
@@ -162,56 +205,68 @@ bench uses.
 | slow_cold | 2.49 | 154 | 563.7 | 12.0 | 0.229 | 28.4 | 140 | 1.78 |
 | fast_hot | 2.51 | 144 | 661.7 | 3.3 | 0.229 | 37.9 | 150 | 1.94 |
 
-The predicted figures of varbank_rival at each corner are given below.
-
-| Corner | ratio_1g | slope_1g (%) | C(0.6 V) (fF) | cmid (%) | junction (V) | q_mid | Wiring headroom (fF) | Series budget (Ω) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 2.07 | 72 | 660.0 | 0 | 0.226 | 35.1 | 32 | 1.84 |
-| ss_hot | 2.00 | 49 | 677.6 | 2.7 | 0.220 | 29.1 | 1 | 1.52 |
-| ff_cold | 2.12 | 94 | 656.5 | 0.5 | 0.230 | 40.0 | 57 | 2.02 |
-| slow_cold | 2.04 | 96 | 630.8 | 4.4 | 0.223 | 37.9 | 18 | 2.03 |
-| fast_hot | 2.08 | 52 | 734.4 | 11.3 | 0.228 | 29.9 | 40 | 1.45 |
-
-The rival's ratio stands at its limit at ss_hot with less than 1 fF of
-headroom. Any wiring beyond the sizing's estimate takes it under 2.0 there.
-
 ## 6 Faults
 
 The study predicts the slope deviation of each linearized bank with each
 slope fault. A tap short joins two neighbouring taps and stretches the
-ladder's other steps, and a halved unit keeps half its fingers. The worst
-slope deviation over the corners is given below.
+ladder's other steps. A halved unit keeps half its fingers, and in the
+offset-biased bank it keeps its cmim, so that its coupling per finger
+doubles. A tap is named by its first unit.
 
-| Fault | varbank_lin (%) | varbank_rival (%) |
+The table below gives the predictions for varbank_lin, the worst figure over
+the five corners at each frequency, and the shift of C at tt, 1 GHz and 0.6
+V from the clean bank. The study predicts 97.3 % for the clean bank at its
+worst setting.
+
+| Fault | slope_1g (%) | slope_5g (%) | C shift at tt (%) |
+|---|---|---|---|
+| tap_short U1-U2 | 120.6 | 122.8 | 4.49 |
+| tap_short U2-U3 | 150.7 | 155.0 | 3.59 |
+| tap_short U3-U4 | 98.2 | 98.0 | 3.48 |
+| half_width U1 | 109.7 | 106.3 | 6.50 |
+| half_width U2 | 143.8 | 140.3 | 16.61 |
+| half_width U3 | 127.4 | 123.8 | 12.23 |
+| half_width U4 | 96.8 | 97.5 | 4.02 |
+
+The table below gives the predictions for varbank_rival in the same form,
+without the C shift. The study predicts 192 % for the clean bank at its
+worst setting. Its tap_short U2-U4 joins the tap of U2 and U3 to the tap of
+U4 and U5.
+
+| Fault | slope_1g (%) | slope_5g (%) |
 |---|---|---|
-| none | 192 | 96 |
-| tap_short U1-U2 | 197 | 97 |
-| tap_short U2-U3 | | 97 |
-| tap_short U2-U4 | 214 | |
-| tap_short U3-U4 | | 97 |
-| tap_short U4-U5 | | 175 |
-| half_width U1 | 207 | 153 |
-| half_width U2 | 209 | 124 |
-| half_width U3 | 197 | 96 |
-| half_width U4 | 187 | 113 |
-| half_width U5 | 189 | 97 |
+| tap_short U1-U2 | 194.8 | 196.8 |
+| tap_short U2-U4 | 212.0 | 214.0 |
+| half_width U1 | 206.5 | 205.2 |
+| half_width U2 | 209.2 | 207.9 |
+| half_width U3 | 196.9 | 195.6 |
+| half_width U4 | 185.1 | 187.4 |
+| half_width U5 | 187.3 | 188.9 |
 
-In varbank_lin a tap is named by its first unit, so tap_short U2-U4 joins the
-tap of U2 and U3 to the tap of U4 and U5.
+The planted patches take one case each on varbank_lin. tap_short joins U2's
+tap to U1's at the ladder's 0 V end, the case tap_short U1-U2. The study
+predicts 120.6 % at 1 GHz and 122.8 % at 5 GHz, and C at tt 4.49 % off the
+clean bank. half_width halves U3 from 32 to 16 fingers and keeps its cmim,
+the case half_width U3. The study predicts 127.4 % and 123.8 %, and C at tt
+12.23 % off the clean bank.
 
-The slope row catches a fault only when it is met. Since neither bank meets
-the slope rows, no fault of either kind would turn a passing slope row into
-a failing one, and the tap_short and half_width slope entries stay on
-signoff/pending with that reason. The sign-off catches both faults on
-cmid_typical instead, through its tap_short_cmid and half_width_cmid
-entries.
+The slope row catches a fault only when it is met. Neither bank meets the
+slope rows, so no fault of either kind would turn a passing slope row into a
+failing one, and the entries varbank:faults:tap_short and
+varbank:faults:half_width stay in signoff/pending with that reason. The
+sign-off catches both faults on cmid_typical instead, through its
+tap_short_cmid and half_width_cmid entries. In `signoff run
+signoff/varbank.toml` of 2026-12-24 03:57 on the working tree of the swap,
+tap_short_cmid read 4.44 % and half_width_cmid 10.53 % at tt against the
+0.5 % of the row, and tap_short_lvs failed the LVS of varbank_lin.
 
 ## 7 Ladder and junction against the benches
 
 The ladder is 50 rppd segments of 0.5 × 3.4 µm, 93.3 kΩ nominal. The study
 simulates the same string at each corner, and the ladder bench of the
 sign-off measures the extracted varbank_lin. The bench figures below come
-from the bench run of section 8.
+from the sign-off run of section 8 on the swapped cells, and the ladder
+bench read the same figures on the body-biased bank before the swap.
 
 | Corner | Sizing (µA) | Ladder bench (µA) | Hand value (µA) |
 |---|---|---|---|
@@ -224,33 +279,54 @@ temperature terms at −40 °C, over W + 12 nm, and 70 Ω per segment of head
 resistance with its own temperature term.
 tests/test_benches.py holds the ladder bench to it within 2 %.
 
-The bench reads 0.7 % under the hand value for two reasons. The drawn ladder
-joins its segments through 46 links of 30.3 Ω each, 1.39 kΩ in all, and the
-extracted rppd carries postsim=1, which takes 9 Ω off each of its 100 heads.
-On a copy of the bench's ff_cold deck, ngspice reads 15.82 µA with the
-links set to 1 mΩ and 15.64 µA with postsim=0 as well, the hand value.
+The bench reads 0.7 % under the hand value. On the body-biased bank, drawn as
+varbank_lin at the time, two reasons were found. The drawn ladder joins its
+segments through 46 links of 30.3 Ω each, 1.39 kΩ in all, and the extracted
+rppd carries postsim=1, which takes 9 Ω off each of its 100 heads. On a copy
+of the bench's ff_cold deck, ngspice read 15.82 µA with the links set to
+1 mΩ and 15.64 µA with postsim=0 as well, the hand value. That split has not
+been repeated on the offset-biased bank.
 
-The junction bench reads every body net of the extracted varbank_lin, with
-the island wells added, in two ways. A DC sweep of the tuning line holds the
-tank at vreg less the 0.3 V swing. Three transients at tuning voltages of
-0.1, 0.6 and 1.1 V swing the tank by 0.3 V at 1 GHz around vreg for 24 ns
-and read the last 2 ns. The figure is the most forward bias of either. In
-arrangement A the DC tank level moves no junction, since the tank drives
-gates only, but each body hangs on its ladder tap and follows the swing.
+The junction bench of the offset-biased bank swings the tank pin by 0.3 V at
+5 GHz around vreg at every point of the tuning grid. Each point runs two
+cycles from its operating point, and the post script moves the last cycle of
+every fed net onto that point, since the feeds hold the means of the nets.
+The figure is the most forward bias of any source-drain to body or body to
+nBuLay junction. The sizing takes the same figure from a 3 ns transient of
+each unit's finger at tuning voltages of 0.1, 0.6 and 1.1 V. The table below
+gives both for varbank_lin.
 
-The first drawn varbank_lin, with its top tap at 0.360 V, read 0.260, 0.224
-and 0.296 V at tt, ss_hot and ff_cold in the DC sweep alone, equal to the
-sizing's figures of that time. The transients read 0.2795, 0.2421 and
+| Corner | Sizing (V) | Junction bench (V) |
+|---|---|---|
+| tt | 0.241 | 0.2457 |
+| ss_hot | 0.235 | 0.2421 |
+| ff_cold | 0.244 | 0.2479 |
+
+The bench reads 4.2 to 6.7 mV above the sizing's figures, and 52 mV at least
+under the 0.3 V limit. `make compare` read the same figures on the bank
+before the swap, through the junction bench then written for varbank_rival.
+
+The junction bench of the body-biased bank reads every body net of the
+extracted bank, with the island wells added, in two ways. A DC sweep of the
+tuning line holds the tank at vreg less the 0.3 V swing. Three transients at
+tuning voltages of 0.1, 0.6 and 1.1 V swing the tank by 0.3 V at 1 GHz
+around vreg for 24 ns and read the last 2 ns. The figure is the most forward
+bias of either. In arrangement A the DC tank level moves no junction, since
+the tank drives gates only, but each body hangs on its ladder tap and follows
+the swing.
+
+The first drawn body-biased bank, with its top tap at 0.360 V, read 0.260,
+0.224 and 0.296 V at tt, ss_hot and ff_cold in the DC sweep alone, equal to
+the sizing's figures of that time. The transients read 0.2795, 0.2421 and
 0.3164 V, a miss at ff_cold. There the top body swung 40 mV peak to peak at
 0.1 V. A 5 GHz transient of 20 to 60 ns on the same netlist read 0.3166 to
 0.3217 V under Gear, with the figure moving with the time step between 1
 and 10 ps, and 0.3229 V under the trapezoidal rule. The 1 GHz figure held
-within 0.2 mV from 2 to 10 ps. The bench takes
-1 GHz for that reason. The sizing now raises each body of arrangement A by
-0.09 of the swing, which covers the 5 GHz spread, and the resized bank tops
-out at 0.336 V.
+within 0.2 mV from 2 to 10 ps. The bench takes 1 GHz for that reason. The
+sizing now raises each body of arrangement A by 0.09 of the swing, which
+covers the 5 GHz spread, and the resized bank tops out at 0.336 V.
 
-The table below gives the resized bank.
+The table below gives the resized body-biased bank, now varbank_rival.
 
 | Corner | Sizing (V) | Junction bench (V) |
 |---|---|---|
@@ -260,44 +336,62 @@ The table below gives the resized bank.
 
 The bench reads 7 to 8 mV under the sizing, whose share of the swing is
 taken at its 5 GHz bound. At ff_cold the transient lifts the top body 20.6
-mV over its DC tap.
+mV over its DC tap. The sign-off no longer runs a junction bench on
+varbank_rival, and `make compare` read the same three figures before the
+swap.
 
-The drawn areas differ from the estimate. varbank_lin measures 2972.6 µm²
-against 2807 µm² estimated, 6 % over, and varbank_rival 16447 µm² against
-19542 µm², 16 % under. The estimate was fitted before the Q bench step
-redrew the gate and source-drain wiring and packed the rival's couplers on
-two shelves over folded feed strings. tests/test_sizing.py compares the
-estimate with both drawn banks and lists the rival as a miss.
+The drawn areas differ from the estimate. varbank_lin measures 13458.6 µm²
+against 13064 µm² estimated, 3.0 % over, and varbank_rival 2972.6 µm²
+against 2807 µm², 5.9 % over. tests/test_sizing.py holds the estimate of both
+drawn banks within 10 %. The offset-biased bank of attempt 3, drawn as
+varbank_rival until the mixed-integer bank took its place, measured 16447 µm²
+against 19542 µm², 16 % under. The estimate was fitted before the Q bench
+step redrew the gate and source-drain wiring and packed that bank's couplers
+on two shelves over folded feed strings. tests/test_sizing.py lists that
+bank, kept as [local] in design/calibration.toml, as a miss, under the
+pending row study:sizing:area_estimate.
 
 ## 8 Run
 
-The sizing figures above come from one run of `make sizing` on 2026-12-23
-on the tree of the commit "Junction bench swings the tank, varbank_lin
-resized for its bodies' share of the swing", which wrote design/varbank.toml
-with its predicted figures. Its tables are written to build/sizing/report.md.
-The same run reproduced the earlier record exactly before the body's share
-was added. The bench figures and drawn areas of section 7 come from `signoff
-run signoff/varbank.toml` on that tree on the same day. The figures of the
-first drawn varbank_lin come from `signoff sim signoff/varbank.toml
-junction` on its cells, with the new bench, and from ngspice on copies of
-that bench's ff_cold deck.
+The figures of sections 2 to 6 come from the run of the sizing study that
+wrote the swapped record, on 2026-12-24 on the working tree of the swap,
+whose tables are in build/sizing/report.md. Its body-effect fits, attempts 1
+to 3, body-biased bank and ladder currents equal those of `make sizing` of
+2026-12-23 on the tree of the commit "Junction bench swings the tank,
+varbank_lin resized for its bodies' share of the swing". Its offset-biased
+bank and fault predictions equal those that the record held as varbank_rival
+before the swap, from the run of section 12.
+
+The ladder figures, the junction figures of varbank_lin, the fault catches of
+section 6 and the drawn areas come from `signoff run signoff/varbank.toml` of
+2026-12-24 03:57 on the working tree of the swap, with C_typ at 637.29 fF.
+The junction figures of the resized body-biased bank come from `signoff run
+signoff/varbank.toml` on the tree of the commit "Junction bench swings the
+tank, varbank_lin resized for its bodies' share of the swing" on 2026-12-23.
+The figures of the first drawn body-biased bank come from `signoff sim
+signoff/varbank.toml junction` on its cells, with the bench of that time, and
+from ngspice on copies of that bench's ff_cold deck. `make compare` is the
+run of section 5.
 
 ## 9 Limits of the study
 
 The study takes a 0.3 V single-ended swing. The test core that bounds the
 swing over the corners and crossings is not built yet, so the junction
-figures of every arrangement rest on that value.
+figures of every arrangement rest on that value, under the pending row
+study:sizing:amplitude.
 
-q_mid is predicted without wiring resistance. The series budget in section 5
-is what the layout may add, and the Q benches measure the extracted bank.
+q_mid of the body-biased bank is predicted without wiring resistance, and
+the series budget in section 5 is what the layout may add. q_mid of the
+offset-biased bank includes 1.14 Ω of series wiring. The Q benches measure
+the extracted banks.
 
 The area of each candidate is an estimate, fitted within about 10 % to 91
 trial records of 4 to 10 units drawn by tank.varbank before the Q bench
-step. Those trial records are not kept in the repository. The present
-layout code draws varbank_rival 16 % under its estimate (section 7). The
-search held every O candidate's estimate under the 20000 µm² of the area
-row, so it never scored the O banks whose estimate passed that limit but
-whose drawn area would not. The sign-off measures the drawn area.
+step. Those trial records are not kept in the repository. The layout code
+drew the offset-biased bank of attempt 3 16 % under its estimate (section
+7). The search held every O candidate's estimate under the 20000 µm² of the
+area row, so it never scored the O banks whose estimate passed that limit
+but whose drawn area would not. The sign-off measures the drawn area.
 
 Extraction writes no p-well to nBuLay diode. The C benches of the sign-off
 add one kit dpwdnw diode per drawn island from cells/varbank_lin.wells.spice
@@ -306,9 +400,12 @@ perimeter. The study models the well less closely. Its arrangement A
 families carry no well at all. Its arrangement O families give each finger
 one ninth of an island through mf, and the kit's diode then subtracts its
 3 µm perimeter allowance once per finger, so most of the sidewall drops out.
-The cvrival bench of the bench run of section 8 reads a ratio_1g of 2.02 at
-tt where the study predicted 2.07, and the cv bench reads 2.54 for
-varbank_lin where it predicted 2.51.
+In the sign-off run of 2026-12-23 named in section 8, the cvrival bench read
+a ratio_1g of 2.02 at tt on the offset-biased bank of attempt 3, then
+varbank_rival, where the study predicted 2.07. The cv bench read 2.54 on the
+body-biased bank, then varbank_lin, where it predicted 2.51. The pending row
+study:sizing:o_well_cap holds this. The unit model of section 13 takes up
+what extraction adds to the offset-biased banks that it was fitted to.
 
 ## 10 Junction areas of the extracted netlists
 
@@ -344,13 +441,16 @@ finger width as that edge. In the copy the two end fingers of an island
 trade their end and inner shares, which leaves the total of each net as
 drawn.
 
-The table below gives the junction areas of both banks, dummy fingers
-included.
+The run below was made before the swap and before the mixed-integer bank was
+drawn. Its varbank_rival is the offset-biased bank of attempt 3, and its
+varbank_lin the body-biased bank of attempt 2, which is varbank_rival now.
+No run of `make areas` on the swapped cells is given here. The table below
+gives the junction areas of both banks, dummy fingers included.
 
-| Cell | Fingers | Drawn (µm²) | ad as extracted (µm²) | Kit defaults as extracted (µm²) | Copy (µm²) | Copy against drawn |
+| Bank | Fingers | Drawn (µm²) | ad as extracted (µm²) | Kit defaults as extracted (µm²) | Copy (µm²) | Copy against drawn |
 |---|---|---|---|---|---|---|
-| varbank_rival | 136 | 110.80 | 55.40 | 184.96 | 110.80 | 0.00 % |
-| varbank_lin | 128 | 104.72 | 52.36 | 174.08 | 104.72 | 0.00 % |
+| attempt 3, offset-biased | 136 | 110.80 | 55.40 | 184.96 | 110.80 | 0.00 % |
+| attempt 2, body-biased | 128 | 104.72 | 52.36 | 174.08 | 104.72 | 0.00 % |
 
 The kit's defaults put 1.66 to 1.67 times the drawn area on each bank. The
 table below gives the bench figures on the netlists as extracted and on the
@@ -358,24 +458,26 @@ copies.
 
 | Bank | Corner | ratio_1g as extracted | ratio_1g copy | slope_dev_1g as extracted (%) | slope_dev_1g copy (%) | q_mid_5g as extracted | q_mid_5g copy |
 |---|---|---|---|---|---|---|---|
-| varbank_rival | tt | 2.023 | 2.148 | 72.3 | 72.3 | 19.18 | 20.47 |
-| varbank_rival | ss_hot | 1.962 | 2.095 | 49.5 | 48.9 | 17.43 | 18.81 |
-| varbank_rival | ff_cold | 2.072 | 2.190 | 93.4 | 93.5 | 20.12 | 21.23 |
-| varbank_lin | tt | 2.544 | 2.550 | 140.8 | 140.9 | 27.85 | 27.82 |
-| varbank_lin | ss_hot | 2.491 | 2.497 | 109.8 | 109.8 | 24.77 | 24.74 |
-| varbank_lin | ff_cold | 2.588 | 2.594 | 193.0 | 193.1 | 29.61 | 29.59 |
+| attempt 3, cvrival and qrival | tt | 2.023 | 2.148 | 72.3 | 72.3 | 19.18 | 20.47 |
+| attempt 3, cvrival and qrival | ss_hot | 1.962 | 2.095 | 49.5 | 48.9 | 17.43 | 18.81 |
+| attempt 3, cvrival and qrival | ff_cold | 2.072 | 2.190 | 93.4 | 93.5 | 20.12 | 21.23 |
+| attempt 2, cv and q | tt | 2.544 | 2.550 | 140.8 | 140.9 | 27.85 | 27.82 |
+| attempt 2, cv and q | ss_hot | 2.491 | 2.497 | 109.8 | 109.8 | 24.77 | 24.74 |
+| attempt 2, cv and q | ff_cold | 2.588 | 2.594 | 193.0 | 193.1 | 29.61 | 29.59 |
 
-With the drawn areas, varbank_rival gains 0.12 to 0.13 in ratio_1g and 1.1
-to 1.4 in q_mid_5g, and cvrival reads 2.095 at ss_hot, above the 2.0 of
-rival_ratio_1g. Its slope deviation moves by 0.6 points at most.
-varbank_lin gains 0.006 in ratio_1g and loses 0.03 at most in q_mid_5g,
-since its junctions sit on the tuning line.
+With the drawn areas, the offset-biased bank gains 0.12 to 0.13 in ratio_1g
+and 1.1 to 1.4 in q_mid_5g, and cvrival reads 2.095 at ss_hot, above the 2.0
+of rival_ratio_1g. Its slope deviation moves by 0.6 points at most. The
+body-biased bank gains 0.006 in ratio_1g and loses 0.03 at most in
+q_mid_5g, since its junctions sit on the tuning line. In arrangement O the
+source-drain junctions sit on the tank side, as they do in varbank_lin since
+the swap.
 
 These are not sign-off figures. They come from one run of `make areas` on
 2026-12-23 on a working tree whose tank/areas.py, cells and benches are
 those of the commit "Slope bound by linear program, junction-area check".
-On the netlists as extracted the run repeats the signed-off figures of
-doc/varbank_lin.md.
+On the netlists as extracted the run repeated the signed-off figures of
+doc/varbank_lin.md of that time.
 
 ## 11 The slope bound
 
@@ -437,14 +539,15 @@ from two relaxed programs over single fingers, one on the locked corners and
 one on the corners and crossings. Each unit that either uses gives its L and
 every tap within two ladder nodes, with any coupling.
 
-The program fixes C at tt, 1 GHz and 0.6 V to 645 fF ± 2 %, the C of
-varbank_lin, so that either bank fits one tank. It holds the ratio at 2.1 at
-both frequencies, a margin of 0.1 over the row for what the unit model may
-miss, and q_mid at 16.5, 1.1 times the row, at every corner and crossing. The
-Q row is a bound on the summed conductance. It takes 1.14 Ω of series wiring,
-what the drawn varbank_rival adds. Its qrival bench reads 19.2 at tt, in the
-clean-clone run that gives its cvrival figures below, where its families
-give 35.1 (section 5).
+The program fixes C at tt, 1 GHz and 0.6 V to 645 fF ± 2 %, the C of the
+body-biased bank when the program was written, so that either bank fits one
+tank. It holds the ratio at 2.1 at both frequencies, a margin of 0.1 over the
+row for what the unit model may miss, and q_mid at 16.5, 1.1 times the row,
+at every corner and crossing. The Q row is a bound on the summed
+conductance. It takes 1.14 Ω of series wiring, what the offset-biased bank
+of attempt 3 added as drawn in varbank_rival. Its qrival bench read 19.2 at
+tt in the clean-clone run named below, where its families gave 35.1 without
+wiring.
 
 The worst slope deviation over the settings is a ratio of linear forms in
 the unit counts. Each round therefore solves one mixed-integer program for
@@ -457,9 +560,15 @@ starts from the relaxed program, whose unit counts may be fractions, so no
 drawn bank can come under the relaxed figure.
 
 `make sizing` runs the bound of arrangement O and this program on the locked
-corners, where the slope rows are judged, and writes the bank to the
-[offset] table of design/varbank.toml with its predicted figures. The table
-below gives the bank.
+corners, where the slope rows are judged. It writes the bank with its
+predicted figures to the table of design/varbank.toml that CHOSEN gives it,
+[lin] since the swap. The first run wrote the first bank to a table of its
+own, [offset], from which it later moved to [rival] to be drawn. The second
+bank was written to [rival].
+
+The program has sized two banks. It first sized the bank below on the unit
+model fitted to two extracted banks (section 13). design/calibration.toml
+keeps it as [first].
 
 | Unit | Fingers | L (µm) | Tap (V) | Coupling per finger (fF) |
 |---|---|---|---|---|
@@ -468,8 +577,9 @@ below gives the bank.
 | U3 | 32 | 0.18 | 0.144 | 120 |
 | U4 | 16 | 0.50 | 0.696 | 120 |
 
-The program predicts the figures of the table below. The relaxed program
-reaches 53.7 % on the same kinds, and the area estimate is 12539 µm².
+The program predicted the figures of the table below for the first bank. The
+relaxed program reached 53.7 % on the same kinds, and the area estimate was
+12539 µm².
 
 | Corner | ratio | Slope deviation (%) | q_mid with wiring | Junction (V) |
 |---|---|---|---|---|
@@ -479,14 +589,44 @@ reaches 53.7 % on the same kinds, and the area estimate is 12539 µm².
 | slow_cold | 2.129 | 102.4 | 17.3 | 0.235 |
 | fast_hot | 2.167 | 54.1 | 16.8 | 0.241 |
 
-The bank is not drawn as a cell yet. It stands 38 points above the bound of
-section 11 on the locked corners, and the fixed parasitics of its units cost
-most of that. The relaxed program spreads them over fractions of units, and
-with them it reaches 53.7 % against the bound's 43.8 %. The drawn
-varbank_rival reads 49.5 to 94.5 % over the locked corners in the cvrival
-bench of `bash .ci/run` on a fresh clone of the commit "Sizing
-study names the bank that make bound sizes over corners and crossings", so
-the bank gains 12 points at its worst corner.
+The first bank was drawn as varbank_rival and measured by the cvrival bench.
+It read 46.3 to 82.6 % over both frequencies and the locked corners, against
+82.2 % predicted at its worst setting. It was then added to the calibration
+banks, and `make extraction` fitted the unit model once more on three banks
+(section 13). `make sizing` then sized the bank once more on that model. The
+result is the record's [lin] table, given in section 5 with its predicted
+figures. The second bank takes four fingers off U1, adds eight fingers to U2
+and moves the taps of U2 and U3 up by one ladder node each. It was drawn as
+varbank_rival and measured by the cvrival bench, and the swap of section 5
+moved it into varbank_lin.
+
+The table below gives both banks' figures at the locked corners, predicted by
+the program and extracted. The predicted ratio is the lower of the two
+frequencies and the predicted slope deviation the higher. The extracted
+ratio is ratio_1g, and the extracted slope deviation the higher of
+slope_dev_1g and slope_dev_5g. For the second bank ratio_1g lies under
+ratio_5g at every corner in the `make compare` run of section 5. For the
+first bank ratio_5g was not read.
+
+| Bank | Corner | ratio predicted | ratio extracted | Slope deviation predicted (%) | Slope deviation extracted (%) |
+|---|---|---|---|---|---|
+| first | tt | 2.165 | 2.176 | 82.2 | 82.6 |
+| first | ss_hot | 2.118 | 2.130 | 48.7 | 48.7 |
+| first | ff_cold | 2.167 | 2.178 | 80.9 | 81.6 |
+| second | tt | 2.157 | 2.153 | 75.1 | 74.2 |
+| second | ss_hot | 2.109 | 2.105 | 63.2 | 61.8 |
+| second | ff_cold | 2.164 | 2.159 | 78.3 | 77.8 |
+
+The second bank reads 77.8 % at its worst setting against 82.6 % for the
+first. The bound of section 11 is 43.8 % on the locked corners and the
+relaxed program reaches 53.7 %, so the second bank stands 34 points above
+the bound, and 24 points above the relaxed program. The fixed parasitics of
+its units cost most of that, since the relaxed program spreads them over
+fractions of units. The offset-biased bank of attempt 3 read 49.5 to 94.5 %
+over the locked corners in the cvrival bench of `bash .ci/run` on a fresh
+clone of the commit "Sizing study names the bank that make bound sizes over
+corners and crossings", so the second bank gains 17 points at its worst
+corner.
 
 The first form of the program counted finger pairs of single-finger curves
 near the bound's mix and bisected on feasibility programs. It found 358 % and
@@ -498,52 +638,61 @@ uncommitted working tree. That bank of 94 fingers in eight units read a
 ratio_1g of 1.90 to 1.92 against 2.10 to 2.13 predicted, in `signoff sim
 signoff/varbank.toml cvrival qrival` on the same day on a copy of the
 project with that bank in the place of varbank_rival. This led to the unit
-model of section 13. The bank is kept in design/calibration.toml.
+model of section 13. The bank is kept as [pairs] in design/calibration.toml.
 
-`make bound` also sizes the bank over the corners and crossings. That run
-moves U4 to 0.72 V and reads 97.3 % at its worst setting, slow_cold, where
-the record's bank reads 102.4 %, and 88.9 % at tt against 82.2 %. The record
-keeps the bank of the locked corners. The `make bound` run was made on
-2026-12-23 on the same tree and took 39 min beside other runs.
+`make bound` also sizes the bank over the corners and crossings. On the unit
+model of the first fit, that run moved U4 of the first bank to 0.72 V and
+predicted 97.3 % at its worst setting, slow_cold, where the first bank's
+prediction was 102.4 %, and 88.9 % at tt against 82.2 %. The record keeps
+the bank of the locked corners. The `make bound` run was made on 2026-12-23
+on the same tree as the first bank and took 39 min beside other runs.
 
-The bank and its figures come from one run of `python -m tank.sizing study`
-on 2026-12-23 on the tree of the commit "Offset bank sized over whole units
-from a unit model fitted to extraction", with the unit model of section 13.
-The same run rewrote the lin and rival tables unchanged.
+The first bank and its predicted figures come from one run of `python -m
+tank.sizing study` on 2026-12-23 on the tree of the commit "Offset bank sized
+over whole units from a unit model fitted to extraction". The second bank and
+its predicted figures come from `make sizing` of 2026-12-24 on the tree of
+the commit "Mixed-integer bank drawn as varbank_rival, unit model fitted on
+calibration banks, fault predictions of the drawn offset bank" with the
+refit, which was committed as "Offset bank sized once more on a unit model
+fitted to its own extraction, and redrawn". The study that wrote the swapped
+record on 2026-12-24 repeats them (build/sizing/report.md). The extracted
+figures of both banks come from `signoff sim signoff/varbank.toml cvrival`
+on 2026-12-24, the first bank on the tree of the first of those commits and
+the second on the tree of the second. The record of attempt 4 in doc/attempts
+gives them per frequency.
 
 ## 13 Unit model from extraction
 
 The families give each finger one eighteenth of a unit's island, feeds and
 inner wiring. A scratch script, not kept, summed the capacitance on each
-inner net of the extracted netlists of both banks of the `make extraction`
-run below. It found 31 to 74 fF per inner node, about 30 fF of it whatever
-the unit's size, so the families read low on small units. The unit model puts a fixed C on the inner node of each unit, less a
-share per finger, behind the unit's coupler. A finger of the families is its
-coupler in series with its inner node, so the model finds the inner node's C
-from the finger's C and the coupler, adds the fixed part, and puts the
-coupler back in series. The loss of the inner node is kept and seen through
-the new divider.
+inner net of the extracted netlists of the two banks of the first fit below.
+It found 31 to 74 fF per inner node, about 30 fF of it whatever the unit's
+size, so the families read low on small units. The unit model puts a fixed C
+on the inner node of each unit, less a share per finger, behind the unit's
+coupler. A finger of the families is its coupler in series with its inner
+node, so the model finds the inner node's C from the finger's C and the
+coupler, adds the fixed part, and puts the coupler back in series. The loss
+of the inner node is kept and seen through the new divider.
 
 `make extraction` fits the model. It draws each bank of
-design/calibration.toml in the place of varbank_rival in a copy of the
-project under build/sizing/extraction, and runs signoff's extraction and
-cvrival bench on it and on the committed varbank_rival with `signoff sim`.
-It then picks the fixed C and the share per finger that leave the least
-squared C at 1 GHz over the grid and the locked corners. The C that the fit
-leaves is shared over every unit of both banks. The G is taken from the bank
-that left more of it per unit, so that the Q row errs on the safe side. The
-result goes to design/offset_extraction.toml. These runs are not sign-off
-runs.
+design/calibration.toml in the place of the offset-biased cell in a copy of
+the project under build/sizing/extraction, and runs signoff's extraction and
+the bank's C bench on it with `signoff sim`. It then picks the fixed C and
+the share per finger that leave the least squared C at 1 GHz over the grid
+and the locked corners. The C that the fit leaves is shared over every unit
+of every bank. The G is taken from the bank that left the most of it per
+unit, so that the Q row errs on the safe side. The result goes to
+design/offset_extraction.toml. Last, the run takes the same bench on the
+record's own offset-biased bank as drawn in the project and compares it with
+the model. These runs are not sign-off runs.
 
-The fit gives 26 fF less 1.05 fF per finger. The share per finger matches the
-1.0 fF of source wiring that the families give each finger. The fit leaves
-both banks within 7.3 fF of their extracted C over the grid and corners. The
-G that it leaves is 220 to 235 µS on the bank of design/calibration.toml and
-within 41 µS on varbank_rival.
-
-`make extraction` then draws the [offset] bank of the record in the same way
-and compares it with the model, which never saw it. The table below gives
-both sets of figures.
+The first fit took two banks, the bank of the first form of the program,
+now [pairs], and the offset-biased bank of attempt 3, then varbank_rival and
+now [local]. It gave 26 fF less 1.05 fF per finger and left both banks within
+7.3 fF of their extracted C over the grid and corners. The G that it left
+was 220 to 235 µS on [pairs] and within 41 µS on [local]. Its check bank was
+the first bank of section 12, which the fit had not seen. The table below
+gives that check.
 
 | Corner | ratio_1g | slope_dev_1g (%) | slope_dev_5g (%) | C at 0.6 V (fF) | q_mid_5g |
 |---|---|---|---|---|---|
@@ -554,16 +703,72 @@ both sets of figures.
 | ff_cold, predicted | 2.167 | 80.9 | 79.8 | 645.6 | 18.2 |
 | ff_cold, extracted | 2.178 | 81.6 | 79.2 | 640.3 | 18.7 |
 
-The model predicts the extracted bank within 0.011 in ratio, 1.3 points in
-slope deviation and 5.3 fF in C. Its Q reads 0.5 to 0.6 under the extracted
-one, as the safe-side G intends.
+The first fit predicted that bank within 0.011 in ratio, 1.3 points in slope
+deviation and 5.3 fF in C. Its Q read 0.5 to 0.6 under the extracted one, as
+the safe-side G intends. These figures come from one run of `make
+extraction` on 2026-12-23 on the tree of the commit "Offset bank sized over
+whole units from a unit model fitted to extraction".
 
-The model rests on two banks. It is not yet checked on units longer than
-1.00 µm, on couplings other than 30 and 120 fF per finger, or at the
-crossings, which take the locked corner of their process. The loss that it
-leaves is not explained. The bank of design/calibration.toml, with L = 0.50
-and 1.00 µm units and 30 fF couplers, carries it, and varbank_rival does not.
+The second fit took three banks, [pairs], [local] and [first], 17 units in
+all. It gives 27.5 fF less 1.15 fF per finger, which is the model of
+design/offset_extraction.toml. The share per finger lies near the 1.0 fF of
+source wiring that the families give each finger. The table below gives
+what the fit leaves on each bank, as C at tuning voltages of 0.1, 0.6 and
+1.1 V and as G at 0.6 V.
 
-These figures come from one run of `make extraction` on 2026-12-23 on the
-tree of the commit "Offset bank sized over whole units from a unit model
-fitted to extraction".
+| Bank | Corner | C left at 0.1, 0.6 and 1.1 V (fF) | G left at 0.6 V (µS) |
+|---|---|---|---|
+| pairs | tt | −1.3, −1.5, +1.7 | +224.7 |
+| pairs | ss_hot | −0.9, −0.2, +5.6 | +215.8 |
+| pairs | ff_cold | −1.7, −3.0, −2.0 | +228.7 |
+| local | tt | +5.4, +3.5, +1.2 | −10.5 |
+| local | ss_hot | +5.1, +3.8, +1.9 | −36.0 |
+| local | ff_cold | +5.7, +3.2, +0.3 | +12.1 |
+| first | tt | −0.9, −2.3, −2.2 | +72.9 |
+| first | ss_hot | −1.1, −1.7, −0.9 | +63.9 |
+| first | ff_cold | −0.8, −3.1, −3.6 | +82.9 |
+
+The fit leaves every bank within 5.7 fF of its extracted C at these points.
+[pairs] leaves the most G per unit, about 28 µS at tt, and gives the model
+its loss.
+
+The check bank of that run was the record's offset-biased bank of the time,
+the first bank, which is also [first]. The fit had seen it, so the table
+below shows how closely the model follows a bank that it was fitted to, and
+it is no independent check. It reads the extracted bank as the cvrival run
+of section 12 does, except 2.129 against 2.130 in ratio_1g at ss_hot.
+
+| Corner | ratio_1g | slope_dev_1g (%) | slope_dev_5g (%) | C at 0.6 V (fF) | q_mid_5g |
+|---|---|---|---|---|---|
+| tt, predicted | 2.173 | 76.5 | 82.3 | 631.0 | 17.5 |
+| tt, extracted | 2.176 | 77.5 | 82.6 | 628.8 | 18.1 |
+| ss_hot, predicted | 2.126 | 46.1 | 48.7 | 631.8 | 16.2 |
+| ss_hot, extracted | 2.129 | 46.3 | 48.7 | 629.7 | 16.7 |
+| ff_cold, predicted | 2.175 | 81.1 | 79.7 | 642.7 | 18.2 |
+| ff_cold, extracted | 2.178 | 81.6 | 79.2 | 640.3 | 18.7 |
+
+The independent check of the second fit is the second bank, which `make
+sizing` sized on it and which no fit has seen. Its prediction and its own
+extraction are given in section 12. The model reads 75.1, 63.2 and 78.3 % as
+the worst slope deviation at tt, ss_hot and ff_cold against 74.2, 61.8 and
+77.8 % extracted, and a ratio of 2.157, 2.109 and 2.164 against 2.153, 2.105
+and 2.159. It predicts the bank 0.004 to 0.005 high in ratio and 0.5 to 1.4
+points high in slope deviation. At tt it predicts C at 0.6 V at 637.1 fF
+against 637.3 fF extracted. Its q_mid with wiring reads 17.6, 16.4 and 18.1
+against 19.65, 18.13 and 20.22 in the qrival bench of the `make compare` run
+of section 5, under the extracted figure as the safe-side G intends.
+
+The model rests on three banks. It is not yet checked on units longer than
+1.00 µm or on couplings other than 30 and 120 fF per finger. At the
+crossings it takes the extracted parts of the locked corner of their
+process. The crossing run of doc/crossings.md, section 7, reads the second
+bank at ss_cold and ff_hot, which match the study's slow_cold and fast_hot,
+within 0.010 in ratio and 0.4 points in slope deviation of the prediction.
+That is the only check at the crossings so far. The loss that it leaves is
+not explained. [pairs], with L = 0.50 and 1.00 µm units and 30 fF couplers,
+carries most of it, [first] about two thirds as much per unit, and [local]
+almost none.
+
+The second fit comes from one run of `make extraction` on 2026-12-24 on the
+tree of the commit "Mixed-integer bank drawn as varbank_rival, unit model
+fitted on calibration banks, fault predictions of the drawn offset bank".

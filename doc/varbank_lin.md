@@ -2,268 +2,550 @@
 
 ## 1 Design
 
+### 1.1 Bank
+
 varbank_lin is a linearized MOS varactor bank for an LC tank on IHP SG13G2.
-Its five units are isolated-body sg13_lv_nmos devices of 2 µm fingers with
-their gates on the tank and their sources and drains on the tuning line. An
-rppd ladder on the 1.2 V rail biases the units' bodies at three taps, which
-steps their C-V curves along the tuning axis. The sizing study in
-doc/sizing.md chose the units and taps, and design/varbank.toml records them.
+It is the offset-biased bank of the mixed-integer sizing, drawn in
+arrangement O. Its four units are isolated-body sg13_lv_nmos devices of
+2 µm fingers. The tank reaches each unit's joined sources and drains through
+a cap_cmim of its own, and the tuning line drives every gate. Each unit's
+source-drain net S1 to S4 and body B1 to B4 are fed from one tap of an rppd
+ladder on the 1.2 V rail, so each unit's whole C-V curve moves along the
+tuning axis by its tap voltage. design/varbank.toml records the units, and
+doc/sizing.md, section 12, gives the program that sized them.
 
-The table below gives the units, U1 lowest.
+The table below gives the units, U1 lowest. The coupling per finger is the
+sizing study's, and the cmim side is the record's.
 
-| Unit | Fingers | L (µm) | Body tap (V) | Body net |
-|---|---|---|---|---|
-| U1 | 20 | 0.15 | 0.024 | B1 |
-| U2 | 30 | 0.15 | 0.168 | B2 |
-| U3 | 14 | 0.18 | 0.168 | B2 |
-| U4 | 16 | 0.26 | 0.336 | B4 |
-| U5 | 28 | 0.30 | 0.336 | B4 |
+| Unit | Fingers | L (µm) | Tap (V) | Coupling per finger (fF) | cmim side (µm) | Nets |
+|---|---|---|---|---|---|---|
+| U1 | 12 | 0.40 | 0 | 30 | 15.44 | S1, B1 |
+| U2 | 32 | 0.22 | 0.072 | 120 | 50.54 | S2, B2 |
+| U3 | 32 | 0.18 | 0.168 | 120 | 50.54 | S3, B3 |
+| U4 | 16 | 0.50 | 0.696 | 120 | 35.72 | S4, B4 |
 
-Two reference banks share the benches. varbank_conv holds the same row with
-every body on VSS in the plain substrate. varbank_rival is the offset-biased
-bank of the sizing study, with the tank on its source-drain pin through one
-cap_cmim per unit and the tuning line on its gates.
+The ladder is a string of 50 rppd segments of 0.5 by 3.4 µm from VDD to
+VSS, and the taps are its nodes 0, 3, 7 and 29. The tap voltages above hold
+at a rail of 1.2 V and follow the rail in proportion at the other corners.
+Each unit has two feed strings of ten rppd segments of 0.5 by 20 µm, about
+103 kΩ each, one from its tap to its source-drain net and one from the same
+tap to its body. Each body therefore sits at its own source-drain DC. U1's
+strings start at the ladder's VSS end, so even the 0 V unit is fed through
+its strings.
+
+Each unit is split into two half-unit islands. Each island is a p-well over
+a continuous nBuLay plate, walled by NWell on VDD. The islands stand in one
+row in the order U1 U2 U3 U4 U4 U3 U2 U1, with a dummy half of U1's size on
+VSS at each end. The couplers stand in columns on two shelves, one above the
+band of feed strings and one below the row. A ptap ring on VSS, the bank's
+only substrate contact, and an NWell ring on VDD enclose the bank.
+
+### 1.2 Reference banks
+
+Two reference banks share the benches and the rows of comparison.
+varbank_rival is the body-biased bank in arrangement A, which was
+varbank_lin until the choice of section 7. Its tank node is G and its
+tuning line SD, and the ladder biases its bodies. Its layout is unchanged by
+the swap. The table below gives its units.
+
+| Unit | Fingers | L (µm) | Body tap (V) |
+|---|---|---|---|
+| U1 | 20 | 0.15 | 0.024 |
+| U2 | 30 | 0.15 | 0.168 |
+| U3 | 14 | 0.18 | 0.168 |
+| U4 | 16 | 0.26 | 0.336 |
+| U5 | 28 | 0.30 | 0.336 |
+
+varbank_conv holds varbank_lin's four units in the plain substrate with
+every body on VSS, without couplers or ladder, in one row with dummies and
+the same rings. Its tank node is G and its tuning line SD. varpair holds two
+units of 32 fingers at L = 0.22 µm with separate source-drain pins.
 
 ## 2 Pins
 
-The pins of varbank_lin are given below.
+The pins of varbank_lin in arrangement O are given below.
 
 | Pin | Function |
 |---|---|
-| G | tank node, at the oscillator's regulated supply vreg in DC |
-| SD | tuning line, 0.1 to 1.1 V |
-| VDD | 1.2 V rail, which feeds the ladder, the NWell walls and the nBuLay plates |
-| VSS | ground, the substrate ring and the ladder's lower end |
+| G | tuning line, 0.1 to 1.1 V, on every gate |
+| SD | tank node, on the couplers' plates that carry no feed. The couplers block DC, so the pin has no DC path within the bank, and the tank sets its DC at vreg |
+| VDD | 1.2 V rail, which feeds the ladder, the NWell walls and ring and the nBuLay plates |
+| VSS | ground, the ladder's lower end and the substrate ring |
 
 ## 3 Operating conditions
 
-The specification's three corners apply, tt, ss_hot and ff_cold, each with
-its own rail, vreg and temperature. C is taken with the tank pin at vreg and
-the tuning line on the 21-point grid from 0.1 to 1.1 V. The typical value
+The specification's three corners apply. The table below gives each one's
+devices, rail, oscillator supply and temperature.
+
+| Corner | MOS | Resistors and capacitors | Rail vdd (V) | vreg (V) | Temperature (°C) |
+|---|---|---|---|---|---|
+| tt | tt | typical | 1.20 | 1.20 | 27 |
+| ss_hot | ss | wcs | 1.08 | 1.17 | 125 |
+| ff_cold | ff | bcs | 1.32 | 1.23 | −40 |
+
+C is taken with the tank pin at vreg and the tuning line on the 21-point
+grid from 0.1 to 1.1 V in 50 mV steps. Mid-tune is 0.6 V. The typical value
 C_typ is the C at 0.6 V and 1 GHz at tt, held in doc/varbank_lin.typ, which
 the cv bench reads. The table below gives it from `make typical` of
-2026-12-23 on the tree committed as "Junction bench swings the tank,
-varbank_lin resized for its bodies' share of the swing".
+2026-12-24 on the working tree of the change "varbank_lin becomes the
+offset-biased bank, the body-biased bank becomes varbank_rival".
 
 | Quantity | Value |
 |---|---|
-| C_typ | 645.06 fF |
+| C_typ | 637.29 fF |
 
 ## 4 Capacitance
 
 ### 4.1 Method
 
-Every figure comes from the netlist that signoff extracts from the layout,
-one device per finger with pre_layout=0. Extraction carries no island well,
-so the C benches add one kit dpwdnw diode per island, sized from the drawn
-p-well. The benches drive the tank pin with 1 V of AC and take
-C = Im(I)/(2πfV) at 1 and 5 GHz. The signed-off form uses the kit's RF model
-(rfmode=1) on every finger. For comparison, the same decks were run again on
-the same netlists with rfmode=0 on every finger. These reruns are not part
-of the sign-off.
+Every figure comes from the netlist that signoff extracts from the layout
+with wiring resistance, one device per finger with pre_layout=0. Extraction
+carries no island well, so the C and Q benches add one kit dpwdnw diode per
+island, sized from the drawn p-well. The cv bench of varbank_lin drives the
+SD pin with 1 V of AC at vreg and sweeps G over the grid. The cvrival and
+cvconv benches drive G and sweep SD. Each takes C = Im(I)/(2πfV) at 1 and
+5 GHz. The signed-off form uses the kit's RF model (rfmode=1) on every
+finger. For comparison, the same decks were run again on the same netlists
+with rfmode=0 on every finger. These reruns are not part of the sign-off.
+
+All tables of sections 4 and 5 come from one run of
+`make -o layouts datasheet` of 2026-12-24 04:15 on the working tree of the
+change "varbank_lin becomes the offset-biased bank, the body-biased bank
+becomes varbank_rival". The option -o layouts ran the target's recipe,
+`python -m tank.datasheet tables`, without drawing the layouts again. The
+run wrote build/datasheet/tables.md.
 
 ### 4.2 C at three tuning voltages
 
 The table below gives C at 1 GHz at both ends of the grid and at mid-tune
-for every bank, corner and model form. The run is `make datasheet` of
-2026-12-23 on the tree committed as "Junction bench swings the tank,
-varbank_lin resized for its bodies' share of the swing".
+for every bank, corner and model form. The C of varbank_lin rises with the
+tuning voltage, and that of the two banks in arrangement A falls.
 
 | Bank | Corner | rfmode | C(0.1 V) fF | C(0.6 V) fF | C(1.1 V) fF |
 |---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 729.4 | 645.1 | 286.7 |
-| varbank_lin | ss_hot | 1 | 693.9 | 588.4 | 278.6 |
-| varbank_lin | ff_cold | 1 | 764.7 | 705.4 | 295.5 |
-| varbank_lin | tt | 0 | 627.1 | 572.1 | 330.9 |
-| varbank_lin | ss_hot | 0 | 602.5 | 533.8 | 324.3 |
-| varbank_lin | ff_cold | 0 | 651.8 | 612.8 | 337.9 |
-| varbank_rival | tt | 1 | 484.4 | 675.0 | 979.8 |
-| varbank_rival | ss_hot | 1 | 499.1 | 692.8 | 979.0 |
-| varbank_rival | ff_cold | 1 | 475.7 | 671.4 | 985.7 |
-| varbank_rival | tt | 0 | 536.3 | 675.1 | 885.7 |
-| varbank_rival | ss_hot | 0 | 551.7 | 692.0 | 889.2 |
-| varbank_rival | ff_cold | 0 | 526.5 | 669.5 | 887.2 |
-| varbank_conv | tt | 1 | 729.0 | 636.3 | 291.7 |
-| varbank_conv | ss_hot | 1 | 693.3 | 577.4 | 283.1 |
-| varbank_conv | ff_cold | 1 | 764.5 | 700.4 | 300.9 |
-| varbank_conv | tt | 0 | 626.8 | 566.1 | 333.6 |
-| varbank_conv | ss_hot | 0 | 601.8 | 526.2 | 326.7 |
-| varbank_conv | ff_cold | 0 | 651.5 | 609.4 | 340.9 |
+| varbank_lin | tt | 1 | 400.1 | 637.3 | 861.2 |
+| varbank_lin | ss_hot | 1 | 411.7 | 640.4 | 866.9 |
+| varbank_lin | ff_cold | 1 | 393.5 | 649.8 | 849.5 |
+| varbank_lin | tt | 0 | 442.7 | 608.0 | 772.5 |
+| varbank_lin | ss_hot | 0 | 455.1 | 613.9 | 781.2 |
+| varbank_lin | ff_cold | 0 | 434.9 | 613.5 | 760.2 |
+| varbank_rival | tt | 1 | 729.4 | 645.1 | 286.7 |
+| varbank_rival | ss_hot | 1 | 693.9 | 588.4 | 278.6 |
+| varbank_rival | ff_cold | 1 | 764.7 | 705.4 | 295.5 |
+| varbank_rival | tt | 0 | 627.1 | 572.1 | 330.9 |
+| varbank_rival | ss_hot | 0 | 602.5 | 533.8 | 324.3 |
+| varbank_rival | ff_cold | 0 | 651.8 | 612.8 | 337.9 |
+| varbank_conv | tt | 1 | 821.0 | 725.8 | 267.9 |
+| varbank_conv | ss_hot | 1 | 779.9 | 661.9 | 260.8 |
+| varbank_conv | ff_cold | 1 | 861.8 | 794.2 | 275.7 |
+| varbank_conv | tt | 0 | 695.5 | 628.6 | 300.2 |
+| varbank_conv | ss_hot | 0 | 665.5 | 582.9 | 294.5 |
+| varbank_conv | ff_cold | 0 | 725.1 | 677.5 | 306.4 |
 
 ### 4.3 Ratio and slope deviation
 
 The table below gives Cmax/Cmin over the grid and the slope deviation over
-0.2 to 1.0 V at both frequencies, from the same run of `make datasheet`.
+0.2 to 1.0 V at both frequencies.
 
 | Bank | Corner | rfmode | ratio_1g | ratio_5g | slope_dev_1g % | slope_dev_5g % |
 |---|---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 2.544 | 2.544 | 140.8 | 140.2 |
-| varbank_lin | ss_hot | 1 | 2.491 | 2.491 | 109.8 | 110.8 |
-| varbank_lin | ff_cold | 1 | 2.588 | 2.589 | 193.0 | 191.3 |
-| varbank_lin | tt | 0 | 1.896 | 1.896 | 150.8 | 150.8 |
-| varbank_lin | ss_hot | 0 | 1.858 | 1.858 | 113.6 | 113.6 |
-| varbank_lin | ff_cold | 0 | 1.929 | 1.930 | 207.8 | 207.7 |
-| varbank_rival | tt | 1 | 2.023 | 2.043 | 72.3 | 72.9 |
-| varbank_rival | ss_hot | 1 | 1.962 | 1.979 | 49.5 | 52.5 |
-| varbank_rival | ff_cold | 1 | 2.072 | 2.095 | 93.4 | 94.5 |
-| varbank_rival | tt | 0 | 1.651 | 1.665 | 67.6 | 67.6 |
-| varbank_rival | ss_hot | 0 | 1.612 | 1.623 | 48.3 | 48.3 |
-| varbank_rival | ff_cold | 0 | 1.685 | 1.700 | 94.0 | 93.9 |
-| varbank_conv | tt | 1 | 2.499 | 2.498 | 157.0 | 157.7 |
-| varbank_conv | ss_hot | 1 | 2.449 | 2.447 | 112.3 | 114.1 |
-| varbank_conv | ff_cold | 1 | 2.541 | 2.539 | 214.2 | 214.4 |
-| varbank_conv | tt | 0 | 1.879 | 1.879 | 160.8 | 160.9 |
-| varbank_conv | ss_hot | 0 | 1.842 | 1.842 | 117.3 | 117.4 |
-| varbank_conv | ff_cold | 0 | 1.911 | 1.911 | 220.8 | 220.8 |
+| varbank_lin | tt | 1 | 2.153 | 2.161 | 71.4 | 74.2 |
+| varbank_lin | ss_hot | 1 | 2.105 | 2.113 | 58.9 | 61.8 |
+| varbank_lin | ff_cold | 1 | 2.159 | 2.161 | 77.2 | 77.8 |
+| varbank_lin | tt | 0 | 1.745 | 1.760 | 85.6 | 85.6 |
+| varbank_lin | ss_hot | 0 | 1.716 | 1.730 | 56.7 | 56.4 |
+| varbank_lin | ff_cold | 0 | 1.748 | 1.764 | 88.8 | 88.9 |
+| varbank_rival | tt | 1 | 2.544 | 2.544 | 140.8 | 140.2 |
+| varbank_rival | ss_hot | 1 | 2.491 | 2.491 | 109.8 | 110.8 |
+| varbank_rival | ff_cold | 1 | 2.588 | 2.589 | 193.0 | 191.3 |
+| varbank_rival | tt | 0 | 1.896 | 1.896 | 150.8 | 150.8 |
+| varbank_rival | ss_hot | 0 | 1.858 | 1.858 | 113.6 | 113.6 |
+| varbank_rival | ff_cold | 0 | 1.929 | 1.930 | 207.8 | 207.7 |
+| varbank_conv | tt | 1 | 3.065 | 3.061 | 160.6 | 165.1 |
+| varbank_conv | ss_hot | 1 | 2.990 | 2.985 | 125.8 | 131.1 |
+| varbank_conv | ff_cold | 1 | 3.126 | 3.123 | 221.5 | 231.2 |
+| varbank_conv | tt | 0 | 2.317 | 2.317 | 166.2 | 166.3 |
+| varbank_conv | ss_hot | 0 | 2.260 | 2.260 | 126.1 | 126.1 |
+| varbank_conv | ff_cold | 0 | 2.367 | 2.366 | 221.1 | 221.2 |
 
-The two model forms differ by more than the corners do. The RF model gives
-each bank 90 to 113 fF more in strong inversion and 40 to 53 fF less in
-depletion, so varbank_lin reads a ratio of 2.49 to 2.59 in the signed-off
-form and 1.86 to 1.93 with rfmode=0. The slope deviation of varbank_lin
-stays between 110 and 208 % in both forms, close to the conventional bank's.
-The body steps of arrangement A move each unit's transition by a few
-millivolts only, as doc/sizing.md explains.
+The two model forms differ by more than the corners do. varbank_lin reads a
+ratio of 2.11 to 2.16 in the signed-off form and 1.72 to 1.76 with
+rfmode=0, so it meets the ratio rows only in the RF model's reading. Its
+slope deviation lies between 56 and 89 % in both forms, against 110 to
+208 % for varbank_rival and 126 to 231 % for varbank_conv.
+
+### 4.4 Slope spread
+
+A synthesizer loop sees the spread of KVCO over the tuning range. The table
+below gives, for every bank, corner and model form, the smallest and the
+largest |dC/dV| over 0.2 to 1.0 V at 1 GHz with the tuning voltage where
+each lies, and their quotient, the spread, at 1 and 5 GHz. dC/dV is taken
+by central differences on the 50 mV grid, as the slope rows take it.
+tank/datasheet.py fails the run where dC/dV is zero or changes sign over
+that span, since the spread then has no bound. No bank or corner did so.
+
+| Bank | Corner | rfmode | smallest \|dC/dV\| fF/V | at (V) | largest \|dC/dV\| fF/V | at (V) | spread_1g | spread_5g |
+|---|---|---|---|---|---|---|---|---|
+| varbank_lin | tt | 1 | 141 | 0.20 | 832 | 1.00 | 5.88 | 6.70 |
+| varbank_lin | ss_hot | 1 | 215 | 0.20 | 711 | 0.90 | 3.30 | 3.62 |
+| varbank_lin | ff_cold | 1 | 108 | 0.85 | 829 | 0.45 | 7.71 | 7.90 |
+| varbank_lin | tt | 0 | 105 | 0.20 | 636 | 1.00 | 6.05 | 6.01 |
+| varbank_lin | ss_hot | 0 | 159 | 0.20 | 538 | 0.90 | 3.37 | 3.35 |
+| varbank_lin | ff_cold | 0 | 75 | 0.85 | 609 | 1.00 | 8.17 | 8.19 |
+| varbank_rival | tt | 1 | 39 | 1.00 | 1517 | 0.80 | 38.72 | 39.95 |
+| varbank_rival | ss_hot | 1 | 45 | 1.00 | 1255 | 0.75 | 27.69 | 29.12 |
+| varbank_rival | ff_cold | 1 | 60 | 0.20 | 1804 | 0.85 | 30.16 | 29.99 |
+| varbank_rival | tt | 0 | 30 | 1.00 | 1049 | 0.80 | 35.38 | 35.36 |
+| varbank_rival | ss_hot | 0 | 34 | 1.00 | 849 | 0.75 | 25.11 | 25.10 |
+| varbank_rival | ff_cold | 0 | 40 | 0.20 | 1254 | 0.85 | 31.33 | 31.32 |
+| varbank_conv | tt | 1 | 41 | 1.00 | 2049 | 0.80 | 50.11 | 61.89 |
+| varbank_conv | ss_hot | 1 | 57 | 1.00 | 1678 | 0.75 | 29.26 | 39.71 |
+| varbank_conv | ff_cold | 1 | 64 | 1.00 | 2484 | 0.80 | 38.87 | 50.72 |
+| varbank_conv | tt | 0 | 32 | 1.00 | 1487 | 0.80 | 46.55 | 46.54 |
+| varbank_conv | ss_hot | 0 | 45 | 1.00 | 1193 | 0.75 | 26.73 | 26.73 |
+| varbank_conv | ff_cold | 0 | 48 | 0.20 | 1759 | 0.85 | 36.75 | 36.77 |
+
+In the signed-off form the KVCO of varbank_lin spreads by 3.3 to 7.9 over
+the span, against 27.7 to 40.0 for varbank_rival and 29.3 to 61.9 for
+varbank_conv. Its smallest slope lies at the low end of the span at tt and
+ss_hot and at 0.85 V at ff_cold.
 
 ## 5 Quality factor
 
 ### 5.1 Method
 
-The q, qrival and qconv benches drive the tank pin with 1 V of AC at 5 GHz
-at each point of the tuning grid and take Q = Im(Y)/Re(Y) at that pin. They
-run on the netlist that signoff extracts with wiring resistance
-(parasitics = "rc"), every finger in the RF model, and they add the island
-well diodes as the C benches do. Each bench prints Q at mid-tune, q_mid_5g,
-and the lowest Q over the grid with the tuning voltage where it lies.
+The q, qrival and qconv benches drive the tank pin of their bank with 1 V of
+AC at 5 GHz at each point of the tuning grid and take Q = Im(Y)/Re(Y) at
+that pin. They run on the same extracted netlists as the C benches, every
+finger in the RF model, with the island well diodes added. In varbank_lin
+the tank current reaches the tuning line through the couplers, the
+source-drain nets, the fingers and the gate wiring. Each bench prints Q at
+mid-tune, q_mid_5g, and the lowest Q over the grid with the tuning voltage
+where it lies.
 
-### 5.2 Wiring for Q
-
-The gate and source-drain wiring carries the tank current, so it sets most
-of the loss beside the devices' own gate resistance. Each half-unit's gate
-ring takes one Metal2 pad along its whole top bar, with a via1 cut every
-0.41 µm, and the pad rises as a strap of the same width into a 3 µm gate bus
-of Metal2 and Metal3 joined by a via2 array. The G pin sits at the middle of
-the bus. In varbank_lin and varbank_conv the source-drain trunk runs on
-Metal4 over the drains, doubled on Metal5 through a via4 array, with its pin
-at the middle.
-
-The earlier wiring, two 0.3 µm stubs per half-unit on single via1 cuts and a
-1 µm Metal3 bus fed from its end, read q_mid_5g 11.3 at tt in `signoff sim
-signoff/varbank.toml q --corner tt` on 2026-12-23. Reruns of that deck with
-the extracted resistors of one net set to 1 mΩ read 29.6 with the gate net
-shorted and 12.4 with the source-drain net shorted, so the gate wiring held
-most of the loss. The reruns were made with a scratch script that is not
-part of the project.
-
-### 5.3 Results
+### 5.2 Results
 
 The table below gives Q at 5 GHz for every bank and corner in the signed-off
-form, from the same run of `make datasheet` of 2026-12-23 on the tree
-committed as "Junction bench swings the tank, varbank_lin resized for its
-bodies' share of the swing".
+form.
 
 | Bank | Corner | q_mid_5g | lowest Q | at tuning voltage (V) |
 |---|---|---|---|---|
-| varbank_lin | tt | 27.85 | 19.64 | 0.80 |
-| varbank_lin | ss_hot | 24.77 | 18.84 | 0.75 |
-| varbank_lin | ff_cold | 29.61 | 18.44 | 0.85 |
-| varbank_rival | tt | 19.18 | 17.40 | 0.90 |
-| varbank_rival | ss_hot | 17.43 | 16.30 | 0.85 |
-| varbank_rival | ff_cold | 20.12 | 17.60 | 0.95 |
-| varbank_conv | tt | 26.70 | 19.40 | 0.75 |
-| varbank_conv | ss_hot | 23.65 | 19.20 | 0.75 |
-| varbank_conv | ff_cold | 28.73 | 18.07 | 0.80 |
+| varbank_lin | tt | 19.65 | 12.53 | 1.00 |
+| varbank_lin | ss_hot | 18.13 | 11.41 | 0.95 |
+| varbank_lin | ff_cold | 20.22 | 12.92 | 1.05 |
+| varbank_rival | tt | 27.85 | 19.64 | 0.80 |
+| varbank_rival | ss_hot | 24.77 | 18.84 | 0.75 |
+| varbank_rival | ff_cold | 29.61 | 18.44 | 0.85 |
+| varbank_conv | tt | 15.64 | 8.55 | 0.80 |
+| varbank_conv | ss_hot | 12.36 | 8.02 | 0.75 |
+| varbank_conv | ff_cold | 18.46 | 8.59 | 0.85 |
 
-varbank_lin meets q_mid at every corner, and varbank_rival and
-varbank_conv meet their stretch Q rows. The lowest Q over the grid lies
-between 0.75 and 0.95 V, where the units pass through their transitions.
-No row judges it.
+varbank_lin meets q_mid at every corner. Its lowest Q over the grid is 11.4
+to 12.9 and lies between 0.95 and 1.05 V, below the row's limit of 15. No
+row judges Q away from mid-tune, so the oscillator designer should take the
+lowest Q from this table. varbank_rival meets its stretch Q row, and
+varbank_conv misses its own at ss_hot.
 
 ## 6 Rows of the specification
 
-The table below gives the binding C and Q rows of varbank_lin from `signoff
-run signoff/varbank.toml` of 2026-12-23 on the tree committed as "Junction
-bench swings the tank, varbank_lin resized for its bodies' share of the
-swing", worst corner first. The run ended SIGNOFF OPEN, with 10 of 12 spec
-items and 5 of 7 faults passed.
+### 6.1 Binding rows
+
+The table below gives every binding row of varbank_lin from `signoff run
+signoff/varbank.toml` of 2026-12-24 03:57 on the working tree of the change
+"varbank_lin becomes the offset-biased bank, the body-biased bank becomes
+varbank_rival". The run ended SIGNOFF OPEN, with 10 of 12 spec items and 5
+of 7 faults passed. Its cv and q figures equal those of sections 4 and 5 at
+every corner.
+
+| Row | Limit | tt | ss_hot | ff_cold | Worst | Status |
+|---|---|---|---|---|---|---|
+| ratio_1g | at least 2.0 | 2.153 | 2.105 | 2.159 | 2.105 at ss_hot | met |
+| ratio_5g | at least 2.0 | 2.161 | 2.113 | 2.161 | 2.113 at ss_hot | met |
+| slope_1g | at most 15 % | 71.42 % | 58.88 % | 77.15 % | 77.15 % at ff_cold | missed |
+| slope_5g | at most 15 % | 74.20 % | 61.83 % | 77.75 % | 77.75 % at ff_cold | missed |
+| q_mid | at least 15 | 19.65 | 18.13 | 20.22 | 18.13 at ss_hot | met |
+| cmid_corner | at most 12 % | 0.00007 % | 0.483 % | 1.959 % | 1.959 % at ff_cold | met |
+| cmid_typical | at most 0.5 %, tt only | 0.00007 % | | | 0.00007 % at tt | met |
+| ladder_current | at most 20 µA | 12.77 µA | 10.38 µA | 15.53 µA | 15.53 µA at ff_cold | met |
+| area | at most 20000 µm² | 13459 µm² | | | bounding box of the cell | met |
+| junction | at most 0.3 V forward | 0.2457 V | 0.2421 V | 0.2479 V | 0.2479 V at ff_cold | met |
+| charge_check | at most 5 %, tt only | 1.157 % | | | 1.157 % at tt | met |
+
+### 6.2 Stretch rows
+
+The table below gives the stretch rows from the same run. In these rows the
+rival bank is the body-biased varbank_rival.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| ratio_1g | at least 2.0 | 2.491 | ss_hot | met |
-| ratio_5g | at least 2.0 | 2.491 | ss_hot | met |
-| slope_1g | at most 15 % | 193.03 % | ff_cold | missed |
-| slope_5g | at most 15 % | 191.30 % | ff_cold | missed |
-| cmid_corner | at most 12 % | 9.36 % | ff_cold | met |
-| q_mid | at least 15 | 24.77 | ss_hot | met |
-| cmid_typical | at most 0.5 % | 0.00001 % | tt | met |
-| charge_check | at most 5 % | 0.448 % | tt | met |
+| mismatch | σ at most 1 % | | | not measured, no mc bench yet |
+| cl_noise | at least 6 dB | | | not measured, no vco bench yet |
+| conv_ratio_1g | at least 2.0 | 2.990 | ss_hot | met |
+| conv_slope_1g | at most 15 % | 221.54 % | ff_cold | missed |
+| conv_q_mid | at least 15 | 12.36 | ss_hot | missed |
+| rival_ratio_1g | at least 2.0 | 2.491 | ss_hot | met |
+| rival_slope_1g | at most 15 % | 193.03 % | ff_cold | missed |
+| rival_q_mid | at least 15 | 24.77 | ss_hot | met |
+
+### 6.3 Open items
 
 The slope rows stay open in signoff/pending. The tap_short and half_width
 faults target slope_1g and can catch nothing while it is missed, so their
-rows stay open too. The lvs entry of tap_short catches the shorted taps,
-and the tap_short_cmid and half_width_cmid entries catch both faults on
-cmid_typical, since each moves C(0.6 V) at tt off C_typ.
+entries stay open too. The other five faults passed. The tap_short_lvs
+entry catches the shorted taps in LVS, and the tap_short_cmid and
+half_width_cmid entries catch both faults on cmid_typical, since each moves
+C(0.6 V) at tt off C_typ.
+
+## 7 Choice of varbank_lin
+
+The architecture, section 1.9, takes as varbank_lin the linearized bank
+with the lower worst-corner slope deviation on the extracted netlists, among
+the banks that meet every other binding row at every corner. `make compare`
+of 2026-12-24 03:24 on the commit "Merge branch 'benches'" ran every bench
+of varbank_lin on both banks, each in its own hookup. In that run the
+offset-biased bank was still named varbank_rival and the body-biased bank
+varbank_lin. The table below names them by kind.
+
+| Row | Limit | Bank | tt | ss_hot | ff_cold | Meets |
+|---|---|---|---|---|---|---|
+| ratio_1g | at least 2.0 | offset-biased (O) | 2.153 | 2.105 | 2.159 | yes |
+| ratio_1g | at least 2.0 | body-biased (A) | 2.544 | 2.491 | 2.588 | yes |
+| ratio_5g | at least 2.0 | offset-biased (O) | 2.161 | 2.113 | 2.161 | yes |
+| ratio_5g | at least 2.0 | body-biased (A) | 2.544 | 2.491 | 2.589 | yes |
+| slope_1g | at most 15 % | offset-biased (O) | 71.42 | 58.88 | 77.15 | no |
+| slope_1g | at most 15 % | body-biased (A) | 140.8 | 109.8 | 193.0 | no |
+| slope_5g | at most 15 % | offset-biased (O) | 74.20 | 61.83 | 77.75 | no |
+| slope_5g | at most 15 % | body-biased (A) | 140.2 | 110.8 | 191.3 | no |
+| q_mid | at least 15 | offset-biased (O) | 19.65 | 18.13 | 20.22 | yes |
+| q_mid | at least 15 | body-biased (A) | 27.85 | 24.77 | 29.61 | yes |
+| cmid_corner | at most 12 % | offset-biased (O) | 0 | 0.483 | 1.958 | yes |
+| cmid_corner | at most 12 % | body-biased (A) | 0 | 8.784 | 9.356 | yes |
+| cmid_typical | at most 0.5 % | offset-biased (O) | 0 | | | yes |
+| cmid_typical | at most 0.5 % | body-biased (A) | 0 | | | yes |
+| ladder_current (µA) | at most 20 | offset-biased (O) | 12.77 | 10.38 | 15.53 | yes |
+| ladder_current (µA) | at most 20 | body-biased (A) | 12.77 | 10.38 | 15.53 | yes |
+| area (µm²) | at most 20000 | offset-biased (O) | 13459 | | | yes |
+| area (µm²) | at most 20000 | body-biased (A) | 2973 | | | yes |
+| junction (V) | at most 0.3 | offset-biased (O) | 0.2457 | 0.2421 | 0.2479 | yes |
+| junction (V) | at most 0.3 | body-biased (A) | 0.2556 | 0.2207 | 0.2902 | yes |
+| charge_check (%) | at most 5 | offset-biased (O) | 1.157 | | | yes |
+| charge_check (%) | at most 5 | body-biased (A) | 0.4483 | | | yes |
+
+In that run each bank's cmid_corner was taken against its own C at 0.6 V
+and tt, so both read zero at tt. Both banks meet every binding row other
+than the slope rows at every corner, and both miss the slope rows. The
+worst slope deviation over both frequencies and the three corners is 77.8 %
+for the offset-biased bank, slope_5g at ff_cold, and 193.0 % for the
+body-biased bank, slope_1g at ff_cold. The rule therefore takes the
+offset-biased bank, which became varbank_lin by the swap.
+
+The offset-biased bank wins because the whole C-V curve of each of its
+units moves by the unit's tap voltage, so its transitions stand apart along
+the tuning axis. With the gates on the tank, the body steps of a
+body-biased bank are compressed to a few millivolts (the architecture,
+section 1.2, and the design review, finding 3), so its units' transitions
+nearly coincide. The body-biased bank keeps a wider ratio, a higher Q and
+about a fifth of the area, and none of these enters the rule.
+
+The same run measured the supply pushing and the ladder noise of both
+banks, which no row judges. The table below gives them at 0.6 V and 1 GHz.
+pushing_pct is 100 (dC/dVDD)/C with vreg fixed, pushing_ratio is
+(dC/dVDD)/(dC/dVtune), and ladder_noise_nv is the density on the tuning
+line at 1 MHz that moves C as much as the thermal noise of the bank's
+resistors, ladder, feeds and wiring does.
+
+| Figure | Bank | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| pushing_pct (%/V) | offset-biased (O) | −10.79 | −8.963 | −11.24 |
+| pushing_pct (%/V) | body-biased (A) | 1.127 | 1.729 | 0.5535 |
+| pushing_ratio (V/V) | offset-biased (O) | −0.1192 | −0.1231 | −0.1235 |
+| pushing_ratio (V/V) | body-biased (A) | −0.01384 | −0.01554 | −0.01193 |
+| ladder_noise_nv (nV/√Hz) | offset-biased (O) | 12.78 | 14.2 | 12.7 |
+| ladder_noise_nv (nV/√Hz) | body-biased (A) | 1.01 | 1.36 | 0.7491 |
+
+An offset-biased unit follows its tap one to one, where a body-biased unit
+follows it only through dVth/dVSB. Referred to the tuning line, a change of
+the rail therefore moves C 7.9 to 10.4 times as much in the offset-biased
+bank as in the body-biased one, corner by corner. In percent of C per volt
+of rail the factor is 5.2 to 20. The offset-biased bank's C falls as the
+rail rises, and the body-biased bank's rises. The ladder noise referred to
+the tuning line is 12.7 to 14.2 nV/√Hz against 0.75 to 1.36 nV/√Hz, which
+is 22.0 dB more at tt, 20.4 dB at ss_hot and 24.6 dB at ff_cold. That
+density equals the thermal noise of a loop-filter resistor of 9.7 to
+12.2 kΩ at 300 K. A 10 kΩ resistor gives sqrt(4kTR) = 12.9 nV/√Hz at
+300 K.
+
+The rule chooses by the slope rows alone. The pushing and ladder-noise
+figures of both banks are reported here for the oscillator designer. The
+cl_noise row is measured by the vco bench, which is not written yet, so the
+effect of this noise on the oscillator's phase noise is not given here.
+
+## 8 Junction areas
 
 The extracted netlists leave each finger's junction areas to the kit's
-defaults, 1.66 times the drawn ones on varbank_lin, as doc/sizing.md
-section 10 explains. The table below gives the C and Q figures of
-varbank_lin on the netlist as extracted and on a copy whose fingers carry
-their drawn areas. They come from `make areas` of 2026-12-23 on a working
-tree whose tank/areas.py, cells and benches are those of the commit "Slope
-bound by linear program, junction-area check", and they are not sign-off
-figures.
+defaults, as doc/sizing.md, section 10, explains. In varbank_lin these
+junctions sit on the source-drain nets, which the couplers tie to the tank,
+so the card's larger areas load the tank. `make -o layouts areas` of
+2026-12-24 04:19 on the working tree of the change "varbank_lin becomes the
+offset-biased bank, the body-biased bank becomes varbank_rival" extracted
+both linearized banks, compared their junction areas with the drawn
+diffusion, and ran the C and Q benches on the netlists as extracted and on
+copies whose fingers carry as and ps mirrored from ad and pd. As for the
+datasheet run, the option -o layouts ran the recipe alone. Its figures are
+not sign-off figures.
 
-| Corner | ratio_1g as extracted | ratio_1g drawn areas | slope_dev_1g as extracted % | slope_dev_1g drawn areas % | q_mid_5g as extracted | q_mid_5g drawn areas |
+The table below gives the junction areas, dummy fingers included.
+
+| Cell | Fingers | Drawn (µm²) | ad as extracted (µm²) | Kit defaults as extracted (µm²) | Mirrored (µm²) | Mirrored against drawn |
 |---|---|---|---|---|---|---|
-| tt | 2.544 | 2.550 | 140.8 | 140.9 | 27.85 | 27.82 |
-| ss_hot | 2.491 | 2.497 | 109.8 | 109.8 | 24.77 | 24.74 |
-| ff_cold | 2.588 | 2.594 | 193.0 | 193.1 | 29.61 | 29.59 |
+| varbank_rival | 128 | 104.72 | 52.36 | 174.08 | 104.72 | +0.00 % |
+| varbank_lin | 104 | 85.24 | 42.62 | 141.44 | 85.24 | +0.00 % |
 
-The drawn areas move ratio_1g by 0.006 and q_mid_5g by 0.03 at most, since
-the junctions of varbank_lin sit on the tuning line. The rows above stand as
-signed off.
+The kit's defaults put 1.66 times the drawn area on each bank. The table
+below gives the bench figures of both netlists.
 
-## 7 Checks of the measurement
+| Bank | Corner | ratio_1g as extracted | ratio_1g mirrored | slope_dev_1g as extracted (%) | slope_dev_1g mirrored (%) | q_mid_5g as extracted | q_mid_5g mirrored |
+|---|---|---|---|---|---|---|---|
+| varbank_rival | tt | 2.544 | 2.550 | 140.8 | 140.9 | 27.85 | 27.82 |
+| varbank_rival | ss_hot | 2.491 | 2.497 | 109.8 | 109.8 | 24.77 | 24.74 |
+| varbank_rival | ff_cold | 2.588 | 2.594 | 193.0 | 193.1 | 29.61 | 29.59 |
+| varbank_lin | tt | 2.153 | 2.294 | 71.4 | 70.9 | 19.65 | 21.03 |
+| varbank_lin | ss_hot | 2.105 | 2.259 | 58.9 | 58.2 | 18.13 | 19.67 |
+| varbank_lin | ff_cold | 2.159 | 2.288 | 77.2 | 77.2 | 20.22 | 21.35 |
 
-The charge bench ramps the tank pin by 20 mV through its DC in 0.5 ns at
-each grid point and divides the integrated current by the step. It runs at
-tt with Gear integration, because under the trapezoidal rule the RF model's
-non-quasi-static nodes ring and the charge then follows the time step. It
-steps at 1 ps, since at 2 ps one point of the resized bank stopped at its
-first step with the time step too small. Its largest difference from the .ac
-C at 1 GHz is the charge_check figure of section 6. In an earlier run of
-2026-12-23, on the first wiring, the ramp C lay 0.08 % above the .ac C in
-strong inversion and 0.45 to 0.48 % above it from 0.9 V up, where the units
-deplete.
+On the netlists as extracted the run repeats the signed-off figures of
+sections 4 and 5. With the drawn areas varbank_lin gains 0.13 to 0.15 in
+ratio_1g and 1.1 to 1.5 in q_mid_5g, and its slope deviation falls by
+0.7 points at most. The card's default areas therefore cost varbank_lin
+ratio and Q margin, and they leave its slope nearly unchanged. varbank_rival
+moves by 0.006 in ratio_1g and 0.03 in q_mid_5g at most, since its
+junctions sit on the tuning line. The rows of section 6 stand as signed off
+on the netlists as extracted.
 
-tests/test_benches.py runs the cv, cvrival, cvconv and charge decks on a
-stand-in capacitor of 0.5 pF + 0.4 pF/V and checks C at both ends and at
-mid-tune, the ratio and the zero slope deviation against their hand values.
-tests/test_measure.py checks the measurement code on synthetic curves just
-either side of each limit and on a cubic curve whose slope deviation is
-worked out in the test. tests/test_benches.py also holds one island's well
-diode, 47.5 fF at 1.032 V reverse, to the value worked from the kit's model
-card within 1 %. tests/test_datasheet.py reruns signoff's cv deck at tt in
-the rfmode=1 form by the path that gives the rfmode=0 tables, and requires
-signoff's own figures from it.
+## 9 Checks of the measurement
 
-tests/test_measure.py checks the Q code on a series RC whose Q is worked by
-its formula, on Q of 14.9 and 15.1 at mid-tune and on the lowest Q at either
-end of the grid. tests/test_hand_q.py compares Q of one 30-finger unit of
-the extracted varpair at the strong-inversion end, 50.4 at tt, with the hand
-value from the channel, the card's gate resistance and the extracted wiring,
-55.7, and allows 20 %.
+### 9.1 Charge bench
 
-## 8 Runs
+The charge bench compares the .ac C at 1 GHz with the C of a transient ramp
+at each grid point. It ramps the tank pin from 10 mV below to 10 mV above
+vreg in 20 ps and integrates the current from 90 to 200 ps, a window of
+110 ps, in steps of 0.5 ps with Gear integration. Each feed's time constant
+at tt, from the feed table of `python -m tank.settling` of 2026-12-24 04:08
+on the working tree of the same change, lies between 14.5 ns for B1 and
+430 ns for S2. The ramp and the window stay under a hundredth of the
+fastest one, 145 ps, so the taps cannot hold the fed nets during the ramp
+and the ramp measures the whole bank behind the couplers. The largest
+difference over the grid is the charge_check figure of section 6.
+
+tests/test_charge.py holds the one-unit check. One offset-biased unit of
+eight fingers at L = 0.22 µm behind a cmim, with its source-drain net and
+body fed through ten rppd segments each, is ramped with the bench's own
+ramp and window, read from benches/charge.sp, and must match its .ac C
+within 5 % at 0.1, 0.6 and 1.1 V. The same unit ramped a hundred times more
+slowly must read more than 20 % high, since the taps then hold its nets and
+the coupler takes a larger share of the charge.
+
+### 9.2 Junction bench
+
+The junction bench swings the tank pin with a 5 GHz sine of 0.3 V about
+vreg at each of the 21 tuning points and reads the peak forward bias of
+every source-drain to body junction and every island to its nBuLay. The
+feed time constants are far longer than any run at each point can last.
+Each point therefore runs two cycles from its operating point in steps of
+1 ps, and the post script moves the last cycle of every fed net onto that
+net's operating point, since no feed carries DC once the swing has settled.
+Section 9.3 compares this figure with a run long enough to settle every
+feed.
+
+### 9.3 Two-cycle run and settled run
+
+The table below gives the junction figures of the two-cycle bench from the
+`signoff run` of section 6, with the tuning voltage where each peak lies.
+
+| Corner | forward (V) | at tuning voltage (V) |
+|---|---|---|
+| tt | 0.2457 | 0.10 |
+| ss_hot | 0.2421 | 0.10 |
+| ff_cold | 0.2479 | 0.10 |
+
+The comparison with a settled run is not yet in this datasheet. `make
+settling` runs the bench's deck for 2 µs at tt and 0.1 V and compares its
+last cycle with the recentred two-cycle figure.
+
+### 9.4 Quality factor
+
+tests/test_hand_q.py holds the Q hand check of the architecture, section 6,
+on unit A of the extracted varpair, 32 fingers at L = 0.22 µm, the size of
+varbank_lin's U2. The test biases the unit as U2 sits at the top of the
+tuning grid, its gate 1.028 V above its source-drain and body. At tt and
+5 GHz the simulation reads Q = 33.19 with C = 204.94 fF. The hand value,
+R = Rch/12 + RGO + RSHG·W/(12·L) per finger with the extracted gate and
+source-drain wiring, gives Q = 34.46, 3.8 % above the simulation and
+within the test's 20 %. The agreement is partly a cancellation, since the
+hand formula leaves out the card's RINT term of the gate resistance, and
+the simulated channel weighs 0.53 of Rch/12. These figures come from
+`pytest tests/test_hand_q.py` of 2026-12-24 04:21 on the swap tree.
+
+No grid point holds every unit of varbank_lin in strong inversion. At the
+top of the grid U4, on its 0.696 V tap, has its gate only 0.40 V above its
+source-drain, where the channel formula holds poorly. The hand check
+therefore stands for U2's size and bias alone.
+
+### 9.5 Island diode
+
+tests/test_benches.py holds one island's well diode, U2's first island of
+varbank_rival, at 1.032 V reverse, to the value worked from the kit's model
+card within 1 %. The same deck, run on 2026-12-24 04:19 into
+build/datasheet on the same tree as the runs of sections 4 to 8, read
+52.055 fF against 52.06 fF from the card.
+
+### 9.6 Supply pushing and ladder noise
+
+tests/test_bias.py holds the second methods of both bias figures. The
+ladder-noise bench must match the hand density of one unit fed through
+100 kΩ within 10 %. At tt, each extracted bank's pushing_ratio must match
+the sum over its fed nets of each net's noise gain times the share of the
+rail that the net follows, plus the rail's own gain with every net held,
+within 25 %.
+
+### 9.7 Stand-in capacitor and measurement code
+
+tests/test_benches.py runs the cv, cvrival, cvconv, charge and chargerival
+decks on a stand-in capacitor of 0.5 pF + 0.4 pF/V across the tank and
+tuning pins in each bank's hookup. It checks C at both ends and at
+mid-tune, the ratio, the zero slope deviation and cmid_dev against their
+hand values, and the ramp C against the stand-in's. The junction deck runs
+on two linear offset-biased units and must give the hand forward bias
+within 0.5 mV. tests/test_measure.py checks the measurement code on
+synthetic curves just either side of each limit. tests/test_datasheet.py
+checks the slope spread on hand cases, fails it where dC/dV is zero or
+changes sign or where the data are garbled, and reruns signoff's cv deck at
+tt in the rfmode=1 form by the path that gives the rfmode=0 tables, which
+must repeat signoff's own figures.
+
+## 10 Runs
+
+The table below gives every run that this datasheet quotes. "Swap tree" is
+the working tree of the change "varbank_lin becomes the offset-biased bank,
+the body-biased bank becomes varbank_rival", made on top of the commit "Merge
+branch 'benches'".
+
+| Run | Date | Tree | Sections |
+|---|---|---|---|
+| `make compare` | 2026-12-24 03:24 | commit "Merge branch 'benches'" | 7 |
+| `signoff run signoff/varbank.toml` | 2026-12-24 03:57 | swap tree | 6, 9.1, 9.3 |
+| `python -m tank.settling`, feed table | 2026-12-24 04:08 | swap tree | 9.1 |
+| `make typical` | 2026-12-24 | swap tree | 3 |
+| `make -o layouts datasheet` | 2026-12-24 04:15 | swap tree | 4, 5 |
+| `make -o layouts areas` | 2026-12-24 04:19 | swap tree | 8 |
+| island diode deck of tests/test_benches.py | 2026-12-24 04:19 | swap tree | 9.5 |
+| `pytest tests/test_hand_q.py` | 2026-12-24 04:21 | swap tree | 9.4 |
 
 `make typical` writes doc/varbank_lin.typ from `signoff sim
 signoff/varbank.toml cv` at tt. `make datasheet` runs the cv, cvrival,
-cvconv, q, qrival and qconv benches at every corner through `signoff sim`,
-reruns each C deck with rfmode=0 under build/datasheet, and writes the
-tables of sections 4 and 5 to build/datasheet/tables.md. The tables above
-come from those two commands and one `signoff run signoff/varbank.toml`, all
-of 2026-12-23 on the tree committed as "Junction bench swings the tank,
-varbank_lin resized for its bodies' share of the swing".
-
-`make areas` reruns the C and Q benches of varbank_lin and varbank_rival on
-the extracted netlists and on copies with the drawn junction areas, outside
-the sign-off, for the last table of section 6.
+cvconv, q, qrival and qconv benches at every corner through one `signoff
+sim` with -j 2, reruns each C deck with rfmode=0 under build/datasheet, and
+writes the tables of sections 4 and 5 to build/datasheet/tables.md. `make
+areas` extracts varbank_lin and varbank_rival and reruns their C and Q
+benches with the drawn junction areas, outside the sign-off, into
+build/areas.
