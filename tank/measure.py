@@ -89,20 +89,26 @@ def cmid_deviation(cmid, typical):
     return 100 * abs(cmid / typical - 1)
 
 
+def waveform(time, values, what, kind):
+    """Time and values of a transient as float arrays, checked: three or more finite points at rising times."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
+        raise MeasureError(f"a {what} needs one {kind} per time point, three or more, not {time.shape} and {values.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"the {what} holds a value that is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"the {what}'s time points do not rise")
+    return time, values
+
+
 def ramp_capacitance(time, current, step):
     """C = Q / step of a transient ramp, Q the integrated current less its DC part.
 
     current is the current into the tank pin, which is -i(v) of the source
     that drives it. The DC part is the current at the first sample, which
     must come before the ramp starts."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 3:
-        raise MeasureError(f"a ramp needs one current per time point, three or more, not {time.shape} and {current.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise MeasureError("the ramp holds a value that is not a finite number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the ramp's time points do not rise")
+    time, current = waveform(time, current, "ramp", "current")
     if not math.isfinite(step) or step == 0:
         raise MeasureError(f"a ramp needs a voltage step, not {step}")
     flowing = current - current[0]
@@ -288,14 +294,7 @@ def junction_forward(vectors, drain, rail, prefix="xdut.", expected=None):
 
 def last_cycle(time, values, period):
     """Times and values of a waveform over its last period, the first sample interpolated at its start."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
-        raise MeasureError(f"a waveform needs one value per time point, three or more, not {time.shape} and {values.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError("the waveform holds a value that is not a finite number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("the waveform's time points do not rise")
+    time, values = waveform(time, values, "waveform", "value")
     if not (math.isfinite(period) and period > 0):
         raise MeasureError(f"a cycle needs a positive period, not {period}")
     start = time[-1] - period

@@ -854,13 +854,12 @@ def shorted_taps(taps, first, second, segments=SEGMENTS):
     return moved
 
 
-def fault_candidates(candidate):
-    """The bank with each pair of neighbouring taps shorted, and with each unit at half width.
+def slope_faults(units):
+    """{fault: (units, index of the halved unit or None)} with each slope fault applied.
 
-    Units are named U1 upwards in the record's order, and a tap is named by the
-    first unit on it."""
-    units = ordered(candidate)
-    candidate = dataclasses.replace(candidate, units=tuple(units))
+    Each pair of neighbouring taps is shorted in turn, and each unit is
+    halved in turn. Units are named U1 upwards in the given order, and a tap
+    is named by the first unit on it."""
     taps = [unit.tap for unit in units]
     first = {}
     for index, tap in enumerate(taps):
@@ -869,13 +868,20 @@ def fault_candidates(candidate):
     faults = {}
     for low, high in zip(distinct, distinct[1:]):
         moved = shorted_taps(taps, first[low], first[high])
-        faults[f"tap_short U{first[low] + 1}-U{first[high] + 1}"] = dataclasses.replace(
-            candidate, units=tuple(dataclasses.replace(unit, tap=tap) for unit, tap in zip(units, moved)))
+        faults[f"tap_short U{first[low] + 1}-U{first[high] + 1}"] = (
+            [dataclasses.replace(unit, tap=tap) for unit, tap in zip(units, moved)], None)
     for index, unit in enumerate(units):
         halved = list(units)
         halved[index] = dataclasses.replace(unit, fingers=max(2, 2 * round(unit.fingers / 4)))
-        faults[f"half_width U{index + 1}"] = dataclasses.replace(candidate, units=tuple(halved))
+        faults[f"half_width U{index + 1}"] = (halved, index)
     return faults
+
+
+def fault_candidates(candidate):
+    """The bank with each pair of neighbouring taps shorted, and with each unit at half width."""
+    units = ordered(candidate)
+    return {name: dataclasses.replace(candidate, units=tuple(changed))
+            for name, (changed, _) in slope_faults(units).items()}
 
 
 def fault_families(candidates, corner_list):
@@ -1356,26 +1362,13 @@ def offset_figures(curves):
 def offset_fault_cases(units, couplings):
     """{fault: (units, drawn couplers)} of the drawn offset-biased bank with each slope fault.
 
-    A tap short joins two neighbouring taps of the ladder and stretches its
-    other steps. A halved unit keeps its cmim, so its coupler per finger
-    doubles."""
-    taps = [unit.tap for unit in units]
-    first = {}
-    for index, tap in enumerate(taps):
-        first.setdefault(tap, index)
-    distinct = sorted(first)
+    A halved unit keeps its cmim, so its coupler per finger doubles."""
     cases = {}
-    for low, high in zip(distinct, distinct[1:]):
-        moved = shorted_taps(taps, first[low], first[high])
-        cases[f"tap_short U{first[low] + 1}-U{first[high] + 1}"] = (
-            [dataclasses.replace(unit, tap=tap) for unit, tap in zip(units, moved)], None)
-    for index, unit in enumerate(units):
-        halved = max(2, 2 * round(unit.fingers / 4))
-        changed = list(units)
-        changed[index] = dataclasses.replace(unit, fingers=halved)
+    for name, (changed, halved) in slope_faults(units).items():
         drawn = [None] * len(units)
-        drawn[index] = couplings[index] * unit.fingers / halved
-        cases[f"half_width U{index + 1}"] = (changed, drawn)
+        if halved is not None:
+            drawn[halved] = couplings[halved] * units[halved].fingers / changed[halved].fingers
+        cases[name] = (changed, drawn)
     return cases
 
 

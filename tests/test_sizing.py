@@ -187,6 +187,16 @@ def test_faults_short_distinct_neighbouring_taps_in_record_order():
     assert [unit.fingers for unit in faults["half_width U1"].units] == [12, 26, 16, 22, 22]
 
 
+def test_halved_offset_unit_keeps_its_cmim():
+    units = [sizing.Unit(12, 0.4, 0.0), sizing.Unit(32, 0.22, 0.072), sizing.Unit(32, 0.18, 0.168)]
+    cases = sizing.offset_fault_cases(units, [30e-15, 120e-15, 120e-15])
+    assert list(cases) == ["tap_short U1-U2", "tap_short U2-U3", "half_width U1", "half_width U2", "half_width U3"]
+    changed, drawn = cases["half_width U3"]
+    assert changed[2].fingers == 16 and drawn == [None, None, pytest.approx(240e-15, rel=1e-12, abs=0)]
+    changed, drawn = cases["tap_short U1-U2"]
+    assert changed[0].tap == changed[1].tap == 0.0 and drawn == [None] * 3
+
+
 def test_spread_keeps_the_total_and_even_counts():
     for count in range(4, 11):
         fingers = sizing.spread(count)
