@@ -337,7 +337,10 @@ than the slope rows at every corner, and both miss the slope rows. The
 worst slope deviation over both frequencies and the three corners is 77.8 %
 for the offset-biased bank, slope_5g at ff_cold, and 193.0 % for the
 body-biased bank, slope_1g at ff_cold. The rule therefore takes the
-offset-biased bank, which became varbank_lin by the swap.
+offset-biased bank, which became varbank_lin by the swap. `make compare` of
+2026-12-24 04:42 on the commit "Unit model record names the calibration
+banks as its source", after the swap, read every figure of the table again
+under the new names and kept varbank_lin in its place.
 
 The offset-biased bank wins because the whole C-V curve of each of its
 units moves by the unit's tap voltage, so its transitions stand apart along
@@ -533,6 +536,7 @@ branch 'benches'".
 | Run | Date | Tree | Sections |
 |---|---|---|---|
 | `make compare` | 2026-12-24 03:24 | commit "Merge branch 'benches'" | 7 |
+| `make compare` | 2026-12-24 04:42 | commit "Unit model record names the calibration banks as its source" | 7 |
 | `signoff run signoff/varbank.toml` | 2026-12-24 03:57 | swap tree | 6, 9.1, 9.3 |
 | `python -m tank.settling`, feed table | 2026-12-24 04:08 | swap tree | 9.1 |
 | `make typical` | 2026-12-24 | swap tree | 3 |
