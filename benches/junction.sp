@@ -22,10 +22,11 @@
 
 * Each source-drain and body net sits on its tap through a feed string of
 * 103 kohm, with time constants from 14 ns (B1) to 430 ns (S2), far longer
-* than a run at each grid point can last. No feed carries DC once the swing
-* has settled, so each net's mean over a cycle equals its operating point.
-* Each point therefore runs two cycles from its operating point, and the
-* post script moves the last cycle of every fed net onto that point.
+* than a run at each grid point can last. Each point therefore runs two
+* cycles from its operating point, and the post script moves the last cycle
+* of every fed net onto that point. Under the swing the feeds carry a few nA
+* of DC, so after 0.5 us at tt and 0.1 V the nets' means sat up to 1.2 mV
+* off their operating points and the figure read 1.4 mV higher.
 
 * The tank drives the source-drain pin, whose couplers block its DC;
 * the tuning line drives the gates.

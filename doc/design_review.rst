@@ -366,9 +366,13 @@ on the slope rows.
        nets for 14 to 430 ns, so each point runs two cycles from its
        operating point and the post script recentres the last cycle of
        every fed net on that point. The settling check, ``make settling``,
-       holds that recentred cycle against a run of 2 µs at tt. Its 2 µs run
-       is still running on this tree, so the recentring is not yet checked
-       against a settled run.
+       holds that recentred cycle against a long run at tt. Its run of
+       0.5 µs at 0.1 V, ``python -m tank.settling --stop 5e-7`` of
+       2026-12-24 on the commit "Unit model record names the calibration
+       banks as its source", read 0.2471 V against the bench's 0.2457 V,
+       with every net's mean within 1.2 mV of its operating point but the
+       slow source-drain nets still moving, so the settled figure is not
+       yet known (doc/varbank_lin.md, section 9.3).
        tests/test_benches.py::test_junction_bench_reads_the_hand_value_of_a_linear_offset_bank
        runs the bench on a linear two-unit stand-in against its hand value
        within 0.5 mV, and it passed on the working tree of the swap on
