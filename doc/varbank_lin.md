@@ -491,7 +491,7 @@ body nets, whose feeds settle in about 23 ns, hold their means 0.4 to
 swing. The slow source-drain nets S2 and S3 were still moving at the end of
 the run, so the settled figure may lie a few millivolts above the bench's.
 That stays far inside the junction row's 0.3 V, where the bench reads at
-most 0.2479 V, and the pending row study:settling holds the check open.
+most 0.2479 V, and the pending row study:sizing:settling holds the check open.
 
 ### 9.4 Quality factor
 
