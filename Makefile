@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 CELLS  := varbank_lin varbank_rival varbank_conv varpair
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas compare settling test clean
+.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas compare mismatch settling test clean
 
 all: layouts
 
@@ -61,6 +61,11 @@ areas: layouts
 # ladder noise, into build/compare/report.md; gates nothing
 compare: layouts
 	$(PY) -m tank.compare
+
+# Junction, cv and ladder benches of varbank_lin and cvrival over 40
+# mismatch samples, with the spread of each figure; not sign-off
+mismatch: layouts
+	$(PY) -m tank.mismatch
 
 # Feed time constants of varbank_lin and its junction bench's recentred
 # cycle against a run of 2 us at tt, into build/settling; hours, not CI

@@ -30,13 +30,12 @@ def main():
         ramp = []
         for point in range(len(measure.GRID)):
             vectors = measure.read_raw(folder / f"ramp_{point}.raw")
-            # ngspice names a vector derived from i() as a current
-            if "time" not in vectors or "i(current)" not in vectors:
+            if "time" not in vectors or "current" not in vectors:
                 raise measure.MeasureError(f"ramp_{point}.raw holds no time and current")
             if vectors["time"][0] >= onset:
                 raise measure.MeasureError(f"ramp_{point}.raw starts at {vectors['time'][0]:.3g} s, not before "
                                            f"the ramp at {onset:g} s, so its DC current is unknown")
-            ramp.append(measure.ramp_capacitance(vectors["time"], vectors["i(current)"], STEP))
+            ramp.append(measure.ramp_capacitance(vectors["time"], vectors["current"], STEP))
         deviation = measure.charge_deviation(ac["tune"], ac["c_1g"], np.array(ramp))
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -17,9 +17,10 @@ bench step are done. Step 7, further attempts on the slope rows, has the
 slope bound, the offset-biased bank of the mixed-integer program, drawn and
 measured, the benches that run on both linearized banks, and the choice of
 the architecture, section 1.9. That choice moved the offset-biased bank into
-varbank_lin and the body-biased bank into varbank_rival. The swap is a change
-of the working tree, to be committed as "varbank_lin becomes the
-offset-biased bank, the body-biased bank becomes varbank_rival".
+varbank_lin and the body-biased bank into varbank_rival, in the commit
+"varbank_lin becomes the offset-biased bank, the body-biased bank becomes
+varbank_rival". Of step 5, the mc bench and the mismatch study are done and
+the vco bench is not.
 
 The figures of this table come from the runs below, unless a row names
 another run. The clean-clone, fault and datasheet runs were made before the
@@ -321,7 +322,13 @@ how each is covered.
        it also holds an NWell guard ring, a row of fourteen half-unit
        islands and the line routing.
    * - 40 seeds on a per-finger varpair gave σ = 0.32 %.
-     - Not covered yet. Mismatch and vco bench step.
+     - Covered. The mismatch row of signoff reads the mc bench on varpair
+       over 40 fixed seeds at tt in CI. ``signoff sim signoff/varbank.toml
+       mc --samples 40`` of 2026-12-24 read σ = 0.307 %, against at most
+       1 %. tests/test_hand_mismatch.py compares the 40 samples with the
+       hand value from the kit's mismatch card, 0.300 %, within a factor of
+       1.3 either way, and checks that each slip of a factor of 2 in the
+       hand value falls outside it (doc/mismatch.md, section 2).
    * - The ladder's tap noise at 1 MHz is thermal, about 16 nV/√Hz.
      - Not covered yet. Mismatch and vco bench step.
 

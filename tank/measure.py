@@ -187,6 +187,36 @@ def q_figures(vectors):
 
 
 # ----------------------------------------------------------------------------
+# Unit mismatch
+# ----------------------------------------------------------------------------
+
+def unit_mismatch(first, second):
+    """100 (CA - CB) / mean(CA, CB) in per cent."""
+    if not (first > 0 and second > 0):
+        raise MeasureError(f"unit mismatch needs two positive capacitances, not {first} and {second}")
+    return 100 * (first - second) / ((first + second) / 2)
+
+
+def mismatch_figures(vectors):
+    """Both units' C and their mismatch at one frequency.
+
+    Vectors are the frequency and b_a and b_b, Im(I) into each unit's
+    source-drain pin for 1 V on the gates."""
+    for name in ("frequency", "b_a", "b_b"):
+        if name not in vectors:
+            raise MeasureError(f"the mismatch data holds no vector {name}")
+    if not all(vectors[name].size == 1 for name in ("frequency", "b_a", "b_b")):
+        raise MeasureError("the mismatch data must hold one frequency point")
+    frequency = float(np.real(vectors["frequency"][0]))
+    first, second = (capacitance(float(np.real(vectors[name][0])), frequency) for name in ("b_a", "b_b"))
+    return {
+        "c_a_ff":        first * 1e15,
+        "c_b_ff":        second * 1e15,
+        "unit_mismatch": unit_mismatch(first, second),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Raw files
 # ----------------------------------------------------------------------------
 
@@ -216,7 +246,7 @@ def read_raw(path):
         if len(fields) < 3:
             raise MeasureError(f"{path}: garbled variable line {line!r}")
         name = fields[1].lower()
-        if name.startswith("v(") and name.endswith(")"):
+        if name[:2] in ("v(", "i(") and name.endswith(")"):
             name = name[2:-1]
         names.append(name)
     body = lines[index + 1 + count:]
@@ -236,8 +266,13 @@ def read_raw(path):
         except ValueError:
             raise MeasureError(f"{path}: {text!r} is not a number") from None
 
-    table = np.array([number(text) for text in numbers]).reshape(points, count + 1)
-    return {name: table[:, column + 1] for column, name in enumerate(names)}
+    width = count + 1
+    for point in range(points):
+        if numbers[point * width] != str(point):
+            raise MeasureError(f"{path}: point {point} is numbered {numbers[point * width]!r}")
+    values = [number(text) for position, text in enumerate(numbers) if position % width]
+    table = np.array(values).reshape(points, count)
+    return {name: table[:, column] for column, name in enumerate(names)}
 
 
 def post(raw, figures_of):

@@ -70,7 +70,7 @@ def deviations(folder, scale=1):
     result = []
     for index in range(len(TUNES)):
         vectors = measure.read_raw(folder / f"ramp_{index}.raw")
-        ramp = measure.ramp_capacitance(vectors["time"], vectors["i(current)"], STEP)
+        ramp = measure.ramp_capacitance(vectors["time"], vectors["current"], STEP)
         result.append(100 * (ramp / found[f"c_ac_{index}"] - 1))
     return np.array(result)
 

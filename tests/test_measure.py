@@ -271,3 +271,92 @@ def test_q_post_script_reads_a_raw_file(tmp_path):
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert post.returncode == 1
     assert "not an ngspice ASCII raw file" in post.stderr
+
+
+# ----------------------------------------------------------------------------
+# Unit mismatch
+# ----------------------------------------------------------------------------
+
+def mismatch_vectors(first, second, frequency=1e9):
+    """Susceptance into each unit of a pair for 1 V on the gates."""
+    omega = 2 * math.pi * frequency
+    return {"frequency": np.array([complex(frequency, 0)]), "b_a": np.array([complex(omega * first, 0)]),
+            "b_b": np.array([complex(omega * second, 0)])}
+
+
+def test_mismatch_of_two_units_by_its_formula():
+    # 175 and 173 fF: 100 * 2 / 174 = 1.1494 %
+    figures = measure.mismatch_figures(mismatch_vectors(175e-15, 173e-15))
+    assert figures["c_a_ff"] == pytest.approx(175, rel=1e-9, abs=0)
+    assert figures["c_b_ff"] == pytest.approx(173, rel=1e-9, abs=0)
+    assert figures["unit_mismatch"] == pytest.approx(1.149425, rel=1e-6, abs=0)
+
+
+def test_mismatch_changes_sign_when_the_units_swap():
+    forward = measure.mismatch_figures(mismatch_vectors(175e-15, 173e-15))["unit_mismatch"]
+    backward = measure.mismatch_figures(mismatch_vectors(173e-15, 175e-15))["unit_mismatch"]
+    assert backward == pytest.approx(-forward, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("first, second", [(1e-18, 174e-15), (174e-15, 1e-18)])
+def test_mismatch_of_a_barely_positive_unit_is_measured(first, second):
+    assert abs(measure.unit_mismatch(first, second)) == pytest.approx(200, rel=1e-4, abs=0)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 174e-15), (174e-15, -1e-18), (math.nan, 174e-15)])
+def test_mismatch_of_a_unit_without_capacitance_fails(first, second):
+    with pytest.raises(measure.MeasureError, match="two positive capacitances"):
+        measure.unit_mismatch(first, second)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda vectors: vectors.pop("b_a"), "no vector b_a"),
+    (lambda vectors: vectors.pop("b_b"), "no vector b_b"),
+    (lambda vectors: vectors.pop("frequency"), "no vector frequency"),
+    (lambda vectors: vectors.__setitem__("b_b", np.repeat(vectors["b_b"], 2)), "one frequency point"),
+    (lambda vectors: vectors.__setitem__("frequency", np.array([0j])), "positive frequency"),
+    (lambda vectors: vectors.__setitem__("b_a", -vectors["b_a"]), "two positive capacitances"),
+])
+def test_garbled_mismatch_data_fails(damage, message):
+    vectors = mismatch_vectors(175e-15, 173e-15)
+    damage(vectors)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.mismatch_figures(vectors)
+
+
+def complex_raw(first, second, index="0"):
+    omega = 2 * math.pi * 1e9
+    return "\n".join(["Title: mc", "Date: none", "Plotname: AC Analysis", "Flags: complex",
+                      "No. Variables: 3", "No. Points: 1", "Variables:",
+                      "\t0\tfrequency\tfrequency", "\t1\ti(b_a)\tcurrent", "\t2\ti(b_b)\tcurrent", "Values:",
+                      f" {index}\t1.000000000000000e+09,0.000000000000000e+00",
+                      f"\t{omega * first:.15e},0.0", f"\t{omega * second:.15e},0.0"]) + "\n"
+
+
+def test_mc_post_script_reads_a_complex_raw_file(tmp_path):
+    (tmp_path / "mc.raw").write_text(complex_raw(174.5e-15, 174.0e-15))
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "mc.py")], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert post.returncode == 0, post.stderr
+    assert "c_a_ff = 174.5" in post.stdout
+    assert "unit_mismatch = 0.28694" in post.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    (complex_raw(174.5e-15, 174.0e-15, index="1"), "point 0 is numbered '1'"),
+    (complex_raw(174.5e-15, 174.0e-15).replace(",0.0\n", ",zero\n", 1), "is not a number"),
+    ("Title: mc\n", "not an ngspice ASCII raw file"),
+])
+def test_mc_post_script_fails_on_a_garbled_raw_file(tmp_path, text, message):
+    (tmp_path / "mc.raw").write_text(text)
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "mc.py")], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert post.returncode == 1
+    assert message in post.stderr
+
+
+def test_mc_post_script_without_a_raw_file_fails(tmp_path):
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "mc.py")], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert post.returncode == 1
+    assert "cannot read the raw file" in post.stderr

@@ -66,8 +66,9 @@ signoff/varbank.toml` of 2026-12-24 03:57 on the same tree.
 
 ## 5 Stretch rows
 
-The stretch rows below gate nothing. mismatch and cl_noise are not measured,
-since the mc and vco benches are not written yet.
+The stretch rows below gate nothing. mismatch and cl_noise were not measured
+in this run, which came before the mc bench, and the vco bench is not written
+yet. doc/mismatch.md gives the mismatch row.
 
 | Row | Limit | ss_cold | ff_hot | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|

@@ -273,12 +273,13 @@ every corner.
 
 ### 6.2 Stretch rows
 
-The table below gives the stretch rows from the same run. In these rows the
-rival bank is the body-biased varbank_rival.
+The table below gives the stretch rows from the same run, except the
+mismatch row, which comes from the mc bench's run of section 10. In these
+rows the rival bank is the body-biased varbank_rival.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| mismatch | σ at most 1 % | | | not measured, no mc bench yet |
+| mismatch | σ at most 1 % | 0.307 % | tt, 40 samples | met |
 | cl_noise | at least 6 dB | | | not measured, no vco bench yet |
 | conv_ratio_1g | at least 2.0 | 2.990 | ss_hot | met |
 | conv_slope_1g | at most 15 % | 221.54 % | ff_cold | missed |
@@ -544,7 +545,36 @@ changes sign or where the data are garbled, and reruns signoff's cv deck at
 tt in the rfmode=1 form by the path that gives the rfmode=0 tables, which
 must repeat signoff's own figures.
 
-## 10 Runs
+## 10 Mismatch
+
+Two units of varbank_lin's U2 size, drawn side by side as varpair, differ by
+σ = 0.307 % in C at 0.6 V and 1 GHz over the 40 fixed seeds of the mc bench,
+against at most 1 % in the stretch row mismatch. The hand value from the
+kit's mismatch card is 0.300 %, and the length spread of the fingers
+carries most of it. doc/mismatch.md gives the bench, the hand value and the
+spread of the bank's own figures.
+
+The table below gives the bank's figures under mismatch at ff_cold, the
+corner of the highest junction figure and of the worst slope deviation,
+over 40 samples each.
+
+| Figure | Nominal | Mean | σ | Least | Greatest | Limit |
+|---|---|---|---|---|---|---|
+| junction forward | 0.2479 V | 0.2478 V | 0.05 mV | 0.2478 V | 0.2479 V | at most 0.3 V |
+| ratio_1g | 2.159 | 2.158 | 0.0036 | 2.151 | 2.166 | at least 2.0 |
+| ratio_5g | 2.161 | 2.161 | 0.0042 | 2.152 | 2.170 | at least 2.0 |
+| slope_dev_1g | 77.15 % | 77.16 % | 0.37 % | 76.84 % | 79.29 % | at most 15 % |
+| slope_dev_5g | 77.75 % | 77.83 % | 0.69 % | 77.23 % | 80.91 % | at most 15 % |
+| C at 0.6 V | 649.8 fF | 649.6 fF | 0.91 fF | 647.3 fF | 652.0 fF | |
+| cmid_dev | 1.959 % | 1.930 % | 0.144 % | 1.574 % | 2.303 % | at most 12 % |
+| ladder current | 15.53 µA | 15.45 µA | 0.029 µA | 15.40 µA | 15.52 µA | at most 20 µA |
+
+No sample breaks a binding row that the nominal bank meets, and the slope
+rows are missed by every sample as by the nominal bank. The junction figure
+follows the ladder's taps, which are ratios of wide rppd segments, so it
+moves by well under a millivolt, and the ratio moves by a few thousandths.
+
+## 11 Runs
 
 The table below gives every run that this datasheet quotes. "Swap tree" is
 the working tree of the change "varbank_lin becomes the offset-biased bank,
@@ -563,6 +593,8 @@ branch 'benches'".
 | island diode deck of tests/test_benches.py | 2026-12-24 04:19 | swap tree | 9.5 |
 | `pytest tests/test_hand_q.py` | 2026-12-24 04:21 | swap tree | 9.4 |
 | `python -m tank.settling --stop 5e-7` | 2026-12-24 04:42 | commit "Unit model record names the calibration banks as its source" | 9.3 |
+| `signoff sim signoff/varbank.toml mc --samples 40` | 2026-12-24 07:07 | commit "Monte Carlo mismatch of the units, and the banks under mismatch" | 6.2, 10 |
+| `make -o layouts mismatch` | 2026-12-24 07:36 | commit "Monte Carlo mismatch of the units, and the banks under mismatch" | 10 |
 
 `make typical` writes doc/varbank_lin.typ from `signoff sim
 signoff/varbank.toml cv` at tt. `make datasheet` runs the cv, cvrival,
