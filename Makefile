@@ -8,7 +8,7 @@ PY     := $(VENV)/bin/python
 CELLS  := varbank_lin varbank_rival varbank_conv varpair
 GDS    := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas compare mismatch settling test clean
+.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas compare mismatch amplitude settling test clean
 
 all: layouts
 
@@ -66,6 +66,11 @@ compare: layouts
 # mismatch samples, with the spread of each figure; not sign-off
 mismatch: layouts
 	$(PY) -m tank.mismatch
+
+# Largest tank amplitude of the test oscillator over the locked corners,
+# both crossings and the tuning range; not sign-off
+amplitude: layouts
+	signoff sim signoff/amplitude.toml amplitude
 
 # Feed time constants of varbank_lin and its junction bench's recentred
 # cycle against a run of 2 us at tt, into build/settling; hours, not CI

@@ -9,8 +9,9 @@
 * The DC sweep holds the tank at its trough. The bodies hang on ladder taps
 * of about 20 kohm and follow the tank through gate and wiring capacitance,
 * which no DC sweep shows, so each transient swings the tank by the same
-* amount around vreg and reads the settled last 2 ns.
-.param swing = 0.3
+* amount around vreg and reads the settled last 2 ns. The swing is Va, the
+* test oscillator's largest amplitude, rounded up.
+.param swing = 0.35
 
 xdut   tank tune vdd 0 varbank_rival
 v_rail vdd  0    dc {vdd}

@@ -296,5 +296,11 @@ write noise.raw step c_mid c_tune_low c_tune_high c_rail_low c_rail_high c_s1_lo
 noise v(sum_b4) v_tank lin 2 1e6 1.001e6 1
 setplot noise1
 write spectrum.raw
+
+* Loop-filter density at the offset, the reference of the ladder's share. Its
+* circuit holds the typical rppd at 27 C whatever the corner, as in the vco bench.
+source $ROOT/benches/filter.cir
+noise v(filter) v_reference lin 1 1e6 1e6
+write filter.raw onoise_spectrum
 .endc
 .end

@@ -19,8 +19,8 @@ measured, the benches that run on both linearized banks, and the choice of
 the architecture, section 1.9. That choice moved the offset-biased bank into
 varbank_lin and the body-biased bank into varbank_rival, in the commit
 "varbank_lin becomes the offset-biased bank, the body-biased bank becomes
-varbank_rival". Of step 5, the mc bench and the mismatch study are done and
-the vco bench is not.
+varbank_rival". Step 5 has the mc bench and the mismatch study, the test
+oscillator with its amplitude and vco benches, and the ladder's noise share.
 
 The figures of this table come from the runs below, unless a row names
 another run. The clean-clone, fault and datasheet runs were made before the
@@ -207,7 +207,14 @@ the varactor bank plan*, with the severity that review assigned.
        S_f/(2 fm²) from the period sequence, checked against
        KVCO² Sv/(2 fm²). A 10 µs run with the Verilog-A models is made once
        outside CI and recorded.
-     - Not covered yet. Mismatch and vco bench step.
+     - Partly covered. The vco bench runs both test oscillators at tt in
+       one transient of 200 periods after start-up and three KVCO windows,
+       and derives L(1 MHz) from the period sequence. It took 11 min 17 s of wall
+       time in ``signoff sim signoff/varbank.toml vco --corner tt`` of
+       2026-12-24 09:48 on an idle machine. tests/test_hand_vco.py compares each
+       bank's figure with KVCO² Sv/(2 fm²) on the committed edges of that
+       run within 1.5 dB (doc/vco.md, sections 4 to 6). The 10 µs run with
+       the Verilog-A models waits for the views step.
    * - 6
      - The hand formula for R had units of Ω·m. Corrected to the channel
        term alone it gave Q 164 where the RF model gives 53, because RGO
@@ -330,7 +337,14 @@ how each is covered.
        1.3 either way, and checks that each slip of a factor of 2 in the
        hand value falls outside it (doc/mismatch.md, section 2).
    * - The ladder's tap noise at 1 MHz is thermal, about 16 nV/√Hz.
-     - Not covered yet. Mismatch and vco bench step.
+     - Covered. The laddernoise bench now runs in CI beside the vco bench
+       and prints the ladder's noise referred to the tuning line against the
+       loop-filter resistor's density. ``signoff sim signoff/varbank.toml
+       laddernoise`` of 2026-12-24 09:19 read 12.78 nV/√Hz at tt against
+       12.77 nV/√Hz for the loop filter, a share of +0.01 dB, and +0.93 dB at
+       ss_hot. The ladder of varbank_lin thus adds as much control-line noise
+       as a 10 kΩ loop-filter resistor. tests/test_bias.py checks the share
+       just either side of 0 dB.
 
 3 Findings of the review of the change to global sizing
 =======================================================
@@ -518,9 +532,11 @@ on the slope rows.
        give both figures beside the choice. Neither weighs them, since the
        rule of the architecture, section 1.9, chooses by the slope rows
        alone. The datasheet section was read in the working tree on
-       2026-12-24, before it was committed. The mismatch and vco bench step
-       measures the ladder-noise share in the test VCO, and with it the
-       effect on the oscillator's phase noise.
+       2026-12-24, before it was committed. CI now runs the laddernoise
+       bench beside the vco bench, and its share against the loop-filter
+       resistor reads +0.01 dB at tt, so the ladder about doubles the
+       control-line noise power of varbank_lin's oscillator (doc/vco.md,
+       section 4.2).
 
 3.1 Slope bound and junction areas
 ----------------------------------
@@ -659,12 +675,17 @@ with the severity judged here and the rule it sets.
        single-ended amplitude of the test core with a simple tank at every
        corner and crossing over the tuning range. The sizing and the
        junction bench use that bound, and the vco step rechecks it.
-     - Not covered yet. The sizing and the junction bench take a 0.3 V
-       swing, and the test core that bounds it is not built, pending row
-       study:sizing:amplitude. Since the swap varbank_lin is in arrangement
-       O, where the swing reaches every source-drain and body through the
-       couplers, so its junction figures of 0.242 to 0.248 V in the swap
-       sign-off run rest on that bound.
+     - Partly covered. The amplitude bench runs the test oscillator on
+       varbank_lin at the three locked corners and both crossings over five
+       tuning voltages, and ``signoff sim signoff/amplitude.toml amplitude``
+       of 2026-12-24 09:05 read at most 0.343 V, at ff_cold and 0.1 V
+       (doc/vco.md, section 3). Va = 0.35 V now drives both junction
+       benches, and varbank_lin's junction row reads 0.2817 to 0.2888 V in
+       ``signoff sim signoff/varbank.toml junction`` of 2026-12-24 10:02.
+       The sizing takes the same Va, but ``make sizing`` stops in the slope
+       bound of arrangement O at that swing, so the record is still the one
+       sized at 0.3 V, pending row
+       study:sizing:amplitude.
 
 5 Observations from the Q bench step
 ====================================

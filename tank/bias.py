@@ -27,6 +27,9 @@ OPEN      = 1e15
 SHUT      = 1e-3
 BOLTZMANN = 1.380649e-23
 
+# Loop-filter resistor of the vco bench, in a circuit of its own
+LOOP_FILTER = "$ROOT/benches/filter.cir"
+
 # Bench nodes on the pins G SD VDD VSS in each arrangement
 HOOKUP = {"A": "tank tune vdd 0", "O": "tune tank vdd 0"}
 
@@ -125,7 +128,9 @@ def pushing_deck(bench, cell, arrangement, nets, wells=True):
 
 
 def noise_deck(bench, cell, arrangement, nets, wells=True):
-    """The ladder-noise deck: held sensitivities at 1 GHz, then .noise at 1 MHz of their weighted sum."""
+    """The ladder-noise deck: held sensitivities at 1 GHz, then .noise at 1 MHz of their weighted sum.
+
+    A last .noise takes the loop filter's density, against which the ladder's share is taken."""
     lines = header(bench, f"tune-referred ladder noise of {cell} at {OFFSET / 1e6:g} MHz",
                    cell, arrangement, wells)
     lines += [f"* Hold each biased net at its DC through {number(HOLD)} H, which is open at both frequencies,",
@@ -166,7 +171,12 @@ def noise_deck(bench, cell, arrangement, nets, wells=True):
     lines += ["", "setplot const", f"write noise.raw {' '.join(names)}"]
     lines += ["", "* Two points, since ngspice keeps each device's share only with a summary",
               f"noise v({chain[-1]}) v_tank lin 2 {number(OFFSET)} {number(OFFSET * 1.001)} 1",
-              "setplot noise1", "write spectrum.raw", ".endc", ".end"]
+              "setplot noise1", "write spectrum.raw"]
+    lines += ["", "* Loop-filter density at the offset, the reference of the ladder's share. Its",
+              "* circuit holds the typical rppd at 27 C whatever the corner, as in the vco bench."]
+    lines += [f"source {LOOP_FILTER}",
+              f"noise v(filter) v_reference lin 1 {number(OFFSET)} {number(OFFSET)}",
+              "write filter.raw onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -238,18 +248,23 @@ def pushing_figures(vectors, nets, source="pushing.raw"):
     return figures
 
 
-def device_shares(spectrum, source="spectrum.raw", offset=OFFSET):
-    """Each device's output noise density at the offset, {device: V/sqrt(Hz)}, and the total.
-
-    ngspice lists a device as onoise_<device> and each of its generators as
-    onoise_<device>_<generator>; only the former are taken."""
+def offset_point(spectrum, source, offset=OFFSET):
+    """Index of the one point of a noise spectrum at the offset."""
     if "frequency" not in spectrum or "onoise_spectrum" not in spectrum:
         raise BiasError(f"{source} holds no noise spectrum")
     frequency = np.real(spectrum["frequency"])
     found = np.flatnonzero(np.abs(frequency - offset) <= 1e-6 * offset)
     if found.size != 1:
         raise BiasError(f"{source} has no point at {offset:g} Hz")
-    point = found[0]
+    return found[0]
+
+
+def device_shares(spectrum, source="spectrum.raw", offset=OFFSET):
+    """Each device's output noise density at the offset, {device: V/sqrt(Hz)}, and the total.
+
+    ngspice lists a device as onoise_<device> and each of its generators as
+    onoise_<device>_<generator>; only the former are taken."""
+    point = offset_point(spectrum, source, offset)
     names = {name for name in spectrum if name.startswith("onoise_") and name != "onoise_spectrum"}
     shares = {}
     for name in names:
@@ -308,6 +323,20 @@ def noise_figures(vectors, spectrum, nets, source="noise.raw"):
     return figures
 
 
+def share_figures(spectrum, ladder_nv, source="filter.raw", offset=OFFSET):
+    """The loop filter's density and the ladder's share against it, in nV/sqrt(Hz) and dB.
+
+    A share of 0 dB means that the ladder moves C as much as the loop filter."""
+    point = offset_point(spectrum, source, offset)
+    density = float(np.real(spectrum["onoise_spectrum"][point]))
+    if not (math.isfinite(density) and density > 0):
+        raise BiasError(f"{source}: the loop-filter density is {density} at {offset:g} Hz, not positive")
+    if not (math.isfinite(ladder_nv) and ladder_nv > 0):
+        raise BiasError(f"the ladder's density is {ladder_nv} nV/sqrt(Hz), not positive")
+    filter_nv = density * 1e9
+    return {"filter_nv": filter_nv, "ladder_share_db": 20 * math.log10(ladder_nv / filter_nv)}
+
+
 def hand_density(ohms, farads, gain, celsius=27.0, offset=OFFSET):
     """Tune-referred density of one net fed through R with C to AC ground, in V/sqrt(Hz)."""
     thermal = math.sqrt(4 * BOLTZMANN * (celsius + 273.15) * ohms)
@@ -334,6 +363,7 @@ def post(kind, argv):
         else:
             figures = noise_figures(measure.read_raw(folder / "noise.raw"),
                                     measure.read_raw(folder / "spectrum.raw"), nets)
+            figures |= share_figures(measure.read_raw(folder / "filter.raw"), figures["ladder_noise_nv"])
     except (BiasError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -538,8 +538,16 @@ def linear_bank():
     return lines
 
 
-def linear_forward(swing=0.3):
+def deck_swing(bench="junction"):
+    """The swing that a junction deck sets, in V."""
+    found = re.search(r"^\.param swing = ([0-9.]+)", (ROOT / "benches" / f"{bench}.sp").read_text(), re.M)
+    assert found, f"benches/{bench}.sp sets no swing"
+    return float(found[1])
+
+
+def linear_forward(swing=None):
     """Hand value: each net follows the tank by its capacitive share, about its tap."""
+    swing = deck_swing() if swing is None else swing
     worst = -1.2
     for coupler, gate, junction, well, source, body in LINEAR.values():
         body_share = junction / (junction + well)

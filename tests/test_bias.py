@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tank import bias, compare, measure, spice, varbank
+from tank import bias, compare, measure, spice, varbank, vco
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -92,6 +92,16 @@ def test_unknown_arrangement_or_missing_record_fails(tmp_path):
         bias.biased_nets(path, "varbank_rival")
     with pytest.raises(bias.BiasError, match="cannot read"):
         bias.biased_nets(tmp_path / "absent.toml", "varbank_lin")
+
+
+def test_noise_decks_take_the_loop_filter_as_the_vco_bench_does():
+    reference = [line for line in vco.vco_deck() if line.startswith(("source ", "noise ", "write filter.raw"))]
+    assert len(reference) == 3
+    for name, text in bias.decks().items():
+        if name.startswith("laddernoise"):
+            lines = text.splitlines()
+            assert [line for line in lines if line in reference] == reference, name
+            assert lines.index(reference[0]) > lines.index("write spectrum.raw"), name
 
 
 def test_deck_values_are_written_without_exponent_signs():
@@ -218,6 +228,50 @@ def test_spectrum_without_a_resistor_of_the_bank_fails():
         bias.noise_figures(noise_vectors(), spectrum_vectors({"n.xdut.x1.nsg13_lv_nmos": 1e-9}), ["s1", "b1"])
 
 
+# ----------------------------------------------------------------------------
+# Ladder share against the loop filter
+# ----------------------------------------------------------------------------
+
+FILTER = 12.77e-9
+
+
+def filter_vectors(density=FILTER, frequency=1e6):
+    return {"frequency": np.array([frequency]), "onoise_spectrum": np.array([density])}
+
+
+@pytest.mark.parametrize("ratio, sign", [(1 + 1e-6, 1), (1 - 1e-6, -1)])
+def test_share_lies_on_the_side_of_0_db_of_the_larger_density(ratio, sign):
+    figures = bias.share_figures(filter_vectors(), FILTER * 1e9 * ratio)
+    assert figures["filter_nv"] == pytest.approx(12.77, rel=1e-9)
+    assert figures["ladder_share_db"] == pytest.approx(20 * math.log10(ratio), rel=1e-3, abs=0)
+    assert math.copysign(1, figures["ladder_share_db"]) == sign
+
+
+def test_share_of_a_ladder_at_a_tenth_of_the_filter_is_minus_20_db():
+    assert bias.share_figures(filter_vectors(), 1.277)["ladder_share_db"] == pytest.approx(-20.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("density", [0.0, -FILTER, math.nan])
+def test_loop_filter_density_that_is_not_positive_fails(density):
+    with pytest.raises(bias.BiasError, match="loop-filter density is .* not positive"):
+        bias.share_figures(filter_vectors(density), 5.0)
+
+
+@pytest.mark.parametrize("ladder", [0.0, -5.0, math.inf])
+def test_ladder_density_that_is_not_positive_fails(ladder):
+    with pytest.raises(bias.BiasError, match="ladder's density is .* not positive"):
+        bias.share_figures(filter_vectors(), ladder)
+
+
+@pytest.mark.parametrize("spectrum, message", [
+    ({"frequency": np.array([1e6])}, "filter.raw holds no noise spectrum"),
+    (filter_vectors(frequency=2e6), "filter.raw has no point at 1e\\+06"),
+])
+def test_loop_filter_spectrum_without_its_point_fails(spectrum, message):
+    with pytest.raises(bias.BiasError, match=message):
+        bias.share_figures(spectrum, 5.0)
+
+
 def test_hand_density_of_a_bare_resistor():
     assert bias.hand_density(1e3, 0.0, 1.0) == pytest.approx(4.07e-9, rel=1e-3)
     # wRC = 1 takes the density down by sqrt(2)
@@ -252,17 +306,22 @@ def test_pushing_post_script_prints_the_figures(tmp_path):
 def test_noise_post_script_prints_the_figures(tmp_path):
     write_raw(tmp_path / "noise.raw", noise_vectors())
     write_raw(tmp_path / "spectrum.raw", spectrum_vectors(SHARES))
+    write_raw(tmp_path / "filter.raw", filter_vectors())
     run = post("laddernoise.py", tmp_path, "varbank_rival", str(rival_record(tmp_path)))
     assert run.returncode == 0, run.stderr
-    assert printed(run.stdout)["ladder_noise_nv"] == pytest.approx(5.0, rel=1e-4)
+    figures = printed(run.stdout)
+    assert figures["ladder_noise_nv"] == pytest.approx(5.0, rel=1e-4)
+    assert figures["filter_nv"] == pytest.approx(12.77, rel=1e-4)
+    assert figures["ladder_share_db"] == pytest.approx(20 * math.log10(5.0 / 12.77), rel=1e-4)
 
 
 @pytest.mark.parametrize("script, names", [("pushing.py", ["pushing.raw"]),
-                                           ("laddernoise.py", ["noise.raw", "spectrum.raw"])])
+                                           ("laddernoise.py", ["noise.raw", "spectrum.raw", "filter.raw"])])
 def test_post_scripts_fail_without_each_raw_file(tmp_path, script, names):
     write_raw(tmp_path / "pushing.raw", pushing_vectors())
     write_raw(tmp_path / "noise.raw", noise_vectors())
     write_raw(tmp_path / "spectrum.raw", spectrum_vectors(SHARES))
+    write_raw(tmp_path / "filter.raw", filter_vectors())
     record = lin_record(tmp_path) if script == "pushing.py" else rival_record(tmp_path)
     bank = "varbank_lin" if script == "pushing.py" else "varbank_rival"
     for name in names:
@@ -278,6 +337,23 @@ def test_post_script_fails_on_an_unparsed_line(tmp_path):
     (tmp_path / "pushing.raw").write_text(text.replace("\t5.994", "\tgarbled5.994", 1))
     run = post("pushing.py", tmp_path, "varbank_lin", str(lin_record(tmp_path)))
     assert run.returncode == 1 and "is not a number" in run.stderr
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("\t1.277", "\tgarbled1.277"), "is not a number"),
+    (lambda text: text.rsplit("\n", 2)[0] + "\n", "fields where"),
+    (lambda text: text.replace("onoise_spectrum", "inoise_spectrum"), "filter.raw holds no noise spectrum"),
+    (lambda text: text.replace("\t1.277", "\t-1.277"), "not positive"),
+    (lambda text: "", "not an ngspice ASCII raw file"),
+])
+def test_noise_post_script_fails_on_a_garbled_filter_spectrum(tmp_path, damage, message):
+    write_raw(tmp_path / "noise.raw", noise_vectors())
+    write_raw(tmp_path / "spectrum.raw", spectrum_vectors(SHARES))
+    write_raw(tmp_path / "filter.raw", filter_vectors())
+    (tmp_path / "filter.raw").write_text(damage((tmp_path / "filter.raw").read_text()))
+    run = post("laddernoise.py", tmp_path, "varbank_rival", str(rival_record(tmp_path)))
+    assert run.returncode == 1 and message in run.stderr and "filter.raw" in run.stderr, run.stderr
+    assert "ladder_share_db" not in run.stdout
 
 
 def test_post_script_fails_without_a_bank(tmp_path):
@@ -318,6 +394,8 @@ def test_noise_bench_matches_the_hand_value_of_one_unit(tmp_path):
     title, rest = deck.split("\n", 1)
     header = [title, spice.corner_libraries("tt"), ".temp 27", ".param vdd = 1.2 vreg = 1.2", UNIT_CASE]
     rest = rest.replace(".endc", f"echo {spice.FINISHED} = 1\n.endc")
+    # Give the path that signoff puts in place of $ROOT
+    rest = rest.replace("$ROOT", str(ROOT))
     spice.run("\n".join(header) + rest, tmp_path, "unitnoise")
 
     figures = bias.noise_figures(measure.read_raw(tmp_path / "noise.raw"),
@@ -325,6 +403,12 @@ def test_noise_bench_matches_the_hand_value_of_one_unit(tmp_path):
     assert figures["gain_s1"] == pytest.approx(-1.0, rel=0.01)
     hand = bias.hand_density(FEED, LOAD + COUPLING, -1.0) * 1e9
     assert figures["ladder_noise_nv"] == pytest.approx(hand, rel=0.1)
+
+    # The vco bench's recorded run read the same circuit at tt
+    share = bias.share_figures(measure.read_raw(tmp_path / "filter.raw"), figures["ladder_noise_nv"])
+    recorded, _ = vco.read_fixture((ROOT / "tests" / "fixtures" / "vco_tt.txt").read_text())
+    assert share["filter_nv"] == pytest.approx(recorded * 1e9, rel=1e-4)
+    assert share["ladder_share_db"] == pytest.approx(20 * math.log10(figures["ladder_noise_nv"] / share["filter_nv"]))
 
 
 # ----------------------------------------------------------------------------

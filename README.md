@@ -50,6 +50,7 @@ These commands serve the project.
 | `make areas` | compares the junction areas of the extracted varbank_rival and varbank_lin with the drawn diffusion, and runs their C and Q benches with the areas as extracted and with each finger's as and ps copied from its ad and pd, into build/areas |
 | `make compare` | runs every bench of varbank_lin on both linearized banks, each in its own hookup, with each bank's supply pushing and ladder noise, and writes the figures, their limits and the bank that section 1.9 of the architecture picks to build/compare/report.md. It gates nothing, and fails when a bench is missing or a run fails |
 | `make mismatch` | runs the junction, cv and ladder benches of varbank_lin at ff_cold and tt and cvrival at tt over 40 mismatch samples each, and prints the spread of every figure and the samples outside a binding row. It gates nothing, and fails when a sample prints no figure |
+| `make amplitude` | runs the test oscillator on varbank_lin at the three locked corners and both crossings over five tuning voltages and prints each single-ended tank amplitude and the largest, Va. It gates nothing |
 | `make settling` | measures the time constant of every feed of varbank_lin and compares its junction bench's recentred cycle with a run of 2 µs at tt, which settles every feed, into build/settling |
 
 `make compare` first rewrites the pushing and ladder-noise decks from the
@@ -97,10 +98,10 @@ Every package that the specification names was served. klayout is pinned to
 
 | Path | Content |
 |---|---|
-| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the junction-area check, the ngspice runner, the sizing study, the measurement code, the comparison of the linearized banks, the mismatch study and the settling check of the offset-biased junction bench |
+| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the junction-area check, the ngspice runner, the sizing study, the measurement code, the comparison of the linearized banks, the mismatch study, the test oscillator's decks and figures and the settling check of the offset-biased junction bench |
 | design/varbank.toml | the sizing record, written by tank.sizing |
-| benches/ | the ngspice decks of the sign-off's benches and their post scripts, and the pushing and ladder-noise decks that tank.compare writes from the record |
+| benches/ | the ngspice decks of the sign-off's benches and their post scripts, the pushing and ladder-noise decks that tank.compare writes from the record, and the vco and amplitude decks of the test oscillator that tank.vco writes |
 | cells/ | SPICE schematics generated from the record, one device per finger, the island well diodes that the benches add to the extracted banks, and the nets that the junction bench saves |
-| signoff/ | the sign-off configuration, the locked limits, the open items and compare.toml, which adds the comparison's benches to the sign-off's |
+| signoff/ | the sign-off configuration, the locked limits, the open items, compare.toml, which adds the comparison's benches to the sign-off's, and amplitude.toml, which runs the test oscillator's amplitude bench at the corners and crossings |
 | doc/ | the datasheet of varbank_lin with its typical C, the sizing study, the crossing run, the records of the attempts on the slope rows under doc/attempts and the design review table |
 | tests/ | pytest suites, and planted faults in tests/faults |

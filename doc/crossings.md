@@ -62,13 +62,16 @@ corners, 13458.6 µm² against at most 20000 µm².
 | charge_check | ≤ 5 %, tt | – | – | 1.157 | – | – |
 
 The figures at tt, ss_hot and ff_cold equal those of `signoff run
-signoff/varbank.toml` of 2026-12-24 03:57 on the same tree.
+signoff/varbank.toml` of 2026-12-24 03:57 on the same tree. The junction
+row of this run swung the tank by 0.3 V. Since the test oscillator of
+doc/vco.md set Va to 0.35 V, the bench reads 0.2817 to 0.2888 V at the
+locked corners, and the crossings have not been run at that swing.
 
 ## 5 Stretch rows
 
 The stretch rows below gate nothing. mismatch and cl_noise were not measured
-in this run, which came before the mc bench, and the vco bench is not written
-yet. doc/mismatch.md gives the mismatch row.
+in this run, which came before the mc and vco benches. doc/mismatch.md gives
+the mismatch row and doc/vco.md the cl_noise row.
 
 | Row | Limit | ss_cold | ff_hot | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|

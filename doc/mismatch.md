@@ -97,7 +97,8 @@ and prints the spread of every figure with the samples that break a binding
 row. ff_cold is the corner of the highest junction figure and of the worst
 slope deviation. The run of this section is `make -o layouts mismatch` of
 2026-12-24 07:36 on the tree of the commit "Monte Carlo mismatch of the
-units, and the banks under mismatch".
+units, and the banks under mismatch". Its junction bench swung the tank by
+0.3 V, before the test oscillator of doc/vco.md set Va to 0.35 V.
 
 ### 3.2 Spread
 

@@ -375,10 +375,17 @@ run of section 5.
 
 ## 9 Limits of the study
 
-The study takes a 0.3 V single-ended swing. The test core that bounds the
-swing over the corners and crossings is not built yet, so the junction
-figures of every arrangement rest on that value, under the pending row
-study:sizing:amplitude.
+The study was run with a 0.3 V single-ended swing. The test oscillator of
+doc/vco.md has since bounded the swing over the corners, the crossings and
+the tuning range at 0.343 V, and the sizing code now takes Va = 0.35 V. At
+that swing `make sizing` stops in the slope bound of arrangement O, where
+HiGHS ends with model status unknown and a primal infeasible point, in the
+run of `python -m tank.sizing study` of 2026-12-24 09:12 on the tree of the
+commit "Monte Carlo mismatch of the units, and the banks under mismatch"
+with that swing set, with the families of the earlier study cached. The
+figures of this document therefore rest on 0.3 V, under the pending row
+study:sizing:amplitude. The drawn varbank_lin holds the junction row at
+0.35 V in its own bench, 0.2888 V at ff_cold.
 
 q_mid of the body-biased bank is predicted without wiring resistance, and
 the series budget in section 5 is what the layout may add. q_mid of the

@@ -274,13 +274,14 @@ every corner.
 ### 6.2 Stretch rows
 
 The table below gives the stretch rows from the same run, except the
-mismatch row, which comes from the mc bench's run of section 10. In these
+mismatch row, which comes from the mc bench's run of section 10, and the
+cl_noise row, which comes from the vco bench's run of section 11. In these
 rows the rival bank is the body-biased varbank_rival.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | mismatch | σ at most 1 % | 0.307 % | tt, 40 samples | met |
-| cl_noise | at least 6 dB | | | not measured, no vco bench yet |
+| cl_noise | at least 6 dB | 9.31 dB | tt | met |
 | conv_ratio_1g | at least 2.0 | 2.990 | ss_hot | met |
 | conv_slope_1g | at most 15 % | 221.54 % | ff_cold | missed |
 | conv_q_mid | at least 15 | 12.36 | ss_hot | missed |
@@ -381,8 +382,7 @@ density equals the thermal noise of a loop-filter resistor of 9.7 to
 
 The rule chooses by the slope rows alone. The pushing and ladder-noise
 figures of both banks are reported here for the oscillator designer. The
-cl_noise row is measured by the vco bench, which is not written yet, so the
-effect of this noise on the oscillator's phase noise is not given here.
+effect of the ladder's noise on the oscillator is given in section 11.
 
 ## 8 Junction areas
 
@@ -451,8 +451,8 @@ the coupler takes a larger share of the charge.
 
 ### 9.2 Junction bench
 
-The junction bench swings the tank pin with a 5 GHz sine of 0.3 V about
-vreg at each of the 21 tuning points and reads the peak forward bias of
+The junction bench swings the tank pin with a 5 GHz sine of Va about vreg
+at each of the 21 tuning points and reads the peak forward bias of
 every source-drain to body junction and every island to its nBuLay. The
 feed time constants are far longer than any run at each point can last.
 Each point therefore runs two cycles from its operating point in steps of
@@ -460,6 +460,12 @@ Each point therefore runs two cycles from its operating point in steps of
 net's operating point, on the premise that no feed carries DC once the
 swing has settled. Section 9.3 compares this figure with a longer run, which
 shows that premise to hold within about 1 to 2 mV.
+
+Va was 0.3 V until the test oscillator of doc/vco.md measured its largest
+amplitude, 0.343 V at ff_cold and 0.1 V, and is 0.35 V since. The runs of
+sections 6 and 9.3 were made at 0.3 V. `signoff sim signoff/varbank.toml
+junction` of 2026-12-24 10:02 at Va = 0.35 V reads 0.2862 V at tt, 0.2817 V
+at ss_hot and 0.2888 V at ff_cold, each at 0.1 V, against at most 0.3 V.
 
 ### 9.3 Two-cycle run and settled run
 
@@ -574,7 +580,34 @@ rows are missed by every sample as by the nominal bank. The junction figure
 follows the ladder's taps, which are ratios of wide rppd segments, so it
 moves by well under a millivolt, and the ratio moves by a few thousandths.
 
-## 11 Runs
+## 11 Control-line noise
+
+In the test oscillator of doc/vco.md, with the tuning line carrying the
+density of a 10 kΩ loop-filter resistor, 12.77 nV/√Hz, varbank_lin gives
+less phase noise at 1 MHz than the conventional bank. Each bank is measured
+at the tuning voltage that centres its own range. The table below gives the
+figures of the vco bench.
+
+| Figure | varbank_lin | varbank_conv |
+|---|---|---|
+| centre tuning voltage | 0.5215 V | 0.7674 V |
+| frequency | 4.743 GHz | 5.098 GHz |
+| KVCO | −2016 MHz/V | 6392 MHz/V |
+| L(1 MHz), measured | −93.89 dBc/Hz | −84.58 dBc/Hz |
+| L(1 MHz), hand value | −94.80 dBc/Hz | −84.78 dBc/Hz |
+
+cl_noise_reduction reads 9.31 dB against at least 6 dB in the stretch
+row cl_noise, which is met. The gain of varbank_lin at its centre is still
+high, because its C still changes by a factor of two over a 1 V tuning line,
+but it is 3.2 times lower than the conventional bank's at its own centre.
+
+The ladder of varbank_lin adds noise of its own. Referred to the tuning
+line it reads 12.78 nV/√Hz at tt in the laddernoise bench, as much as the
+loop-filter resistor, and 0.93 dB more at ss_hot. An oscillator on
+varbank_lin therefore carries the loop filter's control-line noise about
+twice in power, which takes 3 dB off the reduction above.
+
+## 12 Runs
 
 The table below gives every run that this datasheet quotes. "Swap tree" is
 the working tree of the change "varbank_lin becomes the offset-biased bank,
@@ -595,6 +628,8 @@ branch 'benches'".
 | `python -m tank.settling --stop 5e-7` | 2026-12-24 04:42 | commit "Unit model record names the calibration banks as its source" | 9.3 |
 | `signoff sim signoff/varbank.toml mc --samples 40` | 2026-12-24 07:07 | commit "Monte Carlo mismatch of the units, and the banks under mismatch" | 6.2, 10 |
 | `make -o layouts mismatch` | 2026-12-24 07:36 | commit "Monte Carlo mismatch of the units, and the banks under mismatch" | 10 |
+| `signoff sim signoff/varbank.toml vco --corner tt` | 2026-12-24 09:48 | commit "Test LC oscillator, tank amplitude over corners, and control-line noise" | 11 |
+| `signoff sim signoff/varbank.toml laddernoise` | 2026-12-24 09:19 | the same commit's working tree | 11 |
 
 `make typical` writes doc/varbank_lin.typ from `signoff sim
 signoff/varbank.toml cv` at tt. `make datasheet` runs the cv, cvrival,
