@@ -7,10 +7,12 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 CELLS  := varbank_lin varbank_rival varbank_conv varpair
 GDS    := $(CELLS:%=build/gds/%.gds)
+MODELS := varbank_lin varbank_conv
+OSDI   := $(MODELS:%=build/models/%.osdi)
 
-.PHONY: all layouts guard sizing bound extraction vth-shift typical datasheet areas compare mismatch amplitude settling test clean
+.PHONY: all layouts lef models views plot guard sizing bound extraction vth-shift typical datasheet areas compare mismatch amplitude settling test clean
 
-all: layouts
+all: layouts models
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +22,17 @@ $(VENV)/installed: pyproject.toml
 # Layouts and schematics from the sizing record
 layouts: $(VENV)/installed
 	$(PY) -m tank.varbank --gds build/gds --cells cells $(CELLS)
+
+# LEF abstracts written by Magic from the GDS into build/lef; copy them to
+# lef/ after a layout change
+lef: layouts
+	$(PY) -m tank.lef $(CELLS)
+
+# Verilog-A C(V) models of the banks, compiled for ngspice
+models: $(OSDI)
+
+build/models/%.osdi: models/%.va tank/vamodel.py $(VENV)/installed
+	$(PY) -m tank.vamodel compile $*
 
 guard: layouts
 	$(PY) -m tank.guard $(GDS)
@@ -67,6 +80,15 @@ compare: layouts
 mismatch: layouts
 	$(PY) -m tank.mismatch
 
+# xschem symbols of the cells, and the test schematic netlisted in batch
+# mode into build/views with the pins of varbank_lin checked
+views: $(VENV)/installed
+	$(PY) -m tank.views --netlist build/views
+
+# C-V plot of the three banks at tt for the datasheet, doc/cv_tt.svg
+plot: layouts
+	$(PY) -m tank.plot
+
 # Largest tank amplitude of the test oscillator over the locked corners,
 # both crossings and the tuning range; not sign-off
 amplitude: layouts
@@ -77,7 +99,7 @@ amplitude: layouts
 settling: layouts
 	$(PY) -m tank.settling
 
-test: layouts
+test: layouts lef models
 	$(PY) -m pytest -q tests
 	$(PY) -m tank.guard $(GDS)
 	$(PY) -m tank.sizing vth-shift

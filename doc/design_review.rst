@@ -337,9 +337,12 @@ how each is covered.
        1.3 either way, and checks that each slip of a factor of 2 in the
        hand value falls outside it (doc/mismatch.md, section 2).
    * - The ladder's tap noise at 1 MHz is thermal, about 16 nV/√Hz.
-     - Covered. The laddernoise bench now runs in CI beside the vco bench
-       and prints the ladder's noise referred to the tuning line against the
-       loop-filter resistor's density. ``signoff sim signoff/varbank.toml
+     - Covered outside CI. The laddernoise bench stands in the sign-off's
+       cells beside the vco bench and prints the ladder's noise referred to
+       the tuning line against the loop-filter resistor's density. No row
+       reads it, so ``signoff run`` skips it and says so, and a [[goal]] on
+       its figure was refused in a trial run, as the run had not measured
+       it. ``signoff sim signoff/varbank.toml
        laddernoise`` of 2026-12-24 09:19 read 12.78 nV/√Hz at tt against
        12.77 nV/√Hz for the loop filter, a share of +0.01 dB, and +0.93 dB at
        ss_hot. The ladder of varbank_lin thus adds as much control-line noise
@@ -504,10 +507,14 @@ on the slope rows.
        637.29 fF by ``make typical``, the tap_short and half_width patches
        onto the offset-biased bank, varpair to two units of 32 fingers at
        L = 0.22 µm, the record's [pair], and the benches. The symbol, the
-       LEF and the Verilog-A model do not exist yet, under the pending rows
-       views:symbol, views:lef and views:verilog_a, so the swap moved
-       nothing of them. The views step writes them for the offset-biased
-       bank.
+       LEF and the Verilog-A model came after the swap and are written for
+       the offset-biased varbank_lin: the symbol from the cell's port
+       table, the LEF from its GDS under signoff's rebuilt check, and the
+       model from its extracted tt runs. A layout change without new LEF
+       files fails signoff's rebuilt check. tests/test_vamodel.py compares
+       the model with the committed fit input, not with the live bank, so a
+       later swap must rerun ``python -m tank.vamodel fixture`` and ``fit``
+       and would not be caught by that test alone.
    * - 15
      - In arrangement O the taps and the rail move the C-V one to one. The
        tap noise of about 14 to 19 nV/√Hz enters unfiltered at 1 MHz, 18 to
@@ -532,9 +539,9 @@ on the slope rows.
        give both figures beside the choice. Neither weighs them, since the
        rule of the architecture, section 1.9, chooses by the slope rows
        alone. The datasheet section was read in the working tree on
-       2026-12-24, before it was committed. CI now runs the laddernoise
-       bench beside the vco bench, and its share against the loop-filter
-       resistor reads +0.01 dB at tt, so the ladder about doubles the
+       2026-12-24, before it was committed. The laddernoise bench now prints
+       its share against the loop-filter resistor, +0.01 dB at tt in
+       ``signoff sim``, though no CI row reads it, so the ladder about doubles the
        control-line noise power of varbank_lin's oscillator (doc/vco.md,
        section 4.2).
 

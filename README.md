@@ -39,8 +39,12 @@ These commands serve the project.
 
 | Command | Action |
 |---|---|
-| `make` | creates .venv on first use, draws every layout into build/gds and writes every schematic into cells/ |
-| `make test` | runs the pytest suites, the guard-ring check and the Vth-shift test, then `signoff run signoff/varbank.toml` |
+| `make` | creates .venv on first use, draws every layout into build/gds, writes every schematic into cells/ and compiles the Verilog-A models into build/models |
+| `make test` | builds the LEF abstracts and the models, runs the pytest suites, the guard-ring check and the Vth-shift test, then `signoff run signoff/varbank.toml` |
+| `make lef` | writes the LEF abstract of every cell from its GDS with Magic into build/lef. The sign-off compares them with the committed lef/, so a layout change needs the new files copied there |
+| `make models` | compiles models/varbank_lin.va and models/varbank_conv.va with openvaf into build/models. `python -m tank.vamodel fixture` and `fit` refit them after new cv and q runs |
+| `make views` | netlists schematics/tank_test.sch with xschem in batch mode into build/views and checks varbank_lin's pins. `python -m tank.views` rewrites the symbols in symbols/ |
+| `make plot` | reruns the cv benches of the three banks at tt and writes doc/cv_tt.svg |
 | `make sizing` | reruns the sizing study and sizes the offset-biased bank by a mixed-integer program over whole units, rewrites design/varbank.toml and redraws the cells |
 | `make bound` | bounds the slope deviation of each arrangement by a linear program over unit curves, with and without each parasitic, and sizes an offset-biased bank over both sets of corners, into build/sizing/bound.md |
 | `make extraction` | fits the unit model of the offset-biased banks to the extraction of the banks of design/calibration.toml, each drawn in the place of the record's offset-biased bank, rewrites design/offset_extraction.toml, and compares the model with the extraction of the record's own offset-biased bank |
@@ -73,7 +77,8 @@ under `$PDK_ROOT`.
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off: kit DRC, LVS with Magic and netgen, extraction, benches and faults |
-| ngspice, magic, netgen, klayout, openvaf | run by signoff and by later benches and views |
+| ngspice, magic, netgen, klayout, openvaf | run by signoff, by the benches and by the views' builds |
+| xschem | netlists the test schematic against the symbols |
 | Python 3.11 or newer | the `tank` package, with klayout 0.30.12, numpy, scipy, psutil and pytest from pyproject.toml |
 | python3 with numpy | the benches' post scripts, which signoff starts as `python3` |
 
@@ -98,10 +103,13 @@ Every package that the specification names was served. klayout is pinned to
 
 | Path | Content |
 |---|---|
-| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the junction-area check, the ngspice runner, the sizing study, the measurement code, the comparison of the linearized banks, the mismatch study, the test oscillator's decks and figures and the settling check of the offset-biased junction bench |
+| tank/ | kit access, layout primitives, bank generators, the guard-ring check, the junction-area check, the ngspice runner, the sizing study, the measurement code, the comparison of the linearized banks, the mismatch study, the test oscillator's decks and figures, the settling check of the offset-biased junction bench, the views' generators and the C-V plot |
 | design/varbank.toml | the sizing record, written by tank.sizing |
 | benches/ | the ngspice decks of the sign-off's benches and their post scripts, the pushing and ladder-noise decks that tank.compare writes from the record, and the vco and amplitude decks of the test oscillator that tank.vco writes |
 | cells/ | SPICE schematics generated from the record, one device per finger, the island well diodes that the benches add to the extracted banks, and the nets that the junction bench saves |
 | signoff/ | the sign-off configuration, the locked limits, the open items, compare.toml, which adds the comparison's benches to the sign-off's, and amplitude.toml, which runs the test oscillator's amplitude bench at the corners and crossings |
-| doc/ | the datasheet of varbank_lin with its typical C, the sizing study, the crossing run, the records of the attempts on the slope rows under doc/attempts and the design review table |
+| symbols/, schematics/ | xschem symbols of the four cells, written by tank.views, and a test schematic of varbank_lin in a tank |
+| lef/ | LEF abstracts of the four cells, written by tank.lef with Magic |
+| models/ | Verilog-A C(V) models of varbank_lin and varbank_conv, written by tank.vamodel |
+| doc/ | the datasheet of varbank_lin with its typical C and C-V plot, the test oscillator, the mismatch study, the crossing run, the records of the attempts on the slope rows under doc/attempts and the design review table |
 | tests/ | pytest suites, and planted faults in tests/faults |

@@ -117,6 +117,10 @@ run wrote build/datasheet/tables.md.
 
 ### 4.2 C at three tuning voltages
 
+The figure doc/cv_tt.svg plots C at 1 GHz over the tuning grid for the
+three banks at tt, from `python -m tank.plot` of 2026-12-24 10:24, which
+reran the cv, cvrival and cvconv benches at tt and wrote the plot.
+
 The table below gives C at 1 GHz at both ends of the grid and at mid-tune
 for every bank, corner and model form. The C of varbank_lin rises with the
 tuning voltage, and that of the two banks in arrangement A falls.
@@ -607,7 +611,35 @@ loop-filter resistor, and 0.93 dB more at ss_hot. An oscillator on
 varbank_lin therefore carries the loop filter's control-line noise about
 twice in power, which takes 3 dB off the reduction above.
 
-## 12 Runs
+## 12 Views
+
+The bank comes with an xschem symbol, a LEF abstract and a Verilog-A C(V)
+model. The table below gives each view, its source and its check.
+
+| View | File | Written by | Check |
+|---|---|---|---|
+| xschem symbol | symbols/varbank_lin.sym, and those of varbank_rival, varbank_conv and varpair | `python -m tank.views`, from the cells' port tables | tests/test_views.py netlists schematics/tank_test.sch with xschem in batch mode and holds varbank_lin's instance line to the order G, SD, VDD, VSS |
+| LEF | lef/varbank_lin.lef and those of the other cells | `python -m tank.lef`, Magic's `lef write -hide` on the GDS | signoff's lef check, and its rebuilt check against build/lef |
+| Verilog-A C(V) | models/varbank_lin.va, models/varbank_conv.va | `python -m tank.vamodel fit`, from the extracted tt runs | tests/test_vamodel.py, C within 3 % over the grid and Q within 10 % at 0.6 V |
+
+The symbols place the pins in port order, G on the left, SD on the right,
+VDD above and VSS below, and include cells/{cell}.spice for ngspice. The
+LEF writes each pin on its own metal and covers the rest of the drawn metal
+with obstructions, on the layers that the cell draws. The upper metals
+that a cell does not draw stay open to a router.
+
+The Verilog-A model is a charge-based C(V) of V(G) − V(SD), a base C plus
+tanh steps, with a series R for Q. In varbank_lin each step's centre moves
+with V(VDD), since the taps are fractions of the rail. The fit of
+2026-12-24 10:13 to the extracted tt runs of 10:07 (`signoff sim
+signoff/varbank.toml cv`, cvconv, q and qconv at tt) reads a worst C error
+of 0.72 % over the grid at 1 GHz and 0.93 % in Q at 0.6 V for varbank_lin,
+and 0.42 % and 1.58 % for varbank_conv. The model holds no dispersion,
+which puts its C 2 to 4 % above the extraction at 5 GHz, no ladder noise
+and no feed time constants. In varbank_lin it reads V(SD) as the tank's
+DC, so a vreg corner moves its curve where the coupled bank does not move.
+
+## 13 Runs
 
 The table below gives every run that this datasheet quotes. "Swap tree" is
 the working tree of the change "varbank_lin becomes the offset-biased bank,
@@ -630,6 +662,8 @@ branch 'benches'".
 | `make -o layouts mismatch` | 2026-12-24 07:36 | commit "Monte Carlo mismatch of the units, and the banks under mismatch" | 10 |
 | `signoff sim signoff/varbank.toml vco --corner tt` | 2026-12-24 09:48 | commit "Test LC oscillator, tank amplitude over corners, and control-line noise" | 11 |
 | `signoff sim signoff/varbank.toml laddernoise` | 2026-12-24 09:19 | the same commit's working tree | 11 |
+| `python -m tank.plot` | 2026-12-24 10:24 | commit "Views: xschem symbols, LEF abstracts, Verilog-A models and the C-V plot" | 4.2 |
+| `signoff sim signoff/varbank.toml` cv, cvconv, q and qconv at tt, then `python -m tank.vamodel fit` | 2026-12-24 10:07 and 10:13 | the same commit's working tree | 12 |
 
 `make typical` writes doc/varbank_lin.typ from `signoff sim
 signoff/varbank.toml cv` at tt. `make datasheet` runs the cv, cvrival,

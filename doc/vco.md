@@ -155,8 +155,9 @@ the same gain, which need not equal the static dC/dV of the cv bench. That
 difference was not measured.
 
 The ladder of varbank_lin adds noise of its own, which this bench does not
-inject. The laddernoise bench, which CI runs beside it, refers the
-ladder's noise to the tuning line. `signoff sim signoff/varbank.toml
+inject. The laddernoise bench, which stands beside it in the sign-off's
+cells, refers the ladder's noise to the tuning line. No row reads it, so
+`signoff run` skips it, and `signoff sim` runs it. `signoff sim signoff/varbank.toml
 laddernoise` of 2026-12-24 09:19 read 12.78 nV/√Hz at tt against the loop
 filter's 12.77 nV/√Hz, a share of +0.01 dB, with +0.93 dB at ss_hot and
 −0.05 dB at ff_cold. With its ladder, varbank_lin's oscillator would carry
