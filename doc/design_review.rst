@@ -207,14 +207,18 @@ the varactor bank plan*, with the severity that review assigned.
        S_f/(2 fm²) from the period sequence, checked against
        KVCO² Sv/(2 fm²). A 10 µs run with the Verilog-A models is made once
        outside CI and recorded.
-     - Partly covered. The vco bench runs both test oscillators at tt in
+     - Covered. The vco bench runs both test oscillators at tt in
        one transient of 200 periods after start-up and three KVCO windows,
        and derives L(1 MHz) from the period sequence. It took 11 min 17 s of wall
        time in ``signoff sim signoff/varbank.toml vco --corner tt`` of
        2026-12-24 09:48 on an idle machine. tests/test_hand_vco.py compares each
        bank's figure with KVCO² Sv/(2 fm²) on the committed edges of that
-       run within 1.5 dB (doc/vco.md, sections 4 to 6). The 10 µs run with
-       the Verilog-A models waits for the views step.
+       run within 1.5 dB (doc/vco.md, sections 4 to 6). Two 10 µs runs with
+       the Verilog-A models, ``python -m tank.spectrum`` of 2026-12-24 10:45
+       and 10:53, read a reduction of 8.8 and 9.2 dB over 3 to 10 MHz
+       against the CI form's 9.31 dB, and 12.3 and 6.9 dB over 0.7 to
+       1.4 MHz, where a 10 µs record leaves about 1.7 dB of scatter and
+       trnoise does not repeat (doc/vco.md, section 7).
    * - 6
      - The hand formula for R had units of Ω·m. Corrected to the channel
        term alone it gave Q 164 where the RF model gives 53, because RGO

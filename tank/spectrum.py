@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import welch
 
-from . import measure, spice, vamodel, vco
+from . import spice, vamodel, vco
 
 ROOT     = Path(__file__).resolve().parent.parent
 SCRATCH  = ROOT / "build" / "spectrum"
@@ -23,9 +23,10 @@ HOLD     = 50e-12         # s, sample time of trnoise
 SEED     = 1
 STOP     = 10e-6          # s
 START    = 200e-9         # s, start-up left out of the record
-SEGMENT  = 4e-6           # s, Welch segment
+SEGMENT  = 2.5e-6         # s, Welch segment
 OFFSET   = vco.OFFSET
 BAND     = (0.7e6, 1.4e6)  # Hz, bins averaged after scaling by f^2
+WIDE     = (3e6, 10e6)    # Hz, band of the cross-check
 SPREAD   = 0.05           # largest relative departure of one period from the mean
 
 
@@ -84,16 +85,16 @@ echo finished = 1
 """
 
 
-def simulate(name, folder=SCRATCH, stop=STOP, tune=None, timeout=4 * 3600):
+def simulate(name, folder=SCRATCH, stop=STOP, tune=None, density=DENSITY, timeout=4 * 3600):
     """Compiles the model into folder, runs the deck, and returns the raw file and wall seconds."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     osdi = vamodel.compile_model(name, target=folder / "models")
     tune = CENTRES[name] if tune is None else tune
     raw = folder / f"{name}.raw"
     if raw.exists():
         raw.unlink()
     begin = time.monotonic()
-    spice.run(deck(name, osdi, tune, stop), folder, f"{name}_spectrum", timeout=timeout)
+    spice.run(deck(name, osdi, tune, stop, density), folder, f"{name}_spectrum", timeout=timeout)
     return raw, time.monotonic() - begin
 
 
@@ -184,9 +185,14 @@ def phase_spectrum(edges, segment=SEGMENT):
     length = int(round(segment / period))
     if phase.size < 2 * length:
         raise SpectrumError(f"a record of {phase.size * period:.3g} s holds fewer than two segments of {segment:.3g} s")
-    frequencies, density = welch(phase, fs=1 / period, window="hann", nperseg=length, noverlap=length // 2,
-                                 detrend="linear", scaling="density", return_onesided=True)
-    return frequencies, density
+
+    # Average the spectrum of the phase steps and divide out the difference,
+    # since leakage of the Hann window on the 1/f^2 phase biases the band high
+    frequencies, density = welch(np.diff(phase), fs=1 / period, window="hann", nperseg=length,
+                                 noverlap=length // 2, detrend="constant", scaling="density",
+                                 return_onesided=True)
+    frequencies, density = frequencies[1:], density[1:]
+    return frequencies, density / (2 * np.sin(math.pi * frequencies * period)) ** 2
 
 
 def phase_noise(edges, offset=OFFSET, band=BAND, segment=SEGMENT):
@@ -205,22 +211,35 @@ def phase_noise(edges, offset=OFFSET, band=BAND, segment=SEGMENT):
 # Command line
 # ----------------------------------------------------------------------------
 
+def figures(name, raw):
+    edges = edges_of(raw)
+    return {"pn": phase_noise(edges), "pn_wide": phase_noise(edges, band=WIDE),
+            "frequency": 1 / float(np.mean(np.diff(edges))), "edges": edges.size}
+
+
 def measure_bank(name, folder=SCRATCH, stop=STOP):
     raw, seconds = simulate(name, folder, stop)
-    edges = edges_of(raw)
-    return {"pn": phase_noise(edges), "frequency": 1 / float(np.mean(np.diff(edges))),
-            "edges": edges.size, "seconds": seconds}
+    return dict(figures(name, raw), seconds=seconds)
 
 
 def main(arguments):
-    stop = float(arguments[0]) if arguments else STOP
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(measure_bank, name, SCRATCH, stop) for name in CENTRES}
-        found = {name: job.result() for name, job in jobs.items()}
+    if arguments[:1] == ["read"] and len(arguments) == 2:
+        folder = Path(arguments[1]).resolve()
+        found = {name: figures(name, folder / name / f"{name}.raw") for name in CENTRES}
+    elif len(arguments) <= 1 and arguments[:1] != ["read"]:
+        folder = Path(arguments[0]).resolve() if arguments else SCRATCH
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {name: pool.submit(measure_bank, name, folder / name) for name in CENTRES}
+            found = {name: job.result() for name, job in jobs.items()}
+    else:
+        raise SystemExit("usage: python -m tank.spectrum [FOLDER] | read FOLDER")
     for name, result in found.items():
+        timing = f", {result['seconds']:.0f} s" if "seconds" in result else ""
         print(f"{name} at {CENTRES[name]:g} V: {result['frequency'] / 1e9:.4f} GHz, {result['edges']} edges, "
-              f"L(1 MHz) {result['pn']:.2f} dBc/Hz, {result['seconds']:.0f} s")
-    print(f"cl_noise_reduction = {found['varbank_conv']['pn'] - found['varbank_lin']['pn']:.2f}")
+              f"L(1 MHz) {result['pn']:.2f} dBc/Hz, from {WIDE[0] / 1e6:g} to {WIDE[1] / 1e6:g} MHz "
+              f"{result['pn_wide']:.2f} dBc/Hz{timing}")
+    for key in ("pn", "pn_wide"):
+        print(f"cl_noise_reduction{key[2:]} = {found['varbank_conv'][key] - found['varbank_lin'][key]:.2f}")
 
 
 if __name__ == "__main__":

@@ -45,6 +45,7 @@ These commands serve the project.
 | `make models` | compiles models/varbank_lin.va and models/varbank_conv.va with openvaf into build/models. `python -m tank.vamodel fixture` and `fit` refit them after new cv and q runs |
 | `make views` | netlists schematics/tank_test.sch with xschem in batch mode into build/views and checks varbank_lin's pins. `python -m tank.views` rewrites the symbols in symbols/ |
 | `make plot` | reruns the cv benches of the three banks at tt and writes doc/cv_tt.svg |
+| `python -m tank.spectrum` | runs the test oscillator for 10 µs at tt with the Verilog-A models of both banks and reads L(1 MHz) from the phase spectrum, into build/spectrum. It gates nothing |
 | `make sizing` | reruns the sizing study and sizes the offset-biased bank by a mixed-integer program over whole units, rewrites design/varbank.toml and redraws the cells |
 | `make bound` | bounds the slope deviation of each arrangement by a linear program over unit curves, with and without each parasitic, and sizes an offset-biased bank over both sets of corners, into build/sizing/bound.md |
 | `make extraction` | fits the unit model of the offset-biased banks to the extraction of the banks of design/calibration.toml, each drawn in the place of the record's offset-biased bank, rewrites design/offset_extraction.toml, and compares the model with the extraction of the record's own offset-biased bank |

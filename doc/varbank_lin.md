@@ -605,6 +605,23 @@ row cl_noise, which is met. The gain of varbank_lin at its centre is still
 high, because its C still changes by a factor of two over a 1 V tuning line,
 but it is 3.2 times lower than the conventional bank's at its own centre.
 
+A 10 µs run of the same oscillator with the Verilog-A models of section
+12, in two runs of `python -m tank.spectrum` of 2026-12-24 10:45 and 10:53,
+gives the spectrum at 1 MHz directly. The table below sets its L(1 MHz) in
+dBc/Hz beside the CI form above.
+
+| Run | Band | varbank_lin | varbank_conv | cl_noise_reduction |
+|---|---|---|---|---|
+| 10:45 | 0.7 to 1.4 MHz | −94.82 | −82.49 | 12.33 dB |
+| 10:53 | 0.7 to 1.4 MHz | −93.54 | −86.62 | 6.92 dB |
+| 10:45 | 3 to 10 MHz | −94.52 | −85.70 | 8.82 dB |
+| 10:53 | 3 to 10 MHz | −94.06 | −84.89 | 9.18 dB |
+
+trnoise did not repeat between the two runs, and a 10 µs record leaves the
+0.7 to 1.4 MHz band about 1.7 dB uncertain, so the 3 to 10 MHz band, 8.8
+and 9.2 dB, is the one that agrees with the CI form's 9.31 dB. doc/vco.md,
+section 7, gives the method.
+
 The ladder of varbank_lin adds noise of its own. Referred to the tuning
 line it reads 12.78 nV/√Hz at tt in the laddernoise bench, as much as the
 loop-filter resistor, and 0.93 dB more at ss_hot. An oscillator on
@@ -662,6 +679,7 @@ branch 'benches'".
 | `make -o layouts mismatch` | 2026-12-24 07:36 | commit "Monte Carlo mismatch of the units, and the banks under mismatch" | 10 |
 | `signoff sim signoff/varbank.toml vco --corner tt` | 2026-12-24 09:48 | commit "Test LC oscillator, tank amplitude over corners, and control-line noise" | 11 |
 | `signoff sim signoff/varbank.toml laddernoise` | 2026-12-24 09:19 | the same commit's working tree | 11 |
+| `python -m tank.spectrum`, two runs | 2026-12-24 10:45 and 10:53 | commit "Views: xschem symbols, LEF abstracts, Verilog-A models and the C-V plot" | 11 |
 | `python -m tank.plot` | 2026-12-24 10:24 | commit "Views: xschem symbols, LEF abstracts, Verilog-A models and the C-V plot" | 4.2 |
 | `signoff sim signoff/varbank.toml` cv, cvconv, q and qconv at tt, then `python -m tank.vamodel fit` | 2026-12-24 10:07 and 10:13 | the same commit's working tree | 12 |
 

@@ -189,7 +189,41 @@ An earlier run with noise held for 50 ps and 84.5 ns of transient took
 windows and the margin of the stop time were shortened and the hold
 doubled before this timing.
 
-## 7 Runs
+## 7 Spectrum with the Verilog-A models
+
+`python -m tank.spectrum` runs the test oscillator for 10 µs at tt with the
+Verilog-A model of each bank in place of the extracted bank, at the centre
+tuning voltage of section 4.2. The tuning line carries white noise from
+trnoise at the loop-filter density, sampled every 50 ps. The excess phase
+at each rising crossing of p − n is taken against a linear fit of the
+crossing times. Its spectrum is the Welch average of 2.5 µs Hann segments
+of the phase steps, divided by the response of the difference. L is S_φ/2,
+averaged after scaling by f² over 0.7 to 1.4 MHz and, as a cross-check,
+over 3 to 10 MHz.
+
+The table below gives the two runs of 2026-12-24 10:45 and 10:53 on the
+tree of the commit "Views: xschem symbols, LEF abstracts, Verilog-A models
+and the C-V plot". Each took about 4.5 min of wall time on one ngspice
+thread per bank. L is in dBc/Hz.
+
+| Run | Band | varbank_lin | varbank_conv | cl_noise_reduction |
+|---|---|---|---|---|
+| 10:45 | 0.7 to 1.4 MHz | −94.82 | −82.49 | 12.33 dB |
+| 10:53 | 0.7 to 1.4 MHz | −93.54 | −86.62 | 6.92 dB |
+| 10:45 | 3 to 10 MHz | −94.52 | −85.70 | 8.82 dB |
+| 10:53 | 3 to 10 MHz | −94.06 | −84.89 | 9.18 dB |
+
+The two runs differ because trnoise did not repeat under any seed setting
+of ngspice 45 that was tried. On synthetic phase random walks of the same
+length, the 1 MHz band scattered by 1.7 dB (1σ) and the 3 to 10 MHz band
+by 0.7 dB. The wider band agrees with the 9.31 dB of section 4.2, while a
+single 1 MHz reading does not test it. The models' tuning gain is their
+static dC/dV, −2164 and 6133 MHz/V at the centres in 100 ns runs at ±10 mV,
+7 % above and 4 % below the gains of section 4.2, and the models hold none
+of varbank_lin's feed time constants. Noiseless runs of the same decks put
+the integration floor at least 25 dB under both readings.
+
+## 8 Runs
 
 The table below gives the runs that this document quotes.
 
@@ -200,3 +234,4 @@ The table below gives the runs that this document quotes.
 | `signoff sim signoff/varbank.toml vco --corner tt` | 2026-12-24 09:48 | 4.2, 5, 6 |
 | `signoff sim signoff/varbank.toml vco --corner tt`, the earlier record | 2026-12-24 09:28 | 6 |
 | `signoff sim signoff/varbank.toml laddernoise` | 2026-12-24 09:19 | 4.2 |
+| `python -m tank.spectrum`, two runs with noise and one without | 2026-12-24 10:45, 10:53 and 11:01 | 7 |
