@@ -9,8 +9,10 @@ from scipy.optimize import Bounds, LinearConstraint, linprog, milp
 
 from . import measure
 
-STEPS   = 40       # bisection steps of the slope bound
-CEILING = 64.0     # largest deviation tried, as a fraction of the slope
+STEPS     = 40            # bisection steps of the slope bound
+CEILING   = 64.0          # largest deviation tried, as a fraction of the slope
+TOLERANCE = 1e-7          # excess allowed on a row scaled to a largest coefficient of 1
+SOLVERS   = ("highs", "highs-ipm")
 
 
 class ProgramError(RuntimeError):
@@ -50,7 +52,12 @@ def feasible(curves, deviation, ratio, sign, normal):
 
     curves are checked and scaled; sign is +1 where C rises with the tuning
     voltage and -1 where it falls; normal gives each entry's weight in the sum
-    that is held at 1, which fixes the scale of the mix."""
+    that is held at 1, which fixes the scale of the mix.
+
+    The program minimises the largest excess of any row over zero, so that it
+    always has an optimum and HiGHS never has to prove it infeasible. A mix
+    whose rows all hold within TOLERANCE answers yes. Row duals whose weighted
+    sum is positive in every column prove that no mix holds and answer no."""
     entries, settings, _ = curves.shape
     difference, slope = operators()
     upper = []
@@ -63,14 +70,37 @@ def feasible(curves, deviation, ratio, sign, normal):
         low, high = (matrix[0], matrix[-1]) if sign > 0 else (matrix[-1], matrix[0])
         upper.append((ratio * low - high)[np.newaxis, :])
     upper = np.vstack(upper)
-    result = linprog(np.zeros(entries), A_ub=upper, b_ub=np.zeros(upper.shape[0]),
-                     A_eq=np.asarray(normal, dtype=float)[np.newaxis, :], b_eq=[1.0],
-                     bounds=(0, None), method="highs")
-    if result.status == 2:
-        return None
-    if result.status != 0:
-        raise ProgramError(f"HiGHS stopped with status {result.status}: {result.message}")
-    return result.x
+    scale = np.abs(upper).max(axis=1)
+    scale[scale == 0] = 1.0
+    upper = upper / scale[:, np.newaxis]
+    normal = np.asarray(normal, dtype=float)
+
+    # Excess variable last, free in sign
+    cost = np.zeros(entries + 1)
+    cost[-1] = 1.0
+    rows = np.hstack([upper, -np.ones((upper.shape[0], 1))])
+    equal = np.append(normal, 0.0)[np.newaxis, :]
+    ranges = [(0, None)] * entries + [(None, None)]
+
+    # Check each answer and pass an undecided one to the next solver. HiGHS
+    # stopped with status 4 when asked to prove a plain feasibility program
+    # over the near-parallel units of the top taps infeasible.
+    stops = []
+    for method in SOLVERS:
+        result = linprog(cost, A_ub=rows, b_ub=np.zeros(upper.shape[0]), A_eq=equal, b_eq=[1.0],
+                         bounds=ranges, method=method)
+        if result.x is not None:
+            mix = np.asarray(result.x[:-1], dtype=float)
+            if (np.all(np.isfinite(mix)) and mix.min() >= -TOLERANCE and abs(normal @ mix - 1) <= TOLERANCE
+                    and (upper @ mix).max() <= TOLERANCE):
+                return mix
+        duals = None if result.ineqlin is None else result.ineqlin.marginals
+        if duals is not None and np.all(np.isfinite(duals)):
+            weights = np.maximum(-np.asarray(duals, dtype=float), 0.0)
+            if weights.sum() > 0 and (upper.T @ (weights / weights.sum())).min() > 0:
+                return None
+        stops.append(f"{method} stopped with status {result.status}")
+    raise ProgramError(f"HiGHS left the slope program at {100 * deviation:.6g} % undecided: " + "; ".join(stops))
 
 
 def bound(curves, sign, ratio=2.0, normal=None):
@@ -306,3 +336,213 @@ def integer(curves, sign, limits, normal, deviation_now, reference):
     if np.any(held < lower - slack) or np.any(held > upper + slack):
         raise ProgramError("HiGHS returned a bank that breaks its own rows")
     return found, float(result.x[-1])
+
+
+# ----------------------------------------------------------------------------
+# Column generation
+# ----------------------------------------------------------------------------
+
+PRICED  = 16                        # columns that one pass brings into the master
+REDUCED = 1e-9                      # reduced cost under which a column comes in
+SLACK   = 1e-9                      # summed slack under which a master is feasible
+CHECK   = 1e-6                      # tolerance of the checks on each master
+METHODS = ("highs-ds", "highs-ipm")
+
+
+@dataclasses.dataclass
+class Generated:
+    """The relaxed program over a whole dictionary and the drawn bank over its generated columns."""
+    relaxed: float          # least deviation in percent over every entry
+    mix: np.ndarray         # pairs then units of that relaxed bank, per entry
+    columns: list           # entries that column generation brought into the master
+    kinds: list             # entries given to the mixed-integer program
+    least: float            # relaxed program over those kinds
+    percent: float          # worst slope deviation of the drawn bank
+    pairs: np.ndarray       # finger pairs per entry of the drawn bank
+    units: np.ndarray       # units per entry of the drawn bank
+    passes: int             # pricing passes over the whole dictionary
+
+
+def shared_rows(curves, sign, limits, normal, deviation):
+    """Rows of rows_of that tie the entries together, over (pairs, units), unscaled, with their sides.
+
+    Each entry's own rows between its pairs and its units are left out, since
+    the columns of rays hold them."""
+    entries = curves.shape[0]
+    difference, slope = operators()
+    rows, lower, upper = [], [], []
+    for matrix in blocks(curves, limits):
+        local, mean = difference @ matrix, slope @ matrix
+        allowed = deviation * sign * mean
+        rows += [local - mean - allowed, mean - local - allowed]
+        lower.append(np.full(2 * local.shape[0], -np.inf))
+        upper.append(np.zeros(2 * local.shape[0]))
+        low, high = (matrix[0], matrix[-1]) if sign > 0 else (matrix[-1], matrix[0])
+        rows.append((limits.ratio * low - high)[np.newaxis, :])
+        lower.append([-np.inf])
+        upper.append([0.0])
+    rows.append(np.concatenate([2 * np.asarray(normal, dtype=float), np.full(entries, limits.fixed_normal)])[np.newaxis, :])
+    lower.append([(1 - limits.band) * limits.target])
+    upper.append([(1 + limits.band) * limits.target])
+    rows.append(np.concatenate([np.zeros(entries), np.ones(entries)])[np.newaxis, :])
+    lower.append([-np.inf])
+    upper.append([limits.units])
+    if limits.conductance is not None:
+        extra = np.zeros(len(limits.budget)) if limits.fixed_loss is None else np.asarray(limits.fixed_loss, dtype=float)
+        for loss, each, most in zip(np.asarray(limits.conductance, dtype=float), extra, limits.budget):
+            rows.append(np.concatenate([2 * loss, np.full(entries, each)])[np.newaxis, :])
+            lower.append([-np.inf])
+            upper.append([most])
+    return np.vstack(rows), np.concatenate(lower), np.concatenate(upper)
+
+
+def rays(matrix, pairs):
+    """Columns of each entry's extreme rays, one pair per unit and then pairs per unit.
+
+    An entry's pairs p and units u satisfy u <= p <= pairs * u, a cone whose
+    two rays these are, so no pair or unit row is needed beside them."""
+    entries = matrix.shape[1] // 2
+    single = matrix[:, :entries] + matrix[:, entries:]
+    if pairs == 1:
+        return single
+    return np.hstack([single, pairs * matrix[:, :entries] + matrix[:, entries:]])
+
+
+def banks_of(weights, entries, pairs):
+    """Pairs then units per entry of a weight per ray."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.size == entries:
+        return np.concatenate([weights, weights])
+    return np.concatenate([weights[:entries] + pairs * weights[entries:], weights[:entries] + weights[entries:]])
+
+
+def upper_form(matrix, lower, upper):
+    """The rows as matrix @ x <= bound, each scaled to a largest coefficient of 1."""
+    below, above = np.isfinite(lower), np.isfinite(upper)
+    matrix = np.vstack([matrix[above], -matrix[below]])
+    bound = np.concatenate([upper[above], -lower[below]])
+    scale = np.abs(matrix).max(axis=1)
+    scale[scale == 0] = 1.0
+    return matrix / scale[:, np.newaxis], bound / scale
+
+
+def master(matrix, bound):
+    """Least summed slack of matrix @ x - slack <= bound over x, slack >= 0, that point and the row duals.
+
+    Each answer is checked for its rows, its duals and its duality gap. HiGHS
+    may stop with status 4 on a master that it solved, so a failed check or
+    that status moves on to the next method, and the last one raises."""
+    rows, columns = matrix.shape
+    cost = np.concatenate([np.zeros(columns), np.ones(rows)])
+    whole = np.hstack([matrix, -np.eye(rows)])
+    stops = []
+    for method in METHODS:
+        result = linprog(cost, A_ub=whole, b_ub=bound, bounds=(0, None), method=method)
+        if result.status not in (0, 4):
+            raise ProgramError(f"HiGHS stopped with status {result.status} on a master: {result.message}")
+        if result.x is None or result.ineqlin is None or result.ineqlin.marginals is None:
+            stops.append(f"{method}: status {result.status}, no point")
+            continue
+        point, duals = result.x, result.ineqlin.marginals
+        slack = float(cost @ point)
+        fault = ""
+        if np.any(whole @ point > bound + CHECK * np.maximum(1.0, np.abs(bound))) or np.any(point < -CHECK):
+            fault = "breaks its rows"
+        elif np.any(duals > CHECK) or np.any(duals < -1 - CHECK) or np.any(matrix.T @ duals > CHECK):
+            fault = "has duals outside their cone"
+        elif abs(slack - float(bound @ duals)) > CHECK * max(1.0, slack):
+            fault = f"leaves a duality gap of {abs(slack - float(bound @ duals)):.3g}"
+        if not fault:
+            return point[:columns], duals, slack
+        stops.append(f"{method}: status {result.status}, the answer {fault}")
+    raise ProgramError("no HiGHS method solved a master; " + "; ".join(stops))
+
+
+def priced(curves, sign, limits, normal, deviation, working):
+    """Least summed slack of the whole dictionary at a deviation, the relaxed bank, and the passes taken.
+
+    working is the set of ray columns of the master, kept between calls and
+    grown in place. A pass solves the master and prices every column with its
+    duals; the PRICED most negative reduced costs under -REDUCED come in. A
+    pass that brings nothing in proves that no column of the whole dictionary
+    lowers the slack, so the master's optimum is the whole program's."""
+    entries = curves.shape[0]
+    matrix, bound = upper_form(*shared_rows(curves, sign, limits, normal, deviation))
+    columns = rays(matrix, limits.pairs)
+    passes = 0
+    while True:
+        chosen = sorted(working)
+        point, duals, slack = master(columns[:, chosen], bound)
+        passes += 1
+        reduced = -(columns.T @ duals)
+        reduced[chosen] = np.inf
+        entering = [int(column) for column in np.argsort(reduced, kind="stable")[:PRICED] if reduced[column] < -REDUCED]
+        if not entering:
+            break
+        working.update(entering)
+    weights = np.zeros(columns.shape[1])
+    weights[chosen] = point
+    if slack > SLACK:
+        return slack, None, passes
+    held = columns @ weights
+    if np.any(held > bound + CHECK * np.maximum(1.0, np.abs(bound))):
+        raise ProgramError("column generation returned a bank that breaks its rows")
+    return slack, banks_of(weights, entries, limits.pairs), passes
+
+
+def generate(curves, sign, limits, normal=None):
+    """Least slope deviation in percent of the drawn bank's linear relaxation, by column generation.
+
+    Returns that figure, the relaxed pairs then units per entry, the entries
+    whose columns came into the master, and the pricing passes. Bisects on
+    the deviation as relaxed does, with one working set for every step."""
+    entries = checked(curves).shape[0]
+    if normal is not None:
+        normal = np.asarray(normal, dtype=float)
+        if normal.shape != (entries,) or not np.all(np.isfinite(normal)) or np.any(normal <= 0):
+            raise ProgramError(f"the normal sum needs one positive number for each of {entries} entries")
+    if limits.conductance is not None:
+        loss = np.asarray(limits.conductance, dtype=float)
+        if loss.ndim != 2 or loss.shape[1] != entries or len(limits.budget) != loss.shape[0] or not np.all(np.isfinite(loss)):
+            raise ProgramError(f"the loss rows need one finite number per entry of {entries} and one budget each")
+    curves, limits, normal = scaled(curves, limits, normal)
+    working, passes = set(), [0]
+
+    def solve(deviation):
+        _, found, count = priced(curves, sign, limits, normal, deviation, working)
+        passes[0] += count
+        return found
+
+    percent, mix = bisect(solve, "no drawn bank holds its limits")
+    return percent, mix, sorted({column % entries for column in working}), passes[0]
+
+
+def column_bank(curves, sign, limits, normal=None, neighbours=None):
+    """The drawn bank of size over the columns that column generation brings in, with the relaxed figures.
+
+    neighbours, where given, maps an entry to the entries next to it; each
+    entry of the relaxed bank then brings its neighbours in as well."""
+    relaxed, mix, columns, passes = generate(curves, sign, limits, normal)
+    curves = np.asarray(curves, dtype=float)
+    entries = curves.shape[0]
+    kinds = set(columns)
+    if neighbours is not None:
+        units = mix[entries:]
+        for entry in np.flatnonzero(units > 1e-3 * units.max()):
+            kinds.update(int(other) for other in neighbours(int(entry)))
+    kinds = sorted(kinds)
+    if not kinds or kinds[0] < 0 or kinds[-1] >= entries:
+        raise ProgramError(f"the kinds of the drawn bank must be entries 0 to {entries - 1}")
+
+    # Take each kind's own loss along, the one limit given per entry
+    if limits.conductance is not None:
+        limits = dataclasses.replace(limits, conductance=np.asarray(limits.conductance, dtype=float)[:, kinds])
+    percent, pairs, units, least = size(curves[kinds], sign, limits, None if normal is None else np.asarray(normal)[kinds])
+
+    # Take the kinds' relaxed figure only at or above the whole dictionary's
+    if least < relaxed - 1e-3:
+        raise ProgramError(f"the relaxed program over {len(kinds)} kinds reached {least:.4f} %, "
+                           f"under {relaxed:.4f} % over the whole dictionary")
+    every_pairs, every_units = np.zeros(entries, dtype=int), np.zeros(entries, dtype=int)
+    every_pairs[kinds], every_units[kinds] = pairs, units
+    return Generated(relaxed, mix, columns, kinds, least, percent, every_pairs, every_units, passes)

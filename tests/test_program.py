@@ -102,6 +102,65 @@ def test_garbled_curves_fail(damage, message):
 
 
 # ----------------------------------------------------------------------------
+# Undecided solves
+# ----------------------------------------------------------------------------
+
+class Undecided:
+    """What scipy's linprog returns when HiGHS stops without a model status."""
+    def __init__(self, status=4, x=None):
+        self.status, self.message, self.x, self.ineqlin = status, "model status unknown", x, None
+
+
+def stopping(monkeypatch, answer, times):
+    """linprog that gives answer on its first times calls and solves after that; returns the methods called."""
+    methods = []
+    real = program.linprog
+
+    def solve(*args, **kwargs):
+        methods.append(kwargs["method"])
+        return answer(args[0].size) if len(methods) <= times else real(*args, **kwargs)
+
+    monkeypatch.setattr(program, "linprog", solve)
+    return methods
+
+
+@pytest.mark.parametrize("status", [4, 2])
+def test_undecided_first_solve_goes_to_the_second_solver(monkeypatch, status):
+    expected, _ = program.bound(synthetic(), sign=1)
+    methods = stopping(monkeypatch, lambda size: Undecided(status), times=1)
+    found, weights = program.bound(synthetic(), sign=1)
+    assert methods[:2] == list(program.SOLVERS)
+    assert found == pytest.approx(expected, abs=1e-6)
+    assert weights[0] == pytest.approx(weights[1], rel=1e-3)
+
+
+def test_both_solves_undecided_fail(monkeypatch):
+    methods = stopping(monkeypatch, lambda size: Undecided(), times=2)
+    with pytest.raises(program.ProgramError, match="undecided"):
+        program.bound(synthetic(), sign=1)
+    assert methods == list(program.SOLVERS)
+
+
+@pytest.mark.parametrize("status", [0, 4])
+def test_mix_that_breaks_its_rows_is_not_taken(monkeypatch, status):
+    # All weight on the cubic, which no deviation of 100 % holds
+    def answer(size):
+        point = np.zeros(size)
+        point[2] = 1.0
+        return Undecided(status, point)
+
+    stopping(monkeypatch, answer, times=2)
+    with pytest.raises(program.ProgramError, match="undecided"):
+        program.feasible(program.checked(synthetic()), 0.001, 2.0, 1, np.ones(3))
+
+
+def test_feasible_answers_yes_and_no_on_the_synthetic_curves():
+    curves = program.checked(synthetic())
+    assert program.feasible(curves, 0.5, 2.0, 1, np.ones(3)) is not None
+    assert program.feasible(curves[[2]], 0.001, 2.0, 1, np.ones(1)) is None
+
+
+# ----------------------------------------------------------------------------
 # Drawn bank
 # ----------------------------------------------------------------------------
 
