@@ -10,7 +10,7 @@ GDS    := $(CELLS:%=build/gds/%.gds)
 MODELS := varbank_lin varbank_conv
 OSDI   := $(MODELS:%=build/models/%.osdi)
 
-.PHONY: all layouts lef models views plot guard sizing bound extraction vth-shift typical datasheet areas compare mismatch amplitude settling test clean
+.PHONY: all layouts lef models views plot guard sizing bound wide extraction breakdown vth-shift typical datasheet areas compare mismatch amplitude settling test clean
 
 all: layouts models
 
@@ -47,6 +47,17 @@ sizing: $(VENV)/installed
 # offset-biased bank to draw, into build/sizing/bound.md
 bound: $(VENV)/installed
 	$(PY) -m tank.sizing bound
+
+# Offset-biased bank by column generation over every whole unit, into
+# build/sizing/wide.md; leaves the record as it is
+wide: $(VENV)/installed
+	$(PY) -m tank.sizing wide
+
+# Inner-node C of varbank_lin's units by carrier, from its extraction, into
+# build/breakdown/breakdown.md; not sign-off
+breakdown: layouts
+	rm -rf build/breakdown
+	$(PY) -m tank.breakdown
 
 # Extracted against predicted C of varbank_rival and of the record's offset
 # bank drawn in its place; rewrites design/offset_extraction.toml

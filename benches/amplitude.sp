@@ -23,34 +23,34 @@ xm_lin_n         n_lin p_lin tail_lin 0 sg13_lv_nmos w=80u l=0.13u ng=40
 xm_lin_tail      tail_lin bias_lin 0 0  sg13_lv_nmos w=40u l=0.5u ng=20
 xm_lin_mirror    bias_lin bias_lin 0 0  sg13_lv_nmos w=10u l=0.5u ng=5
 xr_lin_reference vreg bias_lin 0        rppd w=2u l=27u
-Xwell_xlin_p_dummy_1 0       vdd dpwdnw aw=42.33p  pw=26.8u
-Xwell_xlin_p_U1_1    xlin_p.b1 vdd dpwdnw aw=42.33p  pw=26.8u
+Xwell_xlin_p_dummy_1 0       vdd dpwdnw aw=73.95p  pw=39.2u
+Xwell_xlin_p_U1_1    xlin_p.b1 vdd dpwdnw aw=73.95p  pw=39.2u
 Xwell_xlin_p_U2_1    xlin_p.b2 vdd dpwdnw aw=67.422p pw=36.64u
-Xwell_xlin_p_U3_1    xlin_p.b3 vdd dpwdnw aw=64.158p pw=35.36u
+Xwell_xlin_p_U3_1    xlin_p.b3 vdd dpwdnw aw=42.942p pw=27.04u
 Xwell_xlin_p_U4_1    xlin_p.b4 vdd dpwdnw aw=54.366p pw=31.52u
 Xwell_xlin_p_U4_2    xlin_p.b4 vdd dpwdnw aw=54.366p pw=31.52u
-Xwell_xlin_p_U3_2    xlin_p.b3 vdd dpwdnw aw=64.158p pw=35.36u
+Xwell_xlin_p_U3_2    xlin_p.b3 vdd dpwdnw aw=42.942p pw=27.04u
 Xwell_xlin_p_U2_2    xlin_p.b2 vdd dpwdnw aw=67.422p pw=36.64u
-Xwell_xlin_p_U1_2    xlin_p.b1 vdd dpwdnw aw=42.33p  pw=26.8u
-Xwell_xlin_p_dummy_2 0       vdd dpwdnw aw=42.33p  pw=26.8u
+Xwell_xlin_p_U1_2    xlin_p.b1 vdd dpwdnw aw=73.95p  pw=39.2u
+Xwell_xlin_p_dummy_2 0       vdd dpwdnw aw=73.95p  pw=39.2u
 .nodeset v(xlin_p.b1)={vdd*0/1.2}
-.nodeset v(xlin_p.b2)={vdd*0.072/1.2}
-.nodeset v(xlin_p.b3)={vdd*0.168/1.2}
-.nodeset v(xlin_p.b4)={vdd*0.696/1.2}
-Xwell_xlin_n_dummy_1 0       vdd dpwdnw aw=42.33p  pw=26.8u
-Xwell_xlin_n_U1_1    xlin_n.b1 vdd dpwdnw aw=42.33p  pw=26.8u
+.nodeset v(xlin_p.b2)={vdd*0.168/1.2}
+.nodeset v(xlin_p.b3)={vdd*0.408/1.2}
+.nodeset v(xlin_p.b4)={vdd*0.72/1.2}
+Xwell_xlin_n_dummy_1 0       vdd dpwdnw aw=73.95p  pw=39.2u
+Xwell_xlin_n_U1_1    xlin_n.b1 vdd dpwdnw aw=73.95p  pw=39.2u
 Xwell_xlin_n_U2_1    xlin_n.b2 vdd dpwdnw aw=67.422p pw=36.64u
-Xwell_xlin_n_U3_1    xlin_n.b3 vdd dpwdnw aw=64.158p pw=35.36u
+Xwell_xlin_n_U3_1    xlin_n.b3 vdd dpwdnw aw=42.942p pw=27.04u
 Xwell_xlin_n_U4_1    xlin_n.b4 vdd dpwdnw aw=54.366p pw=31.52u
 Xwell_xlin_n_U4_2    xlin_n.b4 vdd dpwdnw aw=54.366p pw=31.52u
-Xwell_xlin_n_U3_2    xlin_n.b3 vdd dpwdnw aw=64.158p pw=35.36u
+Xwell_xlin_n_U3_2    xlin_n.b3 vdd dpwdnw aw=42.942p pw=27.04u
 Xwell_xlin_n_U2_2    xlin_n.b2 vdd dpwdnw aw=67.422p pw=36.64u
-Xwell_xlin_n_U1_2    xlin_n.b1 vdd dpwdnw aw=42.33p  pw=26.8u
-Xwell_xlin_n_dummy_2 0       vdd dpwdnw aw=42.33p  pw=26.8u
+Xwell_xlin_n_U1_2    xlin_n.b1 vdd dpwdnw aw=73.95p  pw=39.2u
+Xwell_xlin_n_dummy_2 0       vdd dpwdnw aw=73.95p  pw=39.2u
 .nodeset v(xlin_n.b1)={vdd*0/1.2}
-.nodeset v(xlin_n.b2)={vdd*0.072/1.2}
-.nodeset v(xlin_n.b3)={vdd*0.168/1.2}
-.nodeset v(xlin_n.b4)={vdd*0.696/1.2}
+.nodeset v(xlin_n.b2)={vdd*0.168/1.2}
+.nodeset v(xlin_n.b3)={vdd*0.408/1.2}
+.nodeset v(xlin_n.b4)={vdd*0.72/1.2}
 v_tune_lin tune_lin 0 dc 0.6
 i_kick_lin 0 p_lin    pulse(0 200u 0 10p 10p 100p 1)
 

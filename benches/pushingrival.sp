@@ -29,6 +29,8 @@ let v_b2_low = 0
 let v_b2_high = 0
 let v_b4_low = 0
 let v_b4_high = 0
+let v_b5_low = 0
+let v_b5_high = 0
 
 ac lin 1 1e9 1e9
 let const.c_mid = -imag(i(v_tank)) / (2 * pi * 1e9)
@@ -40,6 +42,7 @@ op
 let const.v_b1_low = v(xdut.b1)
 let const.v_b2_low = v(xdut.b2)
 let const.v_b4_low = v(xdut.b4)
+let const.v_b5_low = v(xdut.b5)
 destroy all
 ac lin 1 1e9 1e9
 let const.c_rail_low = -imag(i(v_tank)) / (2 * pi * 1e9)
@@ -51,6 +54,7 @@ op
 let const.v_b1_high = v(xdut.b1)
 let const.v_b2_high = v(xdut.b2)
 let const.v_b4_high = v(xdut.b4)
+let const.v_b5_high = v(xdut.b5)
 destroy all
 ac lin 1 1e9 1e9
 let const.c_rail_high = -imag(i(v_tank)) / (2 * pi * 1e9)
@@ -71,6 +75,6 @@ let const.c_tune_high = -imag(i(v_tank)) / (2 * pi * 1e9)
 destroy all
 
 setplot const
-write pushing.raw step c_mid c_rail_low c_rail_high c_tune_low c_tune_high v_b1_low v_b1_high v_b2_low v_b2_high v_b4_low v_b4_high
+write pushing.raw step c_mid c_rail_low c_rail_high c_tune_low c_tune_high v_b1_low v_b1_high v_b2_low v_b2_high v_b4_low v_b4_high v_b5_low v_b5_high
 .endc
 .end

@@ -693,10 +693,10 @@ with the severity judged here and the rule it sets.
        (doc/vco.md, section 3). Va = 0.35 V now drives both junction
        benches, and varbank_lin's junction row reads 0.2817 to 0.2888 V in
        ``signoff sim signoff/varbank.toml junction`` of 2026-12-24 10:02.
-       The sizing takes the same Va, but ``make sizing`` stops in the slope
-       bound of arrangement O at that swing, so the record is still the one
-       sized at 0.3 V, pending row
-       study:sizing:amplitude.
+       The sizing takes the same Va. ``make sizing`` first stopped in the
+       slope bound of arrangement O at that swing, and after the bound's
+       program was mended (doc/sizing.md, section 11) it sized the record at
+       0.35 V on 2026-12-24.
 
 5 Observations from the Q bench step
 ====================================

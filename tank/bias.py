@@ -24,6 +24,7 @@ FREQUENCY = 1e9
 OFFSET    = 1e6
 HOLD      = 10
 OPEN      = 1e15
+SUM_TOLERANCE = 1e-5      # of the summed terms' magnitudes
 SHUT      = 1e-3
 BOLTZMANN = 1.380649e-23
 
@@ -300,7 +301,7 @@ def noise_figures(vectors, spectrum, nets, source="noise.raw"):
     if tune == 0:
         raise BiasError(f"{source}: C does not move with the tuning line, so no gain can be taken")
     figures = {}
-    expected = 0.0
+    expected, scale = 0.0, 0.0
     for net in nets:
         gain = difference(vectors, f"c_{net}", source, step) / tune
         used = scalar(vectors, f"gain_{net}", source)
@@ -308,9 +309,12 @@ def noise_figures(vectors, spectrum, nets, source="noise.raw"):
             raise BiasError(f"{source}: the deck set gain_{net} = {used:.6g}, where its C steps give {gain:.6g}")
         figures[f"gain_{net}"] = gain
         expected += gain * scalar(vectors, f"v_{net}", source)
+        scale += abs(gain * scalar(vectors, f"v_{net}", source))
     figures["gain_vdd"] = difference(vectors, "c_rail", source, step) / tune
     summed = scalar(vectors, "sum", source)
-    if not math.isclose(summed, expected, rel_tol=1e-6, abs_tol=1e-9):
+    # Judge against the terms' own size, since the printed gains carry eight
+    # digits and terms of both signs can cancel in the sum
+    if abs(summed - expected) > SUM_TOLERANCE * scale + 1e-9:
         raise BiasError(f"{source}: the summing chain reads {summed:.6g} V at the operating point, where its "
                         f"gains give {expected:.6g} V, so a gain did not take effect")
 

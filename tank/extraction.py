@@ -22,7 +22,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 SNAP    = 0.01          # largest share off a study coupling
 FIXED   = np.arange(0.0, 100.5, 0.5) * 1e-15   # fixed inner C of a unit tried in the fit, F
 FINGER  = np.arange(0.0, 4.025, 0.05) * 1e-15  # inner C taken off per finger, F
-COPIED  = ("benches", "signoff", "design", "cells", "tank", "Makefile", "pyproject.toml")
+COPIED  = ("benches", "signoff", "design", "cells", "doc", "tank", "Makefile", "pyproject.toml")
 CALIBRATION = ROOT / "design" / "calibration.toml"
 
 
@@ -107,7 +107,9 @@ def simulate(root, output, bench):
         raise ExtractionError("signoff is not on PATH") from None
     Path(output).mkdir(parents=True, exist_ok=True)
     (Path(output) / "simulated.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
+    # A calibration bank in varbank_lin's place misses its rows, and signoff
+    # sim exits 1 for that alone; the raw files decide whether the runs ended
+    if run.returncode not in (0, 1) or "Not a sign-off" not in run.stdout:
         raise ExtractionError(f"{' '.join(command)} exited with {run.returncode}:\n{run.stdout}{run.stderr}")
     return {corner: read_raw(Path(output) / "spec" / bench / corner / "cv.raw") for corner in CORNERS}
 

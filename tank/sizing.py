@@ -40,7 +40,7 @@ SWING          = 0.35         # V, Va of the test oscillator, 0.343 V at ff_cold
 FINGER_WIDTH   = 2.0          # um
 TOTAL_FINGERS  = 108          # the initial bank's width, kept for every candidate
 LENGTHS        = (0.15, 0.18, 0.22, 0.26, 0.30)
-UNIT_LENGTH    = 0.22         # um, the unit of the thesis recipe and of varpair
+UNIT_LENGTH    = 0.22         # um, the unit of the thesis recipe
 UNIT_FINGERS   = 18           # fingers of that unit
 FREQUENCIES    = (1e9, 5e9)
 
@@ -68,6 +68,12 @@ BODY_WIRING   = 0.8e-15       # F per finger
 COUPLINGS   = (30e-15, 60e-15, 120e-15)
 CMIM_AREA   = 1.5e-15         # F/um2
 CMIM_EDGE   = 0.04e-15        # F/um
+
+# Shelves of the offset-biased layout: couplers side by side, the upper
+# shelf over the feed strings, fitted to the drawn banks in um
+SHELF_GAP    = 1.0
+SHELF_MARGIN = 8.96
+SHELF_BASE   = 32.0
 FEED        = (10, 0.5, 20.0) # rppd segments, width and length in um
 
 # Island of a nine-finger half-unit at L = 0.22 um, from tank.primitives
@@ -633,30 +639,27 @@ def area_estimate(candidate, couplings=None):
     """Cell area from a fit to drawn banks of 4 to 10 units, within about 10 %.
 
     The tallest half-unit, the distinct body lines of A and C, and in O the
-    cmim shelves or the folded feed strings set the height; the row sets the
-    width."""
+    two cmim shelves and the feed strings under the upper one set the height;
+    the row or the wider shelf sets the width."""
     count = len(candidate.units)
     tallest = max(unit.fingers / 2 * (unit.length + 0.38) for unit in candidate.units)
     width = 12.6 * count + 20.36
     if candidate.arrangement != "O":
         lines = len({unit.tap for unit in candidate.units})
         return width * (20.85 + tallest + 1.10 * lines)
-    shelf = 12.6 * count + 13.8
     couplings = couplings or [candidate.coupling] * count
-    sides = sorted((cmim_side(coupling * unit.fingers) for unit, coupling in zip(candidate.units, couplings)),
-                   reverse=True)
-    shelves = []
-    for side in sides:
-        for row in shelves:
-            if sum(item + 1.2 for item in row) + len(row) + side + 1.2 <= shelf:
-                row.append(side)
-                break
-        else:
-            shelves.append([side])
-    caps = sum(max(row) + 1.2 for row in shelves) + len(shelves) - 1
+    sides = [cmim_side(coupling * unit.fingers) for unit, coupling in zip(candidate.units, couplings)]
     segments, _, length = FEED
-    feeds = length + 1.22 if 2 * count * (0.86 * segments + 1.04) <= shelf else 2 * length + 3.64
-    return width * (17.94 + tallest + 3.67 * count + max(caps, feeds))
+    least = math.inf
+    for mask in range(1, 1 << count):
+        top = [side for index, side in enumerate(sides) if mask >> index & 1]
+        bottom = [side for index, side in enumerate(sides) if not mask >> index & 1]
+        shelf = max(sum(group) + SHELF_GAP * (len(group) - 1) for group in (top, bottom) if group)
+        wide = max(width, shelf + SHELF_MARGIN)
+        feeds = length + 1.22 if 2 * count * (0.86 * segments + 1.04) <= wide else 2 * length + 3.64
+        high = SHELF_BASE + tallest + 3.67 * count + max(top) + max(bottom, default=0.0) + feeds
+        least = min(least, wide * high)
+    return least
 
 
 def cmim_side(farads):
@@ -1053,18 +1056,25 @@ class Bound:
 
 
 # Corner and frequency sets of the bound, as indices of (corner, frequency)
-# settings in study_corners() order, whose first three are the locked corners
+# settings in study_corners() order, whose first three are the locked corners.
+# "corner N" takes the Nth locked corner alone, "corner N 1g" and "corner N 5g"
+# that corner at one frequency.
 SETTINGS = {"all":    lambda count: [2 * corner + frequency for corner in range(count) for frequency in (0, 1)],
             "locked": lambda count: [2 * corner + frequency for corner in range(3) for frequency in (0, 1)],
-            "1g":     lambda count: [2 * corner for corner in range(3)]}
+            "1g":     lambda count: [2 * corner for corner in range(3)],
+            "5g":     lambda count: [2 * corner + 1 for corner in range(3)],
+            **{f"corner {corner}{suffix}": lambda count, corner=corner, chosen=chosen: [2 * corner + each for each in chosen]
+               for corner in range(3) for suffix, chosen in (("", (0, 1)), (" 1g", (0,)), (" 5g", (1,)))}}
 
 
 def slope_bounds(corner_list, tables, rows=None):
     """Least worst-corner slope deviation of each arrangement, with and without each parasitic.
 
     Every case is bounded over all corners and crossings at both frequencies
-    and over the locked corners alone; the full dictionaries also at 1 GHz on
-    the locked corners."""
+    and over the locked corners alone; the full dictionaries also at 1 GHz
+    and at 5 GHz on the locked corners. The full dictionary of arrangement O
+    is bounded on each locked corner alone as well, at both frequencies and
+    at each one."""
     rows = rows or limits()
     ratio = max(rows["ratio_1g"][0], rows["ratio_5g"][0])
     found = []
@@ -1076,7 +1086,10 @@ def slope_bounds(corner_list, tables, rows=None):
         cases += [(name, couplings[-1:]) for name in LEFT_OUT[arrangement]]
         for without, chosen in cases:
             entries, curves = dictionary(arrangement, corner_list, tables[without], tables[""], chosen)
-            sets = ["all", "locked"] + (["1g"] if not without and chosen == couplings else [])
+            full = not without and chosen == couplings
+            sets = ["all", "locked"] + (["1g", "5g"] if full else [])
+            if full and arrangement == "O":
+                sets += [name for name in SETTINGS if name.startswith("corner ")]
             for name in sets:
                 picked = curves[:, SETTINGS[name](len(corner_list)), :]
                 try:
@@ -1135,7 +1148,7 @@ class Drawn:
     entries: list           # (L, tap, coupling, fingers) of each kind of unit
     counts: np.ndarray      # units of each kind
     percent: float          # worst slope deviation of the drawn bank
-    near: int               # single-finger entries near the relaxed mixes
+    near: int               # kinds of unit of the mixed-integer program
     relaxed: float          # relaxed program over the whole units
     ratio: np.ndarray       # least of 1 and 5 GHz at each corner
     slope: np.ndarray       # worst of 1 and 5 GHz at each corner
@@ -1233,14 +1246,14 @@ def drawn_bank(item, corner_list, tables, rows=None, parasitics=None):
                                  for unit, coupling in zip(bank, couplings)),
                              max(corner.tap(unit.tap) for unit in bank) - corner.vdd)
                          for corner in corner_list])
-    return Drawn(item.settings, entries, counts, percent, len(near), relaxed, ratio, slope, q_mid,
+    return Drawn(item.settings, entries, counts, percent, len(entries), relaxed, ratio, slope, q_mid,
                  float(total[0, 0, middle]), junction, area_estimate(Candidate("O", tuple(bank)), couplings))
 
 
 def drawn_text(bank, corner_list):
     lines = ["", f"## Offset-biased bank to draw, {SETTING_NAMES[bank.settings]}", "",
              f"C at tt and 0.6 V {bank.cmid * 1e15:.1f} fF, estimated area {bank.area:.0f} um2.",
-             f"Relaxed program {bank.relaxed:.1f} % over units near {bank.near} single-finger entries, "
+             f"Relaxed program {bank.relaxed:.1f} % over the {bank.near} kinds of unit of the mixed-integer program, "
              f"drawn bank {bank.percent:.1f} %.", "",
              "| L (um) | Tap (V) | Coupling (fF per finger) | Fingers per unit | Units |", "|---|---|---|---|---|"]
     for (length, tap, coupling, fingers), count in zip(bank.entries, bank.counts):
@@ -1249,6 +1262,137 @@ def drawn_text(bank, corner_list):
     lines += ["", "| Corner | ratio | slope (%) | q_mid with wiring | Junction (V) |", "|---|---|---|---|---|"]
     for corner, ratio, slope, q_mid, junction in zip(corner_list, bank.ratio, bank.slope, bank.q_mid, bank.junction):
         lines.append(f"| {corner.name} | {ratio:.3f} | {slope:.1f} | {q_mid:.1f} | {junction:.3f} |")
+    return "\n".join(lines) + "\n"
+
+# ----------------------------------------------------------------------------
+# Column generation over every whole unit
+# ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Wide:
+    settings: str
+    bound: float            # the bound's program over single fingers, by column generation
+    singles: int            # single-finger entries of that program
+    kinds: int              # whole-unit kinds of the dictionary
+    relaxed: float          # relaxed program over every kind
+    columns: int            # kinds that column generation brought in
+    passes: int             # pricing passes over the whole dictionary
+    given: int              # kinds of the mixed-integer program
+    least: float            # relaxed program over those kinds
+    entries: list           # (L, tap, coupling, fingers) of every kind
+    counts: np.ndarray      # units of each kind in the drawn bank
+    percent: float          # worst slope deviation of the drawn bank
+    ratio: np.ndarray       # least of 1 and 5 GHz at each corner
+    slope: np.ndarray       # worst of 1 and 5 GHz at each corner
+    q_mid: np.ndarray
+    capacitance: np.ndarray # C at 1 GHz and 0.6 V at each corner
+    junction: np.ndarray
+    area: float
+
+
+def whole_neighbours(entries):
+    """For each kind, the kinds of its L within NEIGHBOURS tap nodes, at any coupling and size."""
+    step = RAIL / SEGMENTS
+    by_length = {}
+    for index, (length, _, _, _) in enumerate(entries):
+        by_length.setdefault(length, []).append(index)
+    return [[other for other in by_length[length] if abs(entries[other][1] - tap) <= NEIGHBOURS * step + 1e-9]
+            for length, tap, _, _ in entries]
+
+
+def wide_bank(corner_list, tables, rows=None, parasitics=None, settings="locked", widen=True):
+    """The offset-biased bank over every legal whole unit, by column generation and the mixed-integer program.
+
+    The kinds are every L, legal tap and coupling of the bound's dictionary
+    at every size in SIZES, under the unit model and the limits of
+    drawn_bank. The bound's mix that sets the loss budget comes from column
+    generation in the bound's own form. With widen, each kind of the relaxed
+    bank brings its neighbours into the mixed-integer program."""
+    rows = rows or limits()
+    parasitics = parasitics or unit_parasitics()
+    middle = len(measure.GRID) // 2
+    omega = 2 * math.pi * FREQUENCIES[1]
+    picked = SETTINGS[settings](len(corner_list))
+    ratio = max(rows["ratio_1g"][0], rows["ratio_5g"][0])
+
+    # Each unit's extracted rest, per corner and frequency
+    names = [EXTRACTED_AS.get(corner.name, corner.name) for corner in corner_list]
+    fixed = np.array([[parasitics.c1[name], parasitics.c5[name]] for name in names])
+    fixed_loss = np.array([parasitics.g5[name][middle] for name in names])
+
+    # The bound's mix over single fingers, held at one normal sum
+    singles, curves = dictionary("O", corner_list, tables, tables, COUPLINGS)
+    stack = np.array([[tables.curve("O", corner, Unit(1, length, tap), coupling) for corner in corner_list]
+                      for length, tap, coupling in singles])
+    form = program.Limits(ratio=ratio, target=float(curves[:, 0, middle].max()), band=0.0, pairs=1, units=math.inf)
+    try:
+        bound, mix, _, _ = program.generate(curves[:, picked, :], SIGNS["O"], form, normal=curves[:, 0, middle])
+    except program.ProgramError as error:
+        raise SizingError(f"slope bound of arrangement O by column generation: {error}") from None
+    weights = mix[:len(singles)]
+    share = (weights @ stack[:, :, 1, middle]) / (weights @ stack[:, 0, 1, middle])
+    capacitance = BANK_C * share
+    budget = omega * capacitance / (Q_SPARE * rows["q_mid"][0]) - omega ** 2 * capacitance ** 2 * SERIES
+
+    # Every whole unit; a unit is one pair of half-curves, as in drawn_bank
+    entries = [(length, tap, coupling, size) for length, tap, coupling in singles for size in SIZES]
+    whole = np.array([[unit_curves(tables.curve("O", corner, Unit(1, length, tap), coupling), coupling, size,
+                                   parasitics.fixed - parasitics.finger * size) for corner in corner_list]
+                      for length, tap, coupling, size in entries])
+    limits_of_units = program.Limits(ratio=ratio + RATIO_SPARE, target=BANK_C, band=BANK_BAND, pairs=1,
+                                     units=BANK_UNITS, conductance=whole[:, :, 2, middle].T / 2, budget=budget,
+                                     fixed=fixed.reshape(2 * len(corner_list), -1)[picked], fixed_loss=fixed_loss,
+                                     fixed_normal=float(fixed[0, 0, middle]))
+    halves = whole[:, :, :2, :].reshape(len(entries), 2 * len(corner_list), -1)[:, picked, :] / 2
+    near = whole_neighbours(entries) if widen else None
+    try:
+        found = program.column_bank(halves, SIGNS["O"], limits_of_units, normal=whole[:, 0, 0, middle] / 2,
+                                    neighbours=near.__getitem__ if near else None)
+    except program.ProgramError as error:
+        raise SizingError(f"offset-biased bank by column generation: {error}") from None
+
+    # Predicted figures of the drawn bank, as drawn_bank gives them
+    counts = found.units
+    total = np.einsum("e,ecfp->cfp", counts, whole)
+    total[:, :2, :] += counts.sum() * fixed
+    total[:, 2, middle] += counts.sum() * fixed_loss
+    grid = np.array(measure.GRID)
+    ratio_found = np.minimum(measure.ratios(total[:, 0]), measure.ratios(total[:, 1]))
+    slope = np.maximum(measure.slope_deviations(grid, total[:, 0]), measure.slope_deviations(grid, total[:, 1]))
+    conductance = total[:, 2, middle] + omega ** 2 * total[:, 1, middle] ** 2 * SERIES
+    q_mid = omega * total[:, 1, middle] / conductance
+    bank, couplings = split(entries, counts)
+    junction = np.array([max(max(tables.junction(corner, Unit(1, unit.length, unit.tap), coupling)
+                                 for unit, coupling in zip(bank, couplings)),
+                             max(corner.tap(unit.tap) for unit in bank) - corner.vdd)
+                         for corner in corner_list])
+    return Wide(settings, bound, len(singles), len(entries), found.relaxed, len(found.columns), found.passes,
+                len(found.kinds), found.least, entries, counts, found.percent, ratio_found, slope, q_mid,
+                total[:, 0, middle], junction, area_estimate(Candidate("O", tuple(bank)), couplings))
+
+
+def wide_text(found, corner_list):
+    lines = [f"# Offset-biased bank by column generation, {SETTING_NAMES[found.settings]}", "",
+             f"The bound's program over {found.singles} single fingers reaches {found.bound:.1f} %.",
+             f"The relaxed program over all {found.kinds} whole-unit kinds reaches {found.relaxed:.1f} %. "
+             f"Column generation brought {found.columns} kinds in over {found.passes} pricing passes.",
+             f"The mixed-integer program took {found.given} kinds, whose relaxed program reaches {found.least:.1f} %.",
+             f"The drawn bank reaches {found.percent:.1f} % at its worst setting, "
+             f"{found.percent - found.least:.1f} points above the relaxed program of its kinds, "
+             f"which stands {found.least - found.bound:.1f} points above the bound.",
+             f"Its estimated area is {found.area:.0f} um2.", "",
+             "The table below gives the units of the drawn bank.", "",
+             "| L (um) | Tap (V) | Coupling (fF per finger) | Fingers per unit | Units |", "|---|---|---|---|---|"]
+    for (length, tap, coupling, fingers), count in zip(found.entries, found.counts):
+        if count:
+            lines.append(f"| {length:g} | {tap:g} | {coupling * 1e15:g} | {fingers} | {count} |")
+    lines += ["", "The table below gives the predicted figures of the drawn bank at each corner.", "",
+              "| Corner | ratio | slope (%) | q_mid with wiring | Junction (V) | C at 0.6 V (fF) |",
+              "|---|---|---|---|---|---|"]
+    for corner, ratio, slope, q_mid, junction, capacitance in zip(corner_list, found.ratio, found.slope, found.q_mid,
+                                                                  found.junction, found.capacitance):
+        lines.append(f"| {corner.name} | {ratio:.3f} | {slope:.1f} | {q_mid:.1f} | {junction:.3f} | "
+                     f"{capacitance * 1e15:.1f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -1304,8 +1448,8 @@ def unit_parasitics(path=EXTRACTION):
 def offset_bank(corner_list, folder, rows=None, parasitics=None):
     """Slope bounds of arrangement O over both sets of corners, and the bank to draw.
 
-    The bank is sized over the locked corners, where the slope rows are
-    judged."""
+    The bank is sized by column generation over every legal whole unit on
+    the locked corners, where the slope rows are judged."""
     rows = rows or limits()
     tables = offset_tables(corner_list, folder)
     parasitics = parasitics or unit_parasitics()
@@ -1318,7 +1462,9 @@ def offset_bank(corner_list, folder, rows=None, parasitics=None):
         except program.ProgramError as error:
             raise SizingError(f"slope bound of arrangement O: {error}") from None
         bounds.append(Bound("O", "", COUPLINGS, settings, entries, percent, weights))
-    return bounds, [drawn_bank(bounds[0], corner_list, tables, rows, parasitics)]
+    wide = wide_bank(corner_list, tables, rows, parasitics)
+    return bounds, [Drawn(wide.settings, wide.entries, wide.counts, wide.percent, wide.given, wide.least, wide.ratio,
+                          wide.slope, wide.q_mid, float(wide.capacitance[0]), wide.junction, wide.area)]
 
 
 def offset_curves(units, couplings, corner_list, tables, parasitics, drawn=None):
@@ -1396,21 +1542,46 @@ SETTING_NAMES = {"all": "corners and crossings, 1 and 5 GHz", "locked": "locked 
                  "1g": "locked corners, 1 GHz"}
 
 
-def bound_text(found):
+def bound_text(found, corner_list=None):
+    corner_list = corner_list or study_corners()
+    frequencies = {"": "1 and 5 GHz", "1g": "1 GHz", "5g": "5 GHz"}
+
+    def named(settings):
+        if settings in SETTING_NAMES:
+            return SETTING_NAMES[settings]
+        if settings == "5g":
+            return "locked corners, 5 GHz"
+        _, index, *frequency = settings.split()
+        return f"{corner_list[int(index)].name} alone, {frequencies[''.join(frequency)]}"
+
     lines = ["# Slope bound", "",
              "| Arrangement | Left out | Couplings (fF per finger) | Settings | Units | Bound (%) | Units used |",
              "|---|---|---|---|---|---|---|"]
     for item in found:
         used = [entry for entry, weight in zip(item.entries, item.weights) if weight > 1e-3 * item.weights.max()]
         couplings = ", ".join(f"{coupling * 1e15:g}" for coupling in item.couplings) if item.arrangement == "O" else "none"
-        lines.append(f"| {item.arrangement} | {item.without or 'nothing'} | {couplings} | {SETTING_NAMES[item.settings]} | "
+        lines.append(f"| {item.arrangement} | {item.without or 'nothing'} | {couplings} | {named(item.settings)} | "
                      f"{len(item.entries)} | {item.percent:.1f} | {len(used)} |")
+
+    # Arrangement O by corner and frequency
+    percent = {item.settings: item.percent for item in found
+               if item.arrangement == "O" and not item.without and item.couplings == COUPLINGS}
+    if any(settings.startswith("corner ") for settings in percent):
+        lines += ["", "## Arrangement O by locked corner", "",
+                  "The full dictionary of arrangement O gives these bounds on each locked corner and on all three.", "",
+                  "| Corners | 1 and 5 GHz (%) | 1 GHz (%) | 5 GHz (%) |", "|---|---|---|---|"]
+        for index, corner in enumerate(corner_list[:3]):
+            lines.append(f"| {corner.name} | {percent[f'corner {index}']:.1f} | {percent[f'corner {index} 1g']:.1f} | "
+                         f"{percent[f'corner {index} 5g']:.1f} |")
+        lines.append(f"| {', '.join(corner.name for corner in corner_list[:3])} | {percent['locked']:.1f} | "
+                     f"{percent['1g']:.1f} | {percent['5g']:.1f} |")
+
     for item in found:
         full = COUPLINGS if item.arrangement == "O" else (0.0,)
         if item.without or item.couplings != full:
             continue
         total = item.weights.sum()
-        lines += ["", f"## Mix of arrangement {item.arrangement}, {SETTING_NAMES[item.settings]}", "",
+        lines += ["", f"## Mix of arrangement {item.arrangement}, {named(item.settings)}", "",
                   "| L (um) | Tap (V) | Coupling (fF) | Share of fingers (%) |", "|---|---|---|---|"]
         for (length, tap, coupling), weight in zip(item.entries, item.weights):
             if weight > 1e-3 * item.weights.max():
@@ -1641,7 +1812,7 @@ def report_text(study):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tank.sizing", description="Sizing study of the varactor banks.")
-    parser.add_argument("action", choices=["vth-shift", "study", "bound"])
+    parser.add_argument("action", choices=["vth-shift", "study", "bound", "wide"])
     parser.add_argument("--record", default=str(RECORD))
     parser.add_argument("--folder", default=str(BUILD))
     options = parser.parse_args(argv)
@@ -1658,7 +1829,7 @@ def main(argv=None):
             corner_list = study_corners()
             tables = bound_tables(corner_list, folder / "families")
             found = slope_bounds(corner_list, tables)
-            text = bound_text(found)
+            text = bound_text(found, corner_list)
             for settings in ("locked", "all"):
                 offset = next(item for item in found if item.arrangement == "O" and not item.without
                               and item.couplings == COUPLINGS and item.settings == settings)
@@ -1666,6 +1837,14 @@ def main(argv=None):
             (folder / "bound.md").write_text(text)
             print(text)
             print(f"wrote {folder / 'bound.md'}")
+            return 0
+        if options.action == "wide":
+            corner_list = study_corners()
+            found = wide_bank(corner_list, offset_tables(corner_list, folder / "families"))
+            text = wide_text(found, corner_list)
+            (folder / "wide.md").write_text(text)
+            print(text)
+            print(f"wrote {folder / 'wide.md'}")
             return 0
         study = run_study(folder)
         Path(options.record).write_text(record_text(study))

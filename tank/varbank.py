@@ -351,6 +351,7 @@ TOP_BAR       = 3.00
 SD_BAR        = 4.00
 RING_ROOM     = 3.30
 PLAN_SLACK    = 0.001
+REACH         = 10000.0   # um, top of an upper drop's lane before the shelf is placed
 
 
 @dataclasses.dataclass
@@ -663,22 +664,16 @@ def share(cell):
 
 
 def pack(items, width):
-    """Columns of couplers along one shelf no wider than width, widest first, or None.
+    """Couplers side by side along one shelf no wider than width, widest first, or None.
 
-    A coupler that no longer fits beside the others stands on the lowest column wide enough to hold it."""
+    No coupler stands on another, since the outer one's drop would pass under
+    the inner one's lower plate and couple the two units' inner nodes."""
     stacks = []
     for varactor, extent, weight in sorted(items, key=lambda item: (-item[1].width(), -item[2])):
         used = sum(stack.width for stack in stacks) + CAP_GAP * len(stacks)
-        if used + extent.width() <= width + 1e-9:
-            stacks.append(Stack([varactor], extent.width(), extent.height(), weight))
-            continue
-        wide = [stack for stack in stacks if stack.width + 1e-9 >= extent.width()]
-        if not wide:
+        if used + extent.width() > width + 1e-9:
             return None
-        stack = min(wide, key=lambda stack: stack.height)
-        stack.members.append(varactor)
-        stack.height = snap(stack.height + CAP_GAP + extent.height())
-        stack.weight += weight
+        stacks.append(Stack([varactor], extent.width(), extent.height(), weight))
     return stacks
 
 
@@ -687,13 +682,12 @@ def plan_couplers(layout, cell, row, band):
 
     band is the height from the lowest body line to the gate bus's top.
     Every split and band width is tried, and the plan of least estimated
-    area is kept; among plans within PLAN_SLACK of it, the one whose stacked
-    couplers stand nearest the row, weighted by their area, then the one
-    with more of that weight on the lower shelf, whose drops are shorter,
-    since they need not pass the node lines and the ladder. The estimate
-    counts the feed strings under the upper shelf, in as many tiers as the
+    area is kept; among plans within PLAN_SLACK of it, the one with more
+    coupler area on the lower shelf, whose drops are shorter, since they need
+    not pass the node lines and the ladder. The estimate counts the feed
+    strings between the band and the upper shelf, in as many tiers as the
     band's width holds once the upper shelf's drops have taken their lanes.
-    Within a shelf the heaviest columns sit nearest the row's centre, where
+    Within a shelf the heaviest couplers sit nearest the row's centre, where
     every unit's centroid lies."""
     couplers = {}
     for varactor in cell.varactors:
@@ -726,10 +720,9 @@ def plan_couplers(layout, cell, row, band):
         risers, which stand about three pitches apart."""
         blocked = 0.0
         for stack in stacks:
-            for depth, varactor in enumerate(stack.members):
-                drops = 2 if depth == 0 else 1
-                blocked += drops * (drop_widths(weights[varactor.drain])[0] + 2 * LANE_SPACE + STUB
-                                    + 3 * LADDER_PITCH)
+            for varactor in stack.members:
+                blocked += 2 * (drop_widths(weights[varactor.drain])[0] + 2 * LANE_SPACE + STUB
+                                + 3 * LADDER_PITCH)
         heights = []
         for shape in shapes:
             room = width - blocked
@@ -740,16 +733,6 @@ def plan_couplers(layout, cell, row, band):
 
     def lines_height(nets):
         return sum(widths[net] + LINE_SPACE for net in nets) + (SD_GAP if nets else 0.0)
-
-    def reach(stacks):
-        """Area-weighted distance of stacked couplers from the row."""
-        total = 0.0
-        for stack in stacks:
-            offset = 0.0
-            for varactor in stack.members:
-                total += weights[varactor.drain] * offset
-                offset += couplers[varactor.coupling].extent.height() + CAP_GAP
-        return total
 
     count = len(items)
     found = []
@@ -765,16 +748,17 @@ def plan_couplers(layout, cell, row, band):
             if any(stacks is None for stacks in shelves.values()):
                 continue
             low = max([stack.height for stack in shelves["bottom"]], default=0.0)
-            high = max(max(stack.height for stack in shelves["top"]), strings_height(width, shelves["top"]))
+            high = (max(stack.height for stack in shelves["top"]) + strings_height(width, shelves["top"])
+                    + STRING_CLEAR)
             height = (fixed + low + high + (CAP_GAP if below else 0.0)
                       + lines_height([item[0].drain for item in below])
                       + lines_height([item[0].drain for item in above]))
             area = (width + 2 * RING_ROOM) * height
             lower = sum(weight for _, _, weight in below)
-            found.append((area, reach(shelves["bottom"]) + reach(shelves["top"]), -lower, width, shelves))
+            found.append((area, -lower, width, shelves))
     least_area = min(entry[0] for entry in found)
-    _, _, _, width, shelves = min((entry for entry in found if entry[0] <= (1 + PLAN_SLACK) * least_area),
-                                  key=lambda entry: (entry[1], entry[2], entry[0]))
+    _, _, width, shelves = min((entry for entry in found if entry[0] <= (1 + PLAN_SLACK) * least_area),
+                               key=lambda entry: (entry[1], entry[0]))
 
     centre = snap((row_left + row_right) / 2)
     span = (snap(centre - width / 2), snap(centre + width / 2))
@@ -834,12 +818,12 @@ def line_order(cell, plan, side, slots):
 
 
 def draw_offset(layout, sheet, cell, slots, lines, node_lines, plan, top, gate_high):
-    """Arrangement O: drains to their lines, the ladder among the node lines, feed strings and the upper shelf above,
-    the lower shelf under the row's lines.
+    """Arrangement O: drains to their lines, the ladder among the node lines, feed strings above them and the upper
+    shelf above the strings, the lower shelf under the row's lines.
 
-    Each coupler on a shelf's first row drops to its line at every half of
-    its unit, straight over the half where the coupler reaches over it and
-    at the coupler's nearest edge where not; a stacked coupler drops once.
+    Each coupler drops to its line at every half of its unit, straight over
+    the half where the coupler reaches over it and at the coupler's nearest
+    edge where not. No plate covers the strings, whose nodes it would load.
     A line is drawn wide only from a drop to the half it serves, and thin
     out to its feed string's riser. The drops take their lanes before the
     feed strings look for their risers' lanes."""
@@ -871,23 +855,19 @@ def draw_offset(layout, sheet, cell, slots, lines, node_lines, plan, top, gate_h
     vias(sheet, "Metal1", supply)
     bottom = snap(max(top, y + rungs.extent.top) + STRING_CLEAR)
 
-    # Couplers: the upper shelf from the strings' bottom up, the lower one from
-    # under the lowest line down
+    # Couplers: the lower shelf from under the lowest line down, the upper one
+    # above the strings once they are placed
     lowest = min(line_low for line_low, _ in lines.values())
     ceiling = snap(lowest - SD_GAP)
     placed = []
     for name, stacks in plan.shelves.items():
         for stack in stacks:
-            edge = bottom if name == "top" else ceiling
-            for depth, varactor in enumerate(stack.members):
-                drawn = plan.couplers[varactor.coupling]
-                extent = drawn.extent
-                x = snap(stack.left - extent.left)
-                y = snap(edge - extent.bottom) if name == "top" else snap(edge - extent.top)
-                origin = db.DVector(x, y)
-                box = extent.moved(origin)
-                placed.append((varactor, drawn, box, origin, name, depth))
-                edge = snap(box.top + CAP_GAP) if name == "top" else snap(box.bottom - CAP_GAP)
+            varactor = stack.members[0]
+            drawn = plan.couplers[varactor.coupling]
+            extent = drawn.extent
+            y = snap(bottom - extent.bottom) if name == "top" else snap(ceiling - extent.top)
+            origin = db.DVector(snap(stack.left - extent.left), y)
+            placed.append((varactor, drawn, extent.moved(origin), origin, name))
 
     # Drains to their source-drain lines, up or down
     halves = {varactor.drain: [] for varactor in cell.varactors}
@@ -914,28 +894,20 @@ def draw_offset(layout, sheet, cell, slots, lines, node_lines, plan, top, gate_h
         lanes.take(drains.center().x, drains.width(), low, high, net)
         halves[net].append(drains)
 
-    # Drops from each lower plate to its line, as wide as a lane allows
+    # Lanes of the drops from each lower plate to its line, as wide as a lane
+    # allows; an upper drop holds its lane up to REACH until the strings are placed
     pieces = {net: [] for net in halves}
-    for varactor, drawn, box, origin, name, depth in sorted(placed, key=lambda entry: (entry[5], -plan.weights[entry[0].drain])):
+    drops = []
+    for varactor, drawn, box, origin, name in sorted(placed, key=lambda entry: -plan.weights[entry[0].drain]):
         lower = drawn.lower.moved(origin)
         net = varactor.drain
         line_low, line_high = lines[net]
-        if name == "top":
-            low, high = line_low, snap(lower.bottom + LANDING)
-            land = (lower.bottom, high)
-        else:
-            low, high = snap(lower.top - LANDING), line_high
-            land = (low, lower.top)
-        served = [[drains] for drains in halves[net]] if depth == 0 else [halves[net]]
-        for group in served:
-            target = sum(drains.center().x for drains in group) / len(group)
-            x, width = drop_lane(lanes, lower, target, plan.weights[net], low, high, net)
+        low, high = (line_low, REACH) if name == "top" else (snap(lower.top - LANDING), line_high)
+        for drains in halves[net]:
+            x, width = drop_lane(lanes, lower, drains.center().x, plan.weights[net], low, high, net)
             lanes.take(x, width, low, high, net)
-            drop = sheet.box("Metal4", x - width / 2, low, x + width / 2, high)
-            grid_vias(sheet, "Metal4", db.DBox(drop.left, land[0], drop.right, land[1]))
-            grid_vias(sheet, "Metal3", db.DBox(drop.left, line_low, drop.right, line_high))
-            for drains in group:
-                pieces[net].append((min(drop.left, drains.left), max(drop.right, drains.right)))
+            drops.append((varactor, x, width, drains))
+            pieces[net].append((min(x - width / 2, drains.left), max(x + width / 2, drains.right)))
 
     # Feed strings, body feeds first, since their risers must cross the row
     # between the drains; a source-drain feed lands on its line's thin edge.
@@ -950,6 +922,24 @@ def draw_offset(layout, sheet, cell, slots, lines, node_lines, plan, top, gate_h
                                           (count, thin_edge(lines[varactor.drain]), feeds[varactor.drain])])
                 for varactor in sorted(cell.varactors, key=lambda varactor: middle[varactor.drain])]
     strings_top = arrange_strands(lanes, strands, span, bottom)
+
+    # Upper shelf over the strings, then every drop to its plate
+    lift = db.DVector(0, max(0.0, snap(strings_top + STRING_CLEAR - bottom)))
+    placed = [(varactor, drawn, box.moved(lift) if name == "top" else box, origin + lift if name == "top" else origin, name)
+              for varactor, drawn, box, origin, name in placed]
+    plates = {varactor.drain: (drawn.lower.moved(origin), name) for varactor, drawn, _, origin, name in placed}
+    for varactor, x, width, _ in drops:
+        lower, name = plates[varactor.drain]
+        line_low, line_high = lines[varactor.drain]
+        if name == "top":
+            low, high = line_low, snap(lower.bottom + LANDING)
+            land = (lower.bottom, high)
+        else:
+            low, high = snap(lower.top - LANDING), line_high
+            land = (low, lower.top)
+        drop = sheet.box("Metal4", x - width / 2, low, x + width / 2, high)
+        grid_vias(sheet, "Metal4", db.DBox(drop.left, land[0], drop.right, land[1]))
+        grid_vias(sheet, "Metal3", db.DBox(drop.left, line_low, drop.right, line_high))
     for strand in strands:
         nodes = strand.draw(sheet)
         for node, (line_low, line_high), edges in strand.ends:
@@ -963,7 +953,7 @@ def draw_offset(layout, sheet, cell, slots, lines, node_lines, plan, top, gate_h
     # Put each unit's source-drain net on the Metal5 lower plate and SD on the
     # upper plate, so that the plate with more parasitic to substrate sits
     # behind the coupling capacitor instead of on the tank node.
-    for varactor, drawn, box, origin, name, depth in placed:
+    for varactor, drawn, box, origin, name in placed:
         sheet.place(drawn.cell, origin.x, origin.y)
     draw_upper_plates(sheet, placed, snap((span[0] + span[1]) / 2))
 
@@ -989,8 +979,8 @@ def draw_offset(layout, sheet, cell, slots, lines, node_lines, plan, top, gate_h
             else:
                 sheet.box("Metal3", riser_left, thin_low, near[0], thin_high)
         sheet.label("Metal3", net, merged[0][0] + 0.5, (line_low + line_high) / 2)
-    tops = [box.top for _, _, box, _, name, _ in placed if name == "top"]
-    bottoms = [box.bottom for _, _, box, _, name, _ in placed if name == "bottom"]
+    tops = [box.top for _, _, box, _, name in placed if name == "top"]
+    bottoms = [box.bottom for _, _, box, _, name in placed if name == "bottom"]
     return Band(span, max([strings_top] + tops), inputs, supply, min(bottoms + [lowest]))
 
 
@@ -1052,16 +1042,16 @@ def tenth(value):
 
 def draw_upper_plates(sheet, placed, centre):
     """Joins the upper plates on TopMetal1: straps between neighbours along each shelf's edge nearest the row,
-    between stacked couplers, and a bar across the row from one shelf to the other with the SD pin at its middle.
+    and a bar across the row from one shelf to the other with the SD pin at its middle.
 
     Straps rather than one sheet over the whole grid keep TopMetal1 off the
     substrate, whose capacitance would load the tank node."""
     uppers = {}
-    for varactor, drawn, box, origin, name, depth in placed:
+    for varactor, drawn, box, origin, name in placed:
         uppers[varactor.drain] = drawn.upper.moved(origin)
     bases = {}
     for side in ("top", "bottom"):
-        found = sorted(((uppers[entry[0].drain], entry) for entry in placed if entry[4] == side and entry[5] == 0),
+        found = sorted(((uppers[entry[0].drain], entry) for entry in placed if entry[4] == side),
                        key=lambda pair: pair[0].left)
         bases[side] = [plate for plate, _ in found]
         for left_plate, right_plate in zip(bases[side], bases[side][1:]):
@@ -1071,19 +1061,6 @@ def draw_upper_plates(sheet, placed, centre):
             else:
                 high = min(left_plate.top, right_plate.top)
                 sheet.box("TopMetal1", left_plate.right, high - TOP_BAR, right_plate.left, high)
-
-    # Stacked couplers to the one under them, along their left edges
-    for varactor, drawn, box, origin, name, depth in placed:
-        if depth == 0:
-            continue
-        inner = next(uppers[entry[0].drain] for entry in placed
-                     if entry[4] == name and entry[5] == depth - 1 and entry[2].left == box.left)
-        outer = uppers[varactor.drain]
-        left = max(inner.left, outer.left)
-        if name == "top":
-            sheet.box("TopMetal1", left, inner.top - TOP_BAR, left + TOP_BAR, outer.bottom + TOP_BAR)
-        else:
-            sheet.box("TopMetal1", left, outer.top - TOP_BAR, left + TOP_BAR, inner.bottom + TOP_BAR)
 
     if bases["top"] and bases["bottom"]:
         # The bar crosses the row at the centre, over the drops, whose metal

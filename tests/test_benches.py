@@ -589,14 +589,14 @@ def test_charge_post_script_fails_when_a_ramp_is_missing(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_island_diode_matches_the_model_card_at_its_bias():
-    # U2's first island from cells/varbank_rival.wells.spice, body at 0.168 V
+    # U2's first island from cells/varbank_lin.wells.spice, body at 0.168 V
     # under a 1.2 V rail, so 1.032 V reverse. dincaparea_mod gives
     # cj 0.9672 fF/um2, mj 0.3436, vj 0.7312 V on the area and cjsw
     # 0.436 fF/um, mjsw 0.3234, php 0.7036 V on the perimeter less 3 um:
-    # 0.9672 * 59.007 / (1 + 1.032 / 0.7312)^0.3436 = 42.18 fF, and
-    # 0.436 * 30.34 / (1 + 1.032 / 0.7036)^0.3234 = 9.88 fF.
-    hand = 42.18e-15 + 9.88e-15
-    line = next(line for line in (ROOT / "cells" / "varbank_rival.wells.spice").read_text().splitlines()
+    # 0.9672 * 67.422 / (1 + 1.032 / 0.7312)^0.3436 = 48.19 fF, and
+    # 0.436 * 33.64 / (1 + 1.032 / 0.7036)^0.3234 = 10.95 fF.
+    hand = 48.19e-15 + 10.95e-15
+    line = next(line for line in (ROOT / "cells" / "varbank_lin.wells.spice").read_text().splitlines()
                 if line.startswith("Xwell_U2_1 "))
     name, body, rail, *rest = line.split()
     assert (body, rail) == ("xdut.b2", "vdd")

@@ -175,6 +175,14 @@ SHARES = {"n.xdut.x24.nr1": 3e-9, "r.xdut.rw1580": 4e-9, "n.xdut.x1.nsg13_lv_nmo
           "d.xwell_u1_1.dinner": 0.5e-9, "r_hold_b1": 1e-15}
 
 
+def test_summing_chain_within_its_tolerance_of_cancelling_terms_passes():
+    # Terms of -0.16 and +0.04 V; an error of 0.9e-5 of their 0.2 V magnitude
+    # is 1.5e-5 of the -0.12 V sum, over a tolerance taken on the sum alone
+    vectors = noise_vectors()
+    vectors["sum"] += 0.9e-5 * (0.8 * 0.2 + 0.1 * 0.4)
+    bias.noise_figures(vectors, spectrum_vectors(SHARES), ["s1", "b1"])
+
+
 def test_noise_figures_take_the_bank_resistors_and_every_source():
     figures = bias.noise_figures(noise_vectors(), spectrum_vectors(SHARES), ["s1", "b1"])
     assert figures["ladder_noise_nv"] == pytest.approx(5.0)
@@ -200,6 +208,7 @@ def test_resistors_of_the_bank_are_told_from_other_sources(device, resistor):
 @pytest.mark.parametrize("edit, message", [
     (lambda vectors: vectors.update(gain_s1=-0.7), "set gain_s1"),
     (lambda vectors: vectors.update(sum=0.0), "did not take effect"),
+    (lambda vectors: vectors.update(sum=vectors["sum"] + 2e-5 * (0.8 * 0.2 + 0.1 * 0.4)), "did not take effect"),
     (lambda vectors: vectors.pop("c_b1_high"), "no vector c_b1_high"),
     (lambda vectors: vectors.update(c_tune_high=597e-15), "does not move with the tuning line"),
 ])

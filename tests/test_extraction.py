@@ -62,8 +62,8 @@ def test_missing_raw_file_fails(tmp_path):
 
 
 class Finished:
-    def __init__(self, returncode):
-        self.returncode, self.stdout, self.stderr = returncode, "row rival_ratio_1g, not measured\n", ""
+    def __init__(self, returncode, stdout="row rival_ratio_1g, not measured\n"):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, ""
 
 
 def test_signoff_run_that_fails_fails(monkeypatch, tmp_path):
@@ -78,9 +78,18 @@ def test_missing_signoff_fails(monkeypatch, tmp_path):
         extraction.simulate(tmp_path, tmp_path / "out", "cvrival")
 
 
-def test_signoff_run_without_its_raw_files_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(extraction.subprocess, "run", lambda *args, **kwargs: Finished(0))
+@pytest.mark.parametrize("returncode", [0, 1])
+def test_signoff_run_without_its_raw_files_fails(monkeypatch, tmp_path, returncode):
+    finished = Finished(returncode, "row ratio_1g, missed\nNot a sign-off. Extracted netlists\n")
+    monkeypatch.setattr(extraction.subprocess, "run", lambda *args, **kwargs: finished)
     with pytest.raises(extraction.ExtractionError, match="cv.raw"):
+        extraction.simulate(tmp_path, tmp_path / "out", "cvrival")
+
+
+def test_signoff_run_that_stops_with_two_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(extraction.subprocess, "run",
+                        lambda *args, **kwargs: Finished(2, "SIGNOFF ERROR: no file\nNot a sign-off.\n"))
+    with pytest.raises(extraction.ExtractionError, match="exited with 2"):
         extraction.simulate(tmp_path, tmp_path / "out", "cvrival")
 
 

@@ -39,34 +39,36 @@ TOLERANCE = 1.30
 #   factuo  sigma  0.5 % / sqrt(m W L), left out, as C at 1 GHz hardly
 #                  depends on mobility
 # The extracted varpair writes each finger as its own instance (m = 1,
-# W = 2 um, L = 0.22 um), so all three spreads are independent per finger.
+# W = 2 um, L = 0.30 um), so all three spreads are independent per finger.
 # For a unit of N fingers with the unit's C and dC/dVG simulated at VGS 0.6 V
 # and the finger's dC/dL and dC/dW,
-#   sigma_Vth(unit) = AVT / sqrt(N W L)                 = 1.0394 mV
-#   sigma_C(Vth)    = dC/dVG * sigma_Vth(unit)          = 0.1860 fF
-#   sigma_C(L)      = sqrt(N) * dc/dL * 2 nm            = 0.3163 fF
-#   sigma_C(W)      = sqrt(N) * dc/dW * 4 nm            = 0.0475 fF
-#   sigma_C         = root sum of squares               = 0.3700 fF
-#   sigma(mismatch) = 100 sqrt(2) sigma_C / C           = 0.3001 %
-# against 0.3072 % over the 40 samples. A delvto shift equals a gate shift
-# of the opposite sign, so dC/dVth = -dC/dVG. The length term leads because
-# dc/dL, 2.80e-8 F/m, exceeds c/L, 2.35e-8 F/m, as the threshold also falls
-# with L at 0.22 um.
+#   sigma_Vth(unit) = AVT / sqrt(N W L)                 = 0.8900 mV
+#   sigma_C(Vth)    = dC/dVG * sigma_Vth(unit)          = 0.1807 fF
+#   sigma_C(L)      = sqrt(N) * dc/dL * 2 nm            = 0.3139 fF
+#   sigma_C(W)      = sqrt(N) * dc/dW * 4 nm            = 0.0678 fF
+#   sigma_C         = root sum of squares               = 0.3685 fF
+#   sigma(mismatch) = 100 sqrt(2) sigma_C / C           = 0.2116 %
+# against 0.2351 % over the 40 samples, a factor 1.11, about one standard
+# error of a 40-sample sigma. The 200 samples of the same bench read
+# 0.2120 %. A delvto shift equals a gate shift of the opposite sign, so
+# dC/dVth = -dC/dVG. The length term leads because dc/dL, 2.77e-8 F/m,
+# exceeds c/L, 2.46e-8 F/m, as the threshold also falls as L grows at
+# 0.30 um.
 
 FINGERS      = 32
 WIDTH_UM     = 2.0
-LENGTH_UM    = 0.22
+LENGTH_UM    = 0.30
 AVT          = 3.9e-3
 SIGMA_W      = 4e-9
 SIGMA_L      = 2e-9
-C_UNIT       = 174.37e-15
-DC_DVG       = 178.95e-15
-DC_DL        = 2.7958e-8
-DC_DW        = 2.1014e-9
-SIGMA_VTH    = 1.0394e-3
-SIGMA_C      = 0.3700e-15
-SIGMA_HAND   = 0.3001
-SIGMA_SAMPLE = 0.30715
+C_UNIT       = 246.27e-15
+DC_DVG       = 202.99e-15
+DC_DL        = 2.7744e-8
+DC_DW        = 2.9961e-9
+SIGMA_VTH    = 0.89005e-3
+SIGMA_C      = 0.3685e-15
+SIGMA_HAND   = 0.2116
+SIGMA_SAMPLE = 0.23505
 
 
 class SampleError(ValueError):
@@ -261,10 +263,10 @@ def test_agreement_of_a_sigma_that_is_not_positive_fails(hand, sampled):
 
 @pytest.mark.parametrize("text, message", [
     ("# header only\n",                                    "0 samples"),
-    ("1 174.47 174.03 0.25063\n",                          "1 samples"),
-    ("1 174.47 174.03 0.25063\n2 174.45 174.5\n",          "four fields"),
-    ("1 174.47 174.03 0.25063\n2 174.45 174.5 nan?\n",     "not a number"),
-    ("1 174.47 174.03 0.25063\n3 174.45 174.5 -0.0285\n",  "out of order"),
+    ("1 246.15 246 0.060745\n",                            "1 samples"),
+    ("1 246.15 246 0.060745\n2 246.51 246.13\n",           "four fields"),
+    ("1 246.15 246 0.060745\n2 246.51 246.13 nan?\n",      "not a number"),
+    ("1 246.15 246 0.060745\n3 246.48 245.66 0.3335\n",    "out of order"),
 ])
 def test_garbled_samples_fail(text, message):
     with pytest.raises(SampleError, match=message):

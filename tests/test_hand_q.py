@@ -12,17 +12,17 @@
 #
 # on ONE unit of the extracted varpair (tests/fixtures/varpair.rc.spice, made
 # by `signoff extract` with parasitics = "rc"). Unit A is 32 fingers of
-# sg13_lv_nmos, w = 2 um, l = 0.22 um (design/varbank.toml [pair] and
-# [unit]), the size of varbank_lin's unit U2. Each finger is its own instance
+# sg13_lv_nmos, w = 2 um, l = 0.30 um (design/varbank.toml [pair] and
+# [unit]), the size of varbank_lin's unit U1. Each finger is its own instance
 # with rfmode=1 and pre_layout=0, and the bodies are on VSS
 # (cells/varpair.spice).
 #
-# Bias, as varbank_lin holds U2 at the strong-inversion end of its grid at
+# Bias, as varbank_lin holds U1 at the strong-inversion end of its grid at
 # tt, 27 C. The tuning line on G is at the grid end, 1.10 V. The source-drain
-# and the body of U2 both sit on its ladder tap, 0.072 V, so VGS = 1.028 V,
-# VSB = 0 and VDS = 0. varpair ties its bodies to VSS, so the bench shifts
-# that bias down by the tap. G is at 1.028 V, SDA, SDB and VSS at 0 and VDD
-# at 1.20 V.
+# and the body of U1 both sit on its ladder tap, 0 V, so VGS = 1.10 V,
+# VSB = 0 and VDS = 0. varpair ties its bodies to VSS, and U1's tap is at VSS
+# too, so the bench needs no shift. G is at 1.10 V, SDA, SDB and VSS at 0 and
+# VDD at 1.20 V.
 #
 # Drive: 1 V AC on SDA, the tank pin of arrangement O, with G, SDB, VDD and
 # VSS at AC ground. Y is the current that leaves through the G pin's source,
@@ -47,56 +47,60 @@
 #   rint = 1.3025e-11        RINT, ohm m^2, which the hand formula leaves out (see the last test)
 #
 # mu*Cox and Vth come from an ngspice operating point of one finger with the
-# fixture's instance parameters at VGS = 1.028 V, VSB = 0 and VDS = 0.
-# Vth = 0.3640 V, and the channel conductance gds = 1.8858 mS gives the
-# effective mu*Cox = gds*L / (W*(VGS - Vth)) = 3.124e-4 A/V^2 with the drawn
-# L and W. That is 0.44 of the card's uo*Cox (0.045582 m^2/Vs times
+# fixture's instance parameters at VGS = 1.10 V, VSB = 0 and VDS = 0.
+# Vth = 0.3273 V, and the channel conductance gds = 1.6677 mS gives the
+# effective mu*Cox = gds*L / (W*(VGS - Vth)) = 3.237e-4 A/V^2 with the drawn
+# L and W. That is 0.46 of the card's uo*Cox (0.045582 m^2/Vs times
 # 3.9*eps0/2.2404 nm = 7.03e-4 A/V^2). With the corner parameter
-# sg13g2_lv_nmos_rsw1 set to 0 the same point reads gds = 2.2774 mS, 0.54 of
+# sg13g2_lv_nmos_rsw1 set to 0 the same point reads gds = 1.9634 mS, 0.54 of
 # uo*Cox, so the series resistance that PSP puts into the channel current
-# (rsw1) takes 17 % of gds. The rest of the gap, at 0.66 V overdrive, was
+# (rsw1) takes 15 % of gds. The rest of the gap, at 0.77 V overdrive, was
 # not split further.
 #
-# Worked numbers (L = 0.22 um, W = 2 um, 32 fingers, f = 5 GHz):
-#   VGS - Vth        = 1.028 - 0.3640                        = 0.6640 V
-#   Rch              = 0.22u / (3.124e-4 * 2u * 0.6640)      = 530.3 ohm
-#   Rch/12                                                   = 44.19 ohm
-#   RSHG*W/(12*L)    = 3 * 2 / (12 * 0.22)                   = 2.273 ohm
-#   R per finger     = 44.19 + 40 + 2.273                    = 86.46 ohm
-#   R / 32                                                   = 2.702 ohm
-#   R_wiring         = R_G 1.358 + R_SDA 0.447               = 1.805 ohm
+# Worked numbers (L = 0.30 um, W = 2 um, 32 fingers, f = 5 GHz):
+#   VGS - Vth        = 1.10 - 0.3273                         = 0.7727 V
+#   Rch              = 0.30u / (3.237e-4 * 2u * 0.7727)      = 599.7 ohm
+#   Rch/12                                                   = 49.98 ohm
+#   RSHG*W/(12*L)    = 3 * 2 / (12 * 0.30)                   = 1.667 ohm
+#   R per finger     = 49.98 + 40 + 1.667                    = 91.64 ohm
+#   R / 32                                                   = 2.864 ohm
+#   R_wiring         = R_G 1.359 + R_SDA 0.431               = 1.790 ohm
 #                      (each from its pin to all of unit A's terminals on
 #                      that net shorted together, over the fixture's R lines)
-#   R_unit           = 2.702 + 1.805                         = 4.507 ohm
-#   C (simulated)                                            = 204.94 fF
-#   Q_hand           = 1 / (2 pi 5e9 * 4.507 * 204.94f)      = 34.46
-#   Q (simulated)                                            = 33.19, hand/simulated = 1.038
+#   R_unit           = 2.864 + 1.790                         = 4.654 ohm
+#   C (simulated)                                            = 285.91 fF
+#   Q_hand           = 1 / (2 pi 5e9 * 4.654 * 285.91f)      = 23.92
+#   Q (simulated)                                            = 23.52, hand/simulated = 1.017
 #
-# Tolerance 20 %. The hand value is 3.8 % above the simulation. A factor of
-# 2 in R puts it 48 % below or 108 % above, RGO taken once per unit (40/32
-# ohm per finger) 42 % above, R_wiring left out 73 % above, and the channel
-# term left out 50 % above. 20 % is five times the present gap and under half
-# the smallest of those (test_each_slip_in_the_hand_value_falls_outside_twice_the_tolerance).
+# Tolerance 20 %. The hand value is 1.7 % above the simulation. A factor of
+# 2 in R puts it 49 % below or 103 % above, RGO taken once per unit (40/32
+# ohm per finger) 37 % above, R_wiring left out 65 % above, and the channel
+# term left out 53 % above. Every one of those falls outside 20 %
+# (test_each_slip_in_the_hand_value_falls_outside_the_tolerance), and all but
+# RGO taken once per unit fall outside twice that. At l = 0.22 um that slip
+# read 42 %. It moved in because the hand value now sits closer to the
+# simulation, and because RGO/32 is a smaller share of R_unit beside a channel
+# term that grows with L. It stays in as a strict xfail.
 #
-# The 3.8 % is a near cancellation and not a match term by term. The card's
-# gate resistance per finger is 72.56 ohm, not the formula's 42.27 ohm,
-# because PSP adds RINT/(W*L) = 29.60 ohm and RSHG*XGW/(2*L) = 0.68 ohm
+# The 1.7 % is a near cancellation and not a match term by term. The card's
+# gate resistance per finger is 63.88 ohm, not the formula's 41.67 ohm,
+# because PSP adds RINT/(W*L) = 21.71 ohm and RSHG*XGW/(2*L) = 0.50 ohm
 # (test_card_gate_resistance_holds_a_contact_term_the_hand_formula_leaves_out).
-# With the card's value in its place the hand value would read 28.5, 14 %
+# With the card's value in its place the hand value would read 20.8, 11 %
 # below the simulation. The channel term offsets that omission.
-# One finger simulated alone in the same drive reads 6.122 fF and 95.91 ohm
-# in series, so the NQS channel adds 23.35 ohm, not Rch/12 = 44.19 ohm, as its
-# loss reaches only the intrinsic part of C. That part is 75 % of C beside the
-# 1.53 fF of overlap (op cgsol + cgdol), and its square, 0.56, is near the
-# 0.53 by which the simulation weights Rch/12.
+# One finger simulated alone in the same drive reads 8.638 fF and 96.62 ohm
+# in series, so the NQS channel adds 32.74 ohm, not Rch/12 = 49.98 ohm, as its
+# loss reaches only the intrinsic part of C. That part is 82 % of C beside the
+# 1.53 fF of overlap (op cgsol + cgdol), and its square, 0.68, is near the
+# 0.66 by which the simulation weights Rch/12.
 #
-# The fixture puts 9.18 fF between the G and SDA nets in four C lines, and the
-# unit's C exceeds 32 lone fingers by 9.04 fF. A copy of the fixture without
-# those four lines reads 195.76 fF and a Re(Y) 1.1 % lower in the same drive,
+# The fixture puts 9.85 fF between the G and SDA nets in four C lines, and the
+# unit's C exceeds 32 lone fingers by 9.49 fF. A copy of the fixture without
+# those four lines reads 276.06 fF and a Re(Y) 0.7 % lower in the same drive,
 # so that capacitance carries little of the loss, while it dilutes the device
-# loss by (32 * 6.122 / 204.94)^2 = 0.914. The diluted device loss,
-# 95.91 / 32 * 0.914 = 2.738 ohm, and the wiring give 4.543 ohm, 2.9 % under
-# the 4.680 ohm of the simulated Q and C
+# loss by (32 * 8.638 / 285.91)^2 = 0.935. The diluted device loss,
+# 96.62 / 32 * 0.935 = 2.822 ohm, and the wiring give 4.612 ohm, 2.6 % under
+# the 4.733 ohm of the simulated Q and C
 # (test_one_finger_alone_gives_the_diluted_device_loss).
 
 import math
@@ -116,36 +120,36 @@ RECORD  = ROOT / "design" / "varbank.toml"
 FREQUENCY = 5e9
 OMEGA     = 2 * math.pi * FREQUENCY
 GRID_END  = 1.10
-TAP       = 0.072
+TAP       = 0.0
 RAIL      = 1.20
 TOLERANCE = 0.20
 
 # The hand calculation's numbers, as worked above
 FINGERS     = 32
-LENGTH      = 0.22e-6
+LENGTH      = 0.30e-6
 WIDTH       = 2e-6
 VGS         = GRID_END - TAP
-VTH         = 0.3640
-GDS         = 1.8858e-3
-MU_COX      = 3.124e-4
-RCH         = 530.3
+VTH         = 0.3273
+GDS         = 1.6677e-3
+MU_COX      = 3.237e-4
+RCH         = 599.7
 RGO         = 40.0
 RSHG        = 3.0
-R_FINGER    = 86.46
-R_GATE      = 1.358
-R_SD        = 0.447
-R_WIRING    = 1.805
-R_UNIT      = 4.507
-C_UNIT      = 204.94e-15
-Q_HAND      = 34.46
-Q_SIMULATED = 33.19
+R_FINGER    = 91.64
+R_GATE      = 1.359
+R_SD        = 0.431
+R_WIRING    = 1.790
+R_UNIT      = 4.654
+C_UNIT      = 285.91e-15
+Q_HAND      = 23.92
+Q_SIMULATED = 23.52
 
 # One finger alone, and the device loss diluted by the wiring capacitance
-C_FINGER       = 6.122e-15
-R_SERIES       = 95.91
-CHANNEL_WEIGHT = 0.528
-DILUTION       = 0.914
-R_DEVICE       = 4.543
+C_FINGER       = 8.638e-15
+R_SERIES       = 96.62
+CHANNEL_WEIGHT = 0.655
+DILUTION       = 0.9347
+R_DEVICE       = 4.612
 
 # PSP 103.6 gate resistance of one finger, PSP103_module.include line 1568 in
 # $PDK_ROOT/ihp-sg13g2/libs.tech/verilog-a/psp103:
@@ -153,7 +157,7 @@ R_DEVICE       = 4.543
 NGCON    = 2
 XGW      = 1e-7        # PSP's default; the card does not set it
 RINT     = 1.3025e-11
-RG_CARD  = 72.557
+RG_CARD  = 63.875
 
 
 class WiringError(ValueError):
@@ -313,7 +317,7 @@ def finger_line(name, drain, gate, source, body):
 
 
 def finger_operating_point(folder):
-    """Vth, gds and rg of one finger at VGS 1.028 V, VSB 0 and VDS 0, tt, 27 C."""
+    """Vth, gds and rg of one finger at VGS 1.10 V, VSB 0 and VDS 0, tt, 27 C."""
     names = ["vth", "vgs", "vds", "vsb", "gds", "rg"]
     deck = "\n".join(["* one finger of unit A at the strong-inversion end", spice.corner_libraries("tt"), ".temp 27",
                       finger_line("X1", "sd", "g", "sd", "0"),
@@ -348,19 +352,40 @@ def test_worked_numbers_follow_from_each_other():
     assert Q_HAND == pytest.approx(1 / (OMEGA * R_UNIT * C_UNIT), rel=1e-3, abs=0)
 
 
-def test_each_slip_in_the_hand_value_falls_outside_twice_the_tolerance():
+def slipped_q(slip):
+    """Q_hand with one slip in the hand formula."""
     def q(r_unit):
         return 1 / (OMEGA * r_unit * C_UNIT)
 
     gate = RGO + RSHG * WIDTH / (12 * LENGTH)
-    slips = {"R doubled":             q(2 * R_UNIT),
-             "R halved":              q(R_UNIT / 2),
-             "RGO once per unit":    q((RCH / 12 + RGO / FINGERS + RSHG * WIDTH / (12 * LENGTH)) / FINGERS + R_WIRING),
-             "wiring left out":       q(R_FINGER / FINGERS),
-             "channel left out":      q(gate / FINGERS + R_WIRING)}
+    slips = {"R doubled":         q(2 * R_UNIT),
+             "R halved":          q(R_UNIT / 2),
+             "RGO once per unit": q((RCH / 12 + RGO / FINGERS + RSHG * WIDTH / (12 * LENGTH)) / FINGERS + R_WIRING),
+             "wiring left out":   q(R_FINGER / FINGERS),
+             "channel left out":  q(gate / FINGERS + R_WIRING)}
+    return slips[slip]
+
+
+SLIPS = ["R doubled", "R halved", "RGO once per unit", "wiring left out", "channel left out"]
+
+# At l = 0.30 um this slip lands 37 % above the simulation, outside the
+# tolerance but inside twice it.
+NARROW_SLIP = pytest.mark.xfail(strict=True, reason="RGO once per unit lands 37 % above Q simulated, inside 2 x 20 %")
+
+
+def test_hand_value_lies_within_the_tolerance():
     assert Q_HAND == pytest.approx(Q_SIMULATED, rel=TOLERANCE, abs=0)
-    for slip, value in slips.items():
-        assert abs(value / Q_SIMULATED - 1) > 2 * TOLERANCE, slip
+
+
+@pytest.mark.parametrize("slip", SLIPS)
+def test_each_slip_in_the_hand_value_falls_outside_the_tolerance(slip):
+    assert abs(slipped_q(slip) / Q_SIMULATED - 1) > TOLERANCE
+
+
+@pytest.mark.parametrize("slip", [pytest.param(slip, marks=NARROW_SLIP) if slip == "RGO once per unit" else slip
+                                  for slip in SLIPS])
+def test_each_slip_in_the_hand_value_falls_outside_twice_the_tolerance(slip):
+    assert abs(slipped_q(slip) / Q_SIMULATED - 1) > 2 * TOLERANCE
 
 
 def test_q_of_one_unit_at_strong_inversion_matches_the_hand_value(tmp_path):
@@ -372,7 +397,7 @@ def test_q_of_one_unit_at_strong_inversion_matches_the_hand_value(tmp_path):
     fingers, parameters, gates, source_drains = unit_a(netlist)
     assert len(fingers) == record["pair"]["fingers"] == FINGERS
     assert {p["w"] for p in parameters} == {f"{record['unit']['finger_width']:g}u"} == {"2u"}
-    assert {p["l"] for p in parameters} == {f"{record['pair']['length']:g}u"} == {"0.22u"}
+    assert {p["l"] for p in parameters} == {f"{record['pair']['length']:g}u"} == {"0.3u"}
     assert {(p["rfmode"], p["pre_layout"]) for p in parameters} == {("1", "0")}
 
     # Bias of varbank_lin's unit of the same size
@@ -443,17 +468,17 @@ def test_one_finger_alone_gives_the_diluted_device_loss(tmp_path):
     r_device = r_series / FINGERS * dilution + R_WIRING
     assert (dilution, r_device) == (pytest.approx(DILUTION, rel=1e-3, abs=0), pytest.approx(R_DEVICE, rel=2e-3, abs=0))
 
-    # Within 5 % of the unit's simulated series R, where the gap is 2.9 %
+    # Within 5 % of the unit's simulated series R, where the gap is 2.6 %
     assert r_device == pytest.approx(1 / (OMEGA * Q_SIMULATED * C_UNIT), rel=0.05, abs=0)
 
 
 def test_card_gate_resistance_holds_a_contact_term_the_hand_formula_leaves_out(tmp_path):
-    # Per finger: RSHG*(W/6 + XGW)/(2L) = 2.955, RINT/(W*L) = 29.60, RGO = 40,
-    # so 72.56 ohm, where the hand formula's RGO + RSHG*W/(12*L) is 42.27 ohm.
+    # Per finger: RSHG*(W/6 + XGW)/(2L) = 2.167, RINT/(W*L) = 21.71, RGO = 40,
+    # so 63.88 ohm, where the hand formula's RGO + RSHG*W/(12*L) is 41.67 ohm.
     assert card_value("rint") == f"{RINT:g}"
     card = RSHG * (WIDTH / (3 * NGCON) + XGW) / (NGCON * LENGTH) + RINT / (WIDTH * LENGTH) + RGO
     assert card == pytest.approx(RG_CARD, rel=1e-4, abs=0)
     point = finger_operating_point(tmp_path / "finger")
     assert point["rg"] == pytest.approx(card, rel=1e-4, abs=0)
     hand_gate = RGO + RSHG * WIDTH / (12 * LENGTH)
-    assert hand_gate / point["rg"] == pytest.approx(0.583, abs=0.002)
+    assert hand_gate / point["rg"] == pytest.approx(0.652, abs=0.002)

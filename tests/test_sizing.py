@@ -331,10 +331,6 @@ def test_area_estimate_holds_the_drawn_bank_within_ten_percent(record, banks, na
     assert estimate_of(getattr(record, role)) == pytest.approx(box.width() * box.height(), rel=0.10)
 
 
-# The estimate was fitted before the couplers of the local search's offset
-# bank were packed on two shelves over folded feed strings, so that bank,
-# kept as [local] in design/calibration.toml, draws well under it.
-@pytest.mark.xfail(strict=True, reason="listed miss: the estimate is 19 % above the drawn bank of the local search")
 def test_area_estimate_holds_the_local_search_bank_within_ten_percent(tmp_path, record):
     text = varbank.RECORD.read_text()
     table = extraction.calibration_tables()["local"]
@@ -409,3 +405,51 @@ def test_offset_table_rises_and_reads_back(tmp_path, record):
     assert offset.taps == sorted(offset.taps)
     assert offset.fingers == [16, 12, 20, 20]
     assert offset.lengths == [0.5, 0.18, 0.18, 0.18]
+
+
+# ----------------------------------------------------------------------------
+# Bound by corner and frequency
+# ----------------------------------------------------------------------------
+
+LOCKED_SETTINGS = {"locked": [0, 1, 2, 3, 4, 5], "1g": [0, 2, 4], "5g": [1, 3, 5],
+                   "corner 0": [0, 1], "corner 0 1g": [0], "corner 0 5g": [1],
+                   "corner 1": [2, 3], "corner 1 1g": [2], "corner 1 5g": [3],
+                   "corner 2": [4, 5], "corner 2 1g": [4], "corner 2 5g": [5]}
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_settings_pick_their_corners_and_frequencies(count):
+    expected = LOCKED_SETTINGS | {"all": list(range(2 * count))}
+    assert {name: pick(count) for name, pick in sizing.SETTINGS.items()} == expected
+
+
+def two_mixes():
+    """One corner whose two frequencies are straightened by different pairs of entries."""
+    grid = np.array(measure.GRID)
+    base = 0.2 + grid
+    bend = 0.15 * (grid - 0.6) ** 2
+    return np.array([[base + bend, base + bend],
+                     [base - bend, base + 2 * bend],
+                     [base + 2 * bend, base - bend]])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_bound_of_one_setting_is_never_above_the_joint_bound(order):
+    curves = two_mixes()[:, order, :]
+    joint, _ = sizing.program.bound(curves[:, sizing.SETTINGS["corner 0"](1), :], sign=1)
+    alone = [sizing.program.bound(curves[:, sizing.SETTINGS[name](1), :], sign=1)[0]
+             for name in ("corner 0 1g", "corner 0 5g")]
+    assert max(alone) <= joint + 1e-6
+    assert max(alone) < 0.01 < joint
+
+
+def test_bound_text_names_each_locked_corner():
+    corner_list = sizing.corners()
+    entries = [(0.13, 0.6, 120e-15)]
+    found = [sizing.Bound("O", "", sizing.COUPLINGS, name, entries, 10.0 + index, np.ones(1))
+             for index, name in enumerate(LOCKED_SETTINGS)]
+    text = sizing.bound_text(found, corner_list)
+    assert "| O | nothing | 30, 60, 120 | ss_hot alone, 5 GHz | 1 | 18.0 | 1 |" in text
+    assert "| ff_cold | 19.0 | 20.0 | 21.0 |" in text
+    assert "| tt, ss_hot, ff_cold | 10.0 | 11.0 | 12.0 |" in text
+    assert "## Mix of arrangement O, tt alone, 1 GHz" in text

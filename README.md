@@ -46,8 +46,10 @@ These commands serve the project.
 | `make views` | netlists schematics/tank_test.sch with xschem in batch mode into build/views and checks varbank_lin's pins. `python -m tank.views` rewrites the symbols in symbols/ |
 | `make plot` | reruns the cv benches of the three banks at tt and writes doc/cv_tt.svg |
 | `python -m tank.spectrum` | runs the test oscillator for 10 µs at tt with the Verilog-A models of both banks and reads L(1 MHz) from the phase spectrum, into build/spectrum. It gates nothing |
-| `make sizing` | reruns the sizing study and sizes the offset-biased bank by a mixed-integer program over whole units, rewrites design/varbank.toml and redraws the cells |
-| `make bound` | bounds the slope deviation of each arrangement by a linear program over unit curves, with and without each parasitic, and sizes an offset-biased bank over both sets of corners, into build/sizing/bound.md |
+| `make sizing` | reruns the sizing study and sizes the offset-biased bank by column generation and a mixed-integer program over every legal whole unit, rewrites design/varbank.toml and redraws the cells |
+| `make bound` | bounds the slope deviation of each arrangement by a linear program over unit curves, with and without each parasitic, on each locked corner and at each frequency, and sizes an offset-biased bank over both sets of corners, into build/sizing/bound.md |
+| `make wide` | sizes the offset-biased bank by column generation over every legal whole unit and prints the relaxed figures beside the drawn bank, into build/sizing/wide.md, leaving the record as it is |
+| `make breakdown` | breaks the C on each inner node of varbank_lin down by carrier from its extraction, into build/breakdown/breakdown.md |
 | `make extraction` | fits the unit model of the offset-biased banks to the extraction of the banks of design/calibration.toml, each drawn in the place of the record's offset-biased bank, rewrites design/offset_extraction.toml, and compares the model with the extraction of the record's own offset-biased bank |
 | `make vth-shift` | runs the sizing code's Vth-shift test alone |
 | `make typical` | rewrites C_typ in doc/varbank_lin.typ from the cv bench at tt |

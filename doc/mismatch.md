@@ -31,8 +31,8 @@ set the shape of each unit's C-V curve.
 
 ### 2.1 Bench
 
-The mc bench holds varpair, two units of 32 fingers of 2 µm at L = 0.22 µm,
-the size of varbank_lin's unit U2. Both gates sit on the tank at vreg with
+The mc bench holds varpair, two units of 32 fingers of 2 µm at L = 0.30 µm,
+the size of varbank_lin's unit U1. Both gates sit on the tank at vreg with
 1 V of AC, and SDA and SDB sit on their own sources at the tuning voltage,
 0.6 V. Each source carries one unit's current, so the bench reads CA and CB
 at 1 GHz apart and prints unit_mismatch = 100 (CA − CB) / mean(CA, CB). CI
@@ -42,17 +42,20 @@ sigma must stay at or below 1 %. The row is a stretch row and gates nothing.
 ### 2.2 Result
 
 The table below gives the 40 samples of `signoff sim signoff/varbank.toml mc
---samples 40` of 2026-12-24 07:07, whose per-sample figures are committed as
+--corner tt` of 2026-12-24 14:59 on the tree of the commit "varbank_lin
+redrawn with its couplers off the feed strings, and sized by column
+generation", whose per-sample figures are committed as
 tests/fixtures/mc_tt.txt.
 
 | Figure | Mean | σ | Least | Greatest |
 |---|---|---|---|---|
-| CA | 174.26 fF | 0.364 fF | 173.36 fF | 174.85 fF |
-| CB | 174.28 fF | 0.361 fF | 173.55 fF | 175.27 fF |
-| unit_mismatch | −0.011 % | 0.307 % | −1.097 % | 0.700 % |
+| CA | 246.29 fF | 0.394 fF | 245.28 fF | 247.24 fF |
+| CB | 246.12 fF | 0.402 fF | 245.03 fF | 247.13 fF |
+| unit_mismatch | 0.067 % | 0.235 % | −0.325 % | 0.640 % |
 
-The row reads σ = 0.307 % against at most 1 %, so it is met with a factor of
-3.3 to spare.
+The row reads σ = 0.235 % against at most 1 %, so it is met with a factor of
+4.25 to spare. At L = 0.22 µm, the size of varpair before the sizing of
+2026-12-24 at 0.35 V, the same bench read 0.307 %.
 
 ### 2.3 Hand value
 
@@ -65,27 +68,42 @@ the extracted varpair at tt with the gate 5 mV either side of vreg. The
 length and width terms use dc/dL and dc/dW of one finger, simulated with L
 and W 2 nm and 4 nm either side of the drawn size.
 
+The figures of this section are those of varpair at L = 0.30 µm, on the
+uncommitted tree over the commit "Spectrum of the 10 us run with the
+Verilog-A models, and the datasheet completed". The samples come from
+`signoff sim signoff/varbank.toml mc --corner tt --out build/pairfix -j 2`
+of 2026-12-24 14:59, whose per-sample figures are committed as
+tests/fixtures/mc_tt.txt. The sensitivities come from the extracted varpair
+of that run, which `signoff extract` writes alike and which is committed as
+tests/fixtures/varpair.rc.spice, and
+`.venv/bin/python -m pytest -q tests/test_hand_mismatch.py tests/test_hand_q.py`
+of 2026-12-24 15:08 repeats them.
+
 The table below gives the terms. sigma(mismatch) = 100 sqrt(2) σ_C / C.
 
 | Term | Sensitivity | Spread | σ of the unit's C |
 |---|---|---|---|
-| threshold | dC/dVG = 178.95 fF/V per unit | AVT / sqrt(32 × 2 × 0.22) = 1.039 mV | 0.186 fF |
-| length | dc/dL = 2.796e-8 F/m per finger | 2 nm per finger, over sqrt(32) | 0.316 fF |
-| width | dc/dW = 2.101e-9 F/m per finger | 4 nm per finger, over sqrt(32) | 0.048 fF |
-| all | | | 0.370 fF |
+| threshold | dC/dVG = 202.99 fF/V per unit | AVT / sqrt(32 × 2 × 0.30) = 0.890 mV | 0.181 fF |
+| length | dc/dL = 2.774e-8 F/m per finger | 2 nm per finger, over sqrt(32) | 0.314 fF |
+| width | dc/dW = 2.996e-9 F/m per finger | 4 nm per finger, over sqrt(32) | 0.068 fF |
+| all | | | 0.368 fF |
 
-With C = 174.37 fF the hand value is σ = 0.300 %, 2.3 % under the 40
-samples. The length term leads, because dc/dL is 2.80e-8 F/m where c/L is
-2.35e-8 F/m, since the threshold also falls with L at 0.22 µm. The mobility
-spread is left out, as C at 1 GHz hardly depends on it.
+With C = 246.27 fF the hand value is σ = 0.212 %. The 40 samples read
+0.235 %, so the hand value lies a factor 1.11 under them. A sigma over 40
+samples is about 11 % uncertain, so that gap is about one standard error.
+`signoff sim signoff/varbank.toml mc --corner tt --samples 200 --out
+build/pairmc200 -j 2` of 2026-12-24 15:01 reads 0.212 % over 200 samples,
+whose first 40 are those above. The length term leads, because dc/dL is
+2.77e-8 F/m where c/L is 2.46e-8 F/m, since the threshold also falls as L
+grows at 0.30 µm. The mobility spread is left out, as C at 1 GHz hardly
+depends on it.
 
 tests/test_hand_mismatch.py repeats the simulated sensitivities, reads the
 spreads from the kit's card, and requires the hand value within a factor of
-1.3 of the 40 samples either way. Forty samples leave a sigma about 11 %
-uncertain. Each slip that the test lists falls outside that factor, a hand
-value doubled or halved, one finger's threshold spread taken for the whole
-unit, one length draw shared by the unit's fingers, and the threshold term
-alone.
+1.3 of the 40 samples either way. Each slip that the test lists falls
+outside that factor, a hand value doubled or halved, one finger's threshold
+spread taken for the whole unit, one length draw shared by the unit's
+fingers, and the threshold term alone.
 
 ## 3 Banks under mismatch
 
@@ -98,7 +116,10 @@ row. ff_cold is the corner of the highest junction figure and of the worst
 slope deviation. The run of this section is `make -o layouts mismatch` of
 2026-12-24 07:36 on the tree of the commit "Monte Carlo mismatch of the
 units, and the banks under mismatch". Its junction bench swung the tank by
-0.3 V, before the test oscillator of doc/vco.md set Va to 0.35 V.
+0.3 V, before the test oscillator of doc/vco.md set Va to 0.35 V. Its banks
+are those of that commit, attempt 4 as varbank_lin and the body-biased bank
+before its sizing at 0.35 V. `make mismatch` has not been run on the banks
+drawn now, so this section does not describe them.
 
 ### 3.2 Spread
 
@@ -166,6 +187,7 @@ The table below gives the runs that this document quotes.
 
 | Run | Date | Sections |
 |---|---|---|
-| `signoff sim signoff/varbank.toml mc --samples 40` | 2026-12-24 07:07 | 2.2, 2.3 |
+| `signoff sim signoff/varbank.toml mc --corner tt` | 2026-12-24 14:59 | 2.2, 2.3 |
+| `signoff sim signoff/varbank.toml mc --corner tt --samples 200` | 2026-12-24 15:01 | 2.3 |
 | `pytest tests/test_hand_mismatch.py` | 2026-12-24 | 2.3 |
 | `make -o layouts mismatch` | 2026-12-24 07:36 | 3 |

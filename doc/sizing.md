@@ -340,16 +340,17 @@ mV over its DC tap. The sign-off no longer runs a junction bench on
 varbank_rival, and `make compare` read the same three figures before the
 swap.
 
-The drawn areas differ from the estimate. varbank_lin measures 13458.6 µm²
-against 13064 µm² estimated, 3.0 % over, and varbank_rival 2972.6 µm²
-against 2807 µm², 5.9 % over. tests/test_sizing.py holds the estimate of both
-drawn banks within 10 %. The offset-biased bank of attempt 3, drawn as
-varbank_rival until the mixed-integer bank took its place, measured 16447 µm²
-against 19542 µm², 16 % under. The estimate was fitted before the Q bench
-step redrew the gate and source-drain wiring and packed that bank's couplers
-on two shelves over folded feed strings. tests/test_sizing.py lists that
-bank, kept as [local] in design/calibration.toml, as a miss, under the
-pending row study:sizing:area_estimate.
+The estimate of arrangement O was refitted when the couplers were set side
+by side on two shelves with the upper one over the feed strings (section
+14). It tries every split of the couplers over the two shelves and keeps
+the least area. tests/test_sizing.py holds it within 10 % of the drawn
+varbank_lin and varbank_rival and of the [local] bank of
+design/calibration.toml, each drawn in the place of varbank_lin. In the run
+of that refit, a scratch script drew the four offset-biased banks of that
+day, and the estimate read 4.1 % over the drawn [pairs], 8.0 % under
+[local], 7.5 % under [first] and 3.2 % under attempt 4 as redrawn. The
+drawn varbank_lin of section 15 measures 11968 µm² against 11377 µm²
+estimated, 4.9 % under.
 
 ## 8 Run
 
@@ -375,17 +376,15 @@ run of section 5.
 
 ## 9 Limits of the study
 
-The study was run with a 0.3 V single-ended swing. The test oscillator of
+The study of sections 2 to 8 was run with a 0.3 V single-ended swing. The test oscillator of
 doc/vco.md has since bounded the swing over the corners, the crossings and
-the tuning range at 0.343 V, and the sizing code now takes Va = 0.35 V. At
-that swing `make sizing` stops in the slope bound of arrangement O, where
-HiGHS ends with model status unknown and a primal infeasible point, in the
-run of `python -m tank.sizing study` of 2026-12-24 09:12 on the tree of the
-commit "Monte Carlo mismatch of the units, and the banks under mismatch"
-with that swing set, with the families of the earlier study cached. The
-figures of this document therefore rest on 0.3 V, under the pending row
-study:sizing:amplitude. The drawn varbank_lin holds the junction row at
-0.35 V in its own bench, 0.2888 V at ff_cold.
+the tuning range at 0.343 V, and the sizing code takes Va = 0.35 V. The
+first run at that swing stopped in the slope bound of arrangement O, where
+HiGHS ended with model status unknown on an infeasible step. Section 11
+gives the mended program. `make sizing` of 2026-12-24 on the tree of the
+commit "varbank_lin redrawn with its couplers off the feed strings, and
+sized by column generation" sized both banks at 0.35 V, and the record
+holds them.
 
 q_mid of the body-biased bank is predicted without wiring resistance, and
 the series budget in section 5 is what the layout may add. q_mid of the
@@ -495,46 +494,81 @@ finds it by 40 bisection steps on a linear program solved by HiGHS, and
 the last infeasible step proves it to far below 0.1 point. `make bound`
 builds the dictionaries and writes the bounds to build/sizing/bound.md.
 
+Each bisection step solves a program for the least excess of any row, with
+each row scaled to a largest coefficient of 1. A step is feasible when the
+returned mix holds every row within 1e-7. It is infeasible when the row
+duals give a positive weighted sum in every column. An undecided step goes
+to the interior-point method of HiGHS, and the run stops when that one is
+undecided too. The first form held a zero objective and left HiGHS to prove
+infeasibility, which it failed to do on 7 of 418 programs of the 0.35 V
+dictionary.
+
 Each dictionary holds every legal unit of one finger in the form of the
 study's families. L runs over 0.13, 0.15, 0.18, 0.22, 0.26, 0.30, 0.40, 0.50
 and 1.00 µm. Taps run over the ladder's nodes, up to 1.08 V in arrangement O,
 and follow each corner's rail. Arrangement O takes the cmim at 30, 60 and
 120 fF per finger with both feeds, the island diode and the wiring. A unit is
 legal when its junction figure of section 3 stays within 0.3 V at every
-corner and crossing. The reduced dictionaries leave out one parasitic at a
-time at 120 fF per finger, with the coupler replaced by 1 nF.
+corner and crossing under the tank amplitude of 0.35 V. The reduced
+dictionaries leave out one parasitic at a time at 120 fF per finger, with
+the coupler replaced by 1 nF.
 
 The table below gives the bounds.
 
-| Arrangement | Left out | Couplings (fF) | Corners and crossings, 1 and 5 GHz (%) | Locked corners, 1 and 5 GHz (%) | Locked corners, 1 GHz (%) |
-|---|---|---|---|---|---|
-| A | nothing | | 113.8 | 113.8 | 109.8 |
-| A | wiring | | 113.8 | 113.8 | |
-| C | nothing | | 1455.2 | 594.2 | 451.1 |
-| O | nothing | 30, 60, 120 | 91.7 | 43.8 | 14.3 |
-| O | nothing | 120 | 92.8 | 51.5 | |
-| O | coupler | 120 | 93.0 | 53.6 | |
-| O | well | 120 | 94.3 | 51.9 | |
-| O | wiring | 120 | 89.3 | 49.7 | |
+| Arrangement | Left out | Couplings (fF) | Corners and crossings, 1 and 5 GHz (%) | Locked corners, 1 and 5 GHz (%) | Locked corners, 1 GHz (%) | Locked corners, 5 GHz (%) |
+|---|---|---|---|---|---|---|
+| A | nothing | | 114.6 | 114.6 | 110.0 | 114.6 |
+| A | wiring | | 114.6 | 114.6 | | |
+| C | nothing | | 1568.4 | 632.1 | 489.0 | 632.1 |
+| O | nothing | 30, 60, 120 | 91.7 | 43.8 | 14.3 | 39.0 |
+| O | nothing | 120 | 92.8 | 51.5 | | |
+| O | coupler | 120 | 93.0 | 53.6 | | |
+| O | well | 120 | 94.4 | 51.9 | | |
+| O | wiring | 120 | 89.3 | 49.7 | | |
+
+The full dictionary of arrangement O gives the bounds below on each locked
+corner alone, beside the joint bound.
+
+| Corners | 1 and 5 GHz (%) | 1 GHz (%) | 5 GHz (%) |
+|---|---|---|---|
+| tt | 35.9 | 9.8 | 32.4 |
+| ss_hot | 16.4 | 1.4 | 15.6 |
+| ff_cold | 37.7 | 11.9 | 32.8 |
+| tt, ss_hot and ff_cold | 43.8 | 14.3 | 39.0 |
 
 No arrangement reaches the 15 % of the slope rows at both frequencies. The
 offset-biased bank comes closest, at 43.8 % over the locked corners, where
-the slope rows are judged. The crossings of the study take it to 91.7 %.
-The 5 GHz curves cost most of the rest, since at 1 GHz alone the same
-dictionary reaches 14.3 % on the locked corners with units of L = 0.13 to
-0.22 µm spread over taps from 0.26 to 0.53 V. With both frequencies the mix
-of the locked corners puts 71 % of the fingers on L = 0.13 µm units at 0.648
-and 0.672 V and most of the rest on L = 0.50 and 1.00 µm units.
-Leaving out any one parasitic moves the bound by less than 3 points. The
-body-biased bank cannot come under 109.8 %, since its body steps move each
-transition by a few millivolts only.
+the slope rows are judged. The crossings of the study take it to 91.7 %, and
+slow_cold alone sets that figure.
 
-The bounds come from one run of `python -m tank.sizing bound` on 2026-12-23
-on the tree of the commit "Slope bound by linear program, junction-area
-check", with the families of the study's cache and the new ones that it
-simulated.
+The 5 GHz curves cost most of the gap. A single corner at 5 GHz alone needs
+32.4 to 32.8 %, while all three locked corners at 1 GHz reach 14.3 %, under
+the row. From the worst single corner at 1 GHz (11.9 %) to the joint bound
+(43.8 %), the 5 GHz dispersion takes 25.8 to 29.5 points and the corner
+spread 2.4 to 6.1 points. The corner spread adds 6.1 points to the worst
+single corner at both frequencies and 2.4 points at 1 GHz. At 1 GHz the
+dictionary reaches 14.3 % with units of L = 0.13 to 0.22 µm spread over taps
+from 0.26 to 0.53 V. Leaving out any one parasitic moves the bound by less
+than 3 points. The body-biased bank cannot come under 110.0 %, since its body
+steps move each transition by a few millivolts only.
+
+At 0.35 V the dictionary of arrangement O loses 14 units of L = 0.4 to
+1.0 µm at taps of 0.768 V and above, against the 0.3 V dictionary of the
+first run of this section. Its figures move by less than 0.1 point.
+
+The bounds come from one run of `python -m tank.sizing bound` on 2026-12-24
+(46 min) on an uncommitted tree over the commit "Spectrum of the 10 us run
+with the Verilog-A models, and the datasheet completed", which carried the
+program and the settings of this section as committed in "varbank_lin
+redrawn with its couplers off the feed strings, and sized by column
+generation".
 
 ## 12 The bank to draw
+
+This section gives the first two banks of the mixed-integer program, sized
+over the kinds of unit near the relaxed mixes. Section 15 gives the third,
+sized over every legal kind by column generation, which `make sizing` now
+runs and which varbank_lin holds.
 
 A mixed-integer program of tank/program.py sizes the offset-biased bank to
 draw from whole units. Each kind of unit has one L, one tap, one coupling per
@@ -779,3 +813,178 @@ almost none.
 The second fit comes from one run of `make extraction` on 2026-12-24 on the
 tree of the commit "Mixed-integer bank drawn as varbank_rival, unit model
 fitted on calibration banks, fault predictions of the drawn offset bank".
+
+## 14 Carriers of the fixed C
+
+`make breakdown` takes the extracted varbank_lin from signoff's resistance
+extraction and breaks the C on each unit's inner node down by what carries
+it. It reads Magic's flat .ext file. Each node's C to substrate is split over
+the metals in proportion to their unshielded area and edge C from the kit's
+extraction rules, and the Metal5 share is the coupler's lower plate. Each
+coupling C goes to the carrier of the net at its far end. A node without a
+label is a feed string or the ladder. The junctions of the extracted fingers
+are compared with the families' fingers in an ngspice deck at tt with the
+gate at 0.6 V. tank/breakdown.py writes build/breakdown/breakdown.md.
+
+The table below gives the carriers in fF for the bank as it was drawn before
+this section, with U2 and U3 stacked on the upper shelf and U2's plate over
+the feed strings.
+
+| Carrier | U1 (12 fingers) | U2 (32 fingers) | U3 (32 fingers) | U4 (16 fingers) |
+|---|---|---|---|---|
+| coupler plate | 2.1 | 11.6 | 15.1 | 7.9 |
+| wiring to substrate | 8.0 | 9.5 | 15.1 | 8.4 |
+| wiring to the tuning line | 5.5 | 10.7 | 11.2 | 7.2 |
+| wiring to the supplies | 0.6 | 0.8 | 0.8 | 0.9 |
+| own body net | 1.5 | 1.8 | 2.0 | 2.3 |
+| other units | 4.8 | 15.9 | 17.5 | 6.8 |
+| feed strings and ladder | 0.2 | 11.7 | 2.8 | 0.5 |
+| junctions beyond the families | 0.0 | 0.0 | 0.0 | 0.0 |
+| sum on the inner node | 22.6 | 62.1 | 64.6 | 33.9 |
+
+The families already give each finger 1.0 fF of source-drain wiring, so the
+extraction adds about 10 fF to U1 and 30 fF to each 32-finger unit. The kit
+card sets its own junctions for a finger in its RF form whatever areas the
+extraction writes, so the junctions add nothing. The largest parts were the
+coupling between U2 and U3 (14.2 fF), whose stacked drop ran under U2's
+plate, U2's plate over the feed strings (11.7 fF), the plates' own C to
+substrate and the wiring to the tuning line. A coupling between two inner
+nodes loads a unit far less than a C to ground, since both nodes follow the
+tank through their couplers.
+
+The layout was changed so that no coupler stands on another and the upper
+shelf stands above the feed strings. The planner now sets couplers side by
+side on each shelf, and the drops of the upper shelf hold their lanes while
+the strings are placed. The cell grew from 70.8 × 190.2 µm to
+111.0 × 159.9 µm, 13459 to 17753 µm², within the area row. The table below
+gives the carriers of the same bank as redrawn.
+
+| Carrier | U1 (12 fingers) | U2 (32 fingers) | U3 (32 fingers) | U4 (16 fingers) |
+|---|---|---|---|---|
+| coupler plate | 2.1 | 14.8 | 14.8 | 7.2 |
+| wiring to substrate | 9.4 | 13.8 | 13.5 | 8.8 |
+| wiring to the tuning line | 7.7 | 9.6 | 9.3 | 8.8 |
+| wiring to the supplies | 0.4 | 1.0 | 1.1 | 0.6 |
+| own body net | 0.9 | 1.7 | 1.8 | 1.1 |
+| other units | 6.2 | 13.8 | 11.6 | 5.9 |
+| feed strings and ladder | 2.2 | 0.4 | 0.2 | 3.1 |
+| junctions beyond the families | 0.0 | 0.0 | 0.0 | 0.0 |
+| sum on the inner node | 28.9 | 55.2 | 52.2 | 35.4 |
+
+The change took U2's feed-string load from 11.7 to 0.4 fF and the coupling
+of U2 to U3 from 14.2 to 7.8 fF, now across the 1 µm gap of two plates side
+by side. It cut the C to ground of U2 and U3 by about 5 fF each. U1 and U4
+gained 2 to 5 fF, since their drops now pass through the strings. The cv
+bench read the redrawn bank at 59.4 to 77.1 % at 1 GHz and 62.6 to 78.0 % at
+5 GHz, against 58.9 to 77.2 % and 61.8 to 77.8 % before, so the change
+leaves the slope rows where they were. `make extraction` on the redrawn
+calibration banks fits 27.5 fF less 1.10 fF per finger, against 27.5 fF
+less 1.15 fF before. The fixed part stays, since it is mostly plate, wiring
+to substrate and wiring to the tuning line, which the change does not
+touch. The plates' C to substrate scales with the coupling, and the wiring
+to the tuning line comes from the source-drain columns crossing the gate bus
+and lines, which NECK already narrows.
+
+The first table comes from `python -m tank.breakdown --out
+build/signoff/varbank.sim.vco`, on the extraction of `signoff sim
+signoff/varbank.toml vco` of 2026-12-24 on the tree of the commit "Spectrum
+of the 10 us run with the Verilog-A models, and the datasheet completed".
+The second table, the cv figures of the redrawn bank and the refit come from
+`make breakdown` and `make extraction` of 2026-12-24 on the tree of the
+commit "varbank_lin redrawn with its couplers off the feed strings, and
+sized by column generation", before the record's bank was sized again.
+
+## 15 Column generation over every whole unit
+
+The mixed-integer program of section 12 saw only the kinds of unit near the
+relaxed mixes, 906 of them. `make sizing` now sizes the offset-biased bank
+over every legal kind, by column generation in tank/program.py. A kind is
+one L of the bound's dictionary, one legal tap, one coupling and one size
+of SIZES, 7284 kinds in all, each through the unit model of section 13
+with the limits of section 12.
+
+For a given deviation, a restricted linear program holds every row of the
+relaxed program with a slack of its own and minimises the summed slack over
+a working set of kinds. The row duals of its optimum price every kind of
+the dictionary, and the 16 kinds of most negative reduced cost join the
+working set, until no kind prices negative. The restricted optimum is then
+the optimum over the whole dictionary, and a zero slack means that the
+deviation is feasible. The deviation is bisected as in section 11, with one
+working set across all steps. Every answer of HiGHS is checked against its
+rows, its duals and its duality gap, and an undecided answer goes to the
+interior-point method before the run stops. The mixed-integer rounds of
+section 12 then run over the kinds that column generation brought in,
+each with its neighbours of the same L within two ladder nodes at any
+coupling and size. Each round stops at 20000 nodes.
+
+The table below gives the figures of this sizing on the unit model of
+section 14, with the goals that it was held to.
+
+| Figure | Value | Goal |
+|---|---|---|
+| bound over single fingers, locked corners | 43.8 % | |
+| relaxed program over all 7284 kinds | 54.6 % | within 5 points of the bound |
+| kinds brought in by column generation | 164, in 54 pricing passes | |
+| kinds of the mixed-integer program | 904 | |
+| relaxed program over those kinds | 54.6 % | |
+| drawn bank, predicted | 70.7 % | within 10 points of the relaxed program |
+| drawn bank, extracted | 70.6 % | |
+
+Neither goal is reached. The relaxed figure stands 10.8 points above the
+bound, 5.8 points past its goal. The relaxed program holds the Q row as a
+bound on the summed loss and the 1.14 Ω of series wiring, which the bound
+does not. In exploratory runs on the unit model of section 13, the relaxed
+figure fell to 43.8 % without the loss rows, to 45.7 % with the Q spare of
+1.1 taken as 1.0 and to 44.4 % without the series wiring, so the Q row
+costs the whole gap. No limit was eased for the sizing.
+
+The drawn bank stands 16.1 points above the relaxed program of its kinds,
+6.1 points past its goal. Both mixed-integer rounds ended with a gap of
+zero, and the second round's zero excess proves the bank the best over the
+904 kinds. The cause is integrality. The relaxed bank spreads about 3.3
+units of 32 fingers over 14 kinds, while about four whole units fill the
+645 fF target. Widening once more around the bank's own kinds, to 1041
+kinds, gave the same bank. No integer program over all 7284 kinds was run,
+so the bank is not proven best over the whole dictionary.
+
+The bank has four units, given in the table below.
+
+| Unit | Fingers | L (µm) | Tap (V) | Coupling per finger (fF) |
+|---|---|---|---|---|
+| U1 | 32 | 0.30 | 0 | 30 |
+| U2 | 32 | 0.22 | 0.168 | 60 |
+| U3 | 16 | 0.22 | 0.408 | 120 |
+| U4 | 16 | 0.50 | 0.720 | 60 |
+
+The table below gives its figures at the locked corners, predicted by the
+program and read by the cv and q benches of sign-off. The predicted ratio
+is the lower of the two frequencies and the predicted slope deviation the
+higher. The extracted slope deviation is the higher of slope_dev_1g and
+slope_dev_5g.
+
+| Corner | ratio predicted | ratio_1g extracted | Slope deviation predicted (%) | Slope deviation extracted (%) | C at 0.6 V predicted (fF) | C at 0.6 V extracted (fF) | q_mid predicted | q_mid_5g extracted |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.145 | 2.209 | 70.7 | 70.6 | 636.1 | 610.1 | 17.9 | 18.38 |
+| ss_hot | 2.108 | 2.168 | 52.5 | 52.4 | 645.7 | 619.3 | 16.5 | 17.03 |
+| ff_cold | 2.127 | 2.192 | 70.6 | 70.0 | 640.2 | 614.6 | 18.6 | 19.00 |
+
+The model predicts the slope deviation within 0.6 point, but reads C 26 fF
+high and the ratio 0.06 low. This bank uses 60 fF couplers, which no
+calibration bank carried, and its extracted C is 4 % under the 645 fF that
+the program held. The bank is not yet among the calibration banks of
+design/calibration.toml.
+
+The bank reads 70.6 % at its worst setting against 78.0 % for the bank of
+section 12 as redrawn in section 14, so it is 7.4 points flatter at its
+worst corner. It meets every other binding row (doc/varbank_lin.md,
+section 6), and by the architecture, section 1.9, it became varbank_lin.
+doc/attempts records it as attempt 5.
+
+The figures of this section come from `make sizing` (12 min) and `make
+wide` (8 min) of 2026-12-24 on the tree of the commit "varbank_lin redrawn
+with its couplers off the feed strings, and sized by column generation",
+before its record was written, and from `signoff sim signoff/varbank.toml cv
+q junction charge ladder mc` on the same tree after it. The exploratory
+runs without the loss rows were made the same day by scratch scripts on an
+uncommitted tree over the commit "Spectrum of the 10 us run with the
+Verilog-A models, and the datasheet completed", and are not kept.

@@ -5,27 +5,27 @@
 ### 1.1 Bank
 
 varbank_lin is a linearized MOS varactor bank for an LC tank on IHP SG13G2.
-It is the offset-biased bank of the mixed-integer sizing, drawn in
-arrangement O. Its four units are isolated-body sg13_lv_nmos devices of
+It is the offset-biased bank sized by column generation over every legal
+whole unit, drawn in arrangement O. Its four units are isolated-body sg13_lv_nmos devices of
 2 µm fingers. The tank reaches each unit's joined sources and drains through
 a cap_cmim of its own, and the tuning line drives every gate. Each unit's
 source-drain net S1 to S4 and body B1 to B4 are fed from one tap of an rppd
 ladder on the 1.2 V rail, so each unit's whole C-V curve moves along the
 tuning axis by its tap voltage. design/varbank.toml records the units, and
-doc/sizing.md, section 12, gives the program that sized them.
+doc/sizing.md, section 15, gives the program that sized them.
 
 The table below gives the units, U1 lowest. The coupling per finger is the
 sizing study's, and the cmim side is the record's.
 
 | Unit | Fingers | L (µm) | Tap (V) | Coupling per finger (fF) | cmim side (µm) | Nets |
 |---|---|---|---|---|---|---|
-| U1 | 12 | 0.40 | 0 | 30 | 15.44 | S1, B1 |
-| U2 | 32 | 0.22 | 0.072 | 120 | 50.54 | S2, B2 |
-| U3 | 32 | 0.18 | 0.168 | 120 | 50.54 | S3, B3 |
-| U4 | 16 | 0.50 | 0.696 | 120 | 35.72 | S4, B4 |
+| U1 | 32 | 0.30 | 0 | 30 | 25.24 | S1, B1 |
+| U2 | 32 | 0.22 | 0.168 | 60 | 35.72 | S2, B2 |
+| U3 | 16 | 0.22 | 0.408 | 120 | 35.72 | S3, B3 |
+| U4 | 16 | 0.50 | 0.720 | 60 | 25.24 | S4, B4 |
 
 The ladder is a string of 50 rppd segments of 0.5 by 3.4 µm from VDD to
-VSS, and the taps are its nodes 0, 3, 7 and 29. The tap voltages above hold
+VSS, and the taps are its nodes 0, 7, 17 and 30. The tap voltages above hold
 at a rail of 1.2 V and follow the rail in proportion at the other corners.
 Each unit has two feed strings of ten rppd segments of 0.5 by 20 µm, about
 103 kΩ each, one from its tap to its source-drain net and one from the same
@@ -36,8 +36,9 @@ its strings.
 Each unit is split into two half-unit islands. Each island is a p-well over
 a continuous nBuLay plate, walled by NWell on VDD. The islands stand in one
 row in the order U1 U2 U3 U4 U4 U3 U2 U1, with a dummy half of U1's size on
-VSS at each end. The couplers stand in columns on two shelves, one above the
-band of feed strings and one below the row. A ptap ring on VSS, the bank's
+VSS at each end. The couplers stand side by side on two shelves, U1 and U2
+below the row and U3 and U4 above the band of feed strings. No coupler
+stands on another and none covers a feed string (doc/sizing.md, section 14). A ptap ring on VSS, the bank's
 only substrate contact, and an NWell ring on VDD enclose the bank.
 
 ### 1.2 Reference banks
@@ -45,21 +46,22 @@ only substrate contact, and an NWell ring on VDD enclose the bank.
 Two reference banks share the benches and the rows of comparison.
 varbank_rival is the body-biased bank in arrangement A, which was
 varbank_lin until the choice of section 7. Its tank node is G and its
-tuning line SD, and the ladder biases its bodies. Its layout is unchanged by
-the swap. The table below gives its units.
+tuning line SD, and the ladder biases its bodies. The sizing of 2026-12-24
+at the tank amplitude of 0.35 V resized it. The table below gives its units.
 
 | Unit | Fingers | L (µm) | Body tap (V) |
 |---|---|---|---|
-| U1 | 20 | 0.15 | 0.024 |
-| U2 | 30 | 0.15 | 0.168 |
-| U3 | 14 | 0.18 | 0.168 |
-| U4 | 16 | 0.26 | 0.336 |
-| U5 | 28 | 0.30 | 0.336 |
+| U1 | 22 | 0.15 | 0.048 |
+| U2 | 26 | 0.15 | 0.168 |
+| U3 | 18 | 0.18 | 0.168 |
+| U4 | 24 | 0.30 | 0.288 |
+| U5 | 18 | 0.30 | 0.312 |
 
 varbank_conv holds varbank_lin's four units in the plain substrate with
 every body on VSS, without couplers or ladder, in one row with dummies and
 the same rings. Its tank node is G and its tuning line SD. varpair holds two
-units of 32 fingers at L = 0.22 µm with separate source-drain pins.
+units of 32 fingers at L = 0.30 µm, the size of U1, with separate
+source-drain pins.
 
 ## 2 Pins
 
@@ -87,12 +89,12 @@ C is taken with the tank pin at vreg and the tuning line on the 21-point
 grid from 0.1 to 1.1 V in 50 mV steps. Mid-tune is 0.6 V. The typical value
 C_typ is the C at 0.6 V and 1 GHz at tt, held in doc/varbank_lin.typ, which
 the cv bench reads. The table below gives it from `make typical` of
-2026-12-24 on the working tree of the change "varbank_lin becomes the
-offset-biased bank, the body-biased bank becomes varbank_rival".
+2026-12-24 on the tree of the commit "varbank_lin redrawn with its couplers
+off the feed strings, and sized by column generation".
 
 | Quantity | Value |
 |---|---|
-| C_typ | 637.29 fF |
+| C_typ | 610.10 fF |
 
 ## 4 Capacitance
 
@@ -108,17 +110,15 @@ cvconv benches drive G and sweep SD. Each takes C = Im(I)/(2πfV) at 1 and
 finger. For comparison, the same decks were run again on the same netlists
 with rfmode=0 on every finger. These reruns are not part of the sign-off.
 
-All tables of sections 4 and 5 come from one run of
-`make -o layouts datasheet` of 2026-12-24 04:15 on the working tree of the
-change "varbank_lin becomes the offset-biased bank, the body-biased bank
-becomes varbank_rival". The option -o layouts ran the target's recipe,
-`python -m tank.datasheet tables`, without drawing the layouts again. The
-run wrote build/datasheet/tables.md.
+All tables of sections 4 and 5 come from one run of `make datasheet` of
+2026-12-24 15:03 on the tree of the commit "varbank_lin redrawn with its
+couplers off the feed strings, and sized by column generation". The run
+wrote build/datasheet/tables.md.
 
 ### 4.2 C at three tuning voltages
 
 The figure doc/cv_tt.svg plots C at 1 GHz over the tuning grid for the
-three banks at tt, from `python -m tank.plot` of 2026-12-24 10:24, which
+three banks at tt, from `python -m tank.plot` of 2026-12-24 15:16, which
 reran the cv, cvrival and cvconv benches at tt and wrote the plot.
 
 The table below gives C at 1 GHz at both ends of the grid and at mid-tune
@@ -127,24 +127,24 @@ tuning voltage, and that of the two banks in arrangement A falls.
 
 | Bank | Corner | rfmode | C(0.1 V) fF | C(0.6 V) fF | C(1.1 V) fF |
 |---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 400.1 | 637.3 | 861.2 |
-| varbank_lin | ss_hot | 1 | 411.7 | 640.4 | 866.9 |
-| varbank_lin | ff_cold | 1 | 393.5 | 649.8 | 849.5 |
-| varbank_lin | tt | 0 | 442.7 | 608.0 | 772.5 |
-| varbank_lin | ss_hot | 0 | 455.1 | 613.9 | 781.2 |
-| varbank_lin | ff_cold | 0 | 434.9 | 613.5 | 760.2 |
-| varbank_rival | tt | 1 | 729.4 | 645.1 | 286.7 |
-| varbank_rival | ss_hot | 1 | 693.9 | 588.4 | 278.6 |
-| varbank_rival | ff_cold | 1 | 764.7 | 705.4 | 295.5 |
-| varbank_rival | tt | 0 | 627.1 | 572.1 | 330.9 |
-| varbank_rival | ss_hot | 0 | 602.5 | 533.8 | 324.3 |
-| varbank_rival | ff_cold | 0 | 651.8 | 612.8 | 337.9 |
-| varbank_conv | tt | 1 | 821.0 | 725.8 | 267.9 |
-| varbank_conv | ss_hot | 1 | 779.9 | 661.9 | 260.8 |
-| varbank_conv | ff_cold | 1 | 861.8 | 794.2 | 275.7 |
-| varbank_conv | tt | 0 | 695.5 | 628.6 | 300.2 |
-| varbank_conv | ss_hot | 0 | 665.5 | 582.9 | 294.5 |
-| varbank_conv | ff_cold | 0 | 725.1 | 677.5 | 306.4 |
+| varbank_lin | tt | 1 | 385.4 | 610.1 | 851.2 |
+| varbank_lin | ss_hot | 1 | 398.2 | 619.3 | 863.3 |
+| varbank_lin | ff_cold | 1 | 377.7 | 614.6 | 827.8 |
+| varbank_lin | tt | 0 | 427.3 | 588.3 | 765.9 |
+| varbank_lin | ss_hot | 0 | 440.9 | 598.5 | 779.2 |
+| varbank_lin | ff_cold | 0 | 418.2 | 588.6 | 744.6 |
+| varbank_rival | tt | 1 | 742.6 | 656.5 | 286.3 |
+| varbank_rival | ss_hot | 1 | 706.4 | 598.7 | 278.2 |
+| varbank_rival | ff_cold | 1 | 778.6 | 718.0 | 295.0 |
+| varbank_rival | tt | 0 | 637.6 | 581.1 | 330.4 |
+| varbank_rival | ss_hot | 0 | 612.3 | 541.8 | 323.9 |
+| varbank_rival | ff_cold | 0 | 662.8 | 622.8 | 337.4 |
+| varbank_conv | tt | 1 | 902.0 | 799.5 | 283.9 |
+| varbank_conv | ss_hot | 1 | 856.6 | 730.0 | 276.6 |
+| varbank_conv | ff_cold | 1 | 947.0 | 873.7 | 292.0 |
+| varbank_conv | tt | 0 | 762.2 | 688.8 | 316.8 |
+| varbank_conv | ss_hot | 0 | 728.9 | 638.4 | 310.8 |
+| varbank_conv | ff_cold | 0 | 795.1 | 742.6 | 323.3 |
 
 ### 4.3 Ratio and slope deviation
 
@@ -153,30 +153,30 @@ The table below gives Cmax/Cmin over the grid and the slope deviation over
 
 | Bank | Corner | rfmode | ratio_1g | ratio_5g | slope_dev_1g % | slope_dev_5g % |
 |---|---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 2.153 | 2.161 | 71.4 | 74.2 |
-| varbank_lin | ss_hot | 1 | 2.105 | 2.113 | 58.9 | 61.8 |
-| varbank_lin | ff_cold | 1 | 2.159 | 2.161 | 77.2 | 77.8 |
-| varbank_lin | tt | 0 | 1.745 | 1.760 | 85.6 | 85.6 |
-| varbank_lin | ss_hot | 0 | 1.716 | 1.730 | 56.7 | 56.4 |
-| varbank_lin | ff_cold | 0 | 1.748 | 1.764 | 88.8 | 88.9 |
-| varbank_rival | tt | 1 | 2.544 | 2.544 | 140.8 | 140.2 |
-| varbank_rival | ss_hot | 1 | 2.491 | 2.491 | 109.8 | 110.8 |
-| varbank_rival | ff_cold | 1 | 2.588 | 2.589 | 193.0 | 191.3 |
-| varbank_rival | tt | 0 | 1.896 | 1.896 | 150.8 | 150.8 |
-| varbank_rival | ss_hot | 0 | 1.858 | 1.858 | 113.6 | 113.6 |
-| varbank_rival | ff_cold | 0 | 1.929 | 1.930 | 207.8 | 207.7 |
-| varbank_conv | tt | 1 | 3.065 | 3.061 | 160.6 | 165.1 |
-| varbank_conv | ss_hot | 1 | 2.990 | 2.985 | 125.8 | 131.1 |
-| varbank_conv | ff_cold | 1 | 3.126 | 3.123 | 221.5 | 231.2 |
-| varbank_conv | tt | 0 | 2.317 | 2.317 | 166.2 | 166.3 |
-| varbank_conv | ss_hot | 0 | 2.260 | 2.260 | 126.1 | 126.1 |
-| varbank_conv | ff_cold | 0 | 2.367 | 2.366 | 221.1 | 221.2 |
+| varbank_lin | tt | 1 | 2.208 | 2.212 | 69.3 | 70.6 |
+| varbank_lin | ss_hot | 1 | 2.168 | 2.170 | 51.2 | 52.4 |
+| varbank_lin | ff_cold | 1 | 2.192 | 2.188 | 70.0 | 69.4 |
+| varbank_lin | tt | 0 | 1.792 | 1.807 | 76.3 | 75.9 |
+| varbank_lin | ss_hot | 0 | 1.767 | 1.780 | 51.5 | 51.4 |
+| varbank_lin | ff_cold | 0 | 1.781 | 1.797 | 74.5 | 74.8 |
+| varbank_rival | tt | 1 | 2.594 | 2.593 | 143.0 | 142.3 |
+| varbank_rival | ss_hot | 1 | 2.539 | 2.538 | 110.8 | 112.0 |
+| varbank_rival | ff_cold | 1 | 2.640 | 2.639 | 195.7 | 194.6 |
+| varbank_rival | tt | 0 | 1.930 | 1.930 | 153.1 | 153.1 |
+| varbank_rival | ss_hot | 0 | 1.891 | 1.891 | 114.5 | 114.5 |
+| varbank_rival | ff_cold | 0 | 1.965 | 1.965 | 210.6 | 210.6 |
+| varbank_conv | tt | 1 | 3.177 | 3.174 | 178.8 | 178.9 |
+| varbank_conv | ss_hot | 1 | 3.097 | 3.092 | 142.3 | 145.7 |
+| varbank_conv | ff_cold | 1 | 3.243 | 3.240 | 245.0 | 252.0 |
+| varbank_conv | tt | 0 | 2.406 | 2.405 | 180.9 | 181.0 |
+| varbank_conv | ss_hot | 0 | 2.345 | 2.344 | 141.6 | 141.6 |
+| varbank_conv | ff_cold | 0 | 2.459 | 2.459 | 243.2 | 243.3 |
 
 The two model forms differ by more than the corners do. varbank_lin reads a
-ratio of 2.11 to 2.16 in the signed-off form and 1.72 to 1.76 with
+ratio of 2.17 to 2.21 in the signed-off form and 1.77 to 1.81 with
 rfmode=0, so it meets the ratio rows only in the RF model's reading. Its
-slope deviation lies between 56 and 89 % in both forms, against 110 to
-208 % for varbank_rival and 126 to 231 % for varbank_conv.
+slope deviation lies between 51 and 77 % in both forms, against 111 to
+211 % for varbank_rival and 142 to 252 % for varbank_conv.
 
 ### 4.4 Slope spread
 
@@ -190,29 +190,29 @@ that span, since the spread then has no bound. No bank or corner did so.
 
 | Bank | Corner | rfmode | smallest \|dC/dV\| fF/V | at (V) | largest \|dC/dV\| fF/V | at (V) | spread_1g | spread_5g |
 |---|---|---|---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 141 | 0.20 | 832 | 1.00 | 5.88 | 6.70 |
-| varbank_lin | ss_hot | 1 | 215 | 0.20 | 711 | 0.90 | 3.30 | 3.62 |
-| varbank_lin | ff_cold | 1 | 108 | 0.85 | 829 | 0.45 | 7.71 | 7.90 |
-| varbank_lin | tt | 0 | 105 | 0.20 | 636 | 1.00 | 6.05 | 6.01 |
-| varbank_lin | ss_hot | 0 | 159 | 0.20 | 538 | 0.90 | 3.37 | 3.35 |
-| varbank_lin | ff_cold | 0 | 75 | 0.85 | 609 | 1.00 | 8.17 | 8.19 |
-| varbank_rival | tt | 1 | 39 | 1.00 | 1517 | 0.80 | 38.72 | 39.95 |
-| varbank_rival | ss_hot | 1 | 45 | 1.00 | 1255 | 0.75 | 27.69 | 29.12 |
-| varbank_rival | ff_cold | 1 | 60 | 0.20 | 1804 | 0.85 | 30.16 | 29.99 |
-| varbank_rival | tt | 0 | 30 | 1.00 | 1049 | 0.80 | 35.38 | 35.36 |
-| varbank_rival | ss_hot | 0 | 34 | 1.00 | 849 | 0.75 | 25.11 | 25.10 |
-| varbank_rival | ff_cold | 0 | 40 | 0.20 | 1254 | 0.85 | 31.33 | 31.32 |
-| varbank_conv | tt | 1 | 41 | 1.00 | 2049 | 0.80 | 50.11 | 61.89 |
-| varbank_conv | ss_hot | 1 | 57 | 1.00 | 1678 | 0.75 | 29.26 | 39.71 |
-| varbank_conv | ff_cold | 1 | 64 | 1.00 | 2484 | 0.80 | 38.87 | 50.72 |
-| varbank_conv | tt | 0 | 32 | 1.00 | 1487 | 0.80 | 46.55 | 46.54 |
-| varbank_conv | ss_hot | 0 | 45 | 1.00 | 1193 | 0.75 | 26.73 | 26.73 |
-| varbank_conv | ff_cold | 0 | 48 | 0.20 | 1759 | 0.85 | 36.75 | 36.77 |
+| varbank_lin | tt | 1 | 150 | 0.20 | 799 | 1.00 | 5.33 | 5.35 |
+| varbank_lin | ss_hot | 1 | 255 | 0.20 | 706 | 0.90 | 2.77 | 2.70 |
+| varbank_lin | ff_cold | 1 | 152 | 0.20 | 789 | 0.30 | 5.21 | 5.50 |
+| varbank_lin | tt | 0 | 107 | 0.20 | 614 | 1.00 | 5.74 | 5.72 |
+| varbank_lin | ss_hot | 0 | 182 | 0.20 | 536 | 0.90 | 2.94 | 2.93 |
+| varbank_lin | ff_cold | 0 | 108 | 0.20 | 576 | 0.30 | 5.32 | 5.32 |
+| varbank_rival | tt | 1 | 40 | 1.00 | 1577 | 0.80 | 39.90 | 41.33 |
+| varbank_rival | ss_hot | 1 | 47 | 1.00 | 1298 | 0.75 | 27.87 | 29.53 |
+| varbank_rival | ff_cold | 1 | 61 | 0.20 | 1877 | 0.85 | 30.72 | 30.62 |
+| varbank_rival | tt | 0 | 30 | 1.00 | 1097 | 0.80 | 36.60 | 36.59 |
+| varbank_rival | ss_hot | 0 | 35 | 1.00 | 884 | 0.75 | 25.35 | 25.34 |
+| varbank_rival | ff_cold | 0 | 41 | 0.20 | 1313 | 0.85 | 31.96 | 31.96 |
+| varbank_conv | tt | 1 | 41 | 1.00 | 2454 | 0.80 | 59.61 | 70.63 |
+| varbank_conv | ss_hot | 1 | 58 | 1.00 | 2017 | 0.75 | 34.99 | 45.26 |
+| varbank_conv | ff_cold | 1 | 63 | 1.00 | 2978 | 0.80 | 46.99 | 59.12 |
+| varbank_conv | tt | 0 | 32 | 1.00 | 1775 | 0.80 | 55.45 | 55.44 |
+| varbank_conv | ss_hot | 0 | 45 | 1.00 | 1444 | 0.75 | 32.40 | 32.39 |
+| varbank_conv | ff_cold | 0 | 49 | 1.00 | 2125 | 0.80 | 43.39 | 43.38 |
 
-In the signed-off form the KVCO of varbank_lin spreads by 3.3 to 7.9 over
-the span, against 27.7 to 40.0 for varbank_rival and 29.3 to 61.9 for
-varbank_conv. Its smallest slope lies at the low end of the span at tt and
-ss_hot and at 0.85 V at ff_cold.
+In the signed-off form the KVCO of varbank_lin spreads by 2.7 to 5.5 over
+the span, against 27.9 to 41.3 for varbank_rival and 35.0 to 70.6 for
+varbank_conv. Its smallest slope lies at the low end of the span at every
+corner.
 
 ## 5 Quality factor
 
@@ -234,18 +234,18 @@ form.
 
 | Bank | Corner | q_mid_5g | lowest Q | at tuning voltage (V) |
 |---|---|---|---|---|
-| varbank_lin | tt | 19.65 | 12.53 | 1.00 |
-| varbank_lin | ss_hot | 18.13 | 11.41 | 0.95 |
-| varbank_lin | ff_cold | 20.22 | 12.92 | 1.05 |
-| varbank_rival | tt | 27.85 | 19.64 | 0.80 |
-| varbank_rival | ss_hot | 24.77 | 18.84 | 0.75 |
-| varbank_rival | ff_cold | 29.61 | 18.44 | 0.85 |
-| varbank_conv | tt | 15.64 | 8.55 | 0.80 |
-| varbank_conv | ss_hot | 12.36 | 8.02 | 0.75 |
-| varbank_conv | ff_cold | 18.46 | 8.59 | 0.85 |
+| varbank_lin | tt | 18.38 | 12.18 | 1.05 |
+| varbank_lin | ss_hot | 17.03 | 11.28 | 1.00 |
+| varbank_lin | ff_cold | 19.00 | 12.52 | 1.10 |
+| varbank_rival | tt | 27.25 | 18.49 | 0.80 |
+| varbank_rival | ss_hot | 23.88 | 17.67 | 0.75 |
+| varbank_rival | ff_cold | 29.30 | 17.46 | 0.85 |
+| varbank_conv | tt | 15.86 | 9.14 | 0.80 |
+| varbank_conv | ss_hot | 12.80 | 8.53 | 0.75 |
+| varbank_conv | ff_cold | 18.36 | 9.20 | 0.85 |
 
-varbank_lin meets q_mid at every corner. Its lowest Q over the grid is 11.4
-to 12.9 and lies between 0.95 and 1.05 V, below the row's limit of 15. No
+varbank_lin meets q_mid at every corner. Its lowest Q over the grid is 11.3
+to 12.5 and lies between 1.00 and 1.10 V, below the row's limit of 15. No
 row judges Q away from mid-tune, so the oscillator designer should take the
 lowest Q from this table. varbank_rival meets its stretch Q row, and
 varbank_conv misses its own at ss_hot.
@@ -255,43 +255,41 @@ varbank_conv misses its own at ss_hot.
 ### 6.1 Binding rows
 
 The table below gives every binding row of varbank_lin from `signoff run
-signoff/varbank.toml` of 2026-12-24 03:57 on the working tree of the change
-"varbank_lin becomes the offset-biased bank, the body-biased bank becomes
-varbank_rival". The run ended SIGNOFF OPEN, with 10 of 12 spec items and 5
-of 7 faults passed. Its cv and q figures equal those of sections 4 and 5 at
-every corner.
+signoff/varbank.toml` of 2026-12-24 15:02 on the tree of the commit
+"varbank_lin redrawn with its couplers off the feed strings, and sized by
+column generation". The run ended SIGNOFF OPEN, with 10 of 12 spec items and
+5 of 7 faults passed. Its cv and q figures equal those of sections 4 and 5
+at every corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Worst | Status |
 |---|---|---|---|---|---|---|
-| ratio_1g | at least 2.0 | 2.153 | 2.105 | 2.159 | 2.105 at ss_hot | met |
-| ratio_5g | at least 2.0 | 2.161 | 2.113 | 2.161 | 2.113 at ss_hot | met |
-| slope_1g | at most 15 % | 71.42 % | 58.88 % | 77.15 % | 77.15 % at ff_cold | missed |
-| slope_5g | at most 15 % | 74.20 % | 61.83 % | 77.75 % | 77.75 % at ff_cold | missed |
-| q_mid | at least 15 | 19.65 | 18.13 | 20.22 | 18.13 at ss_hot | met |
-| cmid_corner | at most 12 % | 0.00007 % | 0.483 % | 1.959 % | 1.959 % at ff_cold | met |
-| cmid_typical | at most 0.5 %, tt only | 0.00007 % | | | 0.00007 % at tt | met |
+| ratio_1g | at least 2.0 | 2.209 | 2.168 | 2.192 | 2.168 at ss_hot | met |
+| ratio_5g | at least 2.0 | 2.212 | 2.170 | 2.188 | 2.170 at ss_hot | met |
+| slope_1g | at most 15 % | 69.32 % | 51.16 % | 69.97 % | 69.97 % at ff_cold | missed |
+| slope_5g | at most 15 % | 70.60 % | 52.38 % | 69.36 % | 70.60 % at tt | missed |
+| q_mid | at least 15 | 18.38 | 17.03 | 19.00 | 17.03 at ss_hot | met |
+| cmid_corner | at most 12 % | 0.0007 % | 1.502 % | 0.740 % | 1.502 % at ss_hot | met |
+| cmid_typical | at most 0.5 %, tt only | 0.0007 % | | | 0.0007 % at tt | met |
 | ladder_current | at most 20 µA | 12.77 µA | 10.38 µA | 15.53 µA | 15.53 µA at ff_cold | met |
-| area | at most 20000 µm² | 13459 µm² | | | bounding box of the cell | met |
-| junction | at most 0.3 V forward | 0.2457 V | 0.2421 V | 0.2479 V | 0.2479 V at ff_cold | met |
-| charge_check | at most 5 %, tt only | 1.157 % | | | 1.157 % at tt | met |
+| area | at most 20000 µm² | 11968 µm² | | | bounding box of the cell | met |
+| junction | at most 0.3 V forward | 0.2780 V | 0.2741 V | 0.2800 V | 0.2800 V at ff_cold | met |
+| charge_check | at most 5 %, tt only | 1.038 % | | | 1.038 % at tt | met |
 
 ### 6.2 Stretch rows
 
-The table below gives the stretch rows from the same run, except the
-mismatch row, which comes from the mc bench's run of section 10, and the
-cl_noise row, which comes from the vco bench's run of section 11. In these
-rows the rival bank is the body-biased varbank_rival.
+The table below gives the stretch rows from the same run. In these rows
+the rival bank is the body-biased varbank_rival.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| mismatch | σ at most 1 % | 0.307 % | tt, 40 samples | met |
-| cl_noise | at least 6 dB | 9.31 dB | tt | met |
-| conv_ratio_1g | at least 2.0 | 2.990 | ss_hot | met |
-| conv_slope_1g | at most 15 % | 221.54 % | ff_cold | missed |
-| conv_q_mid | at least 15 | 12.36 | ss_hot | missed |
-| rival_ratio_1g | at least 2.0 | 2.491 | ss_hot | met |
-| rival_slope_1g | at most 15 % | 193.03 % | ff_cold | missed |
-| rival_q_mid | at least 15 | 24.77 | ss_hot | met |
+| mismatch | σ at most 1 % | 0.235 % | tt, 40 samples | met |
+| cl_noise | at least 6 dB | 11.48 dB | tt | met |
+| conv_ratio_1g | at least 2.0 | 3.097 | ss_hot | met |
+| conv_slope_1g | at most 15 % | 244.99 % | ff_cold | missed |
+| conv_q_mid | at least 15 | 12.80 | ss_hot | missed |
+| rival_ratio_1g | at least 2.0 | 2.539 | ss_hot | met |
+| rival_slope_1g | at most 15 % | 195.68 % | ff_cold | missed |
+| rival_q_mid | at least 15 | 23.88 | ss_hot | met |
 
 ### 6.3 Open items
 
@@ -306,7 +304,40 @@ C(0.6 V) at tt off C_typ.
 
 The architecture, section 1.9, takes as varbank_lin the linearized bank
 with the lower worst-corner slope deviation on the extracted netlists, among
-the banks that meet every other binding row at every corner. `make compare`
+the banks that meet every other binding row at every corner.
+
+### 7.1 The bank sized by column generation
+
+The bank of attempt 5, sized by column generation over every legal whole
+unit (doc/sizing.md, section 15), reads 70.6 % at its worst setting,
+slope_5g at tt. The bank it replaced, attempt 4, read 78.0 % at its worst
+setting, slope_5g at ff_cold, once redrawn with its couplers off the feed
+strings, and 77.8 % as first drawn. The new bank meets every other binding
+row at every corner (section 6), so it became varbank_lin, and C_typ, the
+fault predictions, varpair, the LEF and the Verilog-A model followed it.
+The figures of both banks come from `signoff sim signoff/varbank.toml cv q
+junction charge ladder mc` on 2026-12-24, the new bank on the tree of the
+commit "varbank_lin redrawn with its couplers off the feed strings, and
+sized by column generation" and the redrawn old bank on the same layout
+code before its record was sized again. The table below gives both.
+
+| Row | Limit | Bank | tt | ss_hot | ff_cold | Meets |
+|---|---|---|---|---|---|---|
+| ratio_1g | at least 2.0 | attempt 5 | 2.209 | 2.168 | 2.192 | yes |
+| ratio_1g | at least 2.0 | attempt 4, redrawn | 2.152 | 2.105 | 2.159 | yes |
+| slope_1g | at most 15 % | attempt 5 | 69.32 | 51.16 | 69.97 | no |
+| slope_1g | at most 15 % | attempt 4, redrawn | 71.85 | 59.39 | 77.13 | no |
+| slope_5g | at most 15 % | attempt 5 | 70.60 | 52.38 | 69.36 | no |
+| slope_5g | at most 15 % | attempt 4, redrawn | 74.85 | 62.61 | 77.95 | no |
+| C at 0.6 V (fF) | | attempt 5 | 610.1 | 619.3 | 614.6 | |
+| C at 0.6 V (fF) | | attempt 4, redrawn | 636.3 | 639.5 | 648.7 | |
+
+The redrawn attempt 4 was read by the cv bench only. The other rows of
+attempt 5 are those of section 6.
+
+### 7.2 The offset-biased bank against the body-biased bank
+
+`make compare`
 of 2026-12-24 03:24 on the commit "Merge branch 'benches'" ran every bench
 of varbank_lin on both banks, each in its own hookup. In that run the
 offset-biased bank was still named varbank_rival and the body-biased bank
@@ -357,7 +388,9 @@ nearly coincide. The body-biased bank keeps a wider ratio, a higher Q and
 about a fifth of the area, and none of these enters the rule.
 
 The same run measured the supply pushing and the ladder noise of both
-banks, which no row judges. The table below gives them at 0.6 V and 1 GHz.
+banks, which no row judges. These figures are of attempt 4 and of the
+body-biased bank before the sizing of 2026-12-24 at 0.35 V, since `make
+compare` was not run again on the banks drawn now. The table below gives them at 0.6 V and 1 GHz.
 pushing_pct is 100 (dC/dVDD)/C with vreg fixed, pushing_ratio is
 (dC/dVDD)/(dC/dVtune), and ladder_noise_nv is the density on the tuning
 line at 1 MHz that moves C as much as the thermal noise of the bank's
@@ -393,39 +426,37 @@ effect of the ladder's noise on the oscillator is given in section 11.
 The extracted netlists leave each finger's junction areas to the kit's
 defaults, as doc/sizing.md, section 10, explains. In varbank_lin these
 junctions sit on the source-drain nets, which the couplers tie to the tank,
-so the card's larger areas load the tank. `make -o layouts areas` of
-2026-12-24 04:19 on the working tree of the change "varbank_lin becomes the
-offset-biased bank, the body-biased bank becomes varbank_rival" extracted
-both linearized banks, compared their junction areas with the drawn
-diffusion, and ran the C and Q benches on the netlists as extracted and on
-copies whose fingers carry as and ps mirrored from ad and pd. As for the
-datasheet run, the option -o layouts ran the recipe alone. Its figures are
-not sign-off figures.
+so the card's larger areas load the tank. `make areas` of 2026-12-24 15:20
+on the column tree extracted both linearized banks, compared their junction
+areas with the drawn diffusion, and ran the C and Q benches on the netlists
+as extracted and on copies whose fingers carry as and ps mirrored from ad
+and pd. Its figures are not sign-off figures.
 
 The table below gives the junction areas, dummy fingers included.
 
 | Cell | Fingers | Drawn (µm²) | ad as extracted (µm²) | Kit defaults as extracted (µm²) | Mirrored (µm²) | Mirrored against drawn |
 |---|---|---|---|---|---|---|
-| varbank_rival | 128 | 104.72 | 52.36 | 174.08 | 104.72 | +0.00 % |
-| varbank_lin | 104 | 85.24 | 42.62 | 141.44 | 85.24 | +0.00 % |
+| varbank_rival | 130 | 106.24 | 53.12 | 176.80 | 106.24 | +0.00 % |
+| varbank_lin | 128 | 103.48 | 51.74 | 174.08 | 103.48 | +0.00 % |
 
-The kit's defaults put 1.66 times the drawn area on each bank. The table
-below gives the bench figures of both netlists.
+The kit's defaults put 1.66 to 1.68 times the drawn area on each bank. The
+table below gives the bench figures of both netlists.
 
 | Bank | Corner | ratio_1g as extracted | ratio_1g mirrored | slope_dev_1g as extracted (%) | slope_dev_1g mirrored (%) | q_mid_5g as extracted | q_mid_5g mirrored |
 |---|---|---|---|---|---|---|---|
-| varbank_rival | tt | 2.544 | 2.550 | 140.8 | 140.9 | 27.85 | 27.82 |
-| varbank_rival | ss_hot | 2.491 | 2.497 | 109.8 | 109.8 | 24.77 | 24.74 |
-| varbank_rival | ff_cold | 2.588 | 2.594 | 193.0 | 193.1 | 29.61 | 29.59 |
-| varbank_lin | tt | 2.153 | 2.294 | 71.4 | 70.9 | 19.65 | 21.03 |
-| varbank_lin | ss_hot | 2.105 | 2.259 | 58.9 | 58.2 | 18.13 | 19.67 |
-| varbank_lin | ff_cold | 2.159 | 2.288 | 77.2 | 77.2 | 20.22 | 21.35 |
+| varbank_rival | tt | 2.594 | 2.600 | 143.0 | 143.1 | 27.25 | 27.23 |
+| varbank_rival | ss_hot | 2.539 | 2.545 | 110.8 | 110.8 | 23.88 | 23.86 |
+| varbank_rival | ff_cold | 2.640 | 2.646 | 195.7 | 195.8 | 29.30 | 29.30 |
+| varbank_lin | tt | 2.208 | 2.372 | 69.3 | 68.7 | 18.38 | 19.42 |
+| varbank_lin | ss_hot | 2.168 | 2.346 | 51.2 | 50.1 | 17.03 | 18.24 |
+| varbank_lin | ff_cold | 2.192 | 2.338 | 70.0 | 71.6 | 19.00 | 19.82 |
 
 On the netlists as extracted the run repeats the signed-off figures of
-sections 4 and 5. With the drawn areas varbank_lin gains 0.13 to 0.15 in
-ratio_1g and 1.1 to 1.5 in q_mid_5g, and its slope deviation falls by
-0.7 points at most. The card's default areas therefore cost varbank_lin
-ratio and Q margin, and they leave its slope nearly unchanged. varbank_rival
+sections 4 and 5. With the drawn areas varbank_lin gains 0.15 to 0.18 in
+ratio_1g and 0.8 to 1.2 in q_mid_5g, and its slope deviation moves by
+1.6 points at most, up at ff_cold and down at tt and ss_hot. The card's
+default areas therefore cost varbank_lin ratio and Q margin, and they leave
+its slope nearly unchanged. varbank_rival
 moves by 0.006 in ratio_1g and 0.03 in q_mid_5g at most, since its
 junctions sit on the tuning line. The rows of section 6 stand as signed off
 on the netlists as extracted.
@@ -466,15 +497,16 @@ swing has settled. Section 9.3 compares this figure with a longer run, which
 shows that premise to hold within about 1 to 2 mV.
 
 Va was 0.3 V until the test oscillator of doc/vco.md measured its largest
-amplitude, 0.343 V at ff_cold and 0.1 V, and is 0.35 V since. The runs of
-sections 6 and 9.3 were made at 0.3 V. `signoff sim signoff/varbank.toml
-junction` of 2026-12-24 10:02 at Va = 0.35 V reads 0.2862 V at tt, 0.2817 V
-at ss_hot and 0.2888 V at ff_cold, each at 0.1 V, against at most 0.3 V.
+amplitude, 0.343 V at ff_cold and 0.1 V, and is 0.35 V since. The run of
+section 6 was made at 0.35 V and reads 0.2780 V at tt, 0.2741 V at ss_hot
+and 0.2800 V at ff_cold, each at 0.1 V, against at most 0.3 V. The run of
+section 9.3 was made at 0.3 V on attempt 4.
 
 ### 9.3 Two-cycle run and settled run
 
 The table below gives the junction figures of the two-cycle bench from the
-`signoff run` of section 6, with the tuning voltage where each peak lies.
+`signoff run` of 2026-12-24 03:57 on the swap tree, with attempt 4 as
+varbank_lin and Va at 0.3 V, with the tuning voltage where each peak lies.
 
 | Corner | forward (V) | at tuning voltage (V) |
 |---|---|---|
@@ -507,21 +539,24 @@ most 0.2479 V, and the pending row study:sizing:settling holds the check open.
 ### 9.4 Quality factor
 
 tests/test_hand_q.py holds the Q hand check of the architecture, section 6,
-on unit A of the extracted varpair, 32 fingers at L = 0.22 µm, the size of
-varbank_lin's U2. The test biases the unit as U2 sits at the top of the
-tuning grid, its gate 1.028 V above its source-drain and body. At tt and
-5 GHz the simulation reads Q = 33.19 with C = 204.94 fF. The hand value,
-R = Rch/12 + RGO + RSHG·W/(12·L) per finger with the extracted gate and
-source-drain wiring, gives Q = 34.46, 3.8 % above the simulation and
-within the test's 20 %. The agreement is partly a cancellation, since the
-hand formula leaves out the card's RINT term of the gate resistance, and
-the simulated channel weighs 0.53 of Rch/12. These figures come from
-`pytest tests/test_hand_q.py` of 2026-12-24 04:21 on the swap tree.
+on unit A of the extracted varpair, 32 fingers at L = 0.30 µm, the size of
+varbank_lin's U1. The test biases the unit as U1 sits at the top of the
+tuning grid, its gate 1.10 V above its source-drain and body on the 0 V
+tap. At tt and 5 GHz the simulation reads Q = 23.52 with C = 285.91 fF. The
+hand value, R = Rch/12 + RGO + RSHG·W/(12·L) per finger with the extracted
+gate and source-drain wiring, gives Q = 23.92, 1.7 % above the simulation
+and within the test's 20 %. The slip of taking the gate resistance RGO once
+per unit instead of once per finger lands 37 % above the simulation, outside
+the tolerance but inside twice it, and the test lists that case as a miss.
+These figures come from `pytest tests/test_hand_q.py` of 2026-12-24 15:08 on
+an uncommitted tree over the commit "Spectrum of the 10 us run with the
+Verilog-A models, and the datasheet completed", with the varpair of the
+record drawn now.
 
 No grid point holds every unit of varbank_lin in strong inversion. At the
-top of the grid U4, on its 0.696 V tap, has its gate only 0.40 V above its
+top of the grid U4, on its 0.72 V tap, has its gate only 0.38 V above its
 source-drain, where the channel formula holds poorly. The hand check
-therefore stands for U2's size and bias alone.
+therefore stands for U1's size and bias alone.
 
 ### 9.5 Island diode
 
@@ -557,16 +592,17 @@ must repeat signoff's own figures.
 
 ## 10 Mismatch
 
-Two units of varbank_lin's U2 size, drawn side by side as varpair, differ by
-σ = 0.307 % in C at 0.6 V and 1 GHz over the 40 fixed seeds of the mc bench,
+Two units of varbank_lin's U1 size, drawn side by side as varpair, differ by
+σ = 0.235 % in C at 0.6 V and 1 GHz over the 40 fixed seeds of the mc bench,
 against at most 1 % in the stretch row mismatch. The hand value from the
-kit's mismatch card is 0.300 %, and the length spread of the fingers
-carries most of it. doc/mismatch.md gives the bench, the hand value and the
-spread of the bank's own figures.
+kit's mismatch card is 0.212 %, and 200 samples read 0.212 %. doc/mismatch.md
+gives the bench, the hand value and the spread of the bank's own figures.
 
-The table below gives the bank's figures under mismatch at ff_cold, the
-corner of the highest junction figure and of the worst slope deviation,
-over 40 samples each.
+The table below gives the figures under mismatch at ff_cold, the corner of
+the highest junction figure and of the worst slope deviation, over 40
+samples each, of attempt 4, which was varbank_lin before the sizing of
+2026-12-24 at 0.35 V. `make mismatch` has not been run on the bank drawn
+now.
 
 | Figure | Nominal | Mean | σ | Least | Greatest | Limit |
 |---|---|---|---|---|---|---|
@@ -590,24 +626,27 @@ In the test oscillator of doc/vco.md, with the tuning line carrying the
 density of a 10 kΩ loop-filter resistor, 12.77 nV/√Hz, varbank_lin gives
 less phase noise at 1 MHz than the conventional bank. Each bank is measured
 at the tuning voltage that centres its own range. The table below gives the
-figures of the vco bench.
+figures of the vco bench in the sign-off run of section 6.
 
 | Figure | varbank_lin | varbank_conv |
 |---|---|---|
-| centre tuning voltage | 0.5215 V | 0.7674 V |
-| frequency | 4.743 GHz | 5.098 GHz |
-| KVCO | −2016 MHz/V | 6392 MHz/V |
-| L(1 MHz), measured | −93.89 dBc/Hz | −84.58 dBc/Hz |
-| L(1 MHz), hand value | −94.80 dBc/Hz | −84.78 dBc/Hz |
+| centre tuning voltage | 0.5302 V | 0.7701 V |
+| frequency | 4.767 GHz | 4.951 GHz |
+| KVCO | −1573 MHz/V | 6866 MHz/V |
+| L(1 MHz), measured | −95.70 dBc/Hz | −84.22 dBc/Hz |
+| L(1 MHz), hand value | −96.95 dBc/Hz | −84.15 dBc/Hz |
 
-cl_noise_reduction reads 9.31 dB against at least 6 dB in the stretch
+cl_noise_reduction reads 11.48 dB against at least 6 dB in the stretch
 row cl_noise, which is met. The gain of varbank_lin at its centre is still
 high, because its C still changes by a factor of two over a 1 V tuning line,
-but it is 3.2 times lower than the conventional bank's at its own centre.
+but it is 4.4 times lower than the conventional bank's at its own centre.
+The bank of attempt 4 read 9.31 dB at a KVCO of −2016 MHz/V in the run of
+2026-12-24 09:48.
 
-A 10 µs run of the same oscillator with the Verilog-A models of section
-12, in two runs of `python -m tank.spectrum` of 2026-12-24 10:45 and 10:53,
-gives the spectrum at 1 MHz directly. The table below sets its L(1 MHz) in
+A 10 µs run of the same oscillator with the Verilog-A models of attempt 4,
+in two runs of `python -m tank.spectrum` of 2026-12-24 10:45 and 10:53,
+gives the spectrum at 1 MHz directly. It has not been run with the models of
+the bank drawn now. The table below sets its L(1 MHz) in
 dBc/Hz beside the CI form above.
 
 | Run | Band | varbank_lin | varbank_conv | cl_noise_reduction |
@@ -619,11 +658,11 @@ dBc/Hz beside the CI form above.
 
 trnoise did not repeat between the two runs, and a 10 µs record leaves the
 0.7 to 1.4 MHz band about 1.7 dB uncertain, so the 3 to 10 MHz band, 8.8
-and 9.2 dB, is the one that agrees with the CI form's 9.31 dB. doc/vco.md,
+and 9.2 dB, is the one that agreed with the CI form's 9.31 dB of that bank. doc/vco.md,
 section 7, gives the method.
 
 The ladder of varbank_lin adds noise of its own. Referred to the tuning
-line it reads 12.78 nV/√Hz at tt in the laddernoise bench, as much as the
+line it read 12.78 nV/√Hz at tt in the laddernoise bench on attempt 4, as much as the
 loop-filter resistor, and 0.93 dB more at ss_hot. An oscillator on
 varbank_lin therefore carries the loop filter's control-line noise about
 twice in power, which takes 3 dB off the reduction above.
@@ -648,40 +687,47 @@ that a cell does not draw stay open to a router.
 The Verilog-A model is a charge-based C(V) of V(G) − V(SD), a base C plus
 tanh steps, with a series R for Q. In varbank_lin each step's centre moves
 with V(VDD), since the taps are fractions of the rail. The fit of
-2026-12-24 10:13 to the extracted tt runs of 10:07 (`signoff sim
-signoff/varbank.toml cv`, cvconv, q and qconv at tt) reads a worst C error
-of 0.72 % over the grid at 1 GHz and 0.93 % in Q at 0.6 V for varbank_lin,
-and 0.42 % and 1.58 % for varbank_conv. The model holds no dispersion,
+2026-12-24 15:00 to the extracted tt runs of 14:56 (`signoff sim
+signoff/varbank.toml cv`, cvconv, q and qconv at tt) takes three steps for
+each bank and reads a worst C error of 0.88 % over the grid at 1 GHz and
+0.60 % in Q at 0.6 V for varbank_lin, and 0.40 % and 2.41 % for
+varbank_conv. The model holds no dispersion,
 which puts its C 2 to 4 % above the extraction at 5 GHz, no ladder noise
 and no feed time constants. In varbank_lin it reads V(SD) as the tank's
 DC, so a vreg corner moves its curve where the coupled bank does not move.
 
 ## 13 Runs
 
-The table below gives every run that this datasheet quotes. "Swap tree" is
-the working tree of the change "varbank_lin becomes the offset-biased bank,
-the body-biased bank becomes varbank_rival", made on top of the commit "Merge
-branch 'benches'".
+The table below gives every run that this datasheet quotes. "Column tree"
+is the tree of the commit "varbank_lin redrawn with its couplers off the
+feed strings, and sized by column generation". "Swap tree" is the working
+tree of the change "varbank_lin becomes the offset-biased bank, the
+body-biased bank becomes varbank_rival", made on top of the commit "Merge
+branch 'benches'". Runs on the swap tree and up to the views commit
+describe attempt 4, the varbank_lin before the column tree.
 
 | Run | Date | Tree | Sections |
 |---|---|---|---|
-| `make compare` | 2026-12-24 03:24 | commit "Merge branch 'benches'" | 7 |
-| `make compare` | 2026-12-24 04:42 | commit "Unit model record names the calibration banks as its source" | 7 |
-| `signoff run signoff/varbank.toml` | 2026-12-24 03:57 | swap tree | 6, 9.1, 9.3 |
+| `signoff run signoff/varbank.toml` | 2026-12-24 15:02 | column tree | 6, 11 |
+| `signoff sim signoff/varbank.toml cv q junction charge ladder mc` | 2026-12-24 14:47 | column tree | 7.1 |
+| `signoff sim signoff/varbank.toml cv`, attempt 4 redrawn | 2026-12-24 14:05 | column tree before its record was sized | 7.1 |
+| `make typical` | 2026-12-24 14:50 | column tree | 3 |
+| `make datasheet` | 2026-12-24 15:03 | column tree | 4, 5 |
+| `python -m tank.plot` | 2026-12-24 15:16 | column tree | 4.2 |
+| `signoff sim signoff/varbank.toml` cv, cvconv, q and qconv at tt, then `python -m tank.vamodel fit` | 2026-12-24 14:56 and 15:00 | column tree | 12 |
+| `pytest tests/test_hand_q.py` | 2026-12-24 15:08 | column tree | 9.4 |
+| `signoff sim signoff/varbank.toml mc --corner tt` | 2026-12-24 14:59 | column tree | 10 |
+| island diode deck of tests/test_benches.py | 2026-12-24 | column tree | 9.5 |
+| `make compare` | 2026-12-24 03:24 | commit "Merge branch 'benches'" | 7.2 |
+| `make compare` | 2026-12-24 04:42 | commit "Unit model record names the calibration banks as its source" | 7.2 |
+| `signoff run signoff/varbank.toml` | 2026-12-24 03:57 | swap tree | 9.1, 9.3 |
 | `python -m tank.settling`, feed table | 2026-12-24 04:08 | swap tree | 9.1 |
-| `make typical` | 2026-12-24 | swap tree | 3 |
-| `make -o layouts datasheet` | 2026-12-24 04:15 | swap tree | 4, 5 |
 | `make -o layouts areas` | 2026-12-24 04:19 | swap tree | 8 |
-| island diode deck of tests/test_benches.py | 2026-12-24 04:19 | swap tree | 9.5 |
-| `pytest tests/test_hand_q.py` | 2026-12-24 04:21 | swap tree | 9.4 |
 | `python -m tank.settling --stop 5e-7` | 2026-12-24 04:42 | commit "Unit model record names the calibration banks as its source" | 9.3 |
-| `signoff sim signoff/varbank.toml mc --samples 40` | 2026-12-24 07:07 | commit "Monte Carlo mismatch of the units, and the banks under mismatch" | 6.2, 10 |
 | `make -o layouts mismatch` | 2026-12-24 07:36 | commit "Monte Carlo mismatch of the units, and the banks under mismatch" | 10 |
 | `signoff sim signoff/varbank.toml vco --corner tt` | 2026-12-24 09:48 | commit "Test LC oscillator, tank amplitude over corners, and control-line noise" | 11 |
 | `signoff sim signoff/varbank.toml laddernoise` | 2026-12-24 09:19 | the same commit's working tree | 11 |
 | `python -m tank.spectrum`, two runs | 2026-12-24 10:45 and 10:53 | commit "Views: xschem symbols, LEF abstracts, Verilog-A models and the C-V plot" | 11 |
-| `python -m tank.plot` | 2026-12-24 10:24 | commit "Views: xschem symbols, LEF abstracts, Verilog-A models and the C-V plot" | 4.2 |
-| `signoff sim signoff/varbank.toml` cv, cvconv, q and qconv at tt, then `python -m tank.vamodel fit` | 2026-12-24 10:07 and 10:13 | the same commit's working tree | 12 |
 
 `make typical` writes doc/varbank_lin.typ from `signoff sim
 signoff/varbank.toml cv` at tt. `make datasheet` runs the cv, cvrival,

@@ -124,27 +124,32 @@ cl_noise_reduction is L of varbank_conv less L of varbank_lin.
 
 ### 4.2 Result
 
-The table below gives the figures of `signoff sim signoff/varbank.toml vco
---corner tt` of 2026-12-24 09:48 on the tree of the commit "Test LC
-oscillator, tank amplitude over corners, and control-line noise". KVCO is
-the oscillator's gain, df/dV of the tuning line, and its sign follows the
-bank's hookup.
+The table below gives the figures of the vco bench in `signoff run
+signoff/varbank.toml` of 2026-12-24 15:02 on the tree of the commit
+"varbank_lin redrawn with its couplers off the feed strings, and sized by
+column generation". KVCO is the oscillator's gain, df/dV of the tuning
+line, and its sign follows the bank's hookup.
 
 | Figure | varbank_lin | varbank_conv |
 |---|---|---|
-| centre tuning voltage | 0.5215 V | 0.7674 V |
-| frequency in the noise record | 4.743 GHz | 5.098 GHz |
-| KVCO | −2016 MHz/V | 6392 MHz/V |
-| single-ended amplitude | 0.208 V | 0.189 V |
-| L(1 MHz), measured | −93.89 dBc/Hz | −84.58 dBc/Hz |
-| L(1 MHz), hand value | −94.80 dBc/Hz | −84.78 dBc/Hz |
-| jitter floor taken off, as L(1 MHz) | −107.86 dBc/Hz | −108.24 dBc/Hz |
+| centre tuning voltage | 0.5302 V | 0.7701 V |
+| frequency in the noise record | 4.767 GHz | 4.951 GHz |
+| KVCO | −1573 MHz/V | 6866 MHz/V |
+| single-ended amplitude | 0.204 V | 0.181 V |
+| L(1 MHz), measured | −95.70 dBc/Hz | −84.22 dBc/Hz |
+| L(1 MHz), hand value | −96.95 dBc/Hz | −84.15 dBc/Hz |
+| jitter floor taken off, as L(1 MHz) | −114.38 dBc/Hz | −111.31 dBc/Hz |
 
-The loop-filter density is 12.77 nV/√Hz. cl_noise_reduction reads 9.31 dB
-against at least 6 dB, so the stretch row cl_noise is met, and the hand
-values give 10.03 dB. The reduction is that of the gains, since both
+The loop-filter density is 12.77 nV/√Hz. cl_noise_reduction reads
+11.48 dB against at least 6 dB, so the stretch row cl_noise is met, and the
+hand values give 12.80 dB. The reduction is that of the gains, since both
 oscillators carry the same noise on their tuning lines. varbank_lin's gain
-at its centre is 3.2 times lower than varbank_conv's at its own.
+at its centre is 4.4 times lower than varbank_conv's at its own. The bank
+before, attempt 4, read 9.31 dB at −2016 MHz/V in `signoff sim
+signoff/varbank.toml vco --corner tt` of 2026-12-24 09:48 on the tree of the
+commit "Test LC oscillator, tank amplitude over corners, and control-line
+noise", whose figures tests/fixtures/vco_tt.txt keeps for the hand check of
+section 5.
 
 The gain that the noise sees is the one the windows measure, 10 mV either
 side of the centre over 5 ns. In varbank_lin the feeds hold each unit's
@@ -158,7 +163,7 @@ The ladder of varbank_lin adds noise of its own, which this bench does not
 inject. The laddernoise bench, which stands beside it in the sign-off's
 cells, refers the ladder's noise to the tuning line. No row reads it, so
 `signoff run` skips it, and `signoff sim` runs it. `signoff sim signoff/varbank.toml
-laddernoise` of 2026-12-24 09:19 read 12.78 nV/√Hz at tt against the loop
+laddernoise` of 2026-12-24 09:19, on attempt 4, read 12.78 nV/√Hz at tt against the loop
 filter's 12.77 nV/√Hz, a share of +0.01 dB, with +0.93 dB at ss_hot and
 −0.05 dB at ff_cold. With its ladder, varbank_lin's oscillator would carry
 about twice the control-line noise power of this bench, 3 dB more.
@@ -216,7 +221,7 @@ thread per bank. L is in dBc/Hz.
 The two runs differ because trnoise did not repeat under any seed setting
 of ngspice 45 that was tried. On synthetic phase random walks of the same
 length, the 1 MHz band scattered by 1.7 dB (1σ) and the 3 to 10 MHz band
-by 0.7 dB. The wider band agrees with the 9.31 dB of section 4.2, while a
+by 0.7 dB. The wider band agrees with the 9.31 dB that attempt 4 read in the CI form, while a
 single 1 MHz reading does not test it. The models' tuning gain is their
 static dC/dV, −2164 and 6133 MHz/V at the centres in 100 ns runs at ±10 mV,
 7 % above and 4 % below the gains of section 4.2, and the models hold none
