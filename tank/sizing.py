@@ -1233,6 +1233,16 @@ def drawn_bank(item, corner_list, tables, rows=None, parasitics=None):
     except program.ProgramError as error:
         raise SizingError(f"drawn offset-biased bank: {error}") from None
 
+    ratio, slope, q_mid, total, junction, area = bank_figures(entries, counts, whole, fixed, fixed_loss,
+                                                              corner_list, tables)
+    return Drawn(item.settings, entries, counts, percent, len(entries), relaxed, ratio, slope, q_mid,
+                 float(total[0, 0, middle]), junction, area)
+
+
+def bank_figures(entries, counts, whole, fixed, fixed_loss, corner_list, tables):
+    """Ratio, slope deviation and q_mid per corner, the summed curves, junction and area of a bank of whole units."""
+    middle = len(measure.GRID) // 2
+    omega = 2 * math.pi * FREQUENCIES[1]
     total = np.einsum("e,ecfp->cfp", counts, whole)
     total[:, :2, :] += counts.sum() * fixed
     total[:, 2, middle] += counts.sum() * fixed_loss
@@ -1246,8 +1256,7 @@ def drawn_bank(item, corner_list, tables, rows=None, parasitics=None):
                                  for unit, coupling in zip(bank, couplings)),
                              max(corner.tap(unit.tap) for unit in bank) - corner.vdd)
                          for corner in corner_list])
-    return Drawn(item.settings, entries, counts, percent, len(entries), relaxed, ratio, slope, q_mid,
-                 float(total[0, 0, middle]), junction, area_estimate(Candidate("O", tuple(bank)), couplings))
+    return ratio, slope, q_mid, total, junction, area_estimate(Candidate("O", tuple(bank)), couplings)
 
 
 def drawn_text(bank, corner_list):
@@ -1351,24 +1360,12 @@ def wide_bank(corner_list, tables, rows=None, parasitics=None, settings="locked"
     except program.ProgramError as error:
         raise SizingError(f"offset-biased bank by column generation: {error}") from None
 
-    # Predicted figures of the drawn bank, as drawn_bank gives them
     counts = found.units
-    total = np.einsum("e,ecfp->cfp", counts, whole)
-    total[:, :2, :] += counts.sum() * fixed
-    total[:, 2, middle] += counts.sum() * fixed_loss
-    grid = np.array(measure.GRID)
-    ratio_found = np.minimum(measure.ratios(total[:, 0]), measure.ratios(total[:, 1]))
-    slope = np.maximum(measure.slope_deviations(grid, total[:, 0]), measure.slope_deviations(grid, total[:, 1]))
-    conductance = total[:, 2, middle] + omega ** 2 * total[:, 1, middle] ** 2 * SERIES
-    q_mid = omega * total[:, 1, middle] / conductance
-    bank, couplings = split(entries, counts)
-    junction = np.array([max(max(tables.junction(corner, Unit(1, unit.length, unit.tap), coupling)
-                                 for unit, coupling in zip(bank, couplings)),
-                             max(corner.tap(unit.tap) for unit in bank) - corner.vdd)
-                         for corner in corner_list])
+    ratio_found, slope, q_mid, total, junction, area = bank_figures(entries, counts, whole, fixed, fixed_loss,
+                                                                    corner_list, tables)
     return Wide(settings, bound, len(singles), len(entries), found.relaxed, len(found.columns), found.passes,
                 len(found.kinds), found.least, entries, counts, found.percent, ratio_found, slope, q_mid,
-                total[:, 0, middle], junction, area_estimate(Candidate("O", tuple(bank)), couplings))
+                total[:, 0, middle], junction, area)
 
 
 def wide_text(found, corner_list):

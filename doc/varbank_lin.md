@@ -497,7 +497,9 @@ swing has settled. Section 9.3 compares this figure with a longer run, which
 shows that premise to hold within about 1 to 2 mV.
 
 Va was 0.3 V until the test oscillator of doc/vco.md measured its largest
-amplitude, 0.343 V at ff_cold and 0.1 V, and is 0.35 V since. The run of
+amplitude, 0.343 V at ff_cold and 0.1 V, and is 0.35 V since. On the bank
+drawn now the oscillator reads 0.348 V at that point (doc/vco.md,
+section 3). The run of
 section 6 was made at 0.35 V and reads 0.2780 V at tt, 0.2741 V at ss_hot
 and 0.2800 V at ff_cold, each at 0.1 V, against at most 0.3 V. The run of
 section 9.3 was made at 0.3 V on attempt 4.

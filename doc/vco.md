@@ -66,24 +66,27 @@ both crossings through signoff/amplitude.toml.
 ### 3.2 Result
 
 The table below gives the single-ended amplitude in V from `signoff sim
-signoff/amplitude.toml amplitude` of 2026-12-24 09:05 on the tree of the
-commit "Test LC oscillator, tank amplitude over corners, and control-line
-noise".
+signoff/amplitude.toml amplitude` of 2026-12-24 15:25 on the tree of the
+commit "varbank_lin redrawn with its couplers off the feed strings, and
+sized by column generation".
 
 | Corner | 0.1 V | 0.35 V | 0.6 V | 0.85 V | 1.1 V | Largest |
 |---|---|---|---|---|---|---|
-| tt | 0.289 | 0.237 | 0.184 | 0.154 | 0.114 | 0.289 |
-| ss_hot | 0.219 | 0.169 | 0.129 | 0.084 | 0.045 | 0.219 |
-| ff_cold | 0.343 | 0.298 | 0.238 | 0.206 | 0.163 | 0.343 |
-| ss_cold | 0.293 | 0.251 | 0.191 | 0.158 | 0.118 | 0.293 |
-| ff_hot | 0.237 | 0.179 | 0.141 | 0.075 | 0.076 | 0.237 |
+| tt | 0.293 | 0.238 | 0.185 | 0.156 | 0.111 | 0.293 |
+| ss_hot | 0.223 | 0.167 | 0.128 | 0.087 | 0.027 | 0.223 |
+| ff_cold | 0.348 | 0.299 | 0.239 | 0.209 | 0.164 | 0.348 |
+| ss_cold | 0.300 | 0.255 | 0.189 | 0.161 | 0.116 | 0.300 |
+| ff_hot | 0.241 | 0.176 | 0.141 | 0.075 | 0.064 | 0.241 |
 
 The amplitude falls with the tuning voltage, since the bank's Q and the
 tank's parallel resistance fall as its C rises. The largest amplitude is
-0.343 V at ff_cold and 0.1 V. Va = 0.35 V, that figure rounded up, replaces
-the earlier 0.3 V in the sizing study and in both junction benches. At
-ss_hot and 1.1 V the oscillator runs at only 0.045 V, so the test core has
-little start-up margin at the top of the tuning range when hot.
+0.348 V at ff_cold and 0.1 V, under the Va = 0.35 V that the sizing study
+and both junction benches take. The bank before, attempt 4, read 0.343 V at
+the same point in the run of 2026-12-24 09:05 on the tree of the commit
+"Test LC oscillator, tank amplitude over corners, and control-line noise",
+whose figure rounded up set Va. At ss_hot and 1.1 V the oscillator runs at
+only 0.027 V, so the test core has little start-up margin at the top of the
+tuning range when hot.
 
 ## 4 Control-line phase noise
 
@@ -181,9 +184,11 @@ falls outside.
 
 ## 6 Run time
 
-The vco bench took 11 min 17 s of wall time in the run of section 4.2, on
-one ngspice thread with KLU on an otherwise idle machine, within the
-15 minutes that CI allows it. Most of that time is the transient of both
+The vco bench took 11 min 17 s of wall time in the run of 2026-12-24 09:48
+on attempt 4, on one ngspice thread with KLU on an otherwise idle machine,
+within the 15 minutes that CI allows it. In the sign-off run of section 4.2,
+with two other sizing and characterisation runs sharing the machine, its
+deck was written at 15:03:31 and its raw file at 15:17:02, 13 min 31 s. Most of that time is the transient of both
 oscillators, 75.7 ns with steps of at most 5 ps. The run's length is fixed
 by the number of periods of the noise record at the lowest frequency that
 the stop time allows for, 4.5 GHz. A run whose oscillator comes out slower
@@ -234,9 +239,11 @@ The table below gives the runs that this document quotes.
 
 | Run | Date | Sections |
 |---|---|---|
-| `signoff sim signoff/amplitude.toml amplitude` | 2026-12-24 09:05 | 3.2 |
+| `signoff sim signoff/amplitude.toml amplitude` | 2026-12-24 15:25 | 3.2 |
+| `signoff run signoff/varbank.toml`, its vco bench | 2026-12-24 15:02 | 4.2 |
+| `signoff sim signoff/amplitude.toml amplitude`, attempt 4 | 2026-12-24 09:05 | 3.2 |
 | amplitude probes of the first core, in build/probe | 2026-12-24 08:44 to 08:58 | 1 |
-| `signoff sim signoff/varbank.toml vco --corner tt` | 2026-12-24 09:48 | 4.2, 5, 6 |
+| `signoff sim signoff/varbank.toml vco --corner tt`, attempt 4 | 2026-12-24 09:48 | 4.2, 5, 6 |
 | `signoff sim signoff/varbank.toml vco --corner tt`, the earlier record | 2026-12-24 09:28 | 6 |
-| `signoff sim signoff/varbank.toml laddernoise` | 2026-12-24 09:19 | 4.2 |
-| `python -m tank.spectrum`, two runs with noise and one without | 2026-12-24 10:45, 10:53 and 11:01 | 7 |
+| `signoff sim signoff/varbank.toml laddernoise`, attempt 4 | 2026-12-24 09:19 | 4.2 |
+| `python -m tank.spectrum`, two runs with noise and one without, attempt 4 | 2026-12-24 10:45, 10:53 and 11:01 | 7 |
