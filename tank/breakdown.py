@@ -225,6 +225,14 @@ def junctions(units, taps, folder, libraries):
     return excess
 
 
+def add_junctions(found, excess):
+    """Puts each unit's junction excess among its carriers; a unit without fingers fails."""
+    for unit, parts in found.items():
+        if unit not in excess:
+            raise BreakdownError(f"s{unit} has no finger in the netlist, so its junctions cannot be compared")
+        parts["junctions beyond the families"] = excess[unit]
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -275,8 +283,7 @@ def main(argv=None):
         corner = sizing.corners()[0]
         taps = {unit: corner.tap(tap) for unit, (_, tap) in units.items()}
         excess = junctions(fingers(netlist), taps, out / "junctions", corner.libraries())
-        for unit in found:
-            found[unit]["junctions beyond the families"] = excess.get(unit, 0.0)
+        add_junctions(found, excess)
         model = sizing.unit_parasitics()
         text = table(found, tank, {unit: fingers for unit, (fingers, _) in units.items()},
                      {"fixed": model.fixed * 1e15, "finger": model.finger * 1e15, "source": sizing.SOURCE_WIRING * 1e15})

@@ -136,3 +136,15 @@ def test_family_form_drops_the_junction_areas():
     assert len(family) == len(drawn) == 2 and len(names) == 4
     assert all("ad=" not in line and "pd=" not in line for line in family)
     assert all("ad=" in line for line in drawn)
+
+
+def test_unit_without_fingers_fails(found):
+    parts, _ = found
+    with pytest.raises(breakdown.BreakdownError, match="s1 has no finger"):
+        breakdown.add_junctions(parts, {2: 0.0})
+
+
+def test_junction_excess_joins_the_carriers(found):
+    parts, _ = found
+    breakdown.add_junctions(parts, {1: 0.25, 2: 0.5})
+    assert [parts[unit]["junctions beyond the families"] for unit in (1, 2)] == [0.25, 0.5]
