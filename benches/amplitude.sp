@@ -26,31 +26,25 @@ xr_lin_reference vreg bias_lin 0        rppd w=2u l=27u
 Xwell_xlin_p_dummy_1 0       vdd dpwdnw aw=73.95p  pw=39.2u
 Xwell_xlin_p_U1_1    xlin_p.b1 vdd dpwdnw aw=73.95p  pw=39.2u
 Xwell_xlin_p_U2_1    xlin_p.b2 vdd dpwdnw aw=67.422p pw=36.64u
-Xwell_xlin_p_U3_1    xlin_p.b3 vdd dpwdnw aw=42.942p pw=27.04u
-Xwell_xlin_p_U4_1    xlin_p.b4 vdd dpwdnw aw=54.366p pw=31.52u
-Xwell_xlin_p_U4_2    xlin_p.b4 vdd dpwdnw aw=54.366p pw=31.52u
-Xwell_xlin_p_U3_2    xlin_p.b3 vdd dpwdnw aw=42.942p pw=27.04u
+Xwell_xlin_p_U3_1    xlin_p.b3 vdd dpwdnw aw=70.686p pw=37.92u
+Xwell_xlin_p_U3_2    xlin_p.b3 vdd dpwdnw aw=70.686p pw=37.92u
 Xwell_xlin_p_U2_2    xlin_p.b2 vdd dpwdnw aw=67.422p pw=36.64u
 Xwell_xlin_p_U1_2    xlin_p.b1 vdd dpwdnw aw=73.95p  pw=39.2u
 Xwell_xlin_p_dummy_2 0       vdd dpwdnw aw=73.95p  pw=39.2u
 .nodeset v(xlin_p.b1)={vdd*0/1.2}
-.nodeset v(xlin_p.b2)={vdd*0.168/1.2}
-.nodeset v(xlin_p.b3)={vdd*0.408/1.2}
-.nodeset v(xlin_p.b4)={vdd*0.72/1.2}
+.nodeset v(xlin_p.b2)={vdd*0.12/1.2}
+.nodeset v(xlin_p.b3)={vdd*0.528/1.2}
 Xwell_xlin_n_dummy_1 0       vdd dpwdnw aw=73.95p  pw=39.2u
 Xwell_xlin_n_U1_1    xlin_n.b1 vdd dpwdnw aw=73.95p  pw=39.2u
 Xwell_xlin_n_U2_1    xlin_n.b2 vdd dpwdnw aw=67.422p pw=36.64u
-Xwell_xlin_n_U3_1    xlin_n.b3 vdd dpwdnw aw=42.942p pw=27.04u
-Xwell_xlin_n_U4_1    xlin_n.b4 vdd dpwdnw aw=54.366p pw=31.52u
-Xwell_xlin_n_U4_2    xlin_n.b4 vdd dpwdnw aw=54.366p pw=31.52u
-Xwell_xlin_n_U3_2    xlin_n.b3 vdd dpwdnw aw=42.942p pw=27.04u
+Xwell_xlin_n_U3_1    xlin_n.b3 vdd dpwdnw aw=70.686p pw=37.92u
+Xwell_xlin_n_U3_2    xlin_n.b3 vdd dpwdnw aw=70.686p pw=37.92u
 Xwell_xlin_n_U2_2    xlin_n.b2 vdd dpwdnw aw=67.422p pw=36.64u
 Xwell_xlin_n_U1_2    xlin_n.b1 vdd dpwdnw aw=73.95p  pw=39.2u
 Xwell_xlin_n_dummy_2 0       vdd dpwdnw aw=73.95p  pw=39.2u
 .nodeset v(xlin_n.b1)={vdd*0/1.2}
-.nodeset v(xlin_n.b2)={vdd*0.168/1.2}
-.nodeset v(xlin_n.b3)={vdd*0.408/1.2}
-.nodeset v(xlin_n.b4)={vdd*0.72/1.2}
+.nodeset v(xlin_n.b2)={vdd*0.12/1.2}
+.nodeset v(xlin_n.b3)={vdd*0.528/1.2}
 v_tune_lin tune_lin 0 dc 0.6
 i_kick_lin 0 p_lin    pulse(0 200u 0 10p 10p 100p 1)
 

@@ -9,9 +9,9 @@
 .include $ROOT/cells/varbank_lin.probes.spice
 .save v(tune) v(vdd)
 
-* Swing the tank pin by Va = 0.35 V single-ended about vreg, the test
-* oscillator's largest amplitude over corners, crossings and tuning range,
-* 0.343 V at ff_cold and 0.1 V, rounded up.
+* Swing the tank pin by Va = 0.36 V single-ended about vreg, the test
+* oscillator's largest amplitude over corners, crossings, the high rail and
+* the tuning range, 0.359 V at ff_cold and 0.1 V, rounded up.
 *
 * Run the sine at 5 GHz, the tank's band. Far above the feed corners, which
 * lie at 11 MHz and below, the couplers divide the swing by capacitance
@@ -19,7 +19,7 @@
 * dispersion. With a 0.3 V swing at tt it read 0.3 mV lower at 1 GHz with
 * the tuning line at 0.1 V, 1.8 mV lower at 1.1 V and at most 4.0 mV lower,
 * at 0.8 V.
-.param swing = 0.35 frequency = 5e9
+.param swing = 0.36 frequency = 5e9
 .csparam period = {1 / frequency}
 
 * Each source-drain and body net sits on its tap through a feed string of

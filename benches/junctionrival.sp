@@ -11,7 +11,7 @@
 * which no DC sweep shows, so each transient swings the tank by the same
 * amount around vreg and reads the settled last 2 ns. The swing is Va, the
 * test oscillator's largest amplitude, rounded up.
-.param swing = 0.35
+.param swing = 0.36
 
 xdut   tank tune vdd 0 varbank_rival
 v_rail vdd  0    dc {vdd}

@@ -19,37 +19,29 @@ v_tune tune 0    dc 0.6
 l_hold_s1 xdut.s1 lead_s1 10
 l_hold_s2 xdut.s2 lead_s2 10
 l_hold_s3 xdut.s3 lead_s3 10
-l_hold_s4 xdut.s4 lead_s4 10
 l_hold_b1 xdut.b1 lead_b1 10
 l_hold_b2 xdut.b2 lead_b2 10
 l_hold_b3 xdut.b3 lead_b3 10
-l_hold_b4 xdut.b4 lead_b4 10
 r_hold_s1 lead_s1 hold_s1 1e15
 r_hold_s2 lead_s2 hold_s2 1e15
 r_hold_s3 lead_s3 hold_s3 1e15
-r_hold_s4 lead_s4 hold_s4 1e15
 r_hold_b1 lead_b1 hold_b1 1e15
 r_hold_b2 lead_b2 hold_b2 1e15
 r_hold_b3 lead_b3 hold_b3 1e15
-r_hold_b4 lead_b4 hold_b4 1e15
 v_hold_s1 hold_s1 0       dc 0
 v_hold_s2 hold_s2 0       dc 0
 v_hold_s3 hold_s3 0       dc 0
-v_hold_s4 hold_s4 0       dc 0
 v_hold_b1 hold_b1 0       dc 0
 v_hold_b2 hold_b2 0       dc 0
 v_hold_b3 hold_b3 0       dc 0
-v_hold_b4 hold_b4 0       dc 0
 
 * Weighted sum of the nets' voltages; alter sets each gain
 e_sum_s1 sum_s1 0      xdut.s1 0 0
 e_sum_s2 sum_s2 sum_s1 xdut.s2 0 0
 e_sum_s3 sum_s3 sum_s2 xdut.s3 0 0
-e_sum_s4 sum_s4 sum_s3 xdut.s4 0 0
-e_sum_b1 sum_b1 sum_s4 xdut.b1 0 0
+e_sum_b1 sum_b1 sum_s3 xdut.b1 0 0
 e_sum_b2 sum_b2 sum_b1 xdut.b2 0 0
 e_sum_b3 sum_b3 sum_b2 xdut.b3 0 0
-e_sum_b4 sum_b4 sum_b3 xdut.b4 0 0
 
 .control
 set filetype = ascii
@@ -68,32 +60,24 @@ let c_s2_low = 0
 let c_s2_high = 0
 let c_s3_low = 0
 let c_s3_high = 0
-let c_s4_low = 0
-let c_s4_high = 0
 let c_b1_low = 0
 let c_b1_high = 0
 let c_b2_low = 0
 let c_b2_high = 0
 let c_b3_low = 0
 let c_b3_high = 0
-let c_b4_low = 0
-let c_b4_high = 0
 let gain_s1 = 0
 let gain_s2 = 0
 let gain_s3 = 0
-let gain_s4 = 0
 let gain_b1 = 0
 let gain_b2 = 0
 let gain_b3 = 0
-let gain_b4 = 0
 let v_s1 = 0
 let v_s2 = 0
 let v_s3 = 0
-let v_s4 = 0
 let v_b1 = 0
 let v_b2 = 0
 let v_b3 = 0
-let v_b4 = 0
 let sum = 0
 
 * Hold every net at its own operating point
@@ -101,28 +85,22 @@ op
 let const.v_s1 = v(xdut.s1)
 let const.v_s2 = v(xdut.s2)
 let const.v_s3 = v(xdut.s3)
-let const.v_s4 = v(xdut.s4)
 let const.v_b1 = v(xdut.b1)
 let const.v_b2 = v(xdut.b2)
 let const.v_b3 = v(xdut.b3)
-let const.v_b4 = v(xdut.b4)
 destroy all
 alter v_hold_s1 dc = $&v_s1
 alter v_hold_s2 dc = $&v_s2
 alter v_hold_s3 dc = $&v_s3
-alter v_hold_s4 dc = $&v_s4
 alter v_hold_b1 dc = $&v_b1
 alter v_hold_b2 dc = $&v_b2
 alter v_hold_b3 dc = $&v_b3
-alter v_hold_b4 dc = $&v_b4
 alter r_hold_s1 r = 0.001
 alter r_hold_s2 r = 0.001
 alter r_hold_s3 r = 0.001
-alter r_hold_s4 r = 0.001
 alter r_hold_b1 r = 0.001
 alter r_hold_b2 r = 0.001
 alter r_hold_b3 r = 0.001
-alter r_hold_b4 r = 0.001
 
 ac lin 1 1e9 1e9
 let const.c_mid = -imag(i(v_tank)) / (2 * pi * 1e9)
@@ -193,19 +171,6 @@ let const.c_s3_high = -imag(i(v_tank)) / (2 * pi * 1e9)
 destroy all
 alter v_hold_s3 dc = $&v_s3
 
-let volts = v_s4 - step
-alter v_hold_s4 dc = $&volts
-ac lin 1 1e9 1e9
-let const.c_s4_low = -imag(i(v_tank)) / (2 * pi * 1e9)
-destroy all
-
-let volts = v_s4 + step
-alter v_hold_s4 dc = $&volts
-ac lin 1 1e9 1e9
-let const.c_s4_high = -imag(i(v_tank)) / (2 * pi * 1e9)
-destroy all
-alter v_hold_s4 dc = $&v_s4
-
 let volts = v_b1 - step
 alter v_hold_b1 dc = $&volts
 ac lin 1 1e9 1e9
@@ -245,55 +210,36 @@ let const.c_b3_high = -imag(i(v_tank)) / (2 * pi * 1e9)
 destroy all
 alter v_hold_b3 dc = $&v_b3
 
-let volts = v_b4 - step
-alter v_hold_b4 dc = $&volts
-ac lin 1 1e9 1e9
-let const.c_b4_low = -imag(i(v_tank)) / (2 * pi * 1e9)
-destroy all
-
-let volts = v_b4 + step
-alter v_hold_b4 dc = $&volts
-ac lin 1 1e9 1e9
-let const.c_b4_high = -imag(i(v_tank)) / (2 * pi * 1e9)
-destroy all
-alter v_hold_b4 dc = $&v_b4
-
 * Gains of the sum, then release the nets
 let gain_s1 = (c_s1_high - c_s1_low) / (c_tune_high - c_tune_low)
 let gain_s2 = (c_s2_high - c_s2_low) / (c_tune_high - c_tune_low)
 let gain_s3 = (c_s3_high - c_s3_low) / (c_tune_high - c_tune_low)
-let gain_s4 = (c_s4_high - c_s4_low) / (c_tune_high - c_tune_low)
 let gain_b1 = (c_b1_high - c_b1_low) / (c_tune_high - c_tune_low)
 let gain_b2 = (c_b2_high - c_b2_low) / (c_tune_high - c_tune_low)
 let gain_b3 = (c_b3_high - c_b3_low) / (c_tune_high - c_tune_low)
-let gain_b4 = (c_b4_high - c_b4_low) / (c_tune_high - c_tune_low)
 alter e_sum_s1 gain = $&gain_s1
 alter e_sum_s2 gain = $&gain_s2
 alter e_sum_s3 gain = $&gain_s3
-alter e_sum_s4 gain = $&gain_s4
 alter e_sum_b1 gain = $&gain_b1
 alter e_sum_b2 gain = $&gain_b2
 alter e_sum_b3 gain = $&gain_b3
-alter e_sum_b4 gain = $&gain_b4
 alter r_hold_s1 r = 1e15
 alter r_hold_s2 r = 1e15
 alter r_hold_s3 r = 1e15
-alter r_hold_s4 r = 1e15
 alter r_hold_b1 r = 1e15
 alter r_hold_b2 r = 1e15
 alter r_hold_b3 r = 1e15
-alter r_hold_b4 r = 1e15
 
 * Read the sum at the operating point, which shows that every gain took effect
 op
-let const.sum = v(sum_b4)
+let const.sum = v(sum_b3)
 destroy all
 
 setplot const
-write noise.raw step c_mid c_tune_low c_tune_high c_rail_low c_rail_high c_s1_low c_s1_high c_s2_low c_s2_high c_s3_low c_s3_high c_s4_low c_s4_high c_b1_low c_b1_high c_b2_low c_b2_high c_b3_low c_b3_high c_b4_low c_b4_high gain_s1 gain_s2 gain_s3 gain_s4 gain_b1 gain_b2 gain_b3 gain_b4 v_s1 v_s2 v_s3 v_s4 v_b1 v_b2 v_b3 v_b4 sum
+write noise.raw step c_mid c_tune_low c_tune_high c_rail_low c_rail_high c_s1_low c_s1_high c_s2_low c_s2_high c_s3_low c_s3_high c_b1_low c_b1_high c_b2_low c_b2_high c_b3_low c_b3_high gain_s1 gain_s2 gain_s3 gain_b1 gain_b2 gain_b3 v_s1 v_s2 v_s3 v_b1 v_b2 v_b3 sum
 
 * Two points, since ngspice keeps each device's share only with a summary
-noise v(sum_b4) v_tank lin 2 1e6 1.001e6 1
+noise v(sum_b3) v_tank lin 2 1e6 1.001e6 1
 setplot noise1
 write spectrum.raw
 

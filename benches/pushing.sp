@@ -30,16 +30,12 @@ let v_s2_low = 0
 let v_s2_high = 0
 let v_s3_low = 0
 let v_s3_high = 0
-let v_s4_low = 0
-let v_s4_high = 0
 let v_b1_low = 0
 let v_b1_high = 0
 let v_b2_low = 0
 let v_b2_high = 0
 let v_b3_low = 0
 let v_b3_high = 0
-let v_b4_low = 0
-let v_b4_high = 0
 
 ac lin 1 1e9 1e9
 let const.c_mid = -imag(i(v_tank)) / (2 * pi * 1e9)
@@ -51,11 +47,9 @@ op
 let const.v_s1_low = v(xdut.s1)
 let const.v_s2_low = v(xdut.s2)
 let const.v_s3_low = v(xdut.s3)
-let const.v_s4_low = v(xdut.s4)
 let const.v_b1_low = v(xdut.b1)
 let const.v_b2_low = v(xdut.b2)
 let const.v_b3_low = v(xdut.b3)
-let const.v_b4_low = v(xdut.b4)
 destroy all
 ac lin 1 1e9 1e9
 let const.c_rail_low = -imag(i(v_tank)) / (2 * pi * 1e9)
@@ -67,11 +61,9 @@ op
 let const.v_s1_high = v(xdut.s1)
 let const.v_s2_high = v(xdut.s2)
 let const.v_s3_high = v(xdut.s3)
-let const.v_s4_high = v(xdut.s4)
 let const.v_b1_high = v(xdut.b1)
 let const.v_b2_high = v(xdut.b2)
 let const.v_b3_high = v(xdut.b3)
-let const.v_b4_high = v(xdut.b4)
 destroy all
 ac lin 1 1e9 1e9
 let const.c_rail_high = -imag(i(v_tank)) / (2 * pi * 1e9)
@@ -92,6 +84,6 @@ let const.c_tune_high = -imag(i(v_tank)) / (2 * pi * 1e9)
 destroy all
 
 setplot const
-write pushing.raw step c_mid c_rail_low c_rail_high c_tune_low c_tune_high v_s1_low v_s1_high v_s2_low v_s2_high v_s3_low v_s3_high v_s4_low v_s4_high v_b1_low v_b1_high v_b2_low v_b2_high v_b3_low v_b3_high v_b4_low v_b4_high
+write pushing.raw step c_mid c_rail_low c_rail_high c_tune_low c_tune_high v_s1_low v_s1_high v_s2_low v_s2_high v_s3_low v_s3_high v_b1_low v_b1_high v_b2_low v_b2_high v_b3_low v_b3_high
 .endc
 .end

@@ -746,6 +746,20 @@ gives them with what was done.
        20.22 on the offset-biased varbank_lin and rival_q_mid 24.77 to
        29.61 on the body-biased varbank_rival.
 
+5.1 Observation beyond the locked corners
+-----------------------------------------
+
+.. list-table:: Observation
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Observation
+     - Action
+   * - Slow transistors at −40 °C on the 1.32 V rail, which no locked
+       corner holds, put varbank_lin's top step above 1.1 V, and its ratio
+       read 1.89.
+     - CI runs that case, and the sizing holds the ratio there.
+
 6 Keeping the table
 ===================
 

@@ -174,6 +174,7 @@ class Limits:
     fixed: np.ndarray = None         # (setting, point) C that each unit adds whatever its size
     fixed_loss: np.ndarray = None    # loss that each unit adds at each loss setting
     fixed_normal: float = 0.0        # each unit's share of the normal sum
+    sloped: int = None               # leading settings with slope rows; the rest hold the ratio alone
 
 
 def blocks(curves, limits):
@@ -182,6 +183,16 @@ def blocks(curves, limits):
     fixed = np.zeros((settings, points)) if limits.fixed is None else np.asarray(limits.fixed, dtype=float)
     return [np.hstack([2 * curves[:, setting, :].T, np.outer(fixed[setting], np.ones(entries))])
             for setting in range(settings)]
+
+
+def sloped(curves, limits):
+    """Settings whose slope the bank is judged on, the leading ones."""
+    settings = curves.shape[1]
+    if limits.sloped is None:
+        return settings
+    if not 1 <= limits.sloped <= settings:
+        raise ProgramError(f"the sloped settings must number 1 to {settings}, not {limits.sloped}")
+    return limits.sloped
 
 
 def rows_of(curves, sign, limits, normal, deviation=None, reference=None):
@@ -199,10 +210,11 @@ def rows_of(curves, sign, limits, normal, deviation=None, reference=None):
         lower.append(least)
         upper.append(most)
 
+    judged = sloped(curves, limits)
     for setting, matrix in enumerate(blocks(curves, limits)):
         local, mean = difference @ matrix, slope @ matrix
         allowed = (deviation or 0.0) * sign * mean
-        for row in np.vstack([local - mean - allowed, mean - local - allowed]):
+        for row in np.vstack([local - mean - allowed, mean - local - allowed]) if setting < judged else ():
             if reference is not None:
                 add(np.append(row, -reference[setting]), most=0.0)
             elif deviation is not None:
@@ -261,7 +273,8 @@ def continuous(curves, limits, normal, sign):
 
 def deviation(curves, limits, pairs, units):
     """Worst slope deviation in percent over the settings of a bank of the given pairs and units."""
-    total = np.array([matrix @ np.concatenate([pairs, units]) for matrix in blocks(curves, limits)])
+    total = np.array([matrix @ np.concatenate([pairs, units])
+                      for matrix in blocks(curves, limits)[:sloped(curves, limits)]])
     return float(measure.slope_deviations(measure.GRID, total).max())
 
 
@@ -293,7 +306,7 @@ def size(curves, sign, limits, normal=None):
     entries = curves.shape[0]
     least, mix = continuous(curves, limits, normal, sign)
     _, slope = operators()
-    matrices = blocks(curves, limits)
+    matrices = blocks(curves, limits)[:sloped(curves, limits)]
     best, chosen, deviation_now, last = None, None, least / 100, mix
     for _ in range(ROUNDS):
         reference = np.array([sign * slope @ (matrix @ last) for matrix in matrices])
@@ -371,12 +384,14 @@ def shared_rows(curves, sign, limits, normal, deviation):
     entries = curves.shape[0]
     difference, slope = operators()
     rows, lower, upper = [], [], []
-    for matrix in blocks(curves, limits):
-        local, mean = difference @ matrix, slope @ matrix
-        allowed = deviation * sign * mean
-        rows += [local - mean - allowed, mean - local - allowed]
-        lower.append(np.full(2 * local.shape[0], -np.inf))
-        upper.append(np.zeros(2 * local.shape[0]))
+    judged = sloped(curves, limits)
+    for setting, matrix in enumerate(blocks(curves, limits)):
+        if setting < judged:
+            local, mean = difference @ matrix, slope @ matrix
+            allowed = deviation * sign * mean
+            rows += [local - mean - allowed, mean - local - allowed]
+            lower.append(np.full(2 * local.shape[0], -np.inf))
+            upper.append(np.zeros(2 * local.shape[0]))
         low, high = (matrix[0], matrix[-1]) if sign > 0 else (matrix[-1], matrix[0])
         rows.append((limits.ratio * low - high)[np.newaxis, :])
         lower.append([-np.inf])

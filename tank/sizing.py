@@ -36,7 +36,7 @@ FORWARD        = 0.3          # V, most forward bias of any junction
 FIT_TOLERANCE  = 0.005        # V, fitted against simulated Vth shift
 DRAIN          = 0.05         # V, drain above source in the Vth sweep
 SQUARE_CURRENT = 100e-9       # A per W/L square at threshold
-SWING          = 0.35         # V, Va of the test oscillator, 0.343 V at ff_cold, rounded up
+SWING          = 0.35         # V, Va that sized the banks, under the 0.36 V of the junction benches
 FINGER_WIDTH   = 2.0          # um
 TOTAL_FINGERS  = 108          # the initial bank's width, kept for every candidate
 LENGTHS        = (0.15, 0.18, 0.22, 0.26, 0.30)
@@ -83,6 +83,13 @@ CROSSINGS = [
     # slow MOS with fast passives, and fast MOS with slow passives on the low supply
     dict(name="slow_cold", process="ss", vdd=1.08, vreg=1.17, temp=-40, res="bcs", cap="bcs"),
     dict(name="fast_hot",  process="ff", vdd=1.08, vreg=1.17, temp=125, res="wcs", cap="wcs"),
+]
+
+# Slow cold transistors on the high rail, where every tap sits highest and
+# the threshold too, with the passives at either corner
+HIGH_RAIL = [
+    dict(name="slow_cold_high",     process="ss", vdd=1.32, vreg=1.23, temp=-40, res="bcs", cap="bcs"),
+    dict(name="slow_cold_high_wcs", process="ss", vdd=1.32, vreg=1.23, temp=-40, res="wcs", cap="wcs"),
 ]
 
 
@@ -133,6 +140,10 @@ def corners(path=LIMITS):
 
 def crossings():
     return [Corner(**entry) for entry in CROSSINGS]
+
+
+def high_rail():
+    return [Corner(**entry) for entry in HIGH_RAIL]
 
 
 # ----------------------------------------------------------------------------
@@ -1103,9 +1114,12 @@ def slope_bounds(corner_list, tables, rows=None):
 # The drawn offset-biased bank holds varbank_lin's C at tt and 0.6 V, so that
 # either bank fits one tank. The series resistance is the wiring of the drawn
 # varbank_rival, whose q bench reads 19.2 at tt where its families give 35.1.
+# The unit model reads the ratio of the drawn varbank_lin 0.04 to 0.065 under
+# its extraction at the locked corners and on the high rail, so the spare
+# over the ratio row is kept small.
 BANK_C      = 645e-15     # F at tt, 1 GHz and 0.6 V
 BANK_BAND   = 0.02        # share off BANK_C
-RATIO_SPARE = 0.1         # above the ratio row, for what extraction takes off
+RATIO_SPARE = 0.05        # above the ratio row
 Q_SPARE     = 1.1         # times the q_mid row
 SERIES      = 1.14        # ohm of gate and source-drain wiring
 UNIT_PAIRS  = 16          # most finger pairs in one unit
@@ -1309,19 +1323,25 @@ def whole_neighbours(entries):
             for length, tap, _, _ in entries]
 
 
-def wide_bank(corner_list, tables, rows=None, parasitics=None, settings="locked", widen=True):
+def wide_bank(corner_list, tables, rows=None, parasitics=None, settings="locked", widen=True, held=()):
     """The offset-biased bank over every legal whole unit, by column generation and the mixed-integer program.
 
     The kinds are every L, legal tap and coupling of the bound's dictionary
     at every size in SIZES, under the unit model and the limits of
     drawn_bank. The bound's mix that sets the loss budget comes from column
     generation in the bound's own form. With widen, each kind of the relaxed
-    bank brings its neighbours into the mixed-integer program."""
+    bank brings its neighbours into the mixed-integer program. The corners
+    that held names by index keep the ratio at both frequencies, and their
+    slope is not judged."""
     rows = rows or limits()
     parasitics = parasitics or unit_parasitics()
     middle = len(measure.GRID) // 2
     omega = 2 * math.pi * FREQUENCIES[1]
-    picked = SETTINGS[settings](len(corner_list))
+    judged = SETTINGS[settings](len(corner_list))
+    held = list(held)
+    if any(not 0 <= corner < len(corner_list) or 2 * corner in judged for corner in held):
+        raise SizingError(f"held corners must be corners of the list outside the {settings} settings")
+    picked = judged + [2 * corner + frequency for corner in held for frequency in (0, 1)]
     ratio = max(rows["ratio_1g"][0], rows["ratio_5g"][0])
 
     # Each unit's extracted rest, per corner and frequency
@@ -1335,7 +1355,7 @@ def wide_bank(corner_list, tables, rows=None, parasitics=None, settings="locked"
                       for length, tap, coupling in singles])
     form = program.Limits(ratio=ratio, target=float(curves[:, 0, middle].max()), band=0.0, pairs=1, units=math.inf)
     try:
-        bound, mix, _, _ = program.generate(curves[:, picked, :], SIGNS["O"], form, normal=curves[:, 0, middle])
+        bound, mix, _, _ = program.generate(curves[:, judged, :], SIGNS["O"], form, normal=curves[:, 0, middle])
     except program.ProgramError as error:
         raise SizingError(f"slope bound of arrangement O by column generation: {error}") from None
     weights = mix[:len(singles)]
@@ -1351,7 +1371,7 @@ def wide_bank(corner_list, tables, rows=None, parasitics=None, settings="locked"
     limits_of_units = program.Limits(ratio=ratio + RATIO_SPARE, target=BANK_C, band=BANK_BAND, pairs=1,
                                      units=BANK_UNITS, conductance=whole[:, :, 2, middle].T / 2, budget=budget,
                                      fixed=fixed.reshape(2 * len(corner_list), -1)[picked], fixed_loss=fixed_loss,
-                                     fixed_normal=float(fixed[0, 0, middle]))
+                                     fixed_normal=float(fixed[0, 0, middle]), sloped=len(judged))
     halves = whole[:, :, :2, :].reshape(len(entries), 2 * len(corner_list), -1)[:, picked, :] / 2
     near = whole_neighbours(entries) if widen else None
     try:
@@ -1401,9 +1421,10 @@ def offset_tables(corner_list, folder):
     return fill(Tables(), families, families, results)
 
 
-# The three locked corners are extracted; each crossing takes the locked
+# The three locked corners are extracted; each other corner takes the locked
 # corner of its process
-EXTRACTED_AS = {"slow_cold": "ss_hot", "fast_hot": "ff_cold"}
+EXTRACTED_AS = {"slow_cold": "ss_hot", "fast_hot": "ff_cold", "slow_cold_high": "ss_hot",
+                "slow_cold_high_wcs": "ss_hot"}
 
 
 @dataclasses.dataclass
@@ -1446,9 +1467,12 @@ def offset_bank(corner_list, folder, rows=None, parasitics=None):
     """Slope bounds of arrangement O over both sets of corners, and the bank to draw.
 
     The bank is sized by column generation over every legal whole unit on
-    the locked corners, where the slope rows are judged."""
+    the locked corners, where the slope rows are judged. It holds the ratio,
+    the loss and the junctions at the other corners and on the high rail as
+    well, and its figures cover corner_list and then the high-rail corners."""
     rows = rows or limits()
-    tables = offset_tables(corner_list, folder)
+    every = corner_list + high_rail()
+    tables = offset_tables(every, folder)
     parasitics = parasitics or unit_parasitics()
     entries, curves = dictionary("O", corner_list, tables, tables, COUPLINGS)
     ratio = max(rows["ratio_1g"][0], rows["ratio_5g"][0])
@@ -1459,7 +1483,7 @@ def offset_bank(corner_list, folder, rows=None, parasitics=None):
         except program.ProgramError as error:
             raise SizingError(f"slope bound of arrangement O: {error}") from None
         bounds.append(Bound("O", "", COUPLINGS, settings, entries, percent, weights))
-    wide = wide_bank(corner_list, tables, rows, parasitics)
+    wide = wide_bank(every, tables, rows, parasitics, held=range(3, len(every)))
     return bounds, [Drawn(wide.settings, wide.entries, wide.counts, wide.percent, wide.given, wide.least, wide.ratio,
                           wide.slope, wide.q_mid, float(wide.capacitance[0]), wide.junction, wide.area)]
 
@@ -1737,7 +1761,7 @@ def record_text(study, chosen=CHOSEN):
               f"{'relaxed_pct':<16} = {bank.relaxed:.4g}",
               f"{'cmid_offset_ff':<16} = {bank.cmid * 1e15:.4g}"]
     predicted = {"body": predicted_tables(roles["body"], study.body, study.corners),
-                 "offset": offset_predicted(roles["offset"], bank, study.corners)}
+                 "offset": offset_predicted(roles["offset"], bank, study.corners + high_rail())}
     lines += predicted["body" if chosen == "body" else "offset"]
     lines += predicted["offset" if chosen == "body" else "body"]
     lines += ["", "[predicted.ladder_ua]"]
@@ -1786,7 +1810,7 @@ def report_text(study):
               "| Settings | Bound (%) |", "|---|---|"]
     lines += [f"| {SETTING_NAMES[item.settings]} | {item.percent:.1f} |" for item in study.bounds]
     for bank in study.banks:
-        lines += drawn_text(bank, study.corners).splitlines()
+        lines += drawn_text(bank, study.corners + high_rail()).splitlines()
     lines += ["", "## Island well in arrangement O", "",
               f"Six units of {UNIT_FINGERS} fingers at L = {UNIT_LENGTH} um, taps 0 to 0.6 V, "
               f"{COUPLINGS[1] * 1e15:g} fF of cmim per finger, at {study.corners[0].name}: ratio_1g "
@@ -1836,8 +1860,9 @@ def main(argv=None):
             print(f"wrote {folder / 'bound.md'}")
             return 0
         if options.action == "wide":
-            corner_list = study_corners()
-            found = wide_bank(corner_list, offset_tables(corner_list, folder / "families"))
+            corner_list = study_corners() + high_rail()
+            found = wide_bank(corner_list, offset_tables(corner_list, folder / "families"),
+                              held=range(3, len(corner_list)))
             text = wide_text(found, corner_list)
             (folder / "wide.md").write_text(text)
             print(text)

@@ -70,7 +70,8 @@ def test_tables_list_every_bank_corner_and_model_form():
     table |= {(cell, corner, "q"): quality for cell in datasheet.QUALITY for corner in datasheet.CORNERS}
     text = datasheet.tables(table)
     rows = [line for line in text.splitlines() if line.startswith("| varbank")]
-    assert len(rows) == 3 * 3 * 3 * 2 + 3 * 3
+    assert len(rows) == 3 * 5 * 3 * 2 + 3 * 5
+    assert "| varbank_lin | ss_cold_high_wcs | 1 | 707.0 | 622.0 | 260.0 |" in text
     assert "| varbank_rival | ss_hot | 29.10 | 20.57 | 0.80 |" in text
     assert "| varbank_lin | tt | 1 | 707.0 | 622.0 | 260.0 |" in text
     assert "| varbank_conv | ff_cold | 0 | 2.719 | 2.756 | 141.0 | 140.3 |" in text

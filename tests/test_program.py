@@ -264,3 +264,52 @@ def test_bank_that_breaks_its_rows_fails(monkeypatch):
 def test_drawn_bank_of_garbled_curves_fails(damage, message):
     with pytest.raises(program.ProgramError, match=message):
         program.size(damage(synthetic()), sign=1, limits=limits(target=9.6))
+
+
+# ----------------------------------------------------------------------------
+# Settings that hold the ratio alone
+# ----------------------------------------------------------------------------
+
+def straight_and_bent(ratio=2.2, bend=0.3):
+    """One entry whose first setting is a straight line and whose second is bent."""
+    line = line_of_ratio(ratio)
+    return np.array([[line, line + bend * (GRID - 0.6) ** 2]])
+
+
+@pytest.mark.parametrize("order", ["straight first", "bent first"])
+def test_slope_of_a_held_setting_is_not_judged(order):
+    curves = straight_and_bent()
+    if order == "bent first":
+        curves = curves[:, ::-1, :]
+    target = 2 * 4 * curves[0, 0, 10]
+    found, _, _, _ = program.size(curves, sign=1, limits=limits(target=target, sloped=1))
+    judged = measure.slope_deviation(GRID, curves[0, 0])
+    assert found == pytest.approx(judged, abs=1e-6)
+    every, _, _, _ = program.size(curves, sign=1, limits=limits(target=target))
+    assert every == pytest.approx(max(judged, measure.slope_deviation(GRID, curves[0, 1])), abs=1e-6)
+
+
+@pytest.mark.parametrize("ratio, feasible", [(2.01, True), (1.99, False)])
+def test_held_setting_ratio_just_either_side_of_the_limit(ratio, feasible):
+    good = line_of_ratio(2.2)
+    held = line_of_ratio(ratio) * good[10] / line_of_ratio(ratio)[10]
+    curves = np.array([[good, held]])
+    target = 2 * 4 * curves[0, 0, 10]
+    bounds = limits(target=target, sloped=1)
+    if feasible:
+        _, pairs, _, _ = program.size(curves, sign=1, limits=bounds)
+        assert pairs[0] == 4
+        found, _, _, _ = program.generate(curves, 1, bounds)
+        assert found < 1e-6
+    else:
+        with pytest.raises(program.ProgramError, match="no drawn bank"):
+            program.size(curves, sign=1, limits=bounds)
+        with pytest.raises(program.ProgramError, match="no drawn bank"):
+            program.generate(curves, 1, bounds)
+
+
+@pytest.mark.parametrize("count", [0, 3])
+def test_sloped_settings_outside_the_curves_fail(count):
+    curves = straight_and_bent()
+    with pytest.raises(program.ProgramError, match="sloped settings"):
+        program.size(curves, sign=1, limits=limits(target=2 * 4 * curves[0, 0, 10], sloped=count))

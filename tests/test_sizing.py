@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -119,6 +120,31 @@ def test_corners_come_from_the_locked_limits():
     ff = sizing.corners()[2]
     assert (ff.vdd, ff.vreg, ff.temp, ff.res) == (1.32, 1.23, -40, "bcs")
     assert ff.tap(0.36) == pytest.approx(0.396)
+
+
+def test_high_rail_corners_pair_slow_cold_transistors_with_the_high_rail():
+    found = {corner.name: corner for corner in sizing.high_rail()}
+    assert set(found) == {"slow_cold_high", "slow_cold_high_wcs"}
+    for corner in found.values():
+        assert (corner.process, corner.vdd, corner.vreg, corner.temp) == ("ss", 1.32, 1.23, -40)
+        assert corner.tap(0.72) == pytest.approx(0.792)
+    assert (found["slow_cold_high"].res, found["slow_cold_high_wcs"].res) == ("bcs", "wcs")
+
+
+def test_high_rail_corners_match_the_sign_off_corners():
+    data = tomllib.loads((sizing.ROOT / "signoff" / "varbank_high_rail.toml").read_text())
+    signed = sorted((entry["process"], entry["vdd"], entry["params"]["vreg"], entry["temp"], entry["res"], entry["cap"])
+                    for entry in data["corner"])
+    sized = sorted((corner.process, corner.vdd, corner.vreg, corner.temp, corner.res, corner.cap)
+                   for corner in sizing.high_rail())
+    assert sized == signed
+
+
+@pytest.mark.parametrize("held", [[0], [2], [5]])
+def test_held_corner_inside_the_judged_settings_or_past_the_list_fails(held):
+    corner_list = sizing.study_corners()
+    with pytest.raises(sizing.SizingError, match="held corners"):
+        sizing.wide_bank(corner_list, None, held=held)
 
 
 def test_missing_limits_fail(tmp_path):

@@ -19,7 +19,7 @@ unit's size.
 
 | Cell | Content | Pins |
 |---|---|---|
-| varbank_lin | the offset-biased bank in arrangement O, four units of 12 to 32 fingers of 2 um at L from 0.18 to 0.50 um, each in two half-unit islands in common-centroid order with a dummy half at each end. Each unit has its own cap_cmim from SD to its source-drain net, and its source-drain and body are each fed from one tap of an rppd ladder on the rail through a string of ten rppd segments. A ptap ring on VSS and an NWell ring on VDD enclose the bank | G, SD, VDD, VSS |
+| varbank_lin | the offset-biased bank in arrangement O, three units of 32 fingers of 2 um at L from 0.22 to 0.30 um, each in two half-unit islands in common-centroid order with a dummy half at each end. Each unit has its own cap_cmim from SD to its source-drain net, and its source-drain and body are each fed from one tap of an rppd ladder on the rail through a string of ten rppd segments. A ptap ring on VSS and an NWell ring on VDD enclose the bank | G, SD, VDD, VSS |
 | varbank_rival | the body-biased bank in arrangement A in the same kind of row, five units of 14 to 30 fingers at L from 0.15 to 0.30 um with their bodies on ladder taps from 0.024 to 0.336 V | G, SD, VDD, VSS |
 | varbank_conv | varbank_lin's units in the plain substrate with their bodies on VSS, in one row with dummies and the same rings | G, SD, VDD, VSS |
 | varpair | two equal units of the record's pair size in the order A B B A, with separate source-drain pins | G, SDA, SDB, VDD, VSS |
@@ -46,7 +46,7 @@ These commands serve the project.
 | `make views` | netlists schematics/tank_test.sch with xschem in batch mode into build/views and checks varbank_lin's pins. `python -m tank.views` rewrites the symbols in symbols/ |
 | `make plot` | reruns the cv benches of the three banks at tt and writes doc/cv_tt.svg |
 | `python -m tank.spectrum` | runs the test oscillator for 10 µs at tt with the Verilog-A models of both banks and reads L(1 MHz) from the phase spectrum, into build/spectrum. It gates nothing |
-| `make sizing` | reruns the sizing study and sizes the offset-biased bank by column generation and a mixed-integer program over every legal whole unit, rewrites design/varbank.toml and redraws the cells |
+| `make sizing` | reruns the sizing study and sizes the offset-biased bank by column generation and a mixed-integer program over every legal whole unit, with the slope judged at the locked corners and the ratio held at the crossings and on the high rail as well, rewrites design/varbank.toml and redraws the cells |
 | `make bound` | bounds the slope deviation of each arrangement by a linear program over unit curves, with and without each parasitic, on each locked corner and at each frequency, and sizes an offset-biased bank over both sets of corners, into build/sizing/bound.md |
 | `make wide` | sizes the offset-biased bank by column generation over every legal whole unit and prints the relaxed figures beside the drawn bank, into build/sizing/wide.md, leaving the record as it is |
 | `make breakdown` | breaks the C on each inner node of varbank_lin down by carrier from its extraction, into build/breakdown/breakdown.md |
@@ -57,7 +57,7 @@ These commands serve the project.
 | `make areas` | compares the junction areas of the extracted varbank_rival and varbank_lin with the drawn diffusion, and runs their C and Q benches with the areas as extracted and with each finger's as and ps copied from its ad and pd, into build/areas |
 | `make compare` | runs every bench of varbank_lin on both linearized banks, each in its own hookup, with each bank's supply pushing and ladder noise, and writes the figures, their limits and the bank that section 1.9 of the architecture picks to build/compare/report.md. It gates nothing, and fails when a bench is missing or a run fails |
 | `make mismatch` | runs the junction, cv and ladder benches of varbank_lin at ff_cold and tt and cvrival at tt over 40 mismatch samples each, and prints the spread of every figure and the samples outside a binding row. It gates nothing, and fails when a sample prints no figure |
-| `make amplitude` | runs the test oscillator on varbank_lin at the three locked corners and both crossings over five tuning voltages and prints each single-ended tank amplitude and the largest, Va. It gates nothing |
+| `make amplitude` | runs the test oscillator on varbank_lin at the three locked corners, both crossings and both high-rail corners over five tuning voltages and prints each single-ended tank amplitude and the largest, Va. It gates nothing |
 | `make settling` | measures the time constant of every feed of varbank_lin and compares its junction bench's recentred cycle with a run of 2 µs at tt, which settles every feed, into build/settling |
 
 `make compare` first rewrites the pushing and ladder-noise decks from the
@@ -110,9 +110,9 @@ Every package that the specification names was served. klayout is pinned to
 | design/varbank.toml | the sizing record, written by tank.sizing |
 | benches/ | the ngspice decks of the sign-off's benches and their post scripts, the pushing and ladder-noise decks that tank.compare writes from the record, and the vco and amplitude decks of the test oscillator that tank.vco writes |
 | cells/ | SPICE schematics generated from the record, one device per finger, the island well diodes that the benches add to the extracted banks, and the nets that the junction bench saves |
-| signoff/ | the sign-off configuration, the locked limits, the open items, compare.toml, which adds the comparison's benches to the sign-off's, and amplitude.toml, which runs the test oscillator's amplitude bench at the corners and crossings |
+| signoff/ | the sign-off configuration, the locked limits, the two corners of slow cold transistors on the high rail that the sign-off adds, the open items, compare.toml, which adds the comparison's benches to the sign-off's, and amplitude.toml, which runs the test oscillator's amplitude bench at the corners and crossings |
 | symbols/, schematics/ | xschem symbols of the four cells, written by tank.views, and a test schematic of varbank_lin in a tank |
 | lef/ | LEF abstracts of the four cells, written by tank.lef with Magic |
 | models/ | Verilog-A C(V) models of varbank_lin and varbank_conv, written by tank.vamodel |
-| doc/ | the datasheet of varbank_lin with its typical C and C-V plot, the test oscillator, the mismatch study, the crossing run, the records of the attempts on the slope rows under doc/attempts and the design review table |
+| doc/ | the datasheet of varbank_lin with its typical C and C-V plot, the test oscillator, the mismatch study, the crossing run, the records of the attempts on the slope rows and on the ratio at the high-rail corners under doc/attempts and the design review table |
 | tests/ | pytest suites, and planted faults in tests/faults |

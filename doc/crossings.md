@@ -6,8 +6,8 @@ The crossings pair the transistors with the opposite temperature and the
 resistors and capacitors with the opposite process. ss_cold takes slow
 transistors at −40 °C with fast passives. ff_hot takes fast transistors at
 125 °C on the low rail with slow passives. CI runs the three locked corners
-only, and the crossings are run once outside CI from
-signoff/varbank_crossings.toml. That file includes the locked limits and the
+and the two high-rail corners of section 8, and the crossings are run once
+outside CI from signoff/varbank_crossings.toml. That file includes the locked limits and the
 cells and benches of signoff/varbank.cells.toml, which signoff/varbank.toml
 also includes, and it holds no fault.
 
@@ -118,3 +118,41 @@ the slope deviation the higher of slope_1g and slope_5g.
 The unit model carries the extracted parasitics of the locked corner of each
 crossing's process. It predicts the ratio within 0.010 and the slope
 deviation within 0.4 points at both crossings.
+
+## 8 Slow cold transistors on the high rail
+
+No locked corner and no crossing pairs slow transistors with the 1.32 V
+rail, although the specification's ranges allow it. There every ladder tap
+sits 10 % above its nominal voltage and the threshold is at its highest,
+so each unit's step of C sits furthest up the tuning axis.
+signoff/varbank_high_rail.toml defines two corners for this case, and
+signoff/varbank.toml and signoff/amplitude.toml include it. CI runs both
+corners on every landing beside the locked ones, and every binding row and
+every stretch row is judged there. The table below gives the corners.
+
+| Corner | Process | vdd | vreg | Temperature | res and cap |
+|---|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 V | 1.23 V | −40 °C | bcs |
+| ss_cold_high_wcs | ss | 1.32 V | 1.23 V | −40 °C | wcs |
+
+The sizing holds the ratio rows at both corners (doc/sizing.md, section
+16). The table below gives the binding rows of varbank_lin there, from the
+sign-off run of doc/varbank_lin.md, section 6, with the junction row at
+Va = 0.36 V from the junction run that section names.
+
+| Row | Limit | ss_cold_high | ss_cold_high_wcs |
+|---|---|---|---|
+| ratio_1g | ≥ 2.0 | 2.088 | 2.129 |
+| ratio_5g | ≥ 2.0 | 2.104 | 2.142 |
+| slope_1g | ≤ 15 % | 96.60 missed | 96.66 missed |
+| slope_5g | ≤ 15 % | 96.65 missed | 96.71 missed |
+| q_mid | ≥ 15 | 17.04 | 16.67 |
+| cmid_corner | ≤ 12 % | 8.677 | 6.330 |
+| ladder_current | ≤ 20 µA | 15.53 | 12.93 |
+| junction | ≤ 0.3 V | 0.2545 | 0.2574 |
+
+The slope rows are missed there as at every corner, and they stay open
+under their pending rows. The bank drawn now has not been run at the
+crossings ss_cold and ff_hot, whose figures in sections 3 to 7 belong to
+attempt 4.
+

@@ -384,7 +384,9 @@ HiGHS ended with model status unknown on an infeasible step. Section 11
 gives the mended program. `make sizing` of 2026-12-24 on the tree of the
 commit "varbank_lin redrawn with its couplers off the feed strings, and
 sized by column generation" sized both banks at 0.35 V, and the record
-holds them.
+holds them. On the bank of section 16 the test oscillator reaches 0.359 V,
+so the junction benches take 0.36 V. The sizing has not been run at that
+swing, and the pending row study:sizing:amplitude holds it open.
 
 q_mid of the body-biased bank is predicted without wiring resistance, and
 the series budget in section 5 is what the layout may add. q_mid of the
@@ -988,3 +990,76 @@ q junction charge ladder mc` on the same tree after it. The exploratory
 runs without the loss rows were made the same day by scratch scripts on an
 uncommitted tree over the commit "Spectrum of the 10 us run with the
 Verilog-A models, and the datasheet completed", and are not kept.
+
+## 16 Ratio held beyond the locked corners
+
+The taps follow the rail, so on the 1.32 V rail each tap sits 10 % above
+its nominal voltage. With slow transistors at −40 °C the threshold is also
+at its highest, and a unit's step of C moves up the tuning axis. The
+sizing code defines that case at both passive corners, beside its
+crossings, as the table below gives.
+
+| Corner | MOS | vdd (V) | vreg (V) | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| slow_cold_high | ss | 1.32 | 1.23 | −40 °C | bcs |
+| slow_cold_high_wcs | ss | 1.32 | 1.23 | −40 °C | wcs |
+
+The sign-off runs the same two cases as ss_cold_high and ss_cold_high_wcs
+(doc/crossings.md, section 8).
+
+Column generation and the mixed-integer program judge the slope at the
+locked corners alone, as in section 15. At the two crossings and on the
+high rail they hold the ratio at both frequencies, the loss budget and the
+junction limit, and leave the slope free. tank/program.py takes these
+settings after the judged ones, and Limits.sloped counts the judged ones.
+Each unit at those corners carries the extracted rest of the locked corner
+of its process, ss_hot. The spare over the ratio row is 0.05 at every
+corner, since the unit model reads the ratio 0.04 to 0.065 under the
+extracted bank.
+
+The table below gives the figures of the sizing with these rows, beside
+those of section 15.
+
+| Figure | Section 15 | Ratio held beyond the locked corners |
+|---|---|---|
+| relaxed program over all 7284 kinds | 54.6 % | 58.9 % |
+| kinds of the mixed-integer program | 904 | 756 |
+| drawn bank, predicted | 70.7 % | 72.2 % |
+| drawn bank, extracted | 70.6 % | 72.3 % |
+| estimated area | 11377 µm² | 11446 µm² |
+
+The ratio rows beyond the locked corners cost the relaxed program 4.3
+points. The crossings do not bind, since holding the high rail alone gives
+the same bank. The bank has three units, given in the table below.
+
+| Unit | Fingers | L (µm) | Tap (V) | Coupling per finger (fF) |
+|---|---|---|---|---|
+| U1 | 32 | 0.30 | 0 | 30 |
+| U2 | 32 | 0.22 | 0.12 | 120 |
+| U3 | 32 | 0.26 | 0.528 | 60 |
+
+The table below gives its figures at every corner of the sizing, predicted
+by the program and read by the cv and q benches of sign-off. The ratio and
+slope deviation are taken as in section 15, and both junction columns at
+Va = 0.35 V. The crossings were not run on the extracted bank.
+
+| Corner | ratio predicted | ratio_1g extracted | Slope deviation predicted (%) | Slope deviation extracted (%) | q_mid predicted | q_mid_5g extracted | Junction predicted (V) | Junction extracted (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.147 | 2.188 | 72.1 | 72.3 | 18.3 | 18.18 | 0.256 | 0.2531 |
+| ss_hot | 2.076 | 2.114 | 57.6 | 58.0 | 16.9 | 16.89 | 0.248 | 0.2469 |
+| ff_cold | 2.199 | 2.242 | 72.2 | 72.1 | 19.1 | 18.91 | 0.260 | 0.2564 |
+| slow_cold | 2.106 | | 97.4 | | 17.5 | | 0.250 | |
+| fast_hot | 2.122 | | 72.2 | | 16.8 | | 0.257 | |
+| slow_cold_high | 2.055 | 2.088 | 97.1 | 96.6 | 17.4 | 17.04 | 0.252 | 0.2475 |
+| slow_cold_high_wcs | 2.090 | 2.129 | 97.1 | 96.7 | 17.1 | 16.67 | 0.255 | 0.2503 |
+
+The model reads the ratio 0.033 to 0.043 under the extracted bank and the
+slope deviation within 0.5 point. The bank stands 1.7 points above the
+bank of section 15 at its worst locked setting, and 13.3 points above the
+relaxed program of its kinds. doc/attempts/high_rail.md records it and the
+attempt before it.
+
+The predicted figures come from `make sizing` of 2026-12-25 01:31 to 01:42
+and the extracted ones from `signoff sim signoff/varbank.toml cv q junction
+ladder` of 01:45, both on the working tree of the change "The ratio held
+with slow cold transistors on the high rail, and varbank_lin resized".

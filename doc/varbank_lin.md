@@ -6,13 +6,13 @@
 
 varbank_lin is a linearized MOS varactor bank for an LC tank on IHP SG13G2.
 It is the offset-biased bank sized by column generation over every legal
-whole unit, drawn in arrangement O. Its four units are isolated-body sg13_lv_nmos devices of
-2 µm fingers. The tank reaches each unit's joined sources and drains through
+whole unit, drawn in arrangement O. Its three units are isolated-body
+sg13_lv_nmos devices of 2 µm fingers. The tank reaches each unit's joined sources and drains through
 a cap_cmim of its own, and the tuning line drives every gate. Each unit's
-source-drain net S1 to S4 and body B1 to B4 are fed from one tap of an rppd
+source-drain net S1 to S3 and body B1 to B3 are fed from one tap of an rppd
 ladder on the 1.2 V rail, so each unit's whole C-V curve moves along the
 tuning axis by its tap voltage. design/varbank.toml records the units, and
-doc/sizing.md, section 15, gives the program that sized them.
+doc/sizing.md, sections 15 and 16, gives the program that sized them.
 
 The table below gives the units, U1 lowest. The coupling per finger is the
 sizing study's, and the cmim side is the record's.
@@ -20,12 +20,11 @@ sizing study's, and the cmim side is the record's.
 | Unit | Fingers | L (µm) | Tap (V) | Coupling per finger (fF) | cmim side (µm) | Nets |
 |---|---|---|---|---|---|---|
 | U1 | 32 | 0.30 | 0 | 30 | 25.24 | S1, B1 |
-| U2 | 32 | 0.22 | 0.168 | 60 | 35.72 | S2, B2 |
-| U3 | 16 | 0.22 | 0.408 | 120 | 35.72 | S3, B3 |
-| U4 | 16 | 0.50 | 0.720 | 60 | 25.24 | S4, B4 |
+| U2 | 32 | 0.22 | 0.120 | 120 | 50.54 | S2, B2 |
+| U3 | 32 | 0.26 | 0.528 | 60 | 35.72 | S3, B3 |
 
 The ladder is a string of 50 rppd segments of 0.5 by 3.4 µm from VDD to
-VSS, and the taps are its nodes 0, 7, 17 and 30. The tap voltages above hold
+VSS, and the taps are its nodes 0, 5 and 22. The tap voltages above hold
 at a rail of 1.2 V and follow the rail in proportion at the other corners.
 Each unit has two feed strings of ten rppd segments of 0.5 by 20 µm, about
 103 kΩ each, one from its tap to its source-drain net and one from the same
@@ -35,9 +34,9 @@ its strings.
 
 Each unit is split into two half-unit islands. Each island is a p-well over
 a continuous nBuLay plate, walled by NWell on VDD. The islands stand in one
-row in the order U1 U2 U3 U4 U4 U3 U2 U1, with a dummy half of U1's size on
-VSS at each end. The couplers stand side by side on two shelves, U1 and U2
-below the row and U3 and U4 above the band of feed strings. No coupler
+row in the order U1 U2 U3 U3 U2 U1, with a dummy half of U1's size on VSS
+at each end. The couplers stand side by side on two shelves, U2 below the
+row and U1 and U3 above the band of feed strings. No coupler
 stands on another and none covers a feed string (doc/sizing.md, section 14). A ptap ring on VSS, the bank's
 only substrate contact, and an NWell ring on VDD enclose the bank.
 
@@ -57,7 +56,7 @@ at the tank amplitude of 0.35 V resized it. The table below gives its units.
 | U4 | 24 | 0.30 | 0.288 |
 | U5 | 18 | 0.30 | 0.312 |
 
-varbank_conv holds varbank_lin's four units in the plain substrate with
+varbank_conv holds varbank_lin's three units in the plain substrate with
 every body on VSS, without couplers or ladder, in one row with dummies and
 the same rings. Its tank node is G and its tuning line SD. varpair holds two
 units of 32 fingers at L = 0.30 µm, the size of U1, with separate
@@ -76,25 +75,28 @@ The pins of varbank_lin in arrangement O are given below.
 
 ## 3 Operating conditions
 
-The specification's three corners apply. The table below gives each one's
-devices, rail, oscillator supply and temperature.
+The specification's three corners apply, and the sign-off adds two corners
+of slow cold transistors on the high rail, where every tap and the threshold
+sit highest (doc/crossings.md, section 8). The table below gives each
+corner's devices, rail, oscillator supply and temperature.
 
 | Corner | MOS | Resistors and capacitors | Rail vdd (V) | vreg (V) | Temperature (°C) |
 |---|---|---|---|---|---|
 | tt | tt | typical | 1.20 | 1.20 | 27 |
 | ss_hot | ss | wcs | 1.08 | 1.17 | 125 |
 | ff_cold | ff | bcs | 1.32 | 1.23 | −40 |
+| ss_cold_high | ss | bcs | 1.32 | 1.23 | −40 |
+| ss_cold_high_wcs | ss | wcs | 1.32 | 1.23 | −40 |
 
 C is taken with the tank pin at vreg and the tuning line on the 21-point
 grid from 0.1 to 1.1 V in 50 mV steps. Mid-tune is 0.6 V. The typical value
 C_typ is the C at 0.6 V and 1 GHz at tt, held in doc/varbank_lin.typ, which
 the cv bench reads. The table below gives it from `make typical` of
-2026-12-24 on the tree of the commit "varbank_lin redrawn with its couplers
-off the feed strings, and sized by column generation".
+2026-12-25 01:44 on the high-rail tree (section 13).
 
 | Quantity | Value |
 |---|---|
-| C_typ | 610.10 fF |
+| C_typ | 612.12 fF |
 
 ## 4 Capacitance
 
@@ -111,15 +113,16 @@ finger. For comparison, the same decks were run again on the same netlists
 with rfmode=0 on every finger. These reruns are not part of the sign-off.
 
 All tables of sections 4 and 5 come from one run of `make datasheet` of
-2026-12-24 15:03 on the tree of the commit "varbank_lin redrawn with its
-couplers off the feed strings, and sized by column generation". The run
-wrote build/datasheet/tables.md.
+2026-12-25 02:20 on the high-rail tree (section 13), at the three locked
+corners and the two high-rail corners. The run wrote
+build/datasheet/tables.md.
 
 ### 4.2 C at three tuning voltages
 
 The figure doc/cv_tt.svg plots C at 1 GHz over the tuning grid for the
-three banks at tt, from `python -m tank.plot` of 2026-12-24 15:16, which
-reran the cv, cvrival and cvconv benches at tt and wrote the plot.
+three banks at tt, from `python -m tank.plot` of 2026-12-25 02:41 on the
+high-rail tree, which reran the cv, cvrival and cvconv benches at tt and
+wrote the plot.
 
 The table below gives C at 1 GHz at both ends of the grid and at mid-tune
 for every bank, corner and model form. The C of varbank_lin rises with the
@@ -127,24 +130,36 @@ tuning voltage, and that of the two banks in arrangement A falls.
 
 | Bank | Corner | rfmode | C(0.1 V) fF | C(0.6 V) fF | C(1.1 V) fF |
 |---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 385.4 | 610.1 | 851.2 |
-| varbank_lin | ss_hot | 1 | 398.2 | 619.3 | 863.3 |
-| varbank_lin | ff_cold | 1 | 377.7 | 614.6 | 827.8 |
-| varbank_lin | tt | 0 | 427.3 | 588.3 | 765.9 |
-| varbank_lin | ss_hot | 0 | 440.9 | 598.5 | 779.2 |
-| varbank_lin | ff_cold | 0 | 418.2 | 588.6 | 744.6 |
+| varbank_lin | tt | 1 | 367.3 | 612.1 | 803.6 |
+| varbank_lin | ss_hot | 1 | 379.3 | 613.6 | 801.8 |
+| varbank_lin | ff_cold | 1 | 360.1 | 620.4 | 807.4 |
+| varbank_lin | ss_cold_high | 1 | 363.9 | 559.0 | 760.0 |
+| varbank_lin | ss_cold_high_wcs | 1 | 367.5 | 573.4 | 782.2 |
+| varbank_lin | tt | 0 | 409.6 | 584.3 | 720.8 |
+| varbank_lin | ss_hot | 0 | 422.4 | 589.1 | 723.2 |
+| varbank_lin | ff_cold | 0 | 401.0 | 587.3 | 721.0 |
+| varbank_lin | ss_cold_high | 0 | 406.1 | 546.0 | 688.2 |
+| varbank_lin | ss_cold_high_wcs | 0 | 410.8 | 558.5 | 706.0 |
 | varbank_rival | tt | 1 | 742.6 | 656.5 | 286.3 |
 | varbank_rival | ss_hot | 1 | 706.4 | 598.7 | 278.2 |
 | varbank_rival | ff_cold | 1 | 778.6 | 718.0 | 295.0 |
+| varbank_rival | ss_cold_high | 1 | 728.6 | 638.4 | 282.0 |
+| varbank_rival | ss_cold_high_wcs | 1 | 728.6 | 638.4 | 282.0 |
 | varbank_rival | tt | 0 | 637.6 | 581.1 | 330.4 |
 | varbank_rival | ss_hot | 0 | 612.3 | 541.8 | 323.9 |
 | varbank_rival | ff_cold | 0 | 662.8 | 622.8 | 337.4 |
-| varbank_conv | tt | 1 | 902.0 | 799.5 | 283.9 |
-| varbank_conv | ss_hot | 1 | 856.6 | 730.0 | 276.6 |
-| varbank_conv | ff_cold | 1 | 947.0 | 873.7 | 292.0 |
-| varbank_conv | tt | 0 | 762.2 | 688.8 | 316.8 |
-| varbank_conv | ss_hot | 0 | 728.9 | 638.4 | 310.8 |
-| varbank_conv | ff_cold | 0 | 795.1 | 742.6 | 323.3 |
+| varbank_rival | ss_cold_high | 0 | 627.5 | 568.8 | 327.1 |
+| varbank_rival | ss_cold_high_wcs | 0 | 627.4 | 568.7 | 327.1 |
+| varbank_conv | tt | 1 | 790.6 | 696.9 | 263.6 |
+| varbank_conv | ss_hot | 1 | 750.6 | 634.4 | 256.1 |
+| varbank_conv | ff_cold | 1 | 830.3 | 763.8 | 271.8 |
+| varbank_conv | ss_cold_high | 1 | 775.0 | 674.8 | 259.3 |
+| varbank_conv | ss_cold_high_wcs | 1 | 775.0 | 674.8 | 259.3 |
+| varbank_conv | tt | 0 | 670.0 | 603.8 | 298.1 |
+| varbank_conv | ss_hot | 0 | 641.0 | 559.1 | 292.0 |
+| varbank_conv | ff_cold | 0 | 698.7 | 651.7 | 304.6 |
+| varbank_conv | ss_cold_high | 0 | 658.5 | 588.0 | 294.8 |
+| varbank_conv | ss_cold_high_wcs | 0 | 658.5 | 588.0 | 294.8 |
 
 ### 4.3 Ratio and slope deviation
 
@@ -153,30 +168,43 @@ The table below gives Cmax/Cmin over the grid and the slope deviation over
 
 | Bank | Corner | rfmode | ratio_1g | ratio_5g | slope_dev_1g % | slope_dev_5g % |
 |---|---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 2.208 | 2.212 | 69.3 | 70.6 |
-| varbank_lin | ss_hot | 1 | 2.168 | 2.170 | 51.2 | 52.4 |
-| varbank_lin | ff_cold | 1 | 2.192 | 2.188 | 70.0 | 69.4 |
-| varbank_lin | tt | 0 | 1.792 | 1.807 | 76.3 | 75.9 |
-| varbank_lin | ss_hot | 0 | 1.767 | 1.780 | 51.5 | 51.4 |
-| varbank_lin | ff_cold | 0 | 1.781 | 1.797 | 74.5 | 74.8 |
+| varbank_lin | tt | 1 | 2.188 | 2.204 | 70.6 | 72.3 |
+| varbank_lin | ss_hot | 1 | 2.114 | 2.127 | 58.0 | 57.5 |
+| varbank_lin | ff_cold | 1 | 2.242 | 2.260 | 71.9 | 72.1 |
+| varbank_lin | ss_cold_high | 1 | 2.088 | 2.104 | 96.6 | 96.6 |
+| varbank_lin | ss_cold_high_wcs | 1 | 2.129 | 2.142 | 96.7 | 96.7 |
+| varbank_lin | tt | 0 | 1.760 | 1.771 | 70.5 | 70.5 |
+| varbank_lin | ss_hot | 0 | 1.712 | 1.721 | 57.1 | 57.2 |
+| varbank_lin | ff_cold | 0 | 1.798 | 1.810 | 71.7 | 71.7 |
+| varbank_lin | ss_cold_high | 0 | 1.695 | 1.705 | 96.2 | 96.2 |
+| varbank_lin | ss_cold_high_wcs | 0 | 1.718 | 1.728 | 96.3 | 96.3 |
 | varbank_rival | tt | 1 | 2.594 | 2.593 | 143.0 | 142.3 |
 | varbank_rival | ss_hot | 1 | 2.539 | 2.538 | 110.8 | 112.0 |
 | varbank_rival | ff_cold | 1 | 2.640 | 2.639 | 195.7 | 194.6 |
+| varbank_rival | ss_cold_high | 1 | 2.584 | 2.583 | 166.7 | 166.5 |
+| varbank_rival | ss_cold_high_wcs | 1 | 2.584 | 2.583 | 166.7 | 166.5 |
 | varbank_rival | tt | 0 | 1.930 | 1.930 | 153.1 | 153.1 |
 | varbank_rival | ss_hot | 0 | 1.891 | 1.891 | 114.5 | 114.5 |
 | varbank_rival | ff_cold | 0 | 1.965 | 1.965 | 210.6 | 210.6 |
-| varbank_conv | tt | 1 | 3.177 | 3.174 | 178.8 | 178.9 |
-| varbank_conv | ss_hot | 1 | 3.097 | 3.092 | 142.3 | 145.7 |
-| varbank_conv | ff_cold | 1 | 3.243 | 3.240 | 245.0 | 252.0 |
-| varbank_conv | tt | 0 | 2.406 | 2.405 | 180.9 | 181.0 |
-| varbank_conv | ss_hot | 0 | 2.345 | 2.344 | 141.6 | 141.6 |
-| varbank_conv | ff_cold | 0 | 2.459 | 2.459 | 243.2 | 243.3 |
+| varbank_rival | ss_cold_high | 0 | 1.918 | 1.919 | 177.8 | 177.8 |
+| varbank_rival | ss_cold_high_wcs | 0 | 1.918 | 1.919 | 177.8 | 177.8 |
+| varbank_conv | tt | 1 | 2.999 | 2.998 | 192.6 | 193.3 |
+| varbank_conv | ss_hot | 1 | 2.931 | 2.929 | 152.1 | 151.1 |
+| varbank_conv | ff_cold | 1 | 3.055 | 3.053 | 266.9 | 266.9 |
+| varbank_conv | ss_cold_high | 1 | 2.988 | 2.987 | 225.3 | 227.0 |
+| varbank_conv | ss_cold_high_wcs | 1 | 2.988 | 2.987 | 225.3 | 227.0 |
+| varbank_conv | tt | 0 | 2.248 | 2.247 | 192.1 | 192.2 |
+| varbank_conv | ss_hot | 0 | 2.195 | 2.195 | 152.0 | 152.0 |
+| varbank_conv | ff_cold | 0 | 2.293 | 2.293 | 266.6 | 266.7 |
+| varbank_conv | ss_cold_high | 0 | 2.234 | 2.233 | 224.6 | 224.6 |
+| varbank_conv | ss_cold_high_wcs | 0 | 2.234 | 2.233 | 224.6 | 224.6 |
 
 The two model forms differ by more than the corners do. varbank_lin reads a
-ratio of 2.17 to 2.21 in the signed-off form and 1.77 to 1.81 with
+ratio of 2.09 to 2.26 in the signed-off form and 1.70 to 1.81 with
 rfmode=0, so it meets the ratio rows only in the RF model's reading. Its
-slope deviation lies between 51 and 77 % in both forms, against 111 to
-211 % for varbank_rival and 142 to 252 % for varbank_conv.
+slope deviation lies between 57 and 73 % at the locked corners and near
+97 % on the high rail in both forms, against 111 to 211 % for
+varbank_rival and 151 to 267 % for varbank_conv.
 
 ### 4.4 Slope spread
 
@@ -190,29 +218,43 @@ that span, since the spread then has no bound. No bank or corner did so.
 
 | Bank | Corner | rfmode | smallest \|dC/dV\| fF/V | at (V) | largest \|dC/dV\| fF/V | at (V) | spread_1g | spread_5g |
 |---|---|---|---|---|---|---|---|---|
-| varbank_lin | tt | 1 | 150 | 0.20 | 799 | 1.00 | 5.33 | 5.35 |
-| varbank_lin | ss_hot | 1 | 255 | 0.20 | 706 | 0.90 | 2.77 | 2.70 |
-| varbank_lin | ff_cold | 1 | 152 | 0.20 | 789 | 0.30 | 5.21 | 5.50 |
-| varbank_lin | tt | 0 | 107 | 0.20 | 614 | 1.00 | 5.74 | 5.72 |
-| varbank_lin | ss_hot | 0 | 182 | 0.20 | 536 | 0.90 | 2.94 | 2.93 |
-| varbank_lin | ff_cold | 0 | 108 | 0.20 | 576 | 0.30 | 5.32 | 5.32 |
+| varbank_lin | tt | 1 | 150 | 0.20 | 762 | 0.45 | 5.08 | 5.41 |
+| varbank_lin | ss_hot | 1 | 213 | 1.00 | 685 | 0.40 | 3.22 | 3.20 |
+| varbank_lin | ff_cold | 1 | 139 | 0.75 | 842 | 0.90 | 6.06 | 6.05 |
+| varbank_lin | ss_cold_high | 1 | 15 | 0.20 | 811 | 1.00 | 52.69 | 53.16 |
+| varbank_lin | ss_cold_high_wcs | 1 | 16 | 0.20 | 841 | 1.00 | 53.12 | 53.59 |
+| varbank_lin | tt | 0 | 107 | 0.20 | 537 | 0.45 | 5.01 | 5.00 |
+| varbank_lin | ss_hot | 0 | 154 | 1.00 | 487 | 0.40 | 3.16 | 3.16 |
+| varbank_lin | ff_cold | 0 | 100 | 0.75 | 597 | 0.90 | 5.97 | 5.98 |
+| varbank_lin | ss_cold_high | 0 | 12 | 0.20 | 573 | 1.00 | 47.26 | 47.34 |
+| varbank_lin | ss_cold_high_wcs | 0 | 13 | 0.20 | 595 | 1.00 | 47.50 | 47.57 |
 | varbank_rival | tt | 1 | 40 | 1.00 | 1577 | 0.80 | 39.90 | 41.33 |
 | varbank_rival | ss_hot | 1 | 47 | 1.00 | 1298 | 0.75 | 27.87 | 29.53 |
 | varbank_rival | ff_cold | 1 | 61 | 0.20 | 1877 | 0.85 | 30.72 | 30.62 |
+| varbank_rival | ss_cold_high | 1 | 17 | 1.00 | 1830 | 0.75 | 105.87 | 106.09 |
+| varbank_rival | ss_cold_high_wcs | 1 | 17 | 1.00 | 1830 | 0.75 | 105.85 | 106.09 |
 | varbank_rival | tt | 0 | 30 | 1.00 | 1097 | 0.80 | 36.60 | 36.59 |
 | varbank_rival | ss_hot | 0 | 35 | 1.00 | 884 | 0.75 | 25.35 | 25.34 |
 | varbank_rival | ff_cold | 0 | 41 | 0.20 | 1313 | 0.85 | 31.96 | 31.96 |
-| varbank_conv | tt | 1 | 41 | 1.00 | 2454 | 0.80 | 59.61 | 70.63 |
-| varbank_conv | ss_hot | 1 | 58 | 1.00 | 2017 | 0.75 | 34.99 | 45.26 |
-| varbank_conv | ff_cold | 1 | 63 | 1.00 | 2978 | 0.80 | 46.99 | 59.12 |
-| varbank_conv | tt | 0 | 32 | 1.00 | 1775 | 0.80 | 55.45 | 55.44 |
-| varbank_conv | ss_hot | 0 | 45 | 1.00 | 1444 | 0.75 | 32.40 | 32.39 |
-| varbank_conv | ff_cold | 0 | 49 | 1.00 | 2125 | 0.80 | 43.39 | 43.38 |
+| varbank_rival | ss_cold_high | 0 | 14 | 1.00 | 1275 | 0.75 | 91.97 | 91.89 |
+| varbank_rival | ss_cold_high_wcs | 0 | 14 | 1.00 | 1275 | 0.75 | 91.95 | 91.89 |
+| varbank_conv | tt | 1 | 26 | 1.00 | 2250 | 0.75 | 85.21 | 87.41 |
+| varbank_conv | ss_hot | 1 | 33 | 1.00 | 1832 | 0.75 | 55.46 | 57.31 |
+| varbank_conv | ff_cold | 1 | 35 | 1.00 | 2788 | 0.80 | 79.64 | 82.49 |
+| varbank_conv | ss_cold_high | 1 | 15 | 1.00 | 2636 | 0.70 | 180.07 | 181.39 |
+| varbank_conv | ss_cold_high_wcs | 1 | 15 | 1.00 | 2636 | 0.70 | 180.07 | 181.39 |
+| varbank_conv | tt | 0 | 20 | 1.00 | 1583 | 0.75 | 77.77 | 77.76 |
+| varbank_conv | ss_hot | 0 | 25 | 1.00 | 1291 | 0.75 | 51.79 | 51.79 |
+| varbank_conv | ff_cold | 0 | 27 | 1.00 | 1962 | 0.80 | 73.75 | 73.73 |
+| varbank_conv | ss_cold_high | 0 | 12 | 1.00 | 1853 | 0.70 | 157.06 | 157.03 |
+| varbank_conv | ss_cold_high_wcs | 0 | 12 | 1.00 | 1853 | 0.70 | 157.06 | 157.03 |
 
-In the signed-off form the KVCO of varbank_lin spreads by 2.7 to 5.5 over
-the span, against 27.9 to 41.3 for varbank_rival and 35.0 to 70.6 for
-varbank_conv. Its smallest slope lies at the low end of the span at every
-corner.
+In the signed-off form the KVCO of varbank_lin spreads by 3.2 to 6.1 over
+the span at the locked corners, against 27.9 to 41.3 for varbank_rival and
+55.5 to 87.4 for varbank_conv. On the high rail with slow cold transistors
+every unit's step sits highest, the bottom of the span lies on U1's flat
+foot at 15 to 16 fF/V, and the spread reaches 52.7 to 53.6, against 106
+for varbank_rival and 180 to 181 for varbank_conv.
 
 ## 5 Quality factor
 
@@ -234,46 +276,53 @@ form.
 
 | Bank | Corner | q_mid_5g | lowest Q | at tuning voltage (V) |
 |---|---|---|---|---|
-| varbank_lin | tt | 18.38 | 12.18 | 1.05 |
-| varbank_lin | ss_hot | 17.03 | 11.28 | 1.00 |
-| varbank_lin | ff_cold | 19.00 | 12.52 | 1.10 |
+| varbank_lin | tt | 18.18 | 16.61 | 0.90 |
+| varbank_lin | ss_hot | 16.89 | 15.50 | 0.40 |
+| varbank_lin | ff_cold | 18.91 | 16.88 | 0.95 |
+| varbank_lin | ss_cold_high | 17.04 | 16.74 | 0.45 |
+| varbank_lin | ss_cold_high_wcs | 16.67 | 16.36 | 0.45 |
 | varbank_rival | tt | 27.25 | 18.49 | 0.80 |
 | varbank_rival | ss_hot | 23.88 | 17.67 | 0.75 |
 | varbank_rival | ff_cold | 29.30 | 17.46 | 0.85 |
-| varbank_conv | tt | 15.86 | 9.14 | 0.80 |
-| varbank_conv | ss_hot | 12.80 | 8.53 | 0.75 |
-| varbank_conv | ff_cold | 18.36 | 9.20 | 0.85 |
+| varbank_rival | ss_cold_high | 26.15 | 17.04 | 0.75 |
+| varbank_rival | ss_cold_high_wcs | 26.16 | 17.05 | 0.75 |
+| varbank_conv | tt | 21.85 | 14.74 | 0.75 |
+| varbank_conv | ss_hot | 18.97 | 14.27 | 0.75 |
+| varbank_conv | ff_cold | 23.85 | 13.67 | 0.80 |
+| varbank_conv | ss_cold_high | 20.53 | 13.68 | 0.70 |
+| varbank_conv | ss_cold_high_wcs | 20.53 | 13.68 | 0.70 |
 
-varbank_lin meets q_mid at every corner. Its lowest Q over the grid is 11.3
-to 12.5 and lies between 1.00 and 1.10 V, below the row's limit of 15. No
-row judges Q away from mid-tune, so the oscillator designer should take the
-lowest Q from this table. varbank_rival meets its stretch Q row, and
-varbank_conv misses its own at ss_hot.
+varbank_lin meets q_mid at every corner. Its lowest Q over the grid is 15.5
+to 16.9, at 0.40 to 0.95 V. No row judges Q away from mid-tune, so the
+oscillator designer should take the lowest Q from this table. varbank_rival
+and varbank_conv meet their stretch Q rows at every corner.
 
 ## 6 Rows of the specification
 
 ### 6.1 Binding rows
 
 The table below gives every binding row of varbank_lin from `signoff run
-signoff/varbank.toml` of 2026-12-24 15:02 on the tree of the commit
-"varbank_lin redrawn with its couplers off the feed strings, and sized by
-column generation". The run ended SIGNOFF OPEN, with 10 of 12 spec items and
-5 of 7 faults passed. Its cv and q figures equal those of sections 4 and 5
-at every corner.
+signoff/varbank.toml` of 2026-12-25 02:02 on the high-rail tree (section
+13), at the three locked corners and the two high-rail corners. The run
+ended SIGNOFF OPEN, with 10 of 12 spec items and 5 of 7 faults passed. Its
+cv and q figures equal those of sections 4 and 5 at every corner. That run
+swung the junction bench by Va = 0.35 V. The junction row below comes from
+`signoff sim signoff/varbank.toml junction` of 02:34 on the same tree at
+Va = 0.36 V (section 9.2).
 
-| Row | Limit | tt | ss_hot | ff_cold | Worst | Status |
-|---|---|---|---|---|---|---|
-| ratio_1g | at least 2.0 | 2.209 | 2.168 | 2.192 | 2.168 at ss_hot | met |
-| ratio_5g | at least 2.0 | 2.212 | 2.170 | 2.188 | 2.170 at ss_hot | met |
-| slope_1g | at most 15 % | 69.32 % | 51.16 % | 69.97 % | 69.97 % at ff_cold | missed |
-| slope_5g | at most 15 % | 70.60 % | 52.38 % | 69.36 % | 70.60 % at tt | missed |
-| q_mid | at least 15 | 18.38 | 17.03 | 19.00 | 17.03 at ss_hot | met |
-| cmid_corner | at most 12 % | 0.0007 % | 1.502 % | 0.740 % | 1.502 % at ss_hot | met |
-| cmid_typical | at most 0.5 %, tt only | 0.0007 % | | | 0.0007 % at tt | met |
-| ladder_current | at most 20 µA | 12.77 µA | 10.38 µA | 15.53 µA | 15.53 µA at ff_cold | met |
-| area | at most 20000 µm² | 11968 µm² | | | bounding box of the cell | met |
-| junction | at most 0.3 V forward | 0.2780 V | 0.2741 V | 0.2800 V | 0.2800 V at ff_cold | met |
-| charge_check | at most 5 %, tt only | 1.038 % | | | 1.038 % at tt | met |
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold_high | ss_cold_high_wcs | Worst | Status |
+|---|---|---|---|---|---|---|---|---|
+| ratio_1g | at least 2.0 | 2.188 | 2.114 | 2.242 | 2.088 | 2.129 | 2.088 at ss_cold_high | met |
+| ratio_5g | at least 2.0 | 2.204 | 2.127 | 2.260 | 2.104 | 2.142 | 2.104 at ss_cold_high | met |
+| slope_1g | at most 15 % | 70.65 % | 58.00 % | 71.95 % | 96.60 % | 96.66 % | 96.66 % at ss_cold_high_wcs | missed |
+| slope_5g | at most 15 % | 72.31 % | 57.47 % | 72.09 % | 96.65 % | 96.71 % | 96.71 % at ss_cold_high_wcs | missed |
+| q_mid | at least 15 | 18.18 | 16.89 | 18.91 | 17.04 | 16.67 | 16.67 at ss_cold_high_wcs | met |
+| cmid_corner | at most 12 % | 0.0002 % | 0.247 % | 1.358 % | 8.677 % | 6.330 % | 8.677 % at ss_cold_high | met |
+| cmid_typical | at most 0.5 %, tt only | 0.0002 % | | | | | 0.0002 % at tt | met |
+| ladder_current | at most 20 µA | 12.77 µA | 10.38 µA | 15.53 µA | 15.53 µA | 12.93 µA | 15.53 µA at ff_cold | met |
+| area | at most 20000 µm² | 11174 µm² | | | | | bounding box of the cell | met |
+| junction | at most 0.3 V forward | 0.2603 V | 0.2538 V | 0.2637 V | 0.2545 V | 0.2574 V | 0.2637 V at ff_cold | met |
+| charge_check | at most 5 %, tt only | 1.194 % | | | | | 1.194 % at tt | met |
 
 ### 6.2 Stretch rows
 
@@ -283,10 +332,10 @@ the rival bank is the body-biased varbank_rival.
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | mismatch | σ at most 1 % | 0.235 % | tt, 40 samples | met |
-| cl_noise | at least 6 dB | 11.48 dB | tt | met |
-| conv_ratio_1g | at least 2.0 | 3.097 | ss_hot | met |
-| conv_slope_1g | at most 15 % | 244.99 % | ff_cold | missed |
-| conv_q_mid | at least 15 | 12.80 | ss_hot | missed |
+| cl_noise | at least 6 dB | 7.19 dB | tt | met |
+| conv_ratio_1g | at least 2.0 | 2.931 | ss_hot | met |
+| conv_slope_1g | at most 15 % | 266.94 % | ff_cold | missed |
+| conv_q_mid | at least 15 | 18.97 | ss_hot | met |
 | rival_ratio_1g | at least 2.0 | 2.539 | ss_hot | met |
 | rival_slope_1g | at most 15 % | 195.68 % | ff_cold | missed |
 | rival_q_mid | at least 15 | 23.88 | ss_hot | met |
@@ -306,34 +355,33 @@ The architecture, section 1.9, takes as varbank_lin the linearized bank
 with the lower worst-corner slope deviation on the extracted netlists, among
 the banks that meet every other binding row at every corner.
 
-### 7.1 The bank sized by column generation
+### 7.1 The bank that holds the ratio on the high rail
 
 The bank of attempt 5, sized by column generation over every legal whole
-unit (doc/sizing.md, section 15), reads 70.6 % at its worst setting,
-slope_5g at tt. The bank it replaced, attempt 4, read 78.0 % at its worst
-setting, slope_5g at ff_cold, once redrawn with its couplers off the feed
-strings, and 77.8 % as first drawn. The new bank meets every other binding
-row at every corner (section 6), so it became varbank_lin, and C_typ, the
-fault predictions, varpair, the LEF and the Verilog-A model followed it.
-The figures of both banks come from `signoff sim signoff/varbank.toml cv q
-junction charge ladder mc` on 2026-12-24, the new bank on the tree of the
-commit "varbank_lin redrawn with its couplers off the feed strings, and
-sized by column generation" and the redrawn old bank on the same layout
-code before its record was sized again. The table below gives both.
+unit (doc/sizing.md, section 15), read 70.6 % at its worst locked setting,
+but missed both ratio rows with slow cold transistors on the high rail,
+where its top unit's step sat above 1.1 V. The sizing now holds the ratio
+there as well (doc/sizing.md, section 16). The bank it gave reads 72.3 % at
+its worst locked setting, slope_5g at tt, within a tenth of attempt 5, and
+meets every other binding row at every corner (section 6), so it became
+varbank_lin, and C_typ, the fault predictions, the LEF and the Verilog-A
+model followed it. varpair keeps the size of U1, which did not change.
+doc/attempts/high_rail.md records both attempts. The table below gives
+both banks, attempt 5 from `signoff sim signoff/varbank.toml cv` at the
+high-rail corners of 2026-12-24 23:51 and from the sign-off run that its
+datasheet named at the locked corners, and the bank drawn now from the run
+of section 6.
 
-| Row | Limit | Bank | tt | ss_hot | ff_cold | Meets |
-|---|---|---|---|---|---|---|
-| ratio_1g | at least 2.0 | attempt 5 | 2.209 | 2.168 | 2.192 | yes |
-| ratio_1g | at least 2.0 | attempt 4, redrawn | 2.152 | 2.105 | 2.159 | yes |
-| slope_1g | at most 15 % | attempt 5 | 69.32 | 51.16 | 69.97 | no |
-| slope_1g | at most 15 % | attempt 4, redrawn | 71.85 | 59.39 | 77.13 | no |
-| slope_5g | at most 15 % | attempt 5 | 70.60 | 52.38 | 69.36 | no |
-| slope_5g | at most 15 % | attempt 4, redrawn | 74.85 | 62.61 | 77.95 | no |
-| C at 0.6 V (fF) | | attempt 5 | 610.1 | 619.3 | 614.6 | |
-| C at 0.6 V (fF) | | attempt 4, redrawn | 636.3 | 639.5 | 648.7 | |
-
-The redrawn attempt 4 was read by the cv bench only. The other rows of
-attempt 5 are those of section 6.
+| Row | Limit | Bank | tt | ss_hot | ff_cold | ss_cold_high | ss_cold_high_wcs | Meets |
+|---|---|---|---|---|---|---|---|---|
+| ratio_1g | at least 2.0 | drawn now | 2.188 | 2.114 | 2.242 | 2.088 | 2.129 | yes |
+| ratio_1g | at least 2.0 | attempt 5 | 2.209 | 2.168 | 2.192 | 1.891 | 1.928 | no |
+| slope_1g | at most 15 % | drawn now | 70.65 | 58.00 | 71.95 | 96.60 | 96.66 | no |
+| slope_1g | at most 15 % | attempt 5 | 69.32 | 51.16 | 69.97 | 96.60 | 96.68 | no |
+| slope_5g | at most 15 % | drawn now | 72.31 | 57.47 | 72.09 | 96.65 | 96.71 | no |
+| slope_5g | at most 15 % | attempt 5 | 70.60 | 52.38 | 69.36 | 96.67 | 96.74 | no |
+| C at 0.6 V (fF) | | drawn now | 612.1 | 613.6 | 620.4 | 559.0 | 573.4 | |
+| C at 0.6 V (fF) | | attempt 5 | 610.1 | 619.3 | 614.6 | 537.1 | 551.1 | |
 
 ### 7.2 The offset-biased bank against the body-biased bank
 
@@ -426,8 +474,8 @@ effect of the ladder's noise on the oscillator is given in section 11.
 The extracted netlists leave each finger's junction areas to the kit's
 defaults, as doc/sizing.md, section 10, explains. In varbank_lin these
 junctions sit on the source-drain nets, which the couplers tie to the tank,
-so the card's larger areas load the tank. `make areas` of 2026-12-24 15:20
-on the column tree extracted both linearized banks, compared their junction
+so the card's larger areas load the tank. `make areas` of 2026-12-25 02:34
+on the high-rail tree extracted both linearized banks, compared their junction
 areas with the drawn diffusion, and ran the C and Q benches on the netlists
 as extracted and on copies whose fingers carry as and ps mirrored from ad
 and pd. Its figures are not sign-off figures.
@@ -437,9 +485,9 @@ The table below gives the junction areas, dummy fingers included.
 | Cell | Fingers | Drawn (µm²) | ad as extracted (µm²) | Kit defaults as extracted (µm²) | Mirrored (µm²) | Mirrored against drawn |
 |---|---|---|---|---|---|---|
 | varbank_rival | 130 | 106.24 | 53.12 | 176.80 | 106.24 | +0.00 % |
-| varbank_lin | 128 | 103.48 | 51.74 | 174.08 | 103.48 | +0.00 % |
+| varbank_lin | 128 | 102.24 | 51.12 | 174.08 | 102.24 | +0.00 % |
 
-The kit's defaults put 1.66 to 1.68 times the drawn area on each bank. The
+The kit's defaults put 1.66 to 1.70 times the drawn area on each bank. The
 table below gives the bench figures of both netlists.
 
 | Bank | Corner | ratio_1g as extracted | ratio_1g mirrored | slope_dev_1g as extracted (%) | slope_dev_1g mirrored (%) | q_mid_5g as extracted | q_mid_5g mirrored |
@@ -447,14 +495,15 @@ table below gives the bench figures of both netlists.
 | varbank_rival | tt | 2.594 | 2.600 | 143.0 | 143.1 | 27.25 | 27.23 |
 | varbank_rival | ss_hot | 2.539 | 2.545 | 110.8 | 110.8 | 23.88 | 23.86 |
 | varbank_rival | ff_cold | 2.640 | 2.646 | 195.7 | 195.8 | 29.30 | 29.30 |
-| varbank_lin | tt | 2.208 | 2.372 | 69.3 | 68.7 | 18.38 | 19.42 |
-| varbank_lin | ss_hot | 2.168 | 2.346 | 51.2 | 50.1 | 17.03 | 18.24 |
-| varbank_lin | ff_cold | 2.192 | 2.338 | 70.0 | 71.6 | 19.00 | 19.82 |
+| varbank_lin | tt | 2.188 | 2.357 | 70.6 | 70.0 | 18.18 | 19.19 |
+| varbank_lin | ss_hot | 2.114 | 2.292 | 58.0 | 58.3 | 16.89 | 18.05 |
+| varbank_lin | ff_cold | 2.242 | 2.402 | 71.9 | 72.0 | 18.91 | 19.74 |
 
 On the netlists as extracted the run repeats the signed-off figures of
-sections 4 and 5. With the drawn areas varbank_lin gains 0.15 to 0.18 in
+sections 4 and 5. With the drawn areas varbank_lin gains 0.16 to 0.18 in
 ratio_1g and 0.8 to 1.2 in q_mid_5g, and its slope deviation moves by
-1.6 points at most, up at ff_cold and down at tt and ss_hot. The card's
+0.6 point at most, down at tt and up at ss_hot and ff_cold. The run covers
+the locked corners only. The card's
 default areas therefore cost varbank_lin ratio and Q margin, and they leave
 its slope nearly unchanged. varbank_rival
 moves by 0.006 in ratio_1g and 0.03 in q_mid_5g at most, since its
@@ -496,13 +545,17 @@ net's operating point, on the premise that no feed carries DC once the
 swing has settled. Section 9.3 compares this figure with a longer run, which
 shows that premise to hold within about 1 to 2 mV.
 
-Va was 0.3 V until the test oscillator of doc/vco.md measured its largest
-amplitude, 0.343 V at ff_cold and 0.1 V, and is 0.35 V since. On the bank
-drawn now the oscillator reads 0.348 V at that point (doc/vco.md,
-section 3). The run of
-section 6 was made at 0.35 V and reads 0.2780 V at tt, 0.2741 V at ss_hot
-and 0.2800 V at ff_cold, each at 0.1 V, against at most 0.3 V. The run of
-section 9.3 was made at 0.3 V on attempt 4.
+Va is the test oscillator's largest single-ended amplitude over the
+corners, crossings, high-rail corners and tuning range, rounded up. On the
+bank drawn now the oscillator reads 0.359 V at ff_cold and 0.1 V (doc/vco.md,
+section 3), so both junction benches take Va = 0.36 V. The sizing still
+takes 0.35 V, the rounded amplitude of attempt 5, and the pending row
+study:sizing:amplitude holds that open. The run of section 6.1 reads
+0.2603 V at tt, 0.2538 V at ss_hot, 0.2637 V at ff_cold, 0.2545 V at
+ss_cold_high and 0.2574 V at ss_cold_high_wcs, each at 0.1 V, against at
+most 0.3 V. At Va = 0.35 V the sign-off run of section 6 read 0.2469 to
+0.2564 V, so the last 10 mV of swing add 7.3 mV of forward bias at
+ff_cold. The run of section 9.3 was made at 0.3 V on attempt 4.
 
 ### 9.3 Two-cycle run and settled run
 
@@ -556,7 +609,7 @@ Verilog-A models, and the datasheet completed", with the varpair of the
 record drawn now.
 
 No grid point holds every unit of varbank_lin in strong inversion. At the
-top of the grid U4, on its 0.72 V tap, has its gate only 0.38 V above its
+top of the grid U3, on its 0.528 V tap, has its gate only 0.57 V above its
 source-drain, where the channel formula holds poorly. The hand check
 therefore stands for U1's size and bias alone.
 
@@ -565,8 +618,8 @@ therefore stands for U1's size and bias alone.
 tests/test_benches.py holds one island's well diode, U2's first island of
 varbank_rival, at 1.032 V reverse, to the value worked from the kit's model
 card within 1 %. The same deck, run on 2026-12-24 04:19 into
-build/datasheet on the same tree as the runs of sections 4 to 8, read
-52.055 fF against 52.06 fF from the card.
+build/datasheet on the swap tree, read 52.055 fF against 52.06 fF from the
+card. varbank_rival has not changed since.
 
 ### 9.6 Supply pushing and ladder noise
 
@@ -632,18 +685,23 @@ figures of the vco bench in the sign-off run of section 6.
 
 | Figure | varbank_lin | varbank_conv |
 |---|---|---|
-| centre tuning voltage | 0.5302 V | 0.7701 V |
-| frequency | 4.767 GHz | 4.951 GHz |
-| KVCO | −1573 MHz/V | 6866 MHz/V |
-| L(1 MHz), measured | −95.70 dBc/Hz | −84.22 dBc/Hz |
-| L(1 MHz), hand value | −96.95 dBc/Hz | −84.15 dBc/Hz |
+| centre tuning voltage | 0.4760 V | 0.7563 V |
+| frequency | 4.871 GHz | 5.145 GHz |
+| KVCO | −2102 MHz/V | 5054 MHz/V |
+| L(1 MHz), measured | −93.56 dBc/Hz | −86.37 dBc/Hz |
+| L(1 MHz), hand value | −94.44 dBc/Hz | −86.82 dBc/Hz |
 
-cl_noise_reduction reads 11.48 dB against at least 6 dB in the stretch
-row cl_noise, which is met. The gain of varbank_lin at its centre is still
-high, because its C still changes by a factor of two over a 1 V tuning line,
-but it is 4.4 times lower than the conventional bank's at its own centre.
-The bank of attempt 4 read 9.31 dB at a KVCO of −2016 MHz/V in the run of
-2026-12-24 09:48.
+cl_noise_reduction reads 7.19 dB against at least 6 dB in the stretch
+row cl_noise, which is met, and the hand values give 8.38 dB. The gain of
+varbank_lin at its centre is still high, because its C still changes by a
+factor of two over a 1 V tuning line, and its centre lies near the steepest
+part of its curve, at 0.45 V at tt (section 4.4). It is 2.4 times lower than
+the conventional bank's at its own centre. Attempt 5 read
+11.48 dB at a KVCO of −1573 MHz/V against 6866 MHz/V in the sign-off run of
+2026-12-24 15:02, so holding the ratio on the high rail cost 4.3 dB of this
+stretch row. varbank_lin's gain at its centre rose by 2.5 dB, and
+varbank_conv, which holds varbank_lin's units, lost 2.7 dB of gain at its
+own.
 
 A 10 µs run of the same oscillator with the Verilog-A models of attempt 4,
 in two runs of `python -m tank.spectrum` of 2026-12-24 10:45 and 10:53,
@@ -689,20 +747,23 @@ that a cell does not draw stay open to a router.
 The Verilog-A model is a charge-based C(V) of V(G) − V(SD), a base C plus
 tanh steps, with a series R for Q. In varbank_lin each step's centre moves
 with V(VDD), since the taps are fractions of the rail. The fit of
-2026-12-24 15:00 to the extracted tt runs of 14:56 (`signoff sim
-signoff/varbank.toml cv`, cvconv, q and qconv at tt) takes three steps for
-each bank and reads a worst C error of 0.88 % over the grid at 1 GHz and
-0.60 % in Q at 0.6 V for varbank_lin, and 0.40 % and 2.41 % for
-varbank_conv. The model holds no dispersion,
+2026-12-25 02:05 to the extracted tt runs of 02:02 to 02:04 (`signoff sim
+signoff/varbank.toml cv`, cvconv, q and qconv at tt) and to the cv runs at
+the 1.08 and 1.32 V rails of 01:56 takes three steps for each bank. It
+reads a worst C error of 0.41 % over the grid at 1 GHz and 1.72 % in Q at
+0.6 V for varbank_lin, and 0.32 % and 1.33 % for varbank_conv. The model holds no dispersion,
 which puts its C 2 to 4 % above the extraction at 5 GHz, no ladder noise
 and no feed time constants. In varbank_lin it reads V(SD) as the tank's
 DC, so a vreg corner moves its curve where the coupled bank does not move.
 
 ## 13 Runs
 
-The table below gives every run that this datasheet quotes. "Column tree"
-is the tree of the commit "varbank_lin redrawn with its couplers off the
-feed strings, and sized by column generation". "Swap tree" is the working
+The table below gives every run that this datasheet quotes. "High-rail
+tree" is the working tree of the change "The ratio held with slow cold
+transistors on the high rail, and varbank_lin resized", whose commit
+carries those runs' sources. "Column tree" is the tree of the commit
+"varbank_lin redrawn with its couplers off the feed strings, and sized by
+column generation". "Swap tree" is the working
 tree of the change "varbank_lin becomes the offset-biased bank, the
 body-biased bank becomes varbank_rival", made on top of the commit "Merge
 branch 'benches'". Runs on the swap tree and up to the views commit
@@ -710,21 +771,21 @@ describe attempt 4, the varbank_lin before the column tree.
 
 | Run | Date | Tree | Sections |
 |---|---|---|---|
-| `signoff run signoff/varbank.toml` | 2026-12-24 15:02 | column tree | 6, 11 |
-| `signoff sim signoff/varbank.toml cv q junction charge ladder mc` | 2026-12-24 14:47 | column tree | 7.1 |
-| `signoff sim signoff/varbank.toml cv`, attempt 4 redrawn | 2026-12-24 14:05 | column tree before its record was sized | 7.1 |
-| `make typical` | 2026-12-24 14:50 | column tree | 3 |
-| `make datasheet` | 2026-12-24 15:03 | column tree | 4, 5 |
-| `python -m tank.plot` | 2026-12-24 15:16 | column tree | 4.2 |
-| `signoff sim signoff/varbank.toml` cv, cvconv, q and qconv at tt, then `python -m tank.vamodel fit` | 2026-12-24 14:56 and 15:00 | column tree | 12 |
-| `pytest tests/test_hand_q.py` | 2026-12-24 15:08 | column tree | 9.4 |
-| `signoff sim signoff/varbank.toml mc --corner tt` | 2026-12-24 14:59 | column tree | 10 |
-| island diode deck of tests/test_benches.py | 2026-12-24 | column tree | 9.5 |
+| `signoff run signoff/varbank.toml` | 2026-12-25 02:02 | high-rail tree | 6, 10, 11 |
+| `signoff sim signoff/varbank.toml junction`, Va = 0.36 V | 2026-12-25 02:34 | high-rail tree | 6, 9.2 |
+| `signoff sim signoff/varbank.toml cv` at ss_cold_high and ss_cold_high_wcs, attempt 5 | 2026-12-24 23:51 | commit "Breakdown fails on a unit without fingers instead of reading its junctions as zero" | 7.1 |
+| `signoff run signoff/varbank.toml`, attempt 5 | 2026-12-24 15:02 | column tree | 7.1, 11 |
+| `make typical` | 2026-12-25 01:44 | high-rail tree | 3 |
+| `make datasheet` | 2026-12-25 02:20 | high-rail tree | 4, 5 |
+| `python -m tank.plot` | 2026-12-25 02:41 | high-rail tree | 4.2 |
+| `make -o layouts areas` | 2026-12-25 02:34 | high-rail tree | 8 |
+| `signoff sim signoff/varbank.toml` cv, cvconv, q and qconv at tt, the cv rail runs, then `python -m tank.vamodel fit` | 2026-12-25 01:56 to 02:05 | high-rail tree | 12 |
+| `pytest tests/test_hand_q.py` | 2026-12-24 15:08 | column tree, with the varpair drawn now | 9.4 |
+| island diode deck of tests/test_benches.py | 2026-12-24 04:19 | swap tree | 9.5 |
 | `make compare` | 2026-12-24 03:24 | commit "Merge branch 'benches'" | 7.2 |
 | `make compare` | 2026-12-24 04:42 | commit "Unit model record names the calibration banks as its source" | 7.2 |
 | `signoff run signoff/varbank.toml` | 2026-12-24 03:57 | swap tree | 9.1, 9.3 |
 | `python -m tank.settling`, feed table | 2026-12-24 04:08 | swap tree | 9.1 |
-| `make -o layouts areas` | 2026-12-24 04:19 | swap tree | 8 |
 | `python -m tank.settling --stop 5e-7` | 2026-12-24 04:42 | commit "Unit model record names the calibration banks as its source" | 9.3 |
 | `make -o layouts mismatch` | 2026-12-24 07:36 | commit "Monte Carlo mismatch of the units, and the banks under mismatch" | 10 |
 | `signoff sim signoff/varbank.toml vco --corner tt` | 2026-12-24 09:48 | commit "Test LC oscillator, tank amplitude over corners, and control-line noise" | 11 |

@@ -60,33 +60,36 @@ each of five tuning voltages for 20 ns and reads half the peak-to-peak of p
 and of n over the last 3 ns. At ss_hot and 1.1 V, where the oscillator is
 slowest to grow, its amplitude over the first and last ns of that window
 differed by 3 % in a 25 ns run of the same core, so 20 ns holds every point near its final
-amplitude. `make amplitude` runs the bench at the three locked corners and
-both crossings through signoff/amplitude.toml.
+amplitude. `make amplitude` runs the bench at the three locked corners,
+both crossings and both high-rail corners through signoff/amplitude.toml.
 
 ### 3.2 Result
 
 The table below gives the single-ended amplitude in V from `signoff sim
-signoff/amplitude.toml amplitude` of 2026-12-24 15:25 on the tree of the
-commit "varbank_lin redrawn with its couplers off the feed strings, and
-sized by column generation".
+signoff/amplitude.toml amplitude` of 2026-12-25 02:06 on the working tree
+of the change "The ratio held with slow cold transistors on the high rail,
+and varbank_lin resized".
 
 | Corner | 0.1 V | 0.35 V | 0.6 V | 0.85 V | 1.1 V | Largest |
 |---|---|---|---|---|---|---|
-| tt | 0.293 | 0.238 | 0.185 | 0.156 | 0.111 | 0.293 |
-| ss_hot | 0.223 | 0.167 | 0.128 | 0.087 | 0.027 | 0.223 |
-| ff_cold | 0.348 | 0.299 | 0.239 | 0.209 | 0.164 | 0.348 |
-| ss_cold | 0.300 | 0.255 | 0.189 | 0.161 | 0.116 | 0.300 |
-| ff_hot | 0.241 | 0.176 | 0.141 | 0.075 | 0.064 | 0.241 |
+| tt | 0.307 | 0.242 | 0.183 | 0.157 | 0.138 | 0.307 |
+| ss_hot | 0.236 | 0.170 | 0.129 | 0.099 | 0.089 | 0.236 |
+| ff_cold | 0.359 | 0.303 | 0.237 | 0.207 | 0.181 | 0.359 |
+| ss_cold | 0.318 | 0.263 | 0.188 | 0.160 | 0.139 | 0.318 |
+| ff_hot | 0.248 | 0.174 | 0.141 | 0.113 | 0.107 | 0.248 |
+| ss_cold_high | 0.346 | 0.292 | 0.213 | 0.189 | 0.161 | 0.346 |
+| ss_cold_high_wcs | 0.299 | 0.246 | 0.171 | 0.154 | 0.127 | 0.299 |
 
 The amplitude falls with the tuning voltage, since the bank's Q and the
 tank's parallel resistance fall as its C rises. The largest amplitude is
-0.348 V at ff_cold and 0.1 V, under the Va = 0.35 V that the sizing study
-and both junction benches take. The bank before, attempt 4, read 0.343 V at
-the same point in the run of 2026-12-24 09:05 on the tree of the commit
-"Test LC oscillator, tank amplitude over corners, and control-line noise",
-whose figure rounded up set Va. At ss_hot and 1.1 V the oscillator runs at
-only 0.027 V, so the test core has little start-up margin at the top of the
-tuning range when hot.
+0.359 V at ff_cold and 0.1 V. Rounded up, it sets the Va = 0.36 V of both
+junction benches. The sizing study still takes 0.35 V, the rounded
+amplitude of attempt 5, which read 0.348 V at the same point in the run of
+2026-12-24 15:25 on the tree of the commit "varbank_lin redrawn with its
+couplers off the feed strings, and sized by column generation". The bank
+drawn now has less C at 0.1 V and a higher Q, so its tank swings further.
+At ss_hot and 1.1 V the oscillator runs at 0.089 V, where attempt 5 gave
+0.027 V.
 
 ## 4 Control-line phase noise
 
@@ -128,27 +131,30 @@ cl_noise_reduction is L of varbank_conv less L of varbank_lin.
 ### 4.2 Result
 
 The table below gives the figures of the vco bench in `signoff run
-signoff/varbank.toml` of 2026-12-24 15:02 on the tree of the commit
-"varbank_lin redrawn with its couplers off the feed strings, and sized by
-column generation". KVCO is the oscillator's gain, df/dV of the tuning
+signoff/varbank.toml` of 2026-12-25 02:02 on the working tree of the change
+"The ratio held with slow cold transistors on the high rail, and
+varbank_lin resized". KVCO is the oscillator's gain, df/dV of the tuning
 line, and its sign follows the bank's hookup.
 
 | Figure | varbank_lin | varbank_conv |
 |---|---|---|
-| centre tuning voltage | 0.5302 V | 0.7701 V |
-| frequency in the noise record | 4.767 GHz | 4.951 GHz |
-| KVCO | −1573 MHz/V | 6866 MHz/V |
-| single-ended amplitude | 0.204 V | 0.181 V |
-| L(1 MHz), measured | −95.70 dBc/Hz | −84.22 dBc/Hz |
-| L(1 MHz), hand value | −96.95 dBc/Hz | −84.15 dBc/Hz |
-| jitter floor taken off, as L(1 MHz) | −114.38 dBc/Hz | −111.31 dBc/Hz |
+| centre tuning voltage | 0.4760 V | 0.7563 V |
+| frequency in the noise record | 4.871 GHz | 5.145 GHz |
+| KVCO | −2102 MHz/V | 5054 MHz/V |
+| single-ended amplitude | 0.211 V | 0.251 V |
+| L(1 MHz), measured | −93.56 dBc/Hz | −86.37 dBc/Hz |
+| L(1 MHz), hand value | −94.44 dBc/Hz | −86.82 dBc/Hz |
+| jitter floor taken off, as L(1 MHz) | −112.72 dBc/Hz | −108.61 dBc/Hz |
 
 The loop-filter density is 12.77 nV/√Hz. cl_noise_reduction reads
-11.48 dB against at least 6 dB, so the stretch row cl_noise is met, and the
-hand values give 12.80 dB. The reduction is that of the gains, since both
+7.19 dB against at least 6 dB, so the stretch row cl_noise is met, and the
+hand values give 8.38 dB. The reduction is that of the gains, since both
 oscillators carry the same noise on their tuning lines. varbank_lin's gain
-at its centre is 4.4 times lower than varbank_conv's at its own. The bank
-before, attempt 4, read 9.31 dB at −2016 MHz/V in `signoff sim
+at its centre is 2.4 times lower than varbank_conv's at its own. Attempt 5
+read 11.48 dB at −1573 MHz/V in the sign-off run of 2026-12-24 15:02 on the
+tree of the commit "varbank_lin redrawn with its couplers off the feed
+strings, and sized by column generation". Attempt 4 read 9.31 dB at
+−2016 MHz/V in `signoff sim
 signoff/varbank.toml vco --corner tt` of 2026-12-24 09:48 on the tree of the
 commit "Test LC oscillator, tank amplitude over corners, and control-line
 noise", whose figures tests/fixtures/vco_tt.txt keeps for the hand check of
@@ -186,10 +192,15 @@ falls outside.
 
 The vco bench took 11 min 17 s of wall time in the run of 2026-12-24 09:48
 on attempt 4, on one ngspice thread with KLU on an otherwise idle machine,
-within the 15 minutes that CI allows it. In the sign-off run of section 4.2,
+against the 30 minutes that its entry in signoff/varbank.cells.toml allows.
+In the sign-off run of attempt 5,
 with two other sizing and characterisation runs sharing the machine, its
-deck was written at 15:03:31 and its raw file at 15:17:02, 13 min 31 s. Most of that time is the transient of both
-oscillators, 75.7 ns with steps of at most 5 ps. The run's length is fixed
+deck was written at 15:03:31 and its raw file at 15:17:02, 13 min 31 s. In
+the sign-off run of section 4.2 the amplitude, datasheet, junction-area and
+junction runs and a pytest run shared the machine, ten to twelve ngspice
+processes on eight cores, and ngspice reported 1761 s of transient
+analysis, 29 min 21 s. The bench needs a machine that it does not share
+with that much. Most of that time is the transient of both oscillators, 75.7 ns with steps of at most 5 ps. The run's length is fixed
 by the number of periods of the noise record at the lowest frequency that
 the stop time allows for, 4.5 GHz. A run whose oscillator comes out slower
 has fewer periods than the record needs, and its post script fails.
@@ -239,8 +250,10 @@ The table below gives the runs that this document quotes.
 
 | Run | Date | Sections |
 |---|---|---|
-| `signoff sim signoff/amplitude.toml amplitude` | 2026-12-24 15:25 | 3.2 |
-| `signoff run signoff/varbank.toml`, its vco bench | 2026-12-24 15:02 | 4.2 |
+| `signoff sim signoff/amplitude.toml amplitude` | 2026-12-25 02:06 | 3.2 |
+| `signoff run signoff/varbank.toml`, its vco bench | 2026-12-25 02:02 | 4.2, 6 |
+| `signoff sim signoff/amplitude.toml amplitude`, attempt 5 | 2026-12-24 15:25 | 3.2 |
+| `signoff run signoff/varbank.toml`, its vco bench, attempt 5 | 2026-12-24 15:02 | 4.2, 6 |
 | `signoff sim signoff/amplitude.toml amplitude`, attempt 4 | 2026-12-24 09:05 | 3.2 |
 | amplitude probes of the first core, in build/probe | 2026-12-24 08:44 to 08:58 | 1 |
 | `signoff sim signoff/varbank.toml vco --corner tt`, attempt 4 | 2026-12-24 09:48 | 4.2, 5, 6 |
