@@ -1421,8 +1421,8 @@ def offset_tables(corner_list, folder):
     return fill(Tables(), families, families, results)
 
 
-# The three locked corners are extracted; each other corner takes the locked
-# corner of its process
+# The three locked corners are extracted. Each other corner takes the
+# locked corner of its process.
 EXTRACTED_AS = {"slow_cold": "ss_hot", "fast_hot": "ff_cold", "slow_cold_high": "ss_hot",
                 "slow_cold_high_wcs": "ss_hot"}
 

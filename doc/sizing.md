@@ -1029,8 +1029,10 @@ those of section 15.
 | estimated area | 11377 µm² | 11446 µm² |
 
 The ratio rows beyond the locked corners cost the relaxed program 4.3
-points. The crossings do not bind, since holding the high rail alone gives
-the same bank. The bank has three units, given in the table below.
+points. The crossings do not bind. Holding the high rail alone gave the
+same bank in an exploratory run of wide_bank from a scratch script, which
+is not kept (doc/attempts/high_rail.md, section 3). The bank has three
+units, given in the table below.
 
 | Unit | Fingers | L (µm) | Tap (V) | Coupling per finger (fF) |
 |---|---|---|---|---|

@@ -23,7 +23,8 @@ its junctions as zero", read the figures below.
 
 Both miss the ratio rows, whose limit is at least 2.0. The unit model of
 doc/sizing.md, section 14, predicts 1.851 and 1.884 for the same bank, 0.04
-under the bench.
+under the bench, in a run of wide_bank without held corners from the
+scratch script of section 3, which gave attempt 5 again.
 
 A change of the bank was to be kept only if it left the slope rows, missed
 at 51.2 to 70.6 % over the locked corners, within a tenth of that figure,
