@@ -760,6 +760,20 @@ gives them with what was done.
        read 1.89.
      - CI runs that case, and the sizing holds the ratio there.
 
+5.2 Observation on the datasheet
+--------------------------------
+
+.. list-table:: Observation
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Observation
+     - Action
+   * - The datasheet gave attempt 4's ladder noise for varbank_lin drawn
+       now, and its operating conditions named no largest tank amplitude.
+     - It gives the laddernoise run of the bank drawn now, and bounds the
+       amplitude by the junction bench's swing.
+
 6 Keeping the table
 ===================
 

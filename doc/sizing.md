@@ -151,14 +151,15 @@ The table below gives them at tt, ss_hot and ff_cold.
 Against the body-biased bank, the offset-biased bank's pushing against
 tuning is 8 to 10 times larger and its ladder noise 10 to 17 times larger.
 
-varbank_lin is the offset-biased bank of the mixed-integer program, attempt 4
-(section 12). varbank_rival is the optimised body-biased bank, attempt 2 in
-arrangement A.
+At that choice varbank_lin was the offset-biased bank of the mixed-integer
+program, attempt 4 (section 12), and varbank_rival the optimised body-biased
+bank, attempt 2 in arrangement A. Both were resized later. Section 16 gives
+varbank_lin as drawn now, and the datasheet, section 1.2, gives varbank_rival.
 
-varbank_lin has the four units below, U1 lowest. Each unit has its own cmim
-between the tank pin and its source-drain net S1 to S4. Each source-drain net
-and each body B1 to B4 is fed from the unit's ladder tap through its own
-string of ten rppd segments of about 103 kΩ.
+The varbank_lin of attempt 4 had the four units below, U1 lowest. Each unit
+had its own cmim between the tank pin and its source-drain net S1 to S4.
+Each source-drain net and each body B1 to B4 was fed from the unit's ladder
+tap through its own string of ten rppd segments of about 103 kΩ.
 
 | Unit | Fingers | L (µm) | Tap (V) | Coupling per finger (fF) | cmim side (µm) |
 |---|---|---|---|---|---|
@@ -167,8 +168,8 @@ string of ten rppd segments of about 103 kΩ.
 | U3 | 32 | 0.18 | 0.168 | 120 | 50.54 |
 | U4 | 16 | 0.50 | 0.696 | 120 | 35.72 |
 
-varbank_rival has the five units below, U1 lowest. U2 and U3 share a tap, as
-do U4 and U5, and units on one tap share one body net.
+The varbank_rival of attempt 2 had the five units below, U1 lowest. U2 and
+U3 shared a tap, as did U4 and U5, and units on one tap shared one body net.
 
 | Unit | Fingers | L (µm) | Body tap (V) |
 |---|---|---|---|
@@ -178,10 +179,10 @@ do U4 and U5, and units on one tap share one body net.
 | U4 | 16 | 0.26 | 0.336 |
 | U5 | 28 | 0.30 | 0.336 |
 
-The predicted figures of varbank_lin at each corner are given below. The
+The predicted figures of attempt 4 at each corner are given below. The
 ratio is the lower of the two frequencies and the slope deviation the higher.
 q_mid includes 1.14 Ω of series wiring (section 12). The bank's C at tt,
-1 GHz and 0.6 V is 637.1 fF, and the area estimate is 13064 µm².
+1 GHz and 0.6 V was 637.1 fF, and the area estimate 13064 µm².
 
 | Corner | ratio | Slope deviation (%) | q_mid with wiring | Junction (V) |
 |---|---|---|---|---|
@@ -191,7 +192,7 @@ q_mid includes 1.14 Ω of series wiring (section 12). The bank's C at tt,
 | slow_cold | 2.123 | 97.3 | 17.3 | 0.235 |
 | fast_hot | 2.181 | 56.1 | 16.9 | 0.241 |
 
-The predicted figures of varbank_rival at each corner are given below. The
+The predicted figures of attempt 2 at each corner are given below. The
 wiring headroom is the tank wiring that may still be added before a ratio
 falls to 2.0, and the series budget is the wiring resistance that takes
 q_mid to 15. Both restate the wiring budget of the architecture, section
@@ -213,10 +214,11 @@ ladder's other steps. A halved unit keeps half its fingers, and in the
 offset-biased bank it keeps its cmim, so that its coupling per finger
 doubles. A tap is named by its first unit.
 
-The table below gives the predictions for varbank_lin, the worst figure over
-the five corners at each frequency, and the shift of C at tt, 1 GHz and 0.6
-V from the clean bank. The study predicts 97.3 % for the clean bank at its
-worst setting.
+The table below gives the predictions for attempt 4 of varbank_lin, the
+worst figure over the five corners at each frequency, and the shift of C at
+tt, 1 GHz and 0.6 V from the clean bank. The study predicted 97.3 % for the
+clean bank at its worst setting. The record, design/varbank.toml, holds the
+predictions for the banks drawn now under [predicted.faults].
 
 | Fault | slope_1g (%) | slope_5g (%) | C shift at tt (%) |
 |---|---|---|---|
@@ -228,9 +230,9 @@ worst setting.
 | half_width U3 | 127.4 | 123.8 | 12.23 |
 | half_width U4 | 96.8 | 97.5 | 4.02 |
 
-The table below gives the predictions for varbank_rival in the same form,
-without the C shift. The study predicts 192 % for the clean bank at its
-worst setting. Its tap_short U2-U4 joins the tap of U2 and U3 to the tap of
+The table below gives the predictions for attempt 2 of varbank_rival in the
+same form, without the C shift. The study predicted 192 % for the clean
+bank at its worst setting. Its tap_short U2-U4 joins the tap of U2 and U3 to the tap of
 U4 and U5.
 
 | Fault | slope_1g (%) | slope_5g (%) |
@@ -244,11 +246,11 @@ U4 and U5.
 | half_width U5 | 187.3 | 188.9 |
 
 The planted patches take one case each on varbank_lin. tap_short joins U2's
-tap to U1's at the ladder's 0 V end, the case tap_short U1-U2. The study
-predicts 120.6 % at 1 GHz and 122.8 % at 5 GHz, and C at tt 4.49 % off the
-clean bank. half_width halves U3 from 32 to 16 fingers and keeps its cmim,
-the case half_width U3. The study predicts 127.4 % and 123.8 %, and C at tt
-12.23 % off the clean bank.
+tap to U1's at the ladder's 0 V end, the case tap_short U1-U2. On attempt 4
+the study predicted 120.6 % at 1 GHz and 122.8 % at 5 GHz, and C at tt
+4.49 % off the clean bank. half_width halves U3 from 32 to 16 fingers and
+keeps its cmim, the case half_width U3. On attempt 4 the study predicted
+127.4 % and 123.8 %, and C at tt 12.23 % off the clean bank.
 
 The slope row catches a fault only when it is met. Neither bank meets the
 slope rows, so no fault of either kind would turn a passing slope row into a

@@ -88,6 +88,10 @@ corner's devices, rail, oscillator supply and temperature.
 | ss_cold_high | ss | bcs | 1.32 | 1.23 | −40 |
 | ss_cold_high_wcs | ss | wcs | 1.32 | 1.23 | −40 |
 
+The figures hold for a single-ended tank amplitude about vreg of at most
+Va = 0.36 V, the swing of the junction bench (section 9.2). A larger swing
+forward-biases the source-drain junctions further.
+
 C is taken with the tank pin at vreg and the tuning line on the 21-point
 grid from 0.1 to 1.1 V in 50 mV steps. Mid-tune is 0.6 V. The typical value
 C_typ is the C at 0.6 V and 1 GHz at tt, held in doc/varbank_lin.typ, which
@@ -466,8 +470,8 @@ density equals the thermal noise of a loop-filter resistor of 9.7 to
 300 K.
 
 The rule chooses by the slope rows alone. The pushing and ladder-noise
-figures of both banks are reported here for the oscillator designer. The
-effect of the ladder's noise on the oscillator is given in section 11.
+figures of both banks are reported here for the oscillator designer.
+Section 11 gives the ladder noise of the bank drawn now.
 
 ## 8 Junction areas
 
@@ -721,11 +725,26 @@ trnoise did not repeat between the two runs, and a 10 µs record leaves the
 and 9.2 dB, is the one that agreed with the CI form's 9.31 dB of that bank. doc/vco.md,
 section 7, gives the method.
 
-The ladder of varbank_lin adds noise of its own. Referred to the tuning
-line it read 12.78 nV/√Hz at tt in the laddernoise bench on attempt 4, as much as the
-loop-filter resistor, and 0.93 dB more at ss_hot. An oscillator on
-varbank_lin therefore carries the loop filter's control-line noise about
-twice in power, which takes 3 dB off the reduction above.
+The ladder of varbank_lin adds control-line noise of its own, which the vco
+bench does not inject. The 12.78 nV/√Hz that the laddernoise bench read at
+tt on attempt 4 does not hold for the bank drawn now. The laddernoise bench
+refers the thermal noise of the ladder, feeds and wiring to the tuning line
+at 0.6 V and 1 MHz. The table below gives its run of 2026-12-25 04:35 on the
+bank drawn now (section 13) beside the loop filter's density.
+
+| Corner | Ladder noise on the tuning line (nV/√Hz) | Above the loop filter (dB) |
+|---|---|---|
+| tt | 16.13 | 2.03 |
+| ss_hot | 18.36 | 3.16 |
+| ff_cold | 14.96 | 1.38 |
+| ss_cold_high | 15.09 | 1.45 |
+| ss_cold_high_wcs | 12.46 | −0.21 |
+
+At tt the ladder and the loop filter together put 4.1 dB more noise power on
+the tuning line than the loop filter alone. The bench holds the tuning line
+at 0.6 V rather than at varbank_lin's centre of 0.4760 V, and no run has
+measured what the ladder's noise takes off the reduction above. The stretch
+row cl_noise is defined with the loop filter's noise alone.
 
 ## 12 Views
 
@@ -790,6 +809,7 @@ describe attempt 4, the varbank_lin before the column tree.
 | `make -o layouts mismatch` | 2026-12-24 07:36 | commit "Monte Carlo mismatch of the units, and the banks under mismatch" | 10 |
 | `signoff sim signoff/varbank.toml vco --corner tt` | 2026-12-24 09:48 | commit "Test LC oscillator, tank amplitude over corners, and control-line noise" | 11 |
 | `signoff sim signoff/varbank.toml laddernoise` | 2026-12-24 09:19 | the same commit's working tree | 11 |
+| `signoff sim signoff/varbank.toml laddernoise` | 2026-12-25 04:35 | fresh clone of the commit "Exploratory sizing figures name their scratch runs, and the crossing prediction of the record" | 11 |
 | `python -m tank.spectrum`, two runs | 2026-12-24 10:45 and 10:53 | commit "Views: xschem symbols, LEF abstracts, Verilog-A models and the C-V plot" | 11 |
 
 `make typical` writes doc/varbank_lin.typ from `signoff sim

@@ -168,14 +168,14 @@ capacitances rather than its tap. The windows and the noise therefore see
 the same gain, which need not equal the static dC/dV of the cv bench. That
 difference was not measured.
 
-The ladder of varbank_lin adds noise of its own, which this bench does not
-inject. The laddernoise bench, which stands beside it in the sign-off's
-cells, refers the ladder's noise to the tuning line. No row reads it, so
-`signoff run` skips it, and `signoff sim` runs it. `signoff sim signoff/varbank.toml
-laddernoise` of 2026-12-24 09:19, on attempt 4, read 12.78 nV/√Hz at tt against the loop
-filter's 12.77 nV/√Hz, a share of +0.01 dB, with +0.93 dB at ss_hot and
-−0.05 dB at ff_cold. With its ladder, varbank_lin's oscillator would carry
-about twice the control-line noise power of this bench, 3 dB more.
+The ladder of varbank_lin adds control-line noise of its own, which this
+bench does not inject. The laddernoise bench, which stands beside it in the
+sign-off's cells, refers the ladder's noise to the tuning line at 0.6 V. No
+row reads it, so `signoff run` skips it, and `signoff sim` runs it. The
+12.78 nV/√Hz that it read at tt on attempt 4 does not hold for the bank
+drawn now, and the datasheet, section 11, gives its run on that bank. No
+run has measured the ladder's share of this bench's phase noise at the
+centre tuning voltage.
 
 ## 5 Hand check
 
