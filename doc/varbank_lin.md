@@ -740,8 +740,8 @@ bank drawn now (section 13) beside the loop filter's density.
 | ss_cold_high | 15.09 | 1.45 |
 | ss_cold_high_wcs | 12.46 | −0.21 |
 
-At tt the ladder and the loop filter together put 4.1 dB more noise power on
-the tuning line than the loop filter alone. The bench holds the tuning line
+Summed in power from the tt row of that run, the ladder and the loop filter
+together put 4.1 dB more noise on the tuning line than the loop filter alone. The bench holds the tuning line
 at 0.6 V rather than at varbank_lin's centre of 0.4760 V, and no run has
 measured what the ladder's noise takes off the reduction above. The stretch
 row cl_noise is defined with the loop filter's noise alone.
